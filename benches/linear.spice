@@ -1,0 +1,73 @@
+.include $ROOT/benches/pixel.spice
+
+* SUPPLIES, REFERENCE AND BIAS
+VDD vddsrc 0 {vdd}
+RDD vddsrc vdd 10
+VREF vrefsrc 0 dc 1.0 ac 0
+RREF vrefsrc vref 100
+IBIAS vdd ibias 2u
+RBIAS vdd ibias 1G
+XBIAS ibias vref vref2 vbp1 vbp2 vbpf vbn vdd 0 colamp_bias
+
+* SWITCH GATES, 3.3 V DOMAIN
+* Each gate is a bench source so a phase can be frozen, or held subthreshold as a large resistor.
+VS0 s0src 0 {vdd}
+RS0 s0src s0h 1k
+VS0B s0bsrc 0 0
+RS0B s0bsrc s0hb 1k
+VS01 s01src 0 {vdd}
+RS01 s01src s01h 1k
+VS01B s01bsrc 0 0
+RS01B s01bsrc s01hb 1k
+VMC mcsrc 0 0
+RMC mcsrc mch 1k
+VMCB mcbsrc 0 {vdd}
+RMCB mcbsrc mchb 1k
+VROW rowsrc 0 0
+RROW rowsrc row 1k
+VSHS shssrc 0 {vdd}
+RSHS shssrc shsh 1k
+VSHSB shsbsrc 0 0
+RSHSB shsbsrc shshb 1k
+VSHR shrsrc 0 0
+RSHR shrsrc shrh 1k
+VSHRB shrbsrc 0 {vdd}
+RSHRB shrbsrc shrhb 1k
+
+* INTEGRATOR, LOOP BROKEN AT THE OTA OUTPUT
+XOTA1 vref bus ota1out vbp1 vdd 0 colamp_ota
+VINJ1 intout ota1out dc 0 ac 0
+IINJ1 0 intout dc 0 ac 0
+XBANK bus intout mch mchb s0h s0hb vref vdd 0 colamp_capbank
+Cwint intout 0 5f
+
+* SC AMPLIFIER, LOOP BROKEN AT THE OTA OUTPUT
+XOTA2 inp inn ota2out vbp2 vdd 0 colamp_ota
+VINJ2 scout ota2out dc 0 ac 0
+IINJ2 0 scout dc 0 ac 0
+XCAPS intout vref2 inn inp scout s01h s01hb vdd 0 colamp_sccaps
+Cwsc scout 0 5f
+
+* CDS, FOLLOWERS AND PIXEL
+XCDS scout holdr holds shrh shrhb shsh shshb vdd 0 colamp_cds
+XBUFR holdr outr vbpf vdd 0 colamp_buffer
+XBUFS holds outs vbpf vdd 0 colamp_buffer
+COUTR outr 0 5p
+COUTS outs 0 5p
+XPIX bus row pd 0 colamp_pixelbus
+IPH pd 0 dc 0 ac 0
+
+* LEAKAGE BALANCE
+* Cancels the bus leakage at DC so the linearised integrator sits at its level.
+IBAL 0 bus dc 0
+
+* SUBTHRESHOLD REPLICAS
+* Same devices as S0 and S01 with 10 mV across; their gate level sets about 200 Gohm.
+VREPS0 reps0 0 1.0
+VREPD0 repd0 0 1.01
+VREPG0 repg0 0 0
+XREP0 repd0 repg0 reps0 0 sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+VREPS1 reps1 0 1.5
+VREPD1 repd1 0 1.51
+VREPG1 repg1 0 0
+XREP1 repd1 repg1 reps1 0 sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u

@@ -1,0 +1,106 @@
+wisp-colamp noise: high-range read noise from .noise with the sampled terms
+.include $ROOT/benches/linear.spice
+.csparam vddc={vdd}
+.param cunit={cap_carea*2.835*2.835 + 40e-18*4*2.835}
+.csparam c1f={2*cunit}
+
+* temperature readout for the kT/C terms
+BTEMP tempc 0 v=temper
+RTEMP tempc 0 1meg
+
+.control
+set vddv = $&vddc
+set c1v = $&c1f
+
+* SUBTHRESHOLD GATE LEVELS
+dc VREPG0 0 1.8 2m
+meas dc gate0 when i(VREPD0)=-5e-14 cross=1
+set gate0v = $&gate0
+dc VREPG1 0 2.3 2m
+meas dc gate1 when i(VREPD1)=-5e-14 cross=1
+set gate1v = $&gate1
+
+* LEAKAGE IN RESET
+op
+let leak = i(v.xpix.vleak)
+set leakv = $&leak
+let tempv = v(tempc)
+set tempcv = $&tempv
+
+* TRANSFER PHASE, HIGH RANGE, SIGNAL BRANCH TRACKING
+alter VS0 dc = $gate0v
+alter VS0B dc = $vddv
+alter VS01 dc = $gate1v
+alter VS01B dc = $vddv
+alter VROW dc = $vddv
+set ibalv = $leakv
+repeat 6
+  alter IBAL dc = $ibalv
+  op
+  let err = v(intout) - v(bus)
+  set errv = $&err
+  let nudge = $ibalv + 1e-14
+  set nudgev = $&nudge
+  alter IBAL dc = $nudgev
+  op
+  let slope = (v(intout) - v(bus) - $errv)/1e-14
+  let next = $ibalv
+  if abs(slope) gt 1e9
+    let next = $ibalv - $errv/slope
+  end
+  set ibalv = $&next
+end
+alter IBAL dc = $ibalv
+op
+let okpoint = (abs(v(intout) - 1.0) lt 0.02) & (abs(v(bus) - 1.0) lt 0.02) & (abs(v(scout) - v(vref2)) lt 0.02)
+set okv = $&okpoint
+let opint = v(intout)
+let opbus = v(bus)
+let opsc = v(scout)
+echo "op_int_v = $&opint"
+echo "op_bus_v = $&opbus"
+echo "op_sc_v = $&opsc"
+
+* CONVERSION GAIN: charge into the photodiode node at 10 kHz
+alter IPH acmag = 1
+ac lin 1 10k 10k
+let gainve = abs(v(scout))*2*pi*1e4*1.602176634e-19
+set gainv = $&gainve
+let gainuv = gainve*1e6
+echo "gain_uv_per_e = $&gainuv"
+alter IPH acmag = 0
+
+* LOOP TIME CONSTANT: closed-loop corner of the noise gain
+alter VREF acmag = 1
+ac dec 50 100 100meg
+let ngain = abs(v(intout))
+let nglow = ngain[10]
+let ngcut = nglow/sqrt(2)
+meas ac fcut when ngain=ngcut fall=1
+let tau = 1/(2*pi*fcut)
+set tauv = $&tau
+let cin = (nglow - 1)*$c1v
+set cinv = $&cin
+let tauus = tau*1e6
+echo "tau_high_us = $&tauus"
+
+* OUTPUT NOISE AT THE NODE THE HOLD CAPACITORS SAMPLE
+noise v(scout) VREF dec 20 1 1g
+setplot noise1
+write noise.raw onoise_spectrum
+
+echo "interval_s = 10.25e-6" > noise.params
+echo "gain_v_per_e = $gainv" >> noise.params
+echo "temp_c = $tempcv" >> noise.params
+echo "hold_cap_f = 1e-12" >> noise.params
+echo "follower_load_f = 5e-12" >> noise.params
+echo "c_in_f = $cinv" >> noise.params
+echo "s0_dt_s = 4.25e-6" >> noise.params
+echo "tau_s = $tauv" >> noise.params
+echo "vref2_cap_f = 200e-15" >> noise.params
+echo "vref2_gain = 3" >> noise.params
+* 100 Gohm off switch against 200 fF, a floor for the real switch's droop
+echo "vref2_droop_s = 0.02" >> noise.params
+echo "op_ok = $okv" >> noise.params
+.endc
+.end

@@ -1,0 +1,112 @@
+colamp_seq through d_cosim at the logic supply
+
+* SUPPLIES
+Vdd vdd 0 {vdd}
+Vddd vddd 0 {vddd}
+Vss vss 0 0
+
+* BENCH SIGNALS
+* The first read starts at the clock's second rising edge (375 ns). range and track change 12 us into it.
+Vclk clk_src 0 PULSE(0 {vddd} 125n 0.5n 0.5n 124.5n 250n)
+Vrst rst_src 0 PWL(0 0 100n 0 101n {vddd})
+Vrun run_src 0 PWL(0 0 300n 0 301n {vddd})
+Vrange range_src 0 PWL(0 0 12.4u 0 12.401u {vddd})
+Vtrack track_src 0 PWL(0 0 12.4u 0 12.401u {vddd})
+Rclk clk_src clk_r 1k
+Rrst rst_src rst_r 1k
+Rrun run_src run_r 1k
+Rrange range_src range_r 1k
+Rtrack track_src track_r 1k
+Xbuf_clk clk clk_r vddd vss sg13g2_buf_2
+Xbuf_rst rst_n rst_r vddd vss sg13g2_buf_2
+Xbuf_run run run_r vddd vss sg13g2_buf_2
+Xbuf_range range range_r vddd vss sg13g2_buf_2
+Xbuf_track track track_r vddd vss sg13g2_buf_2
+
+* SEQUENCER
+.include $ROOT/benches/seqdrv.spice
+Xseq clk rst_n run range track s0 s01 s1 shr shs mc vddd vss colamp_seqdrv
+
+* LEVEL SHIFTERS AS LOAD
+* Each phase drives its own shifter, whose outputs carry about 30 fF of switch gates.
+Xshift_s0 s0 s0_hv s0_hvb vddd vdd vss colamp_lshift
+Cload_s0 s0_hv vss 30f
+Cloadb_s0 s0_hvb vss 30f
+Xshift_s01 s01 s01_hv s01_hvb vddd vdd vss colamp_lshift
+Cload_s01 s01_hv vss 30f
+Cloadb_s01 s01_hvb vss 30f
+Xshift_s1 s1 s1_hv s1_hvb vddd vdd vss colamp_lshift
+Cload_s1 s1_hv vss 30f
+Cloadb_s1 s1_hvb vss 30f
+Xshift_shr shr shr_hv shr_hvb vddd vdd vss colamp_lshift
+Cload_shr shr_hv vss 30f
+Cloadb_shr shr_hvb vss 30f
+Xshift_shs shs shs_hv shs_hvb vddd vdd vss colamp_lshift
+Cload_shs shs_hv vss 30f
+Cloadb_shs shs_hvb vss 30f
+Xshift_mc mc mc_hv mc_hvb vddd vdd vss colamp_lshift
+Cload_mc mc_hv vss 30f
+Cloadb_mc mc_hvb vss 30f
+
+.csparam vdddc={vddd}
+
+.control
+save v(clk) v(s0) v(s01) v(s1) v(shr) v(shs) v(mc)
+tran 1n 49.5u
+
+* READ START
+let half = 0.5*$&vdddc
+meas tran tstart when v(clk)=$&half rise=2
+let from_start = tstart + 10n
+let to_end = tstart + 23.95u
+
+* FIRST READ
+meas tran s0_fall when v(s0)=$&half fall=1 td=$&from_start
+meas tran s01_fall when v(s01)=$&half fall=1 td=$&from_start
+meas tran shr_rise when v(shr)=$&half rise=1 td=$&from_start
+meas tran shr_fall when v(shr)=$&half fall=1 td=$&from_start
+meas tran s1_rise when v(s1)=$&half rise=1 td=$&from_start
+meas tran s1_fall when v(s1)=$&half fall=1 td=$&from_start
+meas tran shs_rise when v(shs)=$&half rise=1 td=$&from_start
+meas tran shs_fall when v(shs)=$&half fall=1 td=$&from_start
+let s0_fall_us = 1e6*(s0_fall - tstart)
+let s01_fall_us = 1e6*(s01_fall - tstart)
+let shr_rise_us = 1e6*(shr_rise - tstart)
+let shr_fall_us = 1e6*(shr_fall - tstart)
+let s1_rise_us = 1e6*(s1_rise - tstart)
+let s1_fall_us = 1e6*(s1_fall - tstart)
+let shs_rise_us = 1e6*(shs_rise - tstart)
+let shs_fall_us = 1e6*(shs_fall - tstart)
+echo "s0_fall_us = $&s0_fall_us"
+echo "s01_fall_us = $&s01_fall_us"
+echo "shr_rise_us = $&shr_rise_us"
+echo "shr_fall_us = $&shr_fall_us"
+echo "s1_rise_us = $&s1_rise_us"
+echo "s1_fall_us = $&s1_fall_us"
+echo "shs_rise_us = $&shs_rise_us"
+echo "shs_fall_us = $&shs_fall_us"
+
+* MC DURING THE FIRST READ
+* Edges are counted on the thresholded waveform, so a read with no edge gives 0 and no failed measure.
+let mc_high = v(mc) gt $&half
+let window = (time gt $&from_start) and (time lt $&to_end)
+let points = length(time)
+let later = mc_high[1,points-1]
+let earlier = mc_high[0,points-2]
+let inside = window[1,points-1]
+let edges = abs(later - earlier)*inside
+let mc_midread_changes = floor(mean(edges)*length(edges) + 0.5)
+echo "mc_midread_changes = $&mc_midread_changes"
+
+* SECOND READ
+let second_from = tstart + 24.1u
+let second_to = tstart + 47.9u
+meas tran mc_average avg v(mc) from=$&second_from to=$&second_to
+let mc_next_read = floor(mc_average/$&vdddc + 0.5)
+echo "mc_next_read = $&mc_next_read"
+meas tran shs_track_fall when v(shs)=$&half fall=1 td=$&second_from
+let shs_track_fall_us = 1e6*(shs_track_fall - tstart - 24u)
+echo "shs_track_fall_us = $&shs_track_fall_us"
+.endc
+
+.end

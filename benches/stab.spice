@@ -1,0 +1,125 @@
+wisp-colamp stab: loop gain of both OTAs in every phase
+.include $ROOT/benches/linear.spice
+.csparam vddc={vdd}
+
+.control
+set vddv = $&vddc
+
+* SUBTHRESHOLD GATE LEVELS
+dc VREPG0 0 1.8 2m
+meas dc gate0 when i(VREPD0)=-5e-14 cross=1
+set gate0v = $&gate0
+dc VREPG1 0 2.3 2m
+meas dc gate1 when i(VREPD1)=-5e-14 cross=1
+set gate1v = $&gate1
+
+* LEAKAGE IN RESET
+op
+let leak = i(v.xpix.vleak)
+set leakv = $&leak
+let leakpa = leak*1e12
+echo "bus_leak_pa = $&leakpa"
+
+* PHASES: RESET, HIGH RANGE, LOW RANGE (OTA1), AUTOZERO, AMPLIFY (OTA2)
+foreach phase 0 1 2 3 4
+  set integrating = 0
+  if ($phase = 1) | ($phase = 2) | ($phase = 4)
+    set integrating = 1
+    alter VS0 dc = $gate0v
+    alter VS0B dc = $vddv
+    alter VS01 dc = $gate1v
+    alter VS01B dc = $vddv
+    alter VROW dc = $vddv
+  else
+    alter VS0 dc = $vddv
+    alter VS0B dc = 0
+    alter VS01 dc = $vddv
+    alter VS01B dc = 0
+    alter VROW dc = 0
+  end
+  if $phase = 2
+    alter VMC dc = $vddv
+    alter VMCB dc = 0
+  else
+    alter VMC dc = 0
+    alter VMCB dc = $vddv
+  end
+
+  * balance the bus leakage so OTA1 sits at its level
+  set ibalv = 0
+  if $integrating = 1
+    set ibalv = $leakv
+    repeat 6
+      alter IBAL dc = $ibalv
+      op
+      let err = v(intout) - v(bus)
+      set errv = $&err
+      let nudge = $ibalv + 1e-14
+      set nudgev = $&nudge
+      alter IBAL dc = $nudgev
+      op
+      let slope = (v(intout) - v(bus) - $errv)/1e-14
+      let next = $ibalv
+      if abs(slope) gt 1e9
+        let next = $ibalv - $errv/slope
+      end
+      set ibalv = $&next
+    end
+  end
+  alter IBAL dc = $ibalv
+  op
+  let okpoint = (abs(v(intout) - 1.0) lt 0.02) & (abs(v(bus) - 1.0) lt 0.02) & (abs(v(scout) - v(vref2)) lt 0.02)
+  set okv = $&okpoint
+  let opint = v(intout)
+  let opbus = v(bus)
+  let opsc = v(scout)
+  echo "op_int_v = $&opint"
+  echo "op_bus_v = $&opbus"
+  echo "op_sc_v = $&opsc"
+
+  * Tian probe: voltage run, then current run
+  if $phase lt 3
+    alter VINJ1 acmag = 1
+    alter IINJ1 acmag = 0
+    ac dec 20 10 1g
+    let tv = -v(ota1out)/v(intout)
+    set first = $curplot
+    alter VINJ1 acmag = 0
+    alter IINJ1 acmag = 1
+    ac dec 20 10 1g
+    let ib = i(VINJ1)
+    alter IINJ1 acmag = 0
+  else
+    alter VINJ2 acmag = 1
+    alter IINJ2 acmag = 0
+    ac dec 20 10 1g
+    let tv = -v(ota2out)/v(scout)
+    set first = $curplot
+    alter VINJ2 acmag = 0
+    alter IINJ2 acmag = 1
+    ac dec 20 10 1g
+    let ib = i(VINJ2)
+    alter IINJ2 acmag = 0
+  end
+  let tv = {$first}.tv
+  let ti = ib/(1 - ib)
+  let loop = (tv*ti - 1)/(tv + ti + 2)
+  let loopdb = db(loop)
+  let loopph = 180/pi*cph(loop)
+  meas ac fcross when loopdb=0 fall=1
+  meas ac phcross find loopph at=fcross
+  let pm = 180 + phcross
+  let fmhz = fcross/1e6
+  if $okv = 1
+    echo "pm_deg = $&pm"
+  else
+    echo "phase $phase: operating point off its level, no phase margin printed"
+  end
+  echo "crossover_mhz = $&fmhz"
+  if $phase = 1
+    let tauus = 1/(2*pi*fcross)*1e6
+    echo "tau_high_us = $&tauus"
+  end
+end
+.endc
+.end

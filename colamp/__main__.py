@@ -1,0 +1,5 @@
+import sys
+
+from colamp.post import main
+
+sys.exit(main())

@@ -1,0 +1,86 @@
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+from colamp import ColampError
+from colamp.cds import load_reads, offset_figures, ratio_figures, read_figures, settle_figures
+from colamp.linearity import inl_figures
+from colamp.noise import noise_figures
+from colamp.params import read_params
+from colamp.rawfile import find_plot, read_raw
+
+TRANSIENT = ("time", "v(outr)", "v(outs)")
+
+
+def _reads(measure):
+    def run(plots, params, raw_path):
+        plot = find_plot(plots, TRANSIENT, raw_path)
+        return measure(load_reads(plot, params))
+    return run
+
+
+def _inl(plots, params, raw_path):
+    plot = find_plot(plots, TRANSIENT, raw_path)
+    return inl_figures(load_reads(plot, params), params.positive("full_scale_v"))
+
+
+def _settle(plots, params, raw_path):
+    return settle_figures(find_plot(plots, ("time", "v(outs)"), raw_path), params)
+
+
+def _noise(plots, params, raw_path):
+    return noise_figures(find_plot(plots, ("frequency", "onoise_spectrum"), raw_path), params)
+
+
+MEASURES = {
+    "read": _reads(read_figures),
+    "ratio": _reads(ratio_figures),
+    "offset": _reads(offset_figures),
+    "inl": _inl,
+    "settle": _settle,
+    "noise": _noise,
+}
+
+
+def figures_for(bench, folder):
+    params_path = Path(folder) / f"{bench}.params"
+    raw_path = Path(folder) / f"{bench}.raw"
+    params = read_params(params_path)
+    plots = read_raw(raw_path)
+    figures = MEASURES[bench](plots, params, raw_path)
+    for name, value in figures:
+        if not math.isfinite(value):
+            raise ColampError(f"{name} is not finite")
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m colamp.post")
+    parser.add_argument("bench", choices=sorted(MEASURES))
+    parser.add_argument("--dir", help="run folder, in place of $SIGNOFF_DIR")
+    options = parser.parse_args(argv)
+
+    folder = options.dir or os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print(f"colamp.post {options.bench}: neither --dir nor SIGNOFF_DIR is set", file=sys.stderr)
+        return 1
+
+    # Every figure is computed before any is printed, so a failure prints none.
+    try:
+        figures = figures_for(options.bench, folder)
+    except ColampError as error:
+        print(f"colamp.post {options.bench}: {error}", file=sys.stderr)
+        return 1
+    except Exception as error:
+        print(f"colamp.post {options.bench}: internal error {type(error).__name__}: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures:
+        print(f"{name} = {value:.10g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
