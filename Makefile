@@ -1,6 +1,8 @@
 BUILD := build
+PYTHON ?= python3
+CONFIG := signoff/colamp.toml
 
-.PHONY: build clean
+.PHONY: build typ test signoff clean
 
 build: $(BUILD)/seq/colamp_seq.vvp
 
@@ -9,5 +11,14 @@ $(BUILD)/seq/colamp_seq.vvp: rtl/colamp_seq.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -Wall -o $@ $<
 
+typ: build
+	signoff sim $(CONFIG) read --corner tt
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	signoff run $(CONFIG)
+
 clean:
-	rm -rf $(BUILD)/seq
+	rm -rf $(BUILD)

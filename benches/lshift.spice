@@ -1,6 +1,7 @@
 colamp_lshift delay and static current
 
 * SUPPLIES
+* The driving cell has its own supply, so Vddd and Vdd carry the shifter's current alone.
 Vdd vdd 0 {vdd}
 Vddd vddd 0 {vddd}
 Vlogic vlogic 0 {vddd}

@@ -1,15 +1,16 @@
 colamp_rowdrv edges and static current
 
 * SUPPLIES
+* The row driver has its own supply, so its static current is measured alone.
 Vdd vdd 0 {vdd}
 Vddrow vddrow 0 {vdd}
 Vddd vddd 0 {vddd}
 Vss vss 0 0
 
-* BIAS DIODE
-* The bias cell's vbn diode, fed 2 uA as the bench's own bias current would.
-Ibias vdd vbn 2u
-Xdiode vbn vbn vss vss sg13_hv_nmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+* BIAS
+Ibias vdd ibias 2u
+Vref vref 0 1.0
+Xbias ibias vref vref2 vbp1 vbp2 vbpf vbn vdd vss colamp_bias
 
 * STIMULUS
 Vstim stim 0 PULSE(0 {vddd} 0.5u 0.5n 0.5n 3u 6u)

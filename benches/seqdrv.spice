@@ -18,13 +18,16 @@ Awake_range [range_a wake_d] range_d seq_wake
 Awake_track [track_a wake_d] track_d seq_wake
 
 * SEQUENCER IN ICARUS
-* signoff links this path into the run folder, because ngspice lowers the case of sim_args.
-.model seq_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq/colamp_seq.vvp"] delay=0.2n
+* The compiled image is found through $ROOT, which signoff also replaces in included files.
+* signoff links it into the run folder, because ngspice lowers the case of sim_args.
+* The 0.3 ns delay is the clock to output time of sg13g2_dfrbp_1 at typical.
+.model seq_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq/colamp_seq.vvp"] delay=0.3n
 Alogic [clk_d rst_n_d run_d range_d track_d] [s0_d s01_d s1_d shr_d shs_d mc_d] seq_logic
 
 * OUTPUT LEVELS
-* Edges of 0.3 ns stand for a flip-flop output at 1.2 V into one buffer input, so the buffers see a real slope.
-.model seq_level dac_bridge out_low=0 out_high={vddd} out_undef={0.5*vddd} t_rise=0.3n t_fall=0.3n
+* Edges of 0.2 ns match a sg13g2_dfrbp_1 output into about 20 fF of route (0.15 to 0.23 ns, 10 to 90 %),
+* so the buffers switch on a real slope and not on the 1 ns default.
+.model seq_level dac_bridge out_low=0 out_high={vddd} out_undef={0.5*vddd} t_rise=0.2n t_fall=0.2n
 Alevel [s0_d s01_d s1_d shr_d shs_d mc_d] [s0_q s01_q s1_q shr_q shs_q mc_q] seq_level
 
 * OUTPUT BUFFERS

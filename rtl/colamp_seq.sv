@@ -1,4 +1,4 @@
-// Read sequencer of the column channel: every switch phase from one 4 MHz clock.
+// Read sequencer that derives every switch phase of the column channel from one clock.
 
 `timescale 1ns / 1ps
 
