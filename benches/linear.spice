@@ -29,9 +29,9 @@ VSHS shssrc 0 {vdd}
 RSHS shssrc shsh 1k
 VSHSB shsbsrc 0 0
 RSHSB shsbsrc shshb 1k
-VSHR shrsrc 0 0
+VSHR shrsrc 0 {vdd}
 RSHR shrsrc shrh 1k
-VSHRB shrbsrc 0 {vdd}
+VSHRB shrbsrc 0 0
 RSHRB shrbsrc shrhb 1k
 
 * INTEGRATOR, LOOP BROKEN AT THE OTA OUTPUT

@@ -13,17 +13,12 @@ set vddv = $&vddc
 set c1v = $&c1f
 
 * SUBTHRESHOLD GATE LEVELS
-dc VREPG0 0 1.8 2m
+dc VREPG0 0.8 1.8 5m
 meas dc gate0 when i(VREPD0)=-5e-14 cross=1
 set gate0v = $&gate0
-dc VREPG1 0 2.3 2m
+dc VREPG1 1.3 2.3 5m
 meas dc gate1 when i(VREPD1)=-5e-14 cross=1
 set gate1v = $&gate1
-
-* LEAKAGE IN RESET
-op
-let leak = i(v.xpix.vleak)
-set leakv = $&leak
 let tempv = v(tempc)
 set tempcv = $&tempv
 
@@ -33,22 +28,27 @@ alter VS0B dc = $vddv
 alter VS01 dc = $gate1v
 alter VS01B dc = $vddv
 alter VROW dc = $vddv
-set ibalv = $leakv
-repeat 6
+alter VSHR dc = $gate1v
+alter VSHRB dc = $vddv
+
+* Bisect the balance current until OTA1's output sits within 5 mV of the bus.
+set lowv = 0
+set highv = 1e-10
+set ibalv = 0
+repeat 18
+  let mid = ($lowv + $highv)/2
+  set ibalv = $&mid
   alter IBAL dc = $ibalv
   op
   let err = v(intout) - v(bus)
-  set errv = $&err
-  let nudge = $ibalv + 1e-14
-  set nudgev = $&nudge
-  alter IBAL dc = $nudgev
-  op
-  let slope = (v(intout) - v(bus) - $errv)/1e-14
-  let next = $ibalv
-  if abs(slope) gt 1e9
-    let next = $ibalv - $errv/slope
+  if abs(err) lt 0.005
+    break
   end
-  set ibalv = $&next
+  if err gt 0
+    set lowv = $ibalv
+  else
+    set highv = $ibalv
+  end
 end
 alter IBAL dc = $ibalv
 op

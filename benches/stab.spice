@@ -6,19 +6,14 @@ wisp-colamp stab: loop gain of both OTAs in every phase
 set vddv = $&vddc
 
 * SUBTHRESHOLD GATE LEVELS
-dc VREPG0 0 1.8 2m
+dc VREPG0 0.8 1.8 5m
 meas dc gate0 when i(VREPD0)=-5e-14 cross=1
 set gate0v = $&gate0
-dc VREPG1 0 2.3 2m
+dc VREPG1 1.3 2.3 5m
 meas dc gate1 when i(VREPD1)=-5e-14 cross=1
 set gate1v = $&gate1
-
-* LEAKAGE IN RESET
-op
-let leak = i(v.xpix.vleak)
-set leakv = $&leak
-let leakpa = leak*1e12
-echo "bus_leak_pa = $&leakpa"
+alter VSHR dc = $gate1v
+alter VSHRB dc = $vddv
 
 * PHASES: RESET, HIGH RANGE, LOW RANGE (OTA1), AUTOZERO, AMPLIFY (OTA2)
 foreach phase 0 1 2 3 4
@@ -30,12 +25,16 @@ foreach phase 0 1 2 3 4
     alter VS01 dc = $gate1v
     alter VS01B dc = $vddv
     alter VROW dc = $vddv
+    alter VSHS dc = $vddv
+    alter VSHSB dc = 0
   else
     alter VS0 dc = $vddv
     alter VS0B dc = 0
     alter VS01 dc = $vddv
     alter VS01B dc = 0
     alter VROW dc = 0
+    alter VSHS dc = $gate1v
+    alter VSHSB dc = $vddv
   end
   if $phase = 2
     alter VMC dc = $vddv
@@ -45,25 +44,25 @@ foreach phase 0 1 2 3 4
     alter VMCB dc = $vddv
   end
 
-  * balance the bus leakage so OTA1 sits at its level
+  * Bisect the balance current until OTA1's output sits within 5 mV of the bus.
   set ibalv = 0
   if $integrating = 1
-    set ibalv = $leakv
-    repeat 6
+    set lowv = 0
+    set highv = 1e-10
+    repeat 18
+      let mid = ($lowv + $highv)/2
+      set ibalv = $&mid
       alter IBAL dc = $ibalv
       op
       let err = v(intout) - v(bus)
-      set errv = $&err
-      let nudge = $ibalv + 1e-14
-      set nudgev = $&nudge
-      alter IBAL dc = $nudgev
-      op
-      let slope = (v(intout) - v(bus) - $errv)/1e-14
-      let next = $ibalv
-      if abs(slope) gt 1e9
-        let next = $ibalv - $errv/slope
+      if abs(err) lt 0.005
+        break
       end
-      set ibalv = $&next
+      if err gt 0
+        set lowv = $ibalv
+      else
+        set highv = $ibalv
+      end
     end
   end
   alter IBAL dc = $ibalv

@@ -143,12 +143,22 @@ def ratio_figures(reads):
 
 
 def offset_figures(reads):
-    figures = []
+    """Each dark read's offset, then the largest in magnitude as the one figure a mismatch run needs."""
+    offsets = []
     for read in _measured(reads):
         if read.charge_c != 0:
             raise MeasureError(f"read {read.index}: an offset read must have no charge, "
                                f"has {read.charge_c:g} C")
-        figures.append(("offset_mv", read.cds_v * 1e3))
+        offsets.append((read.range_code, read.cds_v * 1e3))
+    if not offsets:
+        raise MeasureError("no measured dark read")
+
+    figures = []
+    for range_code, value in offsets:
+        name = "offset_high_mv" if range_code == HIGH_RANGE else "offset_low_mv"
+        figures.append((name, value))
+    worst = max(offsets, key=lambda item: abs(item[1]))[1]
+    figures.append(("offset_mv", worst))
     return figures
 
 

@@ -152,9 +152,16 @@ def test_ratio_wrong_sign_fails():
 
 def test_offset_of_dark_reads():
     reads = measure([0.0, 0.0, 0.0, 0.0], RANGES, ROLES, [0.0, 3.2e-3, 0.0, -1.5e-3])
-    figures = offset_figures(reads)
-    assert [name for name, _ in figures] == ["offset_mv", "offset_mv"]
-    assert [value for _, value in figures] == pytest.approx([3.2, -1.5], abs=1e-9)
+    figures = dict(offset_figures(reads))
+    assert figures["offset_mv"] == pytest.approx(3.2, abs=1e-9)
+    assert sorted([figures["offset_high_mv"], figures["offset_low_mv"]]) == pytest.approx([-1.5, 3.2], abs=1e-9)
+
+
+def test_offset_worst_in_both_orders():
+    first = dict(offset_figures(measure([0.0] * 4, RANGES, ROLES, [0.0, 1.1e-3, 0.0, -4.2e-3])))
+    second = dict(offset_figures(measure([0.0] * 4, RANGES, ROLES, [0.0, -4.2e-3, 0.0, 1.1e-3])))
+    assert first["offset_mv"] == pytest.approx(-4.2, abs=1e-9)
+    assert second["offset_mv"] == pytest.approx(-4.2, abs=1e-9)
 
 
 def test_offset_refuses_charge():

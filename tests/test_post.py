@@ -76,7 +76,8 @@ def test_other_read_benches(tmp_path):
 
     read_case(tmp_path, "offset", volts=[0.0, 2.5e-3, 0.0, -0.8e-3], charges=[0.0] * 4)
     result, figures = post("offset", tmp_path)
-    assert figures == [("offset_mv", pytest.approx(2.5)), ("offset_mv", pytest.approx(-0.8))]
+    assert [name for name, _ in figures] == ["offset_high_mv", "offset_low_mv", "offset_mv"]
+    assert [value for _, value in figures] == [pytest.approx(2.5), pytest.approx(-0.8), pytest.approx(2.5)]
 
     charges = [0.0, 0.0, 12e-15, 25e-15, 37e-15, 50e-15]
     volts = [ideal_volts(q, 1) for q in charges]
