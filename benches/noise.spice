@@ -84,15 +84,16 @@ set cinv = $&cin
 let tauus = tau*1e6
 echo "tau_high_us = $&tauus"
 
-* OUTPUT NOISE AT THE NODE THE HOLD CAPACITORS SAMPLE
-noise v(scout) VREF dec 20 1 1g
-setplot noise1
+* OUTPUT NOISE ON THE TRACKING HOLD CAPACITOR
+noise v(holds) VREF dec 20 1 1g
+setplot previous
 write noise.raw onoise_spectrum
 
 echo "interval_s = 10.25e-6" > noise.params
 echo "gain_v_per_e = $gainv" >> noise.params
 echo "temp_c = $tempcv" >> noise.params
 echo "hold_cap_f = 1e-12" >> noise.params
+echo "hold_in_spectrum = 1" >> noise.params
 echo "follower_load_f = 5e-12" >> noise.params
 echo "c_in_f = $cinv" >> noise.params
 echo "s0_dt_s = 4.25e-6" >> noise.params

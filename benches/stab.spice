@@ -15,6 +15,10 @@ set gate1v = $&gate1
 alter VSHR dc = $gate1v
 alter VSHRB dc = $vddv
 
+* The first balance searches 0 to 100 pA, the later ones 2 pA either side of the last.
+set ibalkeep = 5e-11
+set ibalspan = 5e-11
+
 * PHASES: RESET, HIGH RANGE, LOW RANGE (OTA1), AUTOZERO, AMPLIFY (OTA2)
 foreach phase 0 1 2 3 4
   set integrating = 0
@@ -47,8 +51,10 @@ foreach phase 0 1 2 3 4
   * Bisect the balance current until OTA1's output sits within 5 mV of the bus.
   set ibalv = 0
   if $integrating = 1
-    set lowv = 0
-    set highv = 1e-10
+    let lower = $ibalkeep - $ibalspan
+    let upper = $ibalkeep + $ibalspan
+    set lowv = $&lower
+    set highv = $&upper
     repeat 18
       let mid = ($lowv + $highv)/2
       set ibalv = $&mid
@@ -69,6 +75,10 @@ foreach phase 0 1 2 3 4
   op
   let okpoint = (abs(v(intout) - 1.0) lt 0.02) & (abs(v(bus) - 1.0) lt 0.02) & (abs(v(scout) - v(vref2)) lt 0.02)
   set okv = $&okpoint
+  if ($integrating = 1) & ($okv = 1)
+    set ibalkeep = $ibalv
+    set ibalspan = 2e-12
+  end
   let opint = v(intout)
   let opbus = v(bus)
   let opsc = v(scout)

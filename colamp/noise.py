@@ -96,6 +96,9 @@ def noise_figures(plot, params):
     if temp_k <= 0:
         raise NoiseError(f"temp_c {params.scalar('temp_c'):g} is below absolute zero")
     hold_cap = params.positive("hold_cap_f")
+    hold_in_spectrum = params.scalar("hold_in_spectrum")
+    if hold_in_spectrum not in (0, 1):
+        raise NoiseError("hold_in_spectrum must be 0 or 1")
     follower_load = params.positive("follower_load_f")
     input_cap = params.positive("c_in_f")
     s0_delay = params.scalar("s0_dt_s")
@@ -124,9 +127,12 @@ def noise_figures(plot, params):
     # S0 residue is a charge at the integrator input, so it skips the conversion gain
     s0_charge = math.sqrt(BOLTZMANN * temp_k * input_cap) * math.exp(-s0_delay / loop_tau)
 
-    terms = [
-        ("noise_cds_e", math.sqrt(cds) / gain),
-        ("noise_hold_e", math.sqrt(hold) / gain),
+    # A spectrum taken on a tracking hold capacitor already holds its switch noise, and CDS of
+    # that node counts it twice, which is the two branches' kT/C.
+    terms = [("noise_cds_e", math.sqrt(cds) / gain)]
+    if hold_in_spectrum == 0:
+        terms.append(("noise_hold_e", math.sqrt(hold) / gain))
+    terms += [
         ("noise_follower_e", math.sqrt(follower) / gain),
         ("noise_s0_e", s0_charge / ELECTRON_CHARGE),
         ("noise_vref2_e", vref2_volts / gain),

@@ -89,6 +89,7 @@ PARAMS = {
     "gain_v_per_e": 12.8e-6,
     "temp_c": 85.0,
     "hold_cap_f": 1e-12,
+    "hold_in_spectrum": 0.0,
     "follower_load_f": 5e-12,
     "c_in_f": 0.75e-12,
     "s0_dt_s": 4.25e-6,
@@ -127,6 +128,14 @@ def test_noise_terms():
     assert result["read_noise_e"] == pytest.approx(total, rel=1e-12)
 
 
+def test_hold_term_left_to_the_spectrum():
+    separate, _ = figures()
+    inside, _ = figures(hold_in_spectrum=1.0)
+    assert "noise_hold_e" not in inside
+    without_hold = math.sqrt(separate["read_noise_e"] ** 2 - separate["noise_hold_e"] ** 2)
+    assert inside["read_noise_e"] == pytest.approx(without_hold, rel=1e-12)
+
+
 def test_s0_residue_ignores_gain():
     base, _ = figures()
     doubled, _ = figures(gain_v_per_e=2 * PARAMS["gain_v_per_e"])
@@ -135,7 +144,7 @@ def test_s0_residue_ignores_gain():
 
 
 @pytest.mark.parametrize("change", [{"op_ok": 0.0}, {"gain_v_per_e": -12.8e-6}, {"tau_s": 0.0},
-                                    {"temp_c": -300.0}])
+                                    {"temp_c": -300.0}, {"hold_in_spectrum": 0.5}])
 def test_noise_refusals(change):
     with pytest.raises(ColampError):
         figures(**change)

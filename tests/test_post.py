@@ -101,7 +101,7 @@ def test_settle_and_noise(tmp_path):
     write_raw(tmp_path / "noise.raw", [("Noise Spectral Density Curves",
                                         {"frequency": frequency, "onoise_spectrum": density})])
     params = {"interval_s": 10.25e-6, "gain_v_per_e": 12.8e-6, "temp_c": 85.0, "hold_cap_f": 1e-12,
-              "follower_load_f": 5e-12, "c_in_f": 0.75e-12, "s0_dt_s": 4.25e-6, "tau_s": 0.6e-6,
+              "hold_in_spectrum": 0, "follower_load_f": 5e-12, "c_in_f": 0.75e-12, "s0_dt_s": 4.25e-6, "tau_s": 0.6e-6,
               "vref2_cap_f": 200e-15, "vref2_gain": 3.0, "vref2_droop_s": 1e-3, "op_ok": 1}
     write_params(tmp_path / "noise.params", params)
     result, figures = post("noise", tmp_path)
