@@ -17,7 +17,7 @@ IPH pd 0 pwl(0 0 14u 0 14.01u 0.5n 19u 0.5n 19.01u 0
 
 .control
 save v(outr) v(outs) v(s0)
-tran 10n 168.5u
+tran 10n 168.5u uic
 meas tran fall1 when v(s0)=0.5 fall=1
 meas tran fall2 when v(s0)=0.5 fall=2
 meas tran fall3 when v(s0)=0.5 fall=3

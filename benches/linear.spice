@@ -58,8 +58,17 @@ XPIX bus row pd 0 colamp_pixelbus
 IPH pd 0 dc 0 ac 0
 
 * LEAKAGE BALANCE
-* Cancels the bus leakage at DC so the linearised integrator sits at its level.
+* A copy of the 63 off pixels on its own 1.0 V source measures the bus leakage, and IBAL returns
+* that current to the bus so the linearised integrator sits at its level.
 IBAL 0 bus dc 0
+VLEAKCOPY leakcopy 0 1.0
+XLEAKCOPY1 leakcopy 0 colamp_offpixels9
+XLEAKCOPY2 leakcopy 0 colamp_offpixels9
+XLEAKCOPY3 leakcopy 0 colamp_offpixels9
+XLEAKCOPY4 leakcopy 0 colamp_offpixels9
+XLEAKCOPY5 leakcopy 0 colamp_offpixels9
+XLEAKCOPY6 leakcopy 0 colamp_offpixels9
+XLEAKCOPY7 leakcopy 0 colamp_offpixels9
 
 * SUBTHRESHOLD REPLICAS
 * Same devices as S0 and S01 with 10 mV across; their gate level sets about 200 Gohm.

@@ -22,6 +22,12 @@ set gate1v = $&gate1
 let tempv = v(tempc)
 set tempcv = $&tempv
 
+* BUS LEAKAGE RETURNED
+op
+let leak = -i(VLEAKCOPY)
+set leakv = $&leak
+alter IBAL dc = $leakv
+
 * TRANSFER PHASE, HIGH RANGE, SIGNAL BRANCH TRACKING
 alter VS0 dc = $gate0v
 alter VS0B dc = $vddv
@@ -31,26 +37,6 @@ alter VROW dc = $vddv
 alter VSHR dc = $gate1v
 alter VSHRB dc = $vddv
 
-* Bisect the balance current until OTA1's output sits within 5 mV of the bus.
-set lowv = 0
-set highv = 1e-10
-set ibalv = 0
-repeat 18
-  let mid = ($lowv + $highv)/2
-  set ibalv = $&mid
-  alter IBAL dc = $ibalv
-  op
-  let err = v(intout) - v(bus)
-  if abs(err) lt 0.005
-    break
-  end
-  if err gt 0
-    set lowv = $ibalv
-  else
-    set highv = $ibalv
-  end
-end
-alter IBAL dc = $ibalv
 op
 let okpoint = (abs(v(intout) - 1.0) lt 0.02) & (abs(v(bus) - 1.0) lt 0.02) & (abs(v(scout) - v(vref2)) lt 0.02)
 set okv = $&okpoint

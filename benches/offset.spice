@@ -12,7 +12,7 @@ IPH pd 0 0
 
 .control
 save v(outr) v(outs) v(s0)
-tran 10n 72.5u
+tran 10n 72.5u uic
 meas tran fall1 when v(s0)=0.5 fall=1
 meas tran fall2 when v(s0)=0.5 fall=2
 meas tran fall3 when v(s0)=0.5 fall=3

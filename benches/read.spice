@@ -13,7 +13,7 @@ IPH pd 0 pwl(0 0 14u 0 14.01u 2n 19u 2n 19.01u 0 38u 0 38.01u 8n 43u 8n 43.01u 0
 
 .control
 save v(outr) v(outs) v(s0)
-tran 10n 72.5u
+tran 10n 72.5u uic
 meas tran fall1 when v(s0)=0.5 fall=1
 meas tran fall2 when v(s0)=0.5 fall=2
 meas tran fall3 when v(s0)=0.5 fall=3

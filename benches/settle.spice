@@ -8,7 +8,7 @@ IPH pd 0 pwl(0 0 14u 0 14.01u 2.5n 19u 2.5n 19.01u 0)
 
 .control
 save v(outs) v(s0)
-tran 10n 48.4u
+tran 10n 48.4u uic
 meas tran fall2 when v(s0)=0.5 fall=2
 let start2 = fall2 - 3u
 let early = start2 + 17.5u

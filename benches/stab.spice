@@ -15,9 +15,13 @@ set gate1v = $&gate1
 alter VSHR dc = $gate1v
 alter VSHRB dc = $vddv
 
-* The first balance searches 0 to 100 pA, the later ones 2 pA either side of the last.
-set ibalkeep = 5e-11
-set ibalspan = 5e-11
+* BUS LEAKAGE
+op
+let leak = -i(VLEAKCOPY)
+set leakv = $&leak
+let leakpa = leak*1e12
+echo "bus_leak_pa = $&leakpa"
+alter IBAL dc = $leakv
 
 * PHASES: RESET, HIGH RANGE, LOW RANGE (OTA1), AUTOZERO, AMPLIFY (OTA2)
 foreach phase 0 1 2 3 4
@@ -48,37 +52,9 @@ foreach phase 0 1 2 3 4
     alter VMCB dc = $vddv
   end
 
-  * Bisect the balance current until OTA1's output sits within 5 mV of the bus.
-  set ibalv = 0
-  if $integrating = 1
-    let lower = $ibalkeep - $ibalspan
-    let upper = $ibalkeep + $ibalspan
-    set lowv = $&lower
-    set highv = $&upper
-    repeat 18
-      let mid = ($lowv + $highv)/2
-      set ibalv = $&mid
-      alter IBAL dc = $ibalv
-      op
-      let err = v(intout) - v(bus)
-      if abs(err) lt 0.005
-        break
-      end
-      if err gt 0
-        set lowv = $ibalv
-      else
-        set highv = $ibalv
-      end
-    end
-  end
-  alter IBAL dc = $ibalv
   op
   let okpoint = (abs(v(intout) - 1.0) lt 0.02) & (abs(v(bus) - 1.0) lt 0.02) & (abs(v(scout) - v(vref2)) lt 0.02)
   set okv = $&okpoint
-  if ($integrating = 1) & ($okv = 1)
-    set ibalkeep = $ibalv
-    set ibalspan = 2e-12
-  end
   let opint = v(intout)
   let opbus = v(bus)
   let opsc = v(scout)

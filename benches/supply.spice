@@ -7,7 +7,7 @@ IPH pd 0 pwl(0 0 14u 0 14.01u 2n 19u 2n 19.01u 0)
 
 .control
 save i(VDD) i(VDDD) v(s0)
-tran 10n 48.5u
+tran 10n 48.5u uic
 meas tran fall2 when v(s0)=0.5 fall=2
 let start2 = fall2 - 3u
 let stop2 = start2 + 24u
