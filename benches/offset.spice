@@ -11,7 +11,7 @@ IPH pd 0 0
 .csparam c2f={6*cunit}
 
 .control
-save v(outr) v(outs) v(s0)
+save v(outr) v(outs) v(s0) v(xch.intout)
 tran 10n 72.5u uic
 meas tran fall1 when v(s0)=0.5 fall=1
 meas tran fall2 when v(s0)=0.5 fall=2
@@ -19,6 +19,14 @@ meas tran fall3 when v(s0)=0.5 fall=3
 let start1 = fall1 - 3u
 let start2 = fall2 - 3u
 let start3 = fall3 - 3u
+
+* access transistor channel charge: integrator step when S1 rises in the dark high-range read
+let before = start2 + 7.4u
+let during = start2 + 10u
+meas tran intbefore find v(xch.intout) at=$&before
+meas tran intduring find v(xch.intout) at=$&during
+let chargefc = (intduring - intbefore)*c1f*1e15
+echo "s1_charge_fc = $&chargefc"
 echo "read_start_s = $&start1 $&start2 $&start3" > offset.params
 echo "read_range = 0 0 1" >> offset.params
 echo "read_charge_c = 0 0 0" >> offset.params
