@@ -1,6 +1,3 @@
-* BENCH PIXEL AND COLUMN BUS
-* Included by the channel benches. The photocurrent source is the deck's own, into node pd.
-
 .subckt colamp_offpixels9 bus vss
 XM1 bus vss vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XM2 bus vss vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.15p ad=0.15p ps=1.6u pd=1.6u
