@@ -2,7 +2,7 @@ BUILD := build
 PYTHON ?= python3
 CONFIG := signoff/colamp.toml
 
-.PHONY: build typ test signoff clean
+.PHONY: build typ test signoff seq-reset clean
 
 build: $(BUILD)/seq/colamp_seq.vvp
 
@@ -10,6 +10,13 @@ build: $(BUILD)/seq/colamp_seq.vvp
 $(BUILD)/seq/colamp_seq.vvp: rtl/colamp_seq.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -Wall -o $@ $<
+
+$(BUILD)/seq/colamp_seq_reset_tb.vvp: benches/colamp_seq_reset_tb.sv rtl/colamp_seq.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -Wall -o $@ $^
+
+seq-reset: $(BUILD)/seq/colamp_seq_reset_tb.vvp
+	vvp -n $<
 
 typ: build
 	signoff sim $(CONFIG) read --corner tt

@@ -32,7 +32,8 @@ Figures come from the schematic (no block is drawn yet) in the full sign-off run
 | noise_stretch | at most 100 e- | 97.0 e- (tt), 88.4 e- (fast) | tt, fast | stretch |
 | inl_stretch, low range | at most 0.3% | 0.017% | tt | stretch, met |
 | model_gain | within 1% | | | model not built |
-| seq_bench, seq_reset | 0 | | | not built |
+| seq_reset, unknown outputs after reset in Icarus | 0 | 0 of 833 samples | logic | met |
+| seq_bench | 0 failures | | | not built |
 | flow_slack, flow_violations | 0 ns slack, 0 violations | | | flow not run |
 
 The offset and settle misses at slow have one cause. The 63 off pixels leak 13.4 pA at 85 C, and that current integrates on C1 between the reset and signal samples. The noise and stability benches linearise the integrating phase with S0 and S01 held at about 200 Gohm, and at the ss corners ngspice does not solve that operating point, so those benches print no figure there.
@@ -53,6 +54,7 @@ Other figures measured for the next step, all from the schematic:
 ```
 make typ     # the whole channel at typical, both ranges, CDS output against 2Q/C
 make test    # pytest of the measurement package
+make seq-reset # reset test of the sequencer in Icarus
 make signoff # every bench at every corner, judged against the specification
 ```
 
@@ -73,6 +75,6 @@ make signoff # every bench at every corner, judged against the specification
 | rtl/colamp_seq.sv | the read sequencer |
 | benches/ | ngspice benches, the bench pixel and bus, the d_cosim wrapper of the sequencer |
 | colamp/ | raw-file reader, CDS, noise integral and linearity fit (`python3 -m colamp.post BENCH`) |
-| tests/ | pytest cases, the real ngspice raw files they read, and the planted faults |
+| tests/ | pytest cases, the real ngspice raw files they read, and the planted faults (a C3 unit left out, the mc reset left out) |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | design review cases and design failures |
