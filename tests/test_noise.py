@@ -1,5 +1,4 @@
 import math
-from pathlib import Path
 
 import numpy as np
 import pytest
@@ -59,8 +58,8 @@ def test_sweep_stopping_early_fails():
         cds_variance(frequency[flat], density[flat], INTERVAL)
 
 
-def test_real_rc_spectrum_gives_twice_ktc():
-    plot = find_plot(read_raw(Path(__file__).parent / "cases" / "rc_binary.raw"), ["onoise_spectrum"])
+def test_real_rc_spectrum_gives_twice_ktc(rc_raw):
+    plot = find_plot(read_raw(rc_raw / "rc_binary.raw"), ["onoise_spectrum"])
     corner = 1 / (2 * math.pi * 1e3 * 1e-9)
     expected = 2 * ktc_variance(300.15, 1e-9) * (1 - math.exp(-2 * math.pi * corner * INTERVAL))
     variance = cds_variance(plot.vector("frequency"), plot.vector("onoise_spectrum"), INTERVAL)

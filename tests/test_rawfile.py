@@ -1,5 +1,4 @@
 import math
-from pathlib import Path
 
 import numpy as np
 import pytest
@@ -7,7 +6,6 @@ import pytest
 from rawwrite import plot_bytes, write_raw
 from colamp.rawfile import RawFileError, find_plot, read_raw
 
-CASES = Path(__file__).parent / "cases"
 REAL_FILES = ["rc_binary.raw", "rc_ascii.raw"]
 BOLTZMANN = 1.380649e-23
 
@@ -15,8 +13,8 @@ BOLTZMANN = 1.380649e-23
 # REAL NGSPICE FILES
 
 @pytest.mark.parametrize("name", REAL_FILES)
-def test_real_file_plots(name):
-    plots = read_raw(CASES / name)
+def test_real_file_plots(rc_raw, name):
+    plots = read_raw(rc_raw / name)
     assert [plot.plotname for plot in plots] == [
         "Transient Analysis", "Noise Spectral Density Curves", "AC Analysis"]
     assert plots[0].names == ["time", "v(a)", "v(b)"]
@@ -40,17 +38,17 @@ def test_real_file_plots(name):
     assert ac.vector("v(b)")[0].imag < 0
 
 
-def test_binary_and_ascii_agree():
-    binary = read_raw(CASES / "rc_binary.raw")
-    ascii = read_raw(CASES / "rc_ascii.raw")
+def test_binary_and_ascii_agree(rc_raw):
+    binary = read_raw(rc_raw / "rc_binary.raw")
+    ascii = read_raw(rc_raw / "rc_ascii.raw")
     for left, right in zip(binary, ascii):
         assert left.names == right.names
         for name in left.names:
             np.testing.assert_allclose(left.vector(name), right.vector(name), rtol=1e-13, atol=1e-300)
 
 
-def test_node_name_aliases():
-    transient = read_raw(CASES / "rc_binary.raw")[0]
+def test_node_name_aliases(rc_raw):
+    transient = read_raw(rc_raw / "rc_binary.raw")[0]
     assert transient.vector("b") is transient.vector("v(b)")
     assert transient.vector("V(B)") is transient.vector("v(b)")
     with pytest.raises(RawFileError, match="no vector"):
@@ -94,9 +92,9 @@ def plot_boundaries(blob):
 
 
 @pytest.mark.parametrize("name", REAL_FILES)
-def test_every_cut_fails_or_drops_whole_plots(tmp_path, name):
-    blob = (CASES / name).read_bytes()
-    full = len(read_raw(CASES / name))
+def test_every_cut_fails_or_drops_whole_plots(rc_raw, tmp_path, name):
+    blob = (rc_raw / name).read_bytes()
+    full = len(read_raw(rc_raw / name))
     boundaries = plot_boundaries(blob)
     cuts = sorted(set(range(1, len(blob), 37)) | {len(blob) - 1, len(blob) - 2, len(blob) - 3}
                   | {blob.find(b"Binary:") + 8, blob.find(b"Values:") + 8, 40, 150})

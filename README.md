@@ -75,6 +75,6 @@ make signoff # every bench at every corner, judged against the specification
 | rtl/colamp_seq.sv | the read sequencer |
 | benches/ | ngspice benches, the bench pixel and bus, the d_cosim wrapper of the sequencer |
 | colamp/ | raw-file reader, CDS, noise integral and linearity fit (`python3 -m colamp.post BENCH`) |
-| tests/ | pytest cases, the real ngspice raw files they read, and the planted faults (a C3 unit left out, the mc reset left out) |
+| tests/ | pytest cases, the RC deck whose ngspice raw files the reader tests make at run time, and the planted faults (a C3 unit left out, the mc reset left out) |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | design review cases and design failures |
