@@ -12,34 +12,49 @@ RTEMP tempc 0 1meg
 set vddv = $&vddc
 set c1v = $&c1f
 
-* SUBTHRESHOLD GATE LEVELS
-dc VREPG0 0.8 1.8 5m
-meas dc gate0 when i(VREPD0)=-5e-14 cross=1
-set gate0v = $&gate0
-dc VREPG1 1.3 2.3 5m
-meas dc gate1 when i(VREPD1)=-5e-14 cross=1
-set gate1v = $&gate1
+* BUS LEAKAGE, EVERY SWITCH CLOSED
+op
 let tempv = v(tempc)
 set tempcv = $&tempv
-
-* BUS LEAKAGE RETURNED
-op
 let leak = -i(VLEAKCOPY)
 set leakv = $&leak
 alter IBAL dc = $leakv
 
+* SUBTHRESHOLD GATE LEVELS
+* Four levels from 100 to 290 Gohm at 10 mV. Newton's method lands on the linear operating point
+* for some of them and not for others, so each is tried in turn.
+dc VREPG0 0.8 1.8 5m
+meas dc s0a when i(VREPD0)=-1e-13 cross=1
+meas dc s0b when i(VREPD0)=-7e-14 cross=1
+meas dc s0c when i(VREPD0)=-5e-14 cross=1
+meas dc s0d when i(VREPD0)=-3.5e-14 cross=1
+set s0levels = ( $&s0a $&s0b $&s0c $&s0d )
+dc VREPG1 1.3 2.3 5m
+meas dc s01a when i(VREPD1)=-1e-13 cross=1
+meas dc s01b when i(VREPD1)=-7e-14 cross=1
+meas dc s01c when i(VREPD1)=-5e-14 cross=1
+meas dc s01d when i(VREPD1)=-3.5e-14 cross=1
+set s01levels = ( $&s01a $&s01b $&s01c $&s01d )
+
 * TRANSFER PHASE, HIGH RANGE, SIGNAL BRANCH TRACKING
-alter VS0 dc = $gate0v
 alter VS0B dc = $vddv
-alter VS01 dc = $gate1v
 alter VS01B dc = $vddv
 alter VROW dc = $vddv
-alter VSHR dc = $gate1v
+alter VSHR dc = $&s01c
 alter VSHRB dc = $vddv
-
-op
-let okpoint = (abs(v(intout) - 1.0) lt 0.02) & (abs(v(bus) - 1.0) lt 0.02) & (abs(v(scout) - v(vref2)) lt 0.02)
-set okv = $&okpoint
+set tryv = 0
+repeat 4
+  let nexttry = $tryv + 1
+  set tryv = $&nexttry
+  alter VS0 dc = $s0levels[$tryv]
+  alter VS01 dc = $s01levels[$tryv]
+  op
+  let okpoint = (abs(v(intout) - 1.0) lt 0.02) & (abs(v(bus) - 1.0) lt 0.02) & (abs(v(scout) - v(vref2)) lt 0.02)
+  set okv = $&okpoint
+  if $okv = 1
+    break
+  end
+end
 let opint = v(intout)
 let opbus = v(bus)
 let opsc = v(scout)

@@ -5,17 +5,7 @@ wisp-colamp stab: loop gain of both OTAs in every phase
 .control
 set vddv = $&vddc
 
-* SUBTHRESHOLD GATE LEVELS
-dc VREPG0 0.8 1.8 5m
-meas dc gate0 when i(VREPD0)=-5e-14 cross=1
-set gate0v = $&gate0
-dc VREPG1 1.3 2.3 5m
-meas dc gate1 when i(VREPD1)=-5e-14 cross=1
-set gate1v = $&gate1
-alter VSHR dc = $gate1v
-alter VSHRB dc = $vddv
-
-* BUS LEAKAGE
+* BUS LEAKAGE, EVERY SWITCH CLOSED
 op
 let leak = -i(VLEAKCOPY)
 set leakv = $&leak
@@ -23,26 +13,30 @@ let leakpa = leak*1e12
 echo "bus_leak_pa = $&leakpa"
 alter IBAL dc = $leakv
 
+* SUBTHRESHOLD GATE LEVELS
+* Four levels from 100 to 290 Gohm at 10 mV. Newton's method lands on the linear operating point
+* for some of them and not for others, so the integrating phases try each in turn.
+dc VREPG0 0.8 1.8 5m
+meas dc s0a when i(VREPD0)=-1e-13 cross=1
+meas dc s0b when i(VREPD0)=-7e-14 cross=1
+meas dc s0c when i(VREPD0)=-5e-14 cross=1
+meas dc s0d when i(VREPD0)=-3.5e-14 cross=1
+set s0levels = ( $&s0a $&s0b $&s0c $&s0d )
+dc VREPG1 1.3 2.3 5m
+meas dc s01a when i(VREPD1)=-1e-13 cross=1
+meas dc s01b when i(VREPD1)=-7e-14 cross=1
+meas dc s01c when i(VREPD1)=-5e-14 cross=1
+meas dc s01d when i(VREPD1)=-3.5e-14 cross=1
+set s01levels = ( $&s01a $&s01b $&s01c $&s01d )
+set holdopen = $&s01c
+alter VSHR dc = $holdopen
+alter VSHRB dc = $vddv
+
 * PHASES: RESET, HIGH RANGE, LOW RANGE (OTA1), AUTOZERO, AMPLIFY (OTA2)
 foreach phase 0 1 2 3 4
   set integrating = 0
   if ($phase = 1) | ($phase = 2) | ($phase = 4)
     set integrating = 1
-    alter VS0 dc = $gate0v
-    alter VS0B dc = $vddv
-    alter VS01 dc = $gate1v
-    alter VS01B dc = $vddv
-    alter VROW dc = $vddv
-    alter VSHS dc = $vddv
-    alter VSHSB dc = 0
-  else
-    alter VS0 dc = $vddv
-    alter VS0B dc = 0
-    alter VS01 dc = $vddv
-    alter VS01B dc = 0
-    alter VROW dc = 0
-    alter VSHS dc = $gate1v
-    alter VSHSB dc = $vddv
   end
   if $phase = 2
     alter VMC dc = $vddv
@@ -52,9 +46,37 @@ foreach phase 0 1 2 3 4
     alter VMCB dc = $vddv
   end
 
-  op
-  let okpoint = (abs(v(intout) - 1.0) lt 0.02) & (abs(v(bus) - 1.0) lt 0.02) & (abs(v(scout) - v(vref2)) lt 0.02)
-  set okv = $&okpoint
+  if $integrating = 1
+    alter VS0B dc = $vddv
+    alter VS01B dc = $vddv
+    alter VROW dc = $vddv
+    alter VSHS dc = $vddv
+    alter VSHSB dc = 0
+    set tryv = 0
+    repeat 4
+      let nexttry = $tryv + 1
+      set tryv = $&nexttry
+      alter VS0 dc = $s0levels[$tryv]
+      alter VS01 dc = $s01levels[$tryv]
+      op
+      let okpoint = (abs(v(intout) - 1.0) lt 0.02) & (abs(v(bus) - 1.0) lt 0.02) & (abs(v(scout) - v(vref2)) lt 0.02)
+      set okv = $&okpoint
+      if $okv = 1
+        break
+      end
+    end
+  else
+    alter VS0 dc = $vddv
+    alter VS0B dc = 0
+    alter VS01 dc = $vddv
+    alter VS01B dc = 0
+    alter VROW dc = 0
+    alter VSHS dc = $holdopen
+    alter VSHSB dc = $vddv
+    op
+    let okpoint = (abs(v(intout) - 1.0) lt 0.02) & (abs(v(bus) - 1.0) lt 0.02) & (abs(v(scout) - v(vref2)) lt 0.02)
+    set okv = $&okpoint
+  end
   let opint = v(intout)
   let opbus = v(bus)
   let opsc = v(scout)
@@ -97,14 +119,14 @@ foreach phase 0 1 2 3 4
   let fmhz = fcross/1e6
   if $okv = 1
     echo "pm_deg = $&pm"
+    if $phase = 1
+      let tauus = 1/(2*pi*fcross)*1e6
+      echo "tau_high_us = $&tauus"
+    end
   else
     echo "phase $phase: operating point off its level, no phase margin printed"
   end
   echo "crossover_mhz = $&fmhz"
-  if $phase = 1
-    let tauus = 1/(2*pi*fcross)*1e6
-    echo "tau_high_us = $&tauus"
-  end
 end
 .endc
 .end

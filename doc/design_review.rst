@@ -30,8 +30,8 @@ The plan of the channel was reviewed once before design work, by reviewers who h
    * - 4
      - Linearising the integrating phase with no DC feedback rails the operating point, so noise and phase margin come from a saturated circuit.
      - high
-     - The stab and noise benches hold S0, S01 and the open hold switch subthreshold (about 200 Gohm), return the measured bus leakage to the bus, print op_int_v, op_bus_v and op_sc_v, and print no pm_deg or read_noise_e when a point is more than 20 mV from its level.
-     - stab and noise benches. At the slow corner the integrating-phase operating point does not solve, so both benches print no figure there (listed in signoff/pending).
+     - The stab and noise benches hold S0, S01 and the open hold switch subthreshold (100 to 290 Gohm), return the bus leakage measured on a copy of the off pixels to the bus, print op_int_v, op_bus_v and op_sc_v, and print no pm_deg or read_noise_e when a point is more than 20 mV from its level.
+     - stab and noise benches. At the slow corner the integrating-phase operating point does not solve, so both benches print no figure there (listed in signoff/pending). tt: op_int_v 0.9994 V, op_bus_v 0.9988 V.
    * - 5
      - colamp_cds had no vdd, so its PMOS wells could only go to a signal or to vss.
      - high

@@ -26,17 +26,17 @@ Figures come from the schematic (no block is drawn yet) in the full sign-off run
 | offset | within 5 mV | 10.24 mV (tt 1.37, fast 1.37, slow_cold 0.62) | slow | missed |
 | offset_mismatch, sigma | at most 2 mV | 1.23 mV | tt | met |
 | settle, 10 us after the transfer starts | within 1 mV | 6.21 mV (tt 0.64, fast 0.14, slow_cold 0.04) | slow | missed |
-| noise, high range | at most 200 e- | 97.0 e- (tt), 88.4 e- (fast) | tt, fast | not measured at slow and slow_cold |
+| noise, high range | at most 200 e- | 97.0 e- (tt), 88.5 e- (fast), 87.8 e- (slow_cold) | tt, fast, slow_cold | not measured at slow |
 | supply | at most 80 uA | 61.9 uA | tt | met |
-| stability, every OTA loop | at least 55 deg | 81.8 deg worst measured | fast | integrating phases not measured at slow and slow_cold |
-| noise_stretch | at most 100 e- | 97.0 e- (tt), 88.4 e- (fast) | tt, fast | stretch |
+| stability, every OTA loop | at least 55 deg | 81.8 deg worst measured | fast | integrating phases not measured at slow |
+| noise_stretch | at most 100 e- | 97.0 e- (tt), 88.5 e- (fast), 87.8 e- (slow_cold) | tt, fast, slow_cold | stretch |
 | inl_stretch, low range | at most 0.3% | 0.017% | tt | stretch, met |
 | model_gain | within 1% | | | model not built |
 | seq_reset, unknown outputs after reset in Icarus | 0 | 0 of 833 samples | logic | met |
 | seq_bench | 0 failures | | | not built |
 | flow_slack, flow_violations | 0 ns slack, 0 violations | | | flow not run |
 
-The offset and settle misses at slow have one cause. The 63 off pixels leak 13.4 pA at 85 C, and that current integrates on C1 between the reset and signal samples. The noise and stability benches linearise the integrating phase with S0 and S01 held at about 200 Gohm, and at the ss corners ngspice does not solve that operating point, so those benches print no figure there.
+The offset and settle misses at slow have one cause. The 63 off pixels leak 13.4 pA at 85 C, and that current integrates on C1 between the reset and signal samples. The noise and stability benches linearise the integrating phase with S0 and S01 held at 100 to 290 Gohm. At the slow corner that operating point does not solve (the junction leakage of the sampled vref2 node alone moves OTA2 by about 0.3 V through its 100 Gohm), so those benches print no figure there.
 
 Other figures measured for the next step, all from the schematic:
 
@@ -44,9 +44,9 @@ Other figures measured for the next step, all from the schematic:
 |---|---|---|---|---|---|
 | bus leakage of the 63 off pixels at 1.0 V (pA) | 1.26 | 13.4 | 0.24 | 0.067 | leak |
 | access transistor charge at S1's rise (fC, negative into the bus) | -1.94 | -1.46 | | | offset, dark high-range read |
-| high-range loop time constant (us), loop crossover | 0.30 | | 0.26 | | stab |
+| high-range loop time constant (us), loop crossover | 0.30 | | 0.26 | 0.27 | stab |
 | high-range loop time constant (us), OTA1 at 0.032 feedback and 0.3 pF | 0.35 | 0.45 | 0.26 | 0.34 | ota |
-| conversion gain, high range (uV/e-) | 12.74 | | 14.09 | | noise |
+| conversion gain, high range (uV/e-) | 12.74 | | 14.09 | 11.63 | noise |
 | OTA1 DC gain (dB), GBW (MHz) | 86.8, 14.5 | 86.3, 11.0 | 87.0, 19.0 | 87.2, 14.9 | ota |
 
 ## Use
