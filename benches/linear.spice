@@ -71,12 +71,11 @@ XLEAKCOPY6 leakcopy 0 colamp_offpixels9
 XLEAKCOPY7 leakcopy 0 colamp_offpixels9
 
 * SUBTHRESHOLD REPLICAS
-* Same devices as S0 and S01 with 10 mV across; their gate level sets about 200 Gohm.
+* Same devices as S0 and S01, with 10 mV across at the levels their sources sit at, vref and vref2.
 VREPS0 reps0 0 1.0
 VREPD0 repd0 0 1.01
 VREPG0 repg0 0 0
 XREP0 repd0 repg0 reps0 0 sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-VREPS1 reps1 0 1.5
-VREPD1 repd1 0 1.51
+VREPD1 repd1 vref2 0.01
 VREPG1 repg1 0 0
-XREP1 repd1 repg1 reps1 0 sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XREP1 repd1 repg1 vref2 0 sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u

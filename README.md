@@ -26,17 +26,17 @@ Figures come from the schematic (no block is drawn yet) in the full sign-off run
 | offset | within 5 mV | 10.24 mV (tt 1.37, fast 1.37, slow_cold 0.62) | slow | missed |
 | offset_mismatch, sigma | at most 2 mV | 1.23 mV | tt | met |
 | settle, 10 us after the transfer starts | within 1 mV | 6.21 mV (tt 0.64, fast 0.14, slow_cold 0.04) | slow | missed |
-| noise, high range | at most 200 e- | 97.0 e- (tt), 88.5 e- (fast), 87.8 e- (slow_cold) | tt, fast, slow_cold | not measured at slow |
+| noise, high range | at most 200 e- | 97.1 e- (tt), 88.4 e- (fast), 87.8 e- (slow_cold) | tt, fast, slow_cold | not measured at slow |
 | supply | at most 80 uA | 61.9 uA | tt | met |
 | stability, every OTA loop | at least 55 deg | 81.8 deg worst measured | fast | integrating phases not measured at slow |
-| noise_stretch | at most 100 e- | 97.0 e- (tt), 88.5 e- (fast), 87.8 e- (slow_cold) | tt, fast, slow_cold | stretch |
+| noise_stretch | at most 100 e- | 97.1 e- (tt), 88.4 e- (fast), 87.8 e- (slow_cold) | tt, fast, slow_cold | stretch |
 | inl_stretch, low range | at most 0.3% | 0.017% | tt | stretch, met |
 | model_gain | within 1% | | | model not built |
 | seq_reset, unknown outputs after reset in Icarus | 0 | 0 of 833 samples | logic | met |
 | seq_bench | 0 failures | | | not built |
 | flow_slack, flow_violations | 0 ns slack, 0 violations | | | flow not run |
 
-The offset and settle misses at slow have one cause. The 63 off pixels leak 13.4 pA at 85 C, and that current integrates on C1 between the reset and signal samples. The noise and stability benches linearise the integrating phase with S0 and S01 held at 100 to 290 Gohm. At the slow corner that operating point does not solve (the junction leakage of the sampled vref2 node alone moves OTA2 by about 0.3 V through its 100 Gohm), so those benches print no figure there.
+The offset and settle misses at slow have one cause. The 63 off pixels leak 13.4 pA at 85 C, and that current integrates on C1 between the reset and signal samples. The noise and stability benches linearise the integrating phase with S0 and S01 held at 100 to 290 Gohm. At the slow corner ngspice does not solve that operating point for any of the four levels tried, so those benches print no figure there. Runs at the crossings of the corners are in doc/crossings.md.
 
 Other figures measured for the next step, all from the schematic:
 
@@ -77,4 +77,4 @@ make signoff # every bench at every corner, judged against the specification
 | colamp/ | raw-file reader, CDS, noise integral and linearity fit (`python3 -m colamp.post BENCH`) |
 | tests/ | pytest cases, the RC deck whose ngspice raw files the reader tests make at run time, and the planted faults (a C3 unit left out, the mc reset left out) |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review cases and design failures |
+| doc/ | design review cases, design failures and the crossing runs |
