@@ -16,7 +16,7 @@ The plan of the channel was reviewed once before design work, by reviewers who h
      - The access transistor takes about 1.5 fC from the bus at S1's rise and gives it back during the fall. With the fall ending 1 us before SHS against a 1.3 us loop time constant, 26 to 50 mV stayed unsettled, so dark reads, the read row and the settle row all failed.
      - high
      - OTA1 made fast (28 uA, 14.5 MHz at tt, 11 MHz at slow). S1 is on for 3 us with a 0.5 us current-starved fall that ends 6.5 us before SHS.
-     - offset bench prints offset_high_mv and offset_low_mv at every corner (tt: 1.24 and 1.66 mV). The settle bench takes its reference 13 us after S1 is off (tt: 0.65 mV).
+     - offset bench prints offset_high_mv and offset_low_mv at every corner (tt: 1.37 and 1.24 mV). The settle bench takes its reference 13 us after S1 is off (tt: 0.64 mV).
    * - 2
      - S0 opened 0.5 us before S01 and 2 us before SHR held, so only a third of S0's kick reached C3, 6 to 13 mV of offset, and about 72 e- of S0's frozen kT/C stayed uncancelled.
      - high
