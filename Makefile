@@ -2,7 +2,7 @@ BUILD := build
 PYTHON ?= python3
 CONFIG := signoff/colamp.toml
 
-.PHONY: build typ test signoff seq-reset clean
+.PHONY: build typ test signoff seq-reset flow clean
 
 build: $(BUILD)/seq/colamp_seq.vvp
 
@@ -17,6 +17,9 @@ $(BUILD)/seq/colamp_seq_reset_tb.vvp: benches/colamp_seq_reset_tb.sv rtl/colamp_
 
 seq-reset: $(BUILD)/seq/colamp_seq_reset_tb.vvp
 	vvp -n $<
+
+flow:
+	bash flow/run.sh
 
 typ: build
 	signoff sim $(CONFIG) read --corner tt

@@ -34,7 +34,8 @@ Figures come from the schematic (no block is drawn yet) in the full sign-off run
 | model_gain | within 1% | | | model not built |
 | seq_reset, unknown outputs after reset in Icarus | 0 | 0 of 833 samples | logic | met |
 | seq_bench | 0 failures | | | not built |
-| flow_slack, flow_violations | 0 ns slack, 0 violations | | | flow not run |
+| flow_slack, worst setup or hold slack of colamp_seq after the stock flow, 5% derate | at least 0 ns | 0.159 ns (hold, fast Liberty corner) | slow and fast Liberty | met |
+| flow_violations, routing and antenna | 0 | 0 | routed layout | met |
 
 The offset and settle misses at slow have one cause. The 63 off pixels leak 13.4 pA at 85 C, and that current integrates on C1 between the reset and signal samples. The noise and stability benches linearise the integrating phase with S0 and S01 held at 100 to 290 Gohm. At the slow corner ngspice does not solve that operating point for any of the four levels tried, so those benches print no figure there. Runs at the crossings of the corners are in doc/crossings.md.
 
@@ -55,6 +56,7 @@ Other figures measured for the next step, all from the schematic:
 make typ     # the whole channel at typical, both ranges, CDS output against 2Q/C
 make test    # pytest of the measurement package
 make seq-reset # reset test of the sequencer in Icarus
+make flow    # colamp_seq through the kit's stock OpenROAD flow, slack and violations
 make signoff # every bench at every corner, judged against the specification
 ```
 
@@ -73,6 +75,7 @@ make signoff # every bench at every corner, judged against the specification
 |---|---|
 | cells/ | one block a file, hand-written SPICE with a reason beside each device |
 | rtl/colamp_seq.sv | the read sequencer |
+| flow/ | configuration, constraints and script for the stock OpenROAD flow of the sequencer |
 | benches/ | ngspice benches, the bench pixel and bus, the d_cosim wrapper of the sequencer |
 | colamp/ | raw-file reader, CDS, noise integral and linearity fit (`python3 -m colamp.post BENCH`) |
 | tests/ | pytest cases, the RC deck whose ngspice raw files the reader tests make at run time, and the planted faults (a C3 unit left out, the mc reset left out) |
