@@ -12,6 +12,11 @@ RTEMP tempc 0 1meg
 set vddv = $&vddc
 set c1v = $&c1f
 
+* OPERATING POINT FALLBACK
+* Held at 100 Gohm and more, some nodes settle over 0.2 s, so the pseudo-transient that ngspice
+* falls back to runs 2 s in 1 ms steps instead of its default 10 us.
+optran 1 1 1 1m 2 0
+
 * BUS LEAKAGE, EVERY SWITCH CLOSED
 op
 let tempv = v(tempc)

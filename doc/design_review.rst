@@ -31,7 +31,7 @@ The plan of the channel was reviewed once before design work, by reviewers who h
      - Linearising the integrating phase with no DC feedback rails the operating point, so noise and phase margin come from a saturated circuit.
      - high
      - The stab and noise benches hold S0, S01 and the open hold switch subthreshold (100 to 290 Gohm), return the bus leakage measured on a copy of the off pixels to the bus, print op_int_v, op_bus_v and op_sc_v, and print no pm_deg or read_noise_e when a point is more than 20 mV from its level.
-     - stab and noise benches. At the slow corner the integrating-phase operating point does not solve, so both benches print no figure there (listed in signoff/pending). tt: op_int_v 0.9994 V, op_bus_v 0.9988 V.
+     - stab and noise benches at every corner. tt: op_int_v 0.997 V, op_bus_v 0.999 V, op_sc_v 1.487 V against vref2 1.495 V, read noise 97.1 e-, phase margins 83.1 to 93.0 deg.
    * - 5
      - colamp_cds had no vdd, so its PMOS wells could only go to a signal or to vss.
      - high

@@ -26,10 +26,10 @@ Figures come from the schematic (no block is drawn yet) in the full sign-off run
 | offset | within 5 mV | 10.24 mV (tt 1.37, fast 1.37, slow_cold 0.62) | slow | missed |
 | offset_mismatch, sigma | at most 2 mV | 1.23 mV | tt | met |
 | settle, 10 us after the transfer starts | within 1 mV | 6.21 mV (tt 0.64, fast 0.14, slow_cold 0.04) | slow | missed |
-| noise, high range | at most 200 e- | 97.1 e- (tt), 88.4 e- (fast), 87.8 e- (slow_cold) | tt, fast, slow_cold | not measured at slow |
+| noise, high range | at most 200 e- | 110.6 e- (tt 97.1, fast 88.4, slow_cold 87.8) | slow | met |
 | supply | at most 80 uA | 61.9 uA | tt | met |
-| stability, every OTA loop | at least 55 deg | 81.8 deg worst measured | fast | integrating phases not measured at slow |
-| noise_stretch | at most 100 e- | 97.1 e- (tt), 88.4 e- (fast), 87.8 e- (slow_cold) | tt, fast, slow_cold | stretch |
+| stability, every OTA loop | at least 55 deg | 81.8 deg (five loops at each corner, 81.8 to 95.9) | fast | met |
+| noise_stretch | at most 100 e- | 110.6 e- (met at tt, fast and slow_cold) | slow | stretch, missed at slow |
 | inl_stretch, low range | at most 0.3% | 0.017% | tt | stretch, met |
 | model_gain | within 1% | | | model not built |
 | seq_reset, unknown outputs after reset in Icarus | 0 | 0 of 833 samples | logic | met |
@@ -37,7 +37,7 @@ Figures come from the schematic (no block is drawn yet) in the full sign-off run
 | flow_slack, worst setup or hold slack of colamp_seq after the stock flow, 5% derate | at least 0 ns | 0.159 ns (hold, fast Liberty corner) | slow and fast Liberty | met |
 | flow_violations, routing and antenna | 0 | 0 | routed layout | met |
 
-The offset and settle misses at slow have one cause. The 63 off pixels leak 13.4 pA at 85 C, and that current integrates on C1 between the reset and signal samples. The noise and stability benches linearise the integrating phase with S0 and S01 held at 100 to 290 Gohm. At the slow corner ngspice does not solve that operating point for any of the four levels tried, so those benches print no figure there. Runs at the crossings of the corners are in doc/crossings.md.
+The offset and settle misses at slow have one cause. The 63 off pixels leak 13.4 pA at 85 C, and that current integrates on C1 between the reset and signal samples. The noise and stability benches linearise the integrating phase with S0 and S01 held subthreshold at 100 to 290 Gohm, and they print no figure when OTA1's output, the bus or OTA2's output sits more than 20 mV from its level. Runs at the crossings of the corners are in doc/crossings.md.
 
 Other figures measured for the next step, all from the schematic:
 
@@ -45,9 +45,9 @@ Other figures measured for the next step, all from the schematic:
 |---|---|---|---|---|---|
 | bus leakage of the 63 off pixels at 1.0 V (pA) | 1.26 | 13.4 | 0.24 | 0.067 | leak |
 | access transistor charge at S1's rise (fC, negative into the bus) | -1.94 | -1.46 | | | offset, dark high-range read |
-| high-range loop time constant (us), loop crossover | 0.30 | | 0.26 | 0.27 | stab |
+| high-range loop time constant (us), loop crossover | 0.30 | 0.37 | 0.26 | 0.27 | stab |
 | high-range loop time constant (us), OTA1 at 0.032 feedback and 0.3 pF | 0.35 | 0.45 | 0.26 | 0.34 | ota |
-| conversion gain, high range (uV/e-) | 12.74 | | 14.09 | 11.63 | noise |
+| conversion gain, high range (uV/e-) | 12.74 | 11.62 | 14.09 | 11.63 | noise |
 | OTA1 DC gain (dB), GBW (MHz) | 86.8, 14.5 | 86.3, 11.0 | 87.0, 19.0 | 87.2, 14.9 | ota |
 
 ## Use

@@ -24,7 +24,7 @@ A first starving mirror at 1 to 2 gave a 0.33 us fall, because the row load is a
 The settle bench first showed a 0.42 mV/us ramp at tt, 2.7 mV against the 1 mV limit. ngspice's default gmin of 1e-12 S across every junction put about 5 pA onto the bus and the sampled vref2 node, four times the real leakage of the 63 off pixels (1.26 pA at tt). All runs now use gmin = 1e-15, and the settle error at tt fell to 0.65 mV (settle bench, schematic).
 
 ## Linearised benches would not solve their operating point
-In the stab and noise benches a held node (SHR open) floats at DC, and with it Newton's method failed and ngspice fell back to a pseudo-transient operating point that left the integrator railed. The hold switches are now held subthreshold like S0 and S01, so each held node has a DC path of about 200 Gohm. The bus leakage is measured on a copy of the 63 off pixels and returned to the bus by a bench current, and four subthreshold levels between 100 and 290 Gohm are tried in turn, because Newton's method finds the linear operating point for some and not for others. The S01 replica first sat at a fixed 1.5 V while vref2 reaches 1.545 V with wcs resistors, which held S01 at several times the intended resistance and stopped the operating point at ff_slowpass; it now sits at vref2. At the slow corner none of the four levels solves, so the benches print no figure there.
+In the stab and noise benches a held node (SHR open) floats at DC, and with it Newton's method failed and ngspice fell back to a pseudo-transient operating point that left the integrator railed. The hold switches are now held subthreshold like S0 and S01, so each held node has a DC path of about 200 Gohm. The bus leakage is measured on a copy of the 63 off pixels and returned to the bus by a bench current, and four subthreshold levels between 100 and 290 Gohm are tried in turn, because Newton's method finds the linear operating point for some and not for others. The S01 replica first sat at a fixed 1.5 V while vref2 reaches 1.545 V with wcs resistors, which held S01 at several times the intended resistance and stopped the operating point at ff_slowpass; it now sits at vref2. At the slow corner Newton's method failed for every level, and ngspice's pseudo-transient fallback stopped after its default 10 us with OTA1 railed, long before nodes held at 100 Gohm and more had settled. The benches now set that fallback to run 2 s in 1 ms steps, and at slow it reaches the linear operating point (OTA1 output 1.001 V, OTA2 output 5.6 mV from vref2).
 
 ## Sequencer inputs held low never reached Icarus
 d_cosim passes an input to Icarus only when it differs from its stored 0, so an input held low from time zero stayed x and reset never fired. The sequencer wrapper forces every input high for the first 2 ns. A second trap was a clock edge passing through the unknown band of a two-threshold bridge, which Icarus counted as two rising edges; the bridge now has one threshold at half of vddd.
