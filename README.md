@@ -39,7 +39,7 @@ Figures come from the schematic (no block is drawn yet) in the full sign-off run
 
 The offset and settle misses at slow have one cause. The 63 off pixels leak 13.4 pA at 85 C, and that current integrates on C1 between the reset and signal samples. The noise and stability benches linearise the integrating phase with S0 and S01 held subthreshold at 100 to 290 Gohm, and they print no figure when OTA1's output, the bus or OTA2's output sits more than 20 mV from its level. Runs at the crossings of the corners are in doc/crossings.md.
 
-Other figures measured for the next step, all from the schematic:
+Other figures measured for the next step, all from the schematic. The leak and ota benches carry no row, so their figures come from `signoff sim signoff/colamp.toml BENCH --corner CORNER`.
 
 | Figure | tt | slow | fast | slow_cold | Bench |
 |---|---|---|---|---|---|
