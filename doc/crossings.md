@@ -26,7 +26,7 @@ slow_cold (ss, 3.0 V, -20 C, wcs) is one of the specification's own corners and 
 | follower settling to 1 mV, rise (us) | 1.02 | 1.02 | 0.90 |
 | bias, OTA1 current (uA), vref2 (V) | 28.2, 1.449 | 28.0, 1.448 | 28.8, 1.545 |
 
-The level shifters, row driver, follower and bias work at every crossing. Helper runs of colamp_ota at the crossings gave at least 59.8 degrees for OTA2 (ss transistors, bcs passives, 85 C).
+The level shifters, row driver, follower and bias work at every crossing. Scratch decks of colamp_ota at the crossings gave at least 59.8 degrees for OTA2 in unity feedback (ss transistors, bcs passives, 85 C).
 
 ## What failed
 
