@@ -60,7 +60,7 @@ make flow    # colamp_seq through the kit's stock OpenROAD flow, slack and viola
 make signoff # every bench at every corner, judged against the specification
 ```
 
-`make build` compiles the sequencer for ngspice's d_cosim. `.ci/run` installs the Python packages into .venv and runs all of the above.
+`make build` compiles the sequencer for ngspice's d_cosim. `.ci/run` installs the Python packages into .venv, then runs `make build`, `make test` and `signoff run` on each configuration in signoff/; the sign-off run covers the read bench of `make typ`, the reset test and the flow.
 
 ## Tools
 
