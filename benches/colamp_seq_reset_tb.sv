@@ -9,7 +9,7 @@ module colamp_seq_reset_tb;
   logic run;
   logic range;
   logic track;
-  logic s0, s01, s1, shr, shs, mc;
+  logic s0, s01, s1, shr, shs, mc, park;
 
   int unsigned unknown = 0;
   int unsigned samples = 0;
@@ -23,7 +23,7 @@ module colamp_seq_reset_tb;
     if (rst_n !== 1'bx) begin
       samples++;
       // Reduction XOR goes to x on any unknown bit; this Icarus returns 1 from $isunknown on known values.
-      if ((^{s0, s01, s1, shr, shs, mc}) === 1'bx) unknown++;
+      if ((^{s0, s01, s1, shr, shs, mc, park}) === 1'bx) unknown++;
     end
   end
 

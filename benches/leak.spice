@@ -8,7 +8,7 @@ IPH pd 0 0
 
 .control
 op
-let leakpa = i(v.xpix.vleak)*1e12
+let leakpa = i(v.xpix.xcol.vleak)*1e12
 echo "bus_leak_pa = $&leakpa"
 .endc
 .end

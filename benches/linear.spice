@@ -1,4 +1,5 @@
 .include $ROOT/benches/pixel.spice
+.include $ROOT/benches/clock.spice
 
 * SUPPLIES, REFERENCE AND BIAS
 VDD vddsrc 0 {vdd}
@@ -33,19 +34,29 @@ VSHR shrsrc 0 {vdd}
 RSHR shrsrc shrh 1k
 VSHRB shrbsrc 0 0
 RSHRB shrbsrc shrhb 1k
+VPARK parksrc 0 {vdd}
+RPARK parksrc parkh 1k
+VPARKB parkbsrc 0 0
+RPARKB parkbsrc parkhb 1k
 
-* INTEGRATOR, LOOP BROKEN AT THE OTA OUTPUT
-XOTA1 vref bus ota1out vbp1 vdd 0 colamp_ota
-VINJ1 intout ota1out dc 0 ac 0
-IINJ1 0 intout dc 0 ac 0
-XBANK bus intout mch mchb s0h s0hb vref vdd 0 colamp_capbank
+* VREF2 SAMPLE GATES
+* S0 drives this switch in the channel, but its source sits at vref2 like S01's. In the integrating
+* phases it is held at the S01 replica's level, because the S0 level would leave inp with no DC path.
+VS0R s0rsrc 0 {vdd}
+RS0R s0rsrc s0rh 1k
+VS0RB s0rbsrc 0 0
+RS0RB s0rbsrc s0rhb 1k
+
+* INTEGRATOR
+* OTA1's loop is closed inside the drawn cell, so its loop gain is taken from the closed loop.
+XINT bus vref intout mch mchb s0h s0hb vbp1 vdd 0 colamp_integrator
 Cwint intout 0 5f
 
 * SC AMPLIFIER, LOOP BROKEN AT THE OTA OUTPUT
 XOTA2 inp inn ota2out vbp2 vdd 0 colamp_ota
 VINJ2 scout ota2out dc 0 ac 0
 IINJ2 0 scout dc 0 ac 0
-XCAPS intout vref2 inn inp scout s01h s01hb vdd 0 colamp_sccaps
+XCAPS intout vref vref2 inn inp scout s01h s01hb parkh parkhb s0rh s0rhb vdd 0 colamp_sccaps
 Cwsc scout 0 5f
 
 * CDS, FOLLOWERS AND PIXEL

@@ -1,8 +1,17 @@
 wisp-colamp noise: high-range read noise from .noise with the sampled terms
 .include $ROOT/benches/linear.spice
 .csparam vddc={vdd}
+.csparam clockf={tclk}
 .param cunit={cap_carea*2.835*2.835 + 40e-18*4*2.835}
 .csparam c1f={2*cunit}
+.csparam c4f={8*cunit}
+
+* OTA2 SUMMING NODE
+* 16 C3 and 8 C4 units, and the gates of OTA2's inverting half. That half is 50 um2 of hv PMOS in weak
+* inversion (a quarter of 233 fF of oxide) with 64 nm of overlap on both edges of 100 um (60 fF),
+* about 120 fF, estimated once from the sizes in colamp_ota.
+.param cgate2 = 120f
+.csparam csumf={24*cunit + cgate2}
 
 * temperature readout for the kT/C terms
 BTEMP tempc 0 v=temper
@@ -44,6 +53,9 @@ set s01levels = ( $&s01a $&s01b $&s01c $&s01d )
 * TRANSFER PHASE, HIGH RANGE, SIGNAL BRANCH TRACKING
 alter VS0B dc = $vddv
 alter VS01B dc = $vddv
+alter VS0RB dc = $vddv
+alter VPARK dc = 0
+alter VPARKB dc = $vddv
 alter VROW dc = $vddv
 alter VSHR dc = $&s01c
 alter VSHRB dc = $vddv
@@ -53,6 +65,7 @@ repeat 4
   set tryv = $&nexttry
   alter VS0 dc = $s0levels[$tryv]
   alter VS01 dc = $s01levels[$tryv]
+  alter VS0R dc = $s01levels[$tryv]
   op
   let okpoint = (abs(v(intout) - 1.0) lt 0.02) & (abs(v(bus) - 1.0) lt 0.02) & (abs(v(scout) - v(vref2)) lt 0.02)
   set okv = $&okpoint
@@ -91,19 +104,37 @@ let tauus = tau*1e6
 echo "tau_high_us = $&tauus"
 
 * OUTPUT NOISE ON THE TRACKING HOLD CAPACITOR
-noise v(holds) VREF dec 20 1 1g
+noise v(holds) VREF dec 20 1 1g 1
 setplot previous
-write noise.raw onoise_spectrum
 
-echo "interval_s = 10.25e-6" > noise.params
+* OTA2'S OWN DEVICES
+* Names follow the schematics of colamp_ota and colamp_cds. A cell taken from its extracted netlist
+* renames its devices and stops the run here.
+let ota2power = onoise_n.xota2.xmt.nsg13_hv_pmos^2 + onoise_n.xota2.xm1a.nsg13_hv_pmos^2 + onoise_n.xota2.xm1b.nsg13_hv_pmos^2
+let ota2power = ota2power + onoise_n.xota2.xm2a.nsg13_hv_pmos^2 + onoise_n.xota2.xm2b.nsg13_hv_pmos^2
+let ota2power = ota2power + onoise_n.xota2.xm3.nsg13_hv_nmos^2 + onoise_n.xota2.xm4.nsg13_hv_nmos^2
+let ota2power = ota2power + onoise_n.xota2.xm6.nsg13_hv_nmos^2 + onoise_n.xota2.xm7.nsg13_hv_pmos^2
+let ota2power = ota2power + onoise_n.xota2.xrz.nr1^2
+let ota2_spectrum = sqrt(ota2power)
+
+* HOLD SWITCHES
+* Their noise on the hold capacitors is booked as kT/C, so it is written apart from the rest.
+let holdpower = onoise_n.xcds.xmsn.nsg13_hv_nmos^2 + onoise_n.xcds.xmsp.nsg13_hv_pmos^2
+let holdpower = holdpower + onoise_n.xcds.xmsdn.nsg13_hv_nmos^2 + onoise_n.xcds.xmsdp.nsg13_hv_pmos^2
+let holdpower = holdpower + onoise_n.xcds.xmrn.nsg13_hv_nmos^2 + onoise_n.xcds.xmrp.nsg13_hv_pmos^2
+let holdpower = holdpower + onoise_n.xcds.xmrdn.nsg13_hv_nmos^2 + onoise_n.xcds.xmrdp.nsg13_hv_pmos^2
+let hold_spectrum = sqrt(holdpower)
+write noise.raw onoise_spectrum ota2_spectrum hold_spectrum
+
+echo "clock_s = $&clockf" > noise.params
 echo "gain_v_per_e = $gainv" >> noise.params
 echo "temp_c = $tempcv" >> noise.params
 echo "hold_cap_f = 1e-12" >> noise.params
-echo "hold_in_spectrum = 1" >> noise.params
 echo "follower_load_f = 5e-12" >> noise.params
 echo "c_in_f = $cinv" >> noise.params
-echo "s0_dt_s = 4.25e-6" >> noise.params
 echo "tau_s = $tauv" >> noise.params
+echo "summing_cap_f = $&csumf" >> noise.params
+echo "feedback_cap_f = $&c4f" >> noise.params
 echo "vref2_cap_f = 200e-15" >> noise.params
 echo "vref2_gain = 3" >> noise.params
 * 100 Gohm off switch against 200 fF, a floor for the real switch's droop

@@ -1,4 +1,4 @@
-.subckt colamp_seqdrv clk rst_n run range track s0 s01 s1 shr shs mc vddd vss
+.subckt colamp_seqdrv clk rst_n run range track s0 s01 s1 shr shs mc park vddd vss
 
 * INPUT THRESHOLDS
 * One threshold at half the supply. With two, a slow edge passes through the unknown state,
@@ -22,13 +22,13 @@ Awake_track [track_a wake_d] track_d seq_wake
 * signoff links it into the run folder, because ngspice lowers the case of sim_args.
 * The 0.3 ns delay is the clock to output time of sg13g2_dfrbp_1 at typical.
 .model seq_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq/colamp_seq.vvp"] delay=0.3n
-Alogic [clk_d rst_n_d run_d range_d track_d] [s0_d s01_d s1_d shr_d shs_d mc_d] seq_logic
+Alogic [clk_d rst_n_d run_d range_d track_d] [s0_d s01_d s1_d shr_d shs_d mc_d park_d] seq_logic
 
 * OUTPUT LEVELS
 * Edges of 0.2 ns match a sg13g2_dfrbp_1 output into about 20 fF of route (0.15 to 0.23 ns, 10 to 90 %),
 * so the buffers switch on a real slope and not on the 1 ns default.
 .model seq_level dac_bridge out_low=0 out_high={vddd} out_undef={0.5*vddd} t_rise=0.2n t_fall=0.2n
-Alevel [s0_d s01_d s1_d shr_d shs_d mc_d] [s0_q s01_q s1_q shr_q shs_q mc_q] seq_level
+Alevel [s0_d s01_d s1_d shr_d shs_d mc_d park_d] [s0_q s01_q s1_q shr_q shs_q mc_q park_q] seq_level
 
 * OUTPUT BUFFERS
 Xbuf_s0 s0 s0_q vddd vss sg13g2_buf_2
@@ -37,6 +37,7 @@ Xbuf_s1 s1 s1_q vddd vss sg13g2_buf_2
 Xbuf_shr shr shr_q vddd vss sg13g2_buf_2
 Xbuf_shs shs shs_q vddd vss sg13g2_buf_2
 Xbuf_mc mc mc_q vddd vss sg13g2_buf_2
+Xbuf_park park park_q vddd vss sg13g2_buf_2
 
 * WIRING
 * Route from the logic block to each level shifter.
@@ -46,5 +47,6 @@ Cws1 s1 vss 3f
 Cwshr shr vss 3f
 Cwshs shs vss 3f
 Cwmc mc vss 3f
+Cwpark park vss 3f
 
 .ends

@@ -6,12 +6,13 @@ Vddd vddd 0 {vddd}
 Vss vss 0 0
 
 * BENCH SIGNALS
-* The first read starts at the clock's second rising edge (375 ns). range and track change 12 us into it.
-Vclk clk_src 0 PULSE(0 {vddd} 125n 0.5n 0.5n 124.5n 250n)
+* The first read starts at the clock's second rising edge. range and track change in the middle of it.
+.param tread = {(seq_last+1)*tclk}
+Vclk clk_src 0 PULSE(0 {vddd} {tclk/2} 0.5n 0.5n {tclk/2-0.5n} {tclk})
 Vrst rst_src 0 PWL(0 0 100n 0 101n {vddd})
 Vrun run_src 0 PWL(0 0 300n 0 301n {vddd})
-Vrange range_src 0 PWL(0 0 12.4u 0 12.401u {vddd})
-Vtrack track_src 0 PWL(0 0 12.4u 0 12.401u {vddd})
+Vrange range_src 0 PWL(0 0 {0.5*tread} 0 {0.5*tread+1n} {vddd})
+Vtrack track_src 0 PWL(0 0 {0.5*tread} 0 {0.5*tread+1n} {vddd})
 Rclk clk_src clk_r 1k
 Rrst rst_src rst_r 1k
 Rrun run_src run_r 1k
@@ -24,8 +25,10 @@ Xbuf_range range range_r vddd vss sg13g2_buf_2
 Xbuf_track track track_r vddd vss sg13g2_buf_2
 
 * SEQUENCER
+.include $ROOT/benches/clock.spice
+.include $ROOT/build/seq/timing.spice
 .include $ROOT/benches/seqdrv.spice
-Xseq clk rst_n run range track s0 s01 s1 shr shs mc vddd vss colamp_seqdrv
+Xseq clk rst_n run range track s0 s01 s1 shr shs mc park vddd vss colamp_seqdrv
 
 * LEVEL SHIFTERS AS LOAD
 * Each phase drives its own shifter, whose outputs carry about 30 fF of switch gates.
@@ -47,22 +50,30 @@ Cloadb_shs shs_hvb vss 30f
 Xshift_mc mc mc_hv mc_hvb vddd vdd vss colamp_lshift
 Cload_mc mc_hv vss 30f
 Cloadb_mc mc_hvb vss 30f
+Xshift_park park park_hv park_hvb vddd vdd vss colamp_lshift
+Cload_park park_hv vss 30f
+Cloadb_park park_hvb vss 30f
 
 .csparam vdddc={vddd}
+.csparam treads={tread}
+.csparam tstop={2*tread+1u}
 
 .control
-save v(clk) v(s0) v(s01) v(s1) v(shr) v(shs) v(mc)
-tran 1n 49.5u
+save v(clk) v(s0) v(s01) v(s1) v(shr) v(shs) v(mc) v(park)
+tran 1n $&tstop
 
 * READ START
 let half = 0.5*$&vdddc
 meas tran tstart when v(clk)=$&half rise=2
 let from_start = tstart + 10n
-let to_end = tstart + 23.95u
+let to_end = tstart + treads - 50n
 
 * FIRST READ
 meas tran s0_fall when v(s0)=$&half fall=1 td=$&from_start
 meas tran s01_fall when v(s01)=$&half fall=1 td=$&from_start
+meas tran s01_rise when v(s01)=$&half rise=1 td=$&from_start
+meas tran park_rise when v(park)=$&half rise=1 td=$&from_start
+meas tran park_fall when v(park)=$&half fall=1 td=$&from_start
 meas tran shr_rise when v(shr)=$&half rise=1 td=$&from_start
 meas tran shr_fall when v(shr)=$&half fall=1 td=$&from_start
 meas tran s1_rise when v(s1)=$&half rise=1 td=$&from_start
@@ -71,6 +82,9 @@ meas tran shs_rise when v(shs)=$&half rise=1 td=$&from_start
 meas tran shs_fall when v(shs)=$&half fall=1 td=$&from_start
 let s0_fall_us = 1e6*(s0_fall - tstart)
 let s01_fall_us = 1e6*(s01_fall - tstart)
+let s01_rise_us = 1e6*(s01_rise - tstart)
+let park_rise_us = 1e6*(park_rise - tstart)
+let park_fall_us = 1e6*(park_fall - tstart)
 let shr_rise_us = 1e6*(shr_rise - tstart)
 let shr_fall_us = 1e6*(shr_fall - tstart)
 let s1_rise_us = 1e6*(s1_rise - tstart)
@@ -79,6 +93,9 @@ let shs_rise_us = 1e6*(shs_rise - tstart)
 let shs_fall_us = 1e6*(shs_fall - tstart)
 echo "s0_fall_us = $&s0_fall_us"
 echo "s01_fall_us = $&s01_fall_us"
+echo "s01_rise_us = $&s01_rise_us"
+echo "park_rise_us = $&park_rise_us"
+echo "park_fall_us = $&park_fall_us"
 echo "shr_rise_us = $&shr_rise_us"
 echo "shr_fall_us = $&shr_fall_us"
 echo "s1_rise_us = $&s1_rise_us"
@@ -98,14 +115,24 @@ let edges = abs(later - earlier)*inside
 let mc_midread_changes = floor(mean(edges)*length(edges) + 0.5)
 echo "mc_midread_changes = $&mc_midread_changes"
 
+* PARK EDGES WHILE S01 IS OPEN
+let park_high = v(park) gt $&half
+let s01_open = v(s01) lt $&half
+let park_later = park_high[1,points-1]
+let park_earlier = park_high[0,points-2]
+let open_later = s01_open[1,points-1]
+let park_edges = abs(park_later - park_earlier)*open_later
+let park_moves_s01_open = floor(mean(park_edges)*length(park_edges) + 0.5)
+echo "park_moves_s01_open = $&park_moves_s01_open"
+
 * SECOND READ
-let second_from = tstart + 24.1u
-let second_to = tstart + 47.9u
+let second_from = tstart + treads + 100n
+let second_to = tstart + 2*treads - 100n
 meas tran mc_average avg v(mc) from=$&second_from to=$&second_to
 let mc_next_read = floor(mc_average/$&vdddc + 0.5)
 echo "mc_next_read = $&mc_next_read"
 meas tran shs_track_fall when v(shs)=$&half fall=1 td=$&second_from
-let shs_track_fall_us = 1e6*(shs_track_fall - tstart - 24u)
+let shs_track_fall_us = 1e6*(shs_track_fall - tstart - treads)
 echo "shs_track_fall_us = $&shs_track_fall_us"
 .endc
 

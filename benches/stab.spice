@@ -37,11 +37,18 @@ set holdopen = $&s01c
 alter VSHR dc = $holdopen
 alter VSHRB dc = $vddv
 
-* PHASES: RESET, HIGH RANGE, LOW RANGE (OTA1), AUTOZERO, AMPLIFY (OTA2)
-foreach phase 0 1 2 3 4
-  set integrating = 0
-  if ($phase = 1) | ($phase = 2) | ($phase = 4)
-    set integrating = 1
+* PHASES
+* OTA1 in reset, high range and low range, then OTA2 in autozero, pre-window and amplification.
+* Reset and autozero are the start of a read, with S0, S01 and park closed. The OTA1 ranges and
+* amplification are the transfer, and the pre-window has park closed and SHR tracking.
+foreach phase 0 1 2 3 4 5
+  set integrating = 1
+  if ($phase = 0) | ($phase = 3)
+    set integrating = 0
+  end
+  set parked = 0
+  if ($phase = 0) | ($phase = 3) | ($phase = 4)
+    set parked = 1
   end
   if $phase = 2
     alter VMC dc = $vddv
@@ -50,19 +57,38 @@ foreach phase 0 1 2 3 4
     alter VMC dc = 0
     alter VMCB dc = $vddv
   end
+  if $parked = 1
+    alter VPARK dc = $vddv
+    alter VPARKB dc = 0
+  else
+    alter VPARK dc = 0
+    alter VPARKB dc = $vddv
+  end
 
   if $integrating = 1
     alter VS0B dc = $vddv
     alter VS01B dc = $vddv
-    alter VROW dc = $vddv
-    alter VSHS dc = $vddv
-    alter VSHSB dc = 0
+    alter VS0RB dc = $vddv
+    if $phase = 4
+      alter VROW dc = 0
+      alter VSHR dc = $vddv
+      alter VSHRB dc = 0
+      alter VSHS dc = $holdopen
+      alter VSHSB dc = $vddv
+    else
+      alter VROW dc = $vddv
+      alter VSHR dc = $holdopen
+      alter VSHRB dc = $vddv
+      alter VSHS dc = $vddv
+      alter VSHSB dc = 0
+    end
     set tryv = 0
     repeat 4
       let nexttry = $tryv + 1
       set tryv = $&nexttry
       alter VS0 dc = $s0levels[$tryv]
       alter VS01 dc = $s01levels[$tryv]
+      alter VS0R dc = $s01levels[$tryv]
       op
       let okpoint = (abs(v(intout) - 1.0) lt 0.02) & (abs(v(bus) - 1.0) lt 0.02) & (abs(v(scout) - v(vref2)) lt 0.02)
       set okv = $&okpoint
@@ -75,7 +101,11 @@ foreach phase 0 1 2 3 4
     alter VS0B dc = 0
     alter VS01 dc = $vddv
     alter VS01B dc = 0
+    alter VS0R dc = $vddv
+    alter VS0RB dc = 0
     alter VROW dc = 0
+    alter VSHR dc = $holdopen
+    alter VSHRB dc = $vddv
     alter VSHS dc = $holdopen
     alter VSHSB dc = $vddv
     op
@@ -89,19 +119,17 @@ foreach phase 0 1 2 3 4
   echo "op_bus_v = $&opbus"
   echo "op_sc_v = $&opsc"
 
-  * Tian probe: voltage run, then current run
+  * OTA1: return ratio from the closed loop
+  * vref reaches only OTA1's non-inverting input, and the bus is the inverting one, so the closed
+  * loop from vref to the bus is T/(1 + T).
   if $phase lt 3
-    alter VINJ1 acmag = 1
-    alter IINJ1 acmag = 0
+    alter VREF acmag = 1
     ac dec 20 10 1g
-    let tv = -v(ota1out)/v(intout)
-    set first = $curplot
-    alter VINJ1 acmag = 0
-    alter IINJ1 acmag = 1
-    ac dec 20 10 1g
-    let ib = i(VINJ1)
-    alter IINJ1 acmag = 0
+    let closed = v(bus)/v(vref)
+    let loop = closed/(1 - closed)
+    alter VREF acmag = 0
   else
+    * OTA2: Tian probe, voltage run then current run
     alter VINJ2 acmag = 1
     alter IINJ2 acmag = 0
     ac dec 20 10 1g
@@ -112,21 +140,24 @@ foreach phase 0 1 2 3 4
     ac dec 20 10 1g
     let ib = i(VINJ2)
     alter IINJ2 acmag = 0
+    let tv = {$first}.tv
+    let ti = ib/(1 - ib)
+    let loop = (tv*ti - 1)/(tv + ti + 2)
   end
-  let tv = {$first}.tv
-  let ti = ib/(1 - ib)
-  let loop = (tv*ti - 1)/(tv + ti + 2)
   let loopdb = db(loop)
   let loopph = 180/pi*cph(loop)
   meas ac fcross when loopdb=0 fall=1
   meas ac phcross find loopph at=fcross
   let pm = 180 + phcross
   let fmhz = fcross/1e6
+  let tauus = 1/(2*pi*fcross)*1e6
   if $okv = 1
     echo "pm_deg = $&pm"
     if $phase = 1
-      let tauus = 1/(2*pi*fcross)*1e6
       echo "tau_high_us = $&tauus"
+    end
+    if $phase ge 4
+      echo "tau2_us = $&tauus"
     end
   else
     echo "phase $phase: operating point off its level, no phase margin printed"

@@ -3,14 +3,19 @@ wisp-colamp supply: mean supply current over a read in continuous reads
 
 VRANGE rangesrc 0 0
 VTRACK tracksrc 0 0
-IPH pd 0 pwl(0 0 14u 0 14.01u 2n 19u 2n 19.01u 0)
+VOFFPD offpd 0 0
+IPH pd 0 pwl(0 0 {lighton(1)} 0 {lighton(1)+10n} {10e-15/tpulse} {lightoff(1)} {10e-15/tpulse} {lightoff(1)+10n} 0)
+
+.csparam tstop={tfirst+2*tread+0.1u}
+.csparam treads={tread}
+.csparam s0delay={seq_s0_end*tclk}
 
 .control
 save i(VDD) i(VDDD) v(s0)
-tran 10n 48.5u uic
+tran 10n $&tstop uic
 meas tran fall2 when v(s0)=0.5 fall=2
-let start2 = fall2 - 3u
-let stop2 = start2 + 24u
+let start2 = fall2 - s0delay
+let stop2 = start2 + treads
 meas tran ivdd avg i(VDD) from=$&start2 to=$&stop2
 meas tran ivddd avg i(VDDD) from=$&start2 to=$&stop2
 let iddua = -(ivdd + ivddd)*1e6

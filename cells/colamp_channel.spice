@@ -1,4 +1,4 @@
-.subckt colamp_channel bus vref ibias s0 s01 s1 shr shs mc outr outs row vdd vddd vss
+.subckt colamp_channel bus vref ibias s0 s01 s1 shr shs mc park outr outs row vdd vddd vss
 
 * PHASE LEVEL SHIFTERS
 XLS0 s0 s0h s0hb vddd vdd vss colamp_lshift
@@ -7,6 +7,7 @@ XLS1 s1 s1h s1hb vddd vdd vss colamp_lshift
 XLSHR shr shrh shrhb vddd vdd vss colamp_lshift
 XLSHS shs shsh shshb vddd vdd vss colamp_lshift
 XLMC mc mch mchb vddd vdd vss colamp_lshift
+XLPARK park parkh parkhb vddd vdd vss colamp_lshift
 
 * BIAS AND ROW DRIVE
 XBIAS ibias vref vref2 vbp1 vbp2 vbpf vbn vdd vss colamp_bias
@@ -14,7 +15,7 @@ XROW s1h row vbn vdd vss colamp_rowdrv
 
 * SIGNAL PATH
 XINT bus vref intout mch mchb s0h s0hb vbp1 vdd vss colamp_integrator
-XSC intout vref2 scout s01h s01hb vbp2 vdd vss colamp_scamp
+XSC intout vref vref2 scout s01h s01hb parkh parkhb s0h s0hb vbp2 vdd vss colamp_scamp
 XCDS scout holdr holds shrh shrhb shsh shshb vdd vss colamp_cds
 XBUFR holdr outr vbpf vdd vss colamp_buffer
 XBUFS holds outs vbpf vdd vss colamp_buffer
@@ -36,4 +37,6 @@ Cwshs shsh vss 5f
 Cwshsb shshb vss 5f
 Cwmc mch vss 5f
 Cwmcb mchb vss 5f
+Cwpark parkh vss 5f
+Cwparkb parkhb vss 5f
 .ends colamp_channel

@@ -1,22 +1,22 @@
-.subckt colamp_sccaps in vref2 inn inp out s01 s01b vdd vss
+.subckt colamp_sccaps in vref vref2 inn inp out s01 s01b park parkb s0 s0b vdd vss
 
-* C3, sixteen 12.5 fF units
+* C3, SIXTEEN 12.5 fF UNITS
 XC3A in inn cap_cmim w=2.835u l=2.835u mm_ok=1 ; same unit as C1 and C4, gain set by the count
 XC3B in inn cap_cmim w=2.835u l=2.835u mm_ok=1
 XC3C in inn cap_cmim w=2.835u l=2.835u mm_ok=1
 XC3D in inn cap_cmim w=2.835u l=2.835u mm_ok=1
-XC3E in inn cap_cmim w=2.835u l=2.835u mm_ok=1
-XC3F in inn cap_cmim w=2.835u l=2.835u mm_ok=1
-XC3G in inn cap_cmim w=2.835u l=2.835u mm_ok=1
-XC3H in inn cap_cmim w=2.835u l=2.835u mm_ok=1
-XC3I in inn cap_cmim w=2.835u l=2.835u mm_ok=1
-XC3J in inn cap_cmim w=2.835u l=2.835u mm_ok=1
-XC3K in inn cap_cmim w=2.835u l=2.835u mm_ok=1
-XC3L in inn cap_cmim w=2.835u l=2.835u mm_ok=1
-XC3M in inn cap_cmim w=2.835u l=2.835u mm_ok=1
-XC3N in inn cap_cmim w=2.835u l=2.835u mm_ok=1
-XC3O in inn cap_cmim w=2.835u l=2.835u mm_ok=1
-XC3P in inn cap_cmim w=2.835u l=2.835u mm_ok=1
+XC3E join inn cap_cmim w=2.835u l=2.835u mm_ok=1 ; twelve units parked during the pre-window, gain -0.5 there
+XC3F join inn cap_cmim w=2.835u l=2.835u mm_ok=1
+XC3G join inn cap_cmim w=2.835u l=2.835u mm_ok=1
+XC3H join inn cap_cmim w=2.835u l=2.835u mm_ok=1
+XC3I join inn cap_cmim w=2.835u l=2.835u mm_ok=1
+XC3J join inn cap_cmim w=2.835u l=2.835u mm_ok=1
+XC3K join inn cap_cmim w=2.835u l=2.835u mm_ok=1
+XC3L join inn cap_cmim w=2.835u l=2.835u mm_ok=1
+XC3M join inn cap_cmim w=2.835u l=2.835u mm_ok=1
+XC3N join inn cap_cmim w=2.835u l=2.835u mm_ok=1
+XC3O join inn cap_cmim w=2.835u l=2.835u mm_ok=1
+XC3P join inn cap_cmim w=2.835u l=2.835u mm_ok=1
 
 * C4, eight units
 XC4A inn out cap_cmim w=2.835u l=2.835u mm_ok=1 ; 100 fF for a gain of -2
@@ -34,12 +34,19 @@ XMAZP inn s01b out vdd sg13_hv_pmos w=2u l=0.4u as=0.6p ad=0.6p ps=4.6u pd=4.6u 
 XMAZDN inn s01b inn vss sg13_hv_nmos w=0.5u l=0.45u as=0.15p ad=0.15p ps=1.6u pd=1.6u ; half-size dummy on the summing node
 XMAZDP inn s01 inn vdd sg13_hv_pmos w=1u l=0.4u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
+* PARK AND JOIN
+* Both switch only while S01 is closed, so their charge goes into the zero and they need no dummies.
+XMPARK join park vref vss sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u ; 150 fF to vref in ns
+XMJOINN join parkb in vss sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u ; in series with 150 fF, a few kohm is plenty
+XMJOINP join park in vdd sg13_hv_pmos w=2u l=0.4u as=0.6p ad=0.6p ps=4.6u pd=4.6u ; keeps the join on with the integrator near 2 V at 85 C
+
 * VREF2 SAMPLE
-* S01 freezes vref2 on its own capacitor, so the reference noise is held for the read and CDS removes it.
-XMREFN vref2 s01 inp vss sg13_hv_nmos w=0.5u l=0.45u as=0.15p ad=0.15p ps=1.6u pd=1.6u ; 200 fF settles in ns through either half
-XMREFP vref2 s01b inp vdd sg13_hv_pmos w=1u l=0.4u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-XMREFDN inp s01b inp vss sg13_hv_nmos w=0.3u l=0.45u as=0.09p ad=0.09p ps=1.2u pd=1.2u ; minimum width, close to half
-XMREFDP inp s01 inp vdd sg13_hv_pmos w=0.5u l=0.4u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+* S0 freezes vref2 on its own capacitor once a read, before the first zero. Both zeros then hold the same
+* sample, so the reference noise cancels in the output and the second zero adds no kT/C of its own.
+XMREFN vref2 s0 inp vss sg13_hv_nmos w=0.5u l=0.45u as=0.15p ad=0.15p ps=1.6u pd=1.6u ; 200 fF settles in ns through either half
+XMREFP vref2 s0b inp vdd sg13_hv_pmos w=1u l=0.4u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XMREFDN inp s0b inp vss sg13_hv_nmos w=0.3u l=0.45u as=0.09p ad=0.09p ps=1.2u pd=1.2u ; minimum width, close to half
+XMREFDP inp s0 inp vdd sg13_hv_pmos w=0.5u l=0.4u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XCREF inp vss cap_cmim w=11.5u l=11.5u mm_ok=1 ; 200 fF, droop over a read stays far below 1 mV
 
 * WIRE LOADS
@@ -47,4 +54,5 @@ Cwinn inn vss 3f ; summing node between C3 and C4
 Cwin in vss 4f
 Cwout out vss 5f ; output run to the CDS
 Cwinp inp vss 2f
+Cwjoin join vss 4f ; input plates of the twelve parked units
 .ends colamp_sccaps

@@ -8,6 +8,8 @@ from colamp.linearity import least_squares_slope
 ELECTRON_CHARGE = 1.602176634e-19
 RANGE_RATIO = 4.0
 HIGH_RANGE, LOW_RANGE = 0, 1
+FLUSH, MEASURED, OVEREXPOSED = 0, 1, 2
+FULL_SCALE_V = 1.0  # CDS output at full scale in both ranges
 
 
 class MeasureError(ColampError):
@@ -20,9 +22,13 @@ class Read:
     start_s: float
     range_code: int  # 0 high range (C1), 1 low range (C1+C2)
     charge_c: float
-    measured: bool
+    role: int
     capacitance_f: float
     cds_v: float
+
+    @property
+    def measured(self):
+        return self.role == MEASURED
 
     @property
     def ideal_v(self):
@@ -54,30 +60,41 @@ def window_mean(time, wave, start, stop):
     return float(area / (stop - start))
 
 
-def load_reads(plot, params):
+def read_windows(params, cycles):
+    """Start of every read and its output window, from the S0 falls that the bench measured.
+
+    The window runs from VALID_START to LAST, both taken from the sequencer.
+    """
+    falls = params.values("s0_fall_s")
+    clock = params.positive("tclk_s")
+    if np.any(np.diff(falls) <= 0):
+        raise MeasureError("s0_fall_s must increase from read to read")
+    starts = falls - cycles["S0_END"] * clock
+    window_start = cycles["VALID_START"] * clock
+    window_stop = cycles["LAST"] * clock
+    if not cycles["SHS_END"] < cycles["VALID_START"] < cycles["LAST"]:
+        raise MeasureError("the sequencer's VALID_START must lie after SHS_END and within the read")
+    return starts, window_start, window_stop
+
+
+def load_reads(plot, params, cycles):
     """Every read of a read-type bench with its CDS output from v(outr) - v(outs)."""
-    starts = params.values("read_start_s")
+    starts, window_start, window_stop = read_windows(params, cycles)
     ranges = params.values("read_range")
     charges = params.values("read_charge_c")
     roles = params.values("read_role")
     c1 = params.positive("c1_f")
     c2 = params.positive("c2_f")
-    window_start = params.scalar("window_start_s")
-    window_stop = params.scalar("window_stop_s")
 
     # parameter checks
     lengths = {len(starts), len(ranges), len(charges), len(roles)}
     if len(lengths) != 1:
-        raise MeasureError("read_start_s, read_range, read_charge_c and read_role differ in length")
+        raise MeasureError("s0_fall_s, read_range, read_charge_c and read_role differ in length")
     if not set(ranges) <= {HIGH_RANGE, LOW_RANGE}:
         raise MeasureError(f"read_range must hold 0 or 1, holds {ranges.tolist()}")
-    if not set(roles) <= {0, 1}:
-        raise MeasureError(f"read_role must hold 0 or 1, holds {roles.tolist()}")
-    if np.any(np.diff(starts) <= 0):
-        raise MeasureError("read_start_s must increase from read to read")
-    if window_start < 0 or window_stop <= window_start:
-        raise MeasureError(f"bad window {window_start:g} s to {window_stop:g} s")
-    if len(starts) > 1 and window_stop > np.min(np.diff(starts)):
+    if not set(roles) <= {FLUSH, MEASURED, OVEREXPOSED}:
+        raise MeasureError(f"read_role must hold 0, 1 or 2, holds {roles.tolist()}")
+    if len(starts) > 1 and window_stop > np.min(np.diff(starts)) * (1 + 1e-6):
         raise MeasureError("the averaging window runs into the next read")
 
     time = np.real(plot.vector("time"))
@@ -86,12 +103,11 @@ def load_reads(plot, params):
 
     reads = []
     for index, (start, range_code, charge, role) in enumerate(zip(starts, ranges, charges, roles)):
-        measured = role == 1
-        if measured and charge < 0:
+        if role != FLUSH and charge < 0:
             raise MeasureError(f"read {index}: negative charge {charge:g} C")
         capacitance = c1 if range_code == HIGH_RANGE else c1 + c2
         volts = window_mean(time, difference, start + window_start, start + window_stop)
-        reads.append(Read(index, float(start), int(range_code), float(charge), measured, capacitance, volts))
+        reads.append(Read(index, float(start), int(range_code), float(charge), int(role), capacitance, volts))
     return reads
 
 
@@ -114,6 +130,13 @@ def read_figures(reads):
                                "(reset and signal samples swapped?)")
         figures.append(("gain_err_pct", (read.cds_v / read.ideal_v - 1.0) * 100.0))
         figures.append(("cds_out_v", read.cds_v))
+
+    # An over-exposed pixel must read at full scale or above, never darker.
+    for read in reads:
+        if read.role == OVEREXPOSED:
+            if read.charge_c <= FULL_SCALE_V * read.capacitance_f / 2.0:
+                raise MeasureError(f"read {read.index}: an over-exposed read needs a charge past full scale")
+            figures.append(("overexposed_v", read.cds_v))
     return figures
 
 
@@ -142,38 +165,70 @@ def ratio_figures(reads):
     ]
 
 
-def offset_figures(reads):
-    """Each dark read's offset, then the largest in magnitude as the one figure a mismatch run needs."""
-    offsets = []
+def offset_figures(reads, states=None):
+    """Every dark read's offset by range and state, then the largest in magnitude as offset_mv.
+
+    A mismatch run takes one offset_mv a sample, so the worst read stands for all of them.
+    states gives each read's off-pixel state (0 photodiodes at 0 V, 1 at 1.0 V).
+    """
+    if states is None:
+        states = [0] * len(reads)
+    if len(states) != len(reads):
+        raise MeasureError("read_state and the reads differ in length")
+    if not set(states) <= {0, 1}:
+        raise MeasureError(f"read_state must hold 0 or 1, holds {list(states)}")
+
+    named, offsets = [], []
     for read in _measured(reads):
         if read.charge_c != 0:
             raise MeasureError(f"read {read.index}: an offset read must have no charge, "
                                f"has {read.charge_c:g} C")
-        offsets.append((read.range_code, read.cds_v * 1e3))
-    if not offsets:
-        raise MeasureError("no measured dark read")
-
-    figures = []
-    for range_code, value in offsets:
-        name = "offset_high_mv" if range_code == HIGH_RANGE else "offset_low_mv"
-        figures.append((name, value))
-    worst = max(offsets, key=lambda item: abs(item[1]))[1]
-    figures.append(("offset_mv", worst))
-    return figures
+        range_name = "high" if read.range_code == HIGH_RANGE else "low"
+        state_name = "" if states[read.index] == 0 else "_dark"
+        named.append((f"offset_{range_name}{state_name}_mv", read.cds_v * 1e3))
+        offsets.append(read.cds_v * 1e3)
+    worst = max(offsets, key=abs)
+    return named + [("offset_mv", worst)]
 
 
-def settle_figures(plot, params):
-    settle_time = params.scalar("settle_sample_s")
-    final_time = params.scalar("final_sample_s")
-    if not final_time > settle_time:
-        raise MeasureError("final_sample_s must come after settle_sample_s")
+def _window(cycles, clock, fall, first, last):
+    start = fall - cycles["S0_END"] * clock
+    return start + first * clock, start + last * clock
+
+
+def settle_figures(plot, params, cycles, long_cycles):
+    """Difference of two full-scale reads whose signal windows differ, and the tracking drift.
+
+    Read 1 of each channel is the full-scale read. Read 2 of the first channel tracks to the end.
+    """
+    clock = params.positive("tclk_s")
+    falls = params.values("s0_fall_s")
+    long_falls = params.values("s0_fall_long_s")
+    if falls.size < 3 or long_falls.size < 2:
+        raise MeasureError("settle needs three S0 falls of the first channel and two of the second")
+    if long_cycles["D"] <= cycles["D"]:
+        raise MeasureError("the second build's D must be longer than the first's")
 
     time = np.real(plot.vector("time"))
     _check_time(time)
-    outs = np.real(plot.vector("v(outs)"))
-    for sample in (settle_time, final_time):
-        if not time[0] <= sample <= time[-1]:
-            raise MeasureError(f"sample time {sample:g} s lies outside the data "
-                               f"({time[0]:g} s to {time[-1]:g} s)")
-    error = np.interp(settle_time, time, outs) - np.interp(final_time, time, outs)
-    return [("err_mv", float(error) * 1e3)]
+    first = np.real(plot.vector("v(outr)") - plot.vector("v(outs)"))
+    second = np.real(plot.vector("v(outrl)") - plot.vector("v(outsl)"))
+
+    start, stop = _window(cycles, clock, falls[1], cycles["VALID_START"], cycles["LAST"])
+    short_read = window_mean(time, first, start, stop)
+    start, stop = _window(long_cycles, clock, long_falls[1], long_cycles["VALID_START"], long_cycles["LAST"])
+    long_read = window_mean(time, second, start, stop)
+
+    # tracking drift from two steps after SHS would have held to the end of the read
+    start, stop = _window(cycles, clock, falls[2], cycles["SHS_END"] + 2, cycles["LAST"])
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 3:
+        raise MeasureError("too few points in the tracking window")
+    drift = least_squares_slope(time[inside], first[inside])
+
+    return [
+        ("err_mv", (short_read - long_read) * 1e3),
+        ("full_scale_v", short_read),
+        ("full_scale_long_v", long_read),
+        ("track_drift_mv_per_us", drift * 1e-3),
+    ]

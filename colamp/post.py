@@ -10,6 +10,7 @@ from colamp.linearity import inl_figures
 from colamp.noise import noise_figures
 from colamp.params import read_params
 from colamp.rawfile import find_plot, read_raw
+from colamp.timing import read_cycles
 
 TRANSIENT = ("time", "v(outr)", "v(outs)")
 
@@ -17,27 +18,36 @@ TRANSIENT = ("time", "v(outr)", "v(outs)")
 def _reads(measure):
     def run(plots, params, raw_path):
         plot = find_plot(plots, TRANSIENT, raw_path)
-        return measure(load_reads(plot, params))
+        return measure(load_reads(plot, params, read_cycles()))
     return run
 
 
 def _inl(plots, params, raw_path):
     plot = find_plot(plots, TRANSIENT, raw_path)
-    return inl_figures(load_reads(plot, params), params.positive("full_scale_v"))
+    return inl_figures(load_reads(plot, params, read_cycles()), params.positive("full_scale_v"))
 
 
 def _settle(plots, params, raw_path):
-    return settle_figures(find_plot(plots, ("time", "v(outs)"), raw_path), params)
+    plot = find_plot(plots, ("time", "v(outr)", "v(outs)", "v(outrl)", "v(outsl)"), raw_path)
+    long_cycles = read_cycles(overrides={"D": int(params.positive("long_d"))})
+    return settle_figures(plot, params, read_cycles(), long_cycles)
 
 
 def _noise(plots, params, raw_path):
     return noise_figures(find_plot(plots, ("frequency", "onoise_spectrum"), raw_path), params)
 
 
+def _offset(plots, params, raw_path):
+    plot = find_plot(plots, TRANSIENT, raw_path)
+    reads = load_reads(plot, params, read_cycles())
+    states = params.values("read_state").astype(int).tolist() if "read_state" in params else None
+    return offset_figures(reads, states)
+
+
 MEASURES = {
     "read": _reads(read_figures),
     "ratio": _reads(ratio_figures),
-    "offset": _reads(offset_figures),
+    "offset": _offset,
     "inl": _inl,
     "settle": _settle,
     "noise": _noise,

@@ -2,7 +2,9 @@
 
 `timescale 1ns / 1ps
 
-module colamp_seq (
+module colamp_seq #(
+    parameter int unsigned D = 20  // signal window in clock cycles, 5 us at 4 MHz
+) (
     input  logic clk,
     input  logic rst_n,
     input  logic run,
@@ -13,42 +15,54 @@ module colamp_seq (
     output logic s1,
     output logic shr,
     output logic shs,
-    output logic mc
+    output logic mc,
+    output logic park     // 12 of the 16 C3 units held at vref
 );
 
   // READ TIMING, IN CLOCK CYCLES
-  localparam int unsigned LAST = 95;
+  // Each name marks the cycle at which its phase changes. The pre-window runs 4D plus LAG_TRIM,
+  // because OTA2 lags the bus leakage ramp by its closed-loop time constant at both gains and the
+  // extra cycle takes the 1.5 ramp times lag residue back out.
+  localparam int unsigned LAG_TRIM = 1;
+  localparam int unsigned PARK_START = 1;
   localparam int unsigned S0_END = 12;
-  localparam int unsigned S01_END = 22;
-  localparam int unsigned SHR_START = 23;
-  localparam int unsigned SHR_END = 29;
-  localparam int unsigned S1_START = 30;
-  localparam int unsigned S1_END = 42;
-  localparam int unsigned SHS_START = 30;
-  localparam int unsigned SHS_END = 70;
+  localparam int unsigned ZERO1_END = 22;
+  localparam int unsigned SHR_START = ZERO1_END + 1;
+  localparam int unsigned SHR_END = ZERO1_END + 4 * D + LAG_TRIM;
+  localparam int unsigned ZERO2_START = SHR_END + 1;
+  localparam int unsigned PARK_END = ZERO2_START + 1;
+  localparam int unsigned ZERO2_END = PARK_END + 3;
+  localparam int unsigned S1_START = ZERO2_END + 1;
+  localparam int unsigned S1_END = S1_START + 6;
+  localparam int unsigned SHS_START = S1_START;
+  localparam int unsigned SHS_END = ZERO2_END + D;
+  localparam int unsigned VALID_START = SHS_END + 6;
+  localparam int unsigned LAST = VALID_START + 2;
+  localparam int unsigned WIDTH = $clog2(LAST + 1);
 
-  logic       busy;           // a read is under way
-  logic [6:0] cycle;          // cycle of the read, 0 to LAST
-  logic       track_latched;
+  logic             busy;           // a read is under way
+  logic [WIDTH-1:0] cycle;          // cycle of the read, 0 to LAST
+  logic             track_latched;
 
-  logic       start;
-  logic       busy_next;
-  logic [6:0] cycle_next;
-  logic       track_next;
+  logic             start;
+  logic             busy_next;
+  logic [WIDTH-1:0] cycle_next;
+  logic             track_next;
 
   // NEXT STATE
   // A read under way always runs to LAST, and the next one follows at once while run is high.
-  assign start      = run && (!busy || cycle == 7'(LAST));
-  assign busy_next  = start || (busy && cycle != 7'(LAST));
-  assign cycle_next = start ? 7'd0 : (busy_next ? cycle + 7'd1 : 7'd0);
+  assign start      = run && (!busy || cycle == WIDTH'(LAST));
+  assign busy_next  = start || (busy && cycle != WIDTH'(LAST));
+  assign cycle_next = start ? '0 : (busy_next ? cycle + 1'b1 : '0);
   assign track_next = start ? track : track_latched;
 
   // REGISTERS
   // The phases are decoded from the next state, so every output comes straight from a flip-flop.
+  // park changes one cycle inside each S01 phase, never while the summing node floats.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       busy          <= 1'b0;
-      cycle         <= 7'd0;
+      cycle         <= '0;
       track_latched <= 1'b0;
       mc            <= 1'b0;
       s0            <= 1'b1;
@@ -56,16 +70,20 @@ module colamp_seq (
       s1            <= 1'b0;
       shr           <= 1'b0;
       shs           <= 1'b0;
+      park          <= 1'b0;
     end else begin
       busy          <= busy_next;
       cycle         <= cycle_next;
       track_latched <= track_next;
       if (start) mc <= range;
-      s0  <= !busy_next || cycle_next < 7'(S0_END);
-      s01 <= !busy_next || cycle_next < 7'(S01_END);
-      s1  <= busy_next && cycle_next >= 7'(S1_START) && cycle_next < 7'(S1_END);
-      shr <= busy_next && cycle_next >= 7'(SHR_START) && cycle_next < 7'(SHR_END);
-      shs <= busy_next && cycle_next >= 7'(SHS_START) && (cycle_next < 7'(SHS_END) || track_next);
+      s0   <= !busy_next || cycle_next < WIDTH'(S0_END);
+      s01  <= !busy_next || cycle_next < WIDTH'(ZERO1_END)
+              || (cycle_next >= WIDTH'(ZERO2_START) && cycle_next < WIDTH'(ZERO2_END));
+      park <= busy_next && cycle_next >= WIDTH'(PARK_START) && cycle_next < WIDTH'(PARK_END);
+      s1   <= busy_next && cycle_next >= WIDTH'(S1_START) && cycle_next < WIDTH'(S1_END);
+      shr  <= busy_next && cycle_next >= WIDTH'(SHR_START) && cycle_next < WIDTH'(SHR_END);
+      shs  <= busy_next && cycle_next >= WIDTH'(SHS_START)
+              && (cycle_next < WIDTH'(SHS_END) || track_next);
     end
   end
 

@@ -1,0 +1,1 @@
+.param tclk = 250n

@@ -1,0 +1,46 @@
+.include $ROOT/benches/pixel.spice
+.include $ROOT/benches/clock.spice
+.include $ROOT/build/seq/timing.spice
+.include $ROOT/cells/colamp_integrator.spice
+.include $ROOT/cells/colamp_scamp.spice
+.include $ROOT/cells/colamp_channel.spice
+
+* SUPPLIES AND REFERENCE
+* The run starts from power-up: every supply ramps in 1 us and the transient uses uic, because
+* at time zero the hold nodes float and the operating point fails at the fast corner.
+VDD vddsrc 0 pwl(0 0 1u {vdd})
+RDD vddsrc vdd 10
+VDDD vdddsrc 0 pwl(0 0 1u {vddd})
+RDDD vdddsrc vddd 10
+VREF vrefsrc 0 pwl(0 0 1u 1.0)
+RREF vrefsrc vref 100
+IBIAS vdd ibias pwl(0 0 1u 2u)
+RBIAS vdd ibias 1G
+
+* CLOCK AND CONTROL, 1.2 V
+VCLK clksrc 0 pulse(0 {vddd} {tclk/2} 1n 1n {tclk/2-1n} {tclk})
+RCLK clksrc clk 50
+VRST rstsrc 0 pwl(0 0 200n 0 201n {vddd})
+RRST rstsrc rst_n 50
+VRUN runsrc 0 pwl(0 0 300n 0 301n {vddd})
+RRUN runsrc run 50
+RRANGE rangesrc range 50
+RTRACK tracksrc track 50
+
+* CHANNEL UNDER TEST
+XCH bus vref ibias s0 s01 s1 shr shs mc park outr outs row vdd vddd 0 colamp_channel
+XPIX bus row pd offpd 0 colamp_column
+.ic v(pd)=1.0
+COUTR outr 0 5p
+COUTS outs 0 5p
+
+* READ TIMES
+* Read k starts at the first clock edge with run high plus k read lengths. The light for read k
+* falls on the photodiode from just after SHS holds in read k-1 until S0 is about to open in read k,
+* so it is collected before read k and a pixel past full well drains into the bus while S0 is closed.
+.param tfirst = {1.5*tclk}
+.param tread = {(seq_last+1)*tclk}
+.param tlight = {(seq_shs_end+2)*tclk}
+.param tpulse = {16*tclk}
+.func lighton(k) {tfirst + (k-1)*tread + tlight}
+.func lightoff(k) {tfirst + (k-1)*tread + tlight + tpulse}
