@@ -6,7 +6,7 @@ TIMING := $(PYTHON) -m colamp.timing
 # The settle bench's second build: D longer by 4 us (16 cycles at 4 MHz).
 SETTLE_ADD := D=16
 
-.PHONY: build typ test signoff seq-reset flow layout clean
+.PHONY: build typ test signoff seq-reset flow layout layout-png clean
 
 build: $(BUILD)/seq/colamp_seq.vvp $(BUILD)/seq/colamp_seq_pair.vvp $(BUILD)/seq/timing.spice $(BUILD)/seq/timing_long.spice
 
@@ -40,6 +40,9 @@ flow:
 
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/colamp_integrator.py
+
+layout-png: layout
+	klayout -zz -r layout/colamp_integrator_png.py
 
 typ: build
 	signoff sim $(CONFIG) read --corner tt

@@ -89,4 +89,4 @@ VREPG0 repg0 0 0
 XREP0 repd0 repg0 reps0 0 sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 VREPD1 repd1 vref2 0.01
 VREPG1 repg1 0 0
-XREP1 repd1 repg1 vref2 0 sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XREP1 repd1 repg1 vref2 0 sg13_hv_nmos w=0.5u l=0.45u as=0.15p ad=0.15p ps=1.6u pd=1.6u

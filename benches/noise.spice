@@ -108,8 +108,8 @@ noise v(holds) VREF dec 20 1 1g 1
 setplot previous
 
 * OTA2'S OWN DEVICES
-* Names follow the schematics of colamp_ota and colamp_cds. A cell taken from its extracted netlist
-* renames its devices and stops the run here.
+* Device names follow the schematics of colamp_ota, colamp_cds and colamp_buffer. A cell taken from
+* its extracted netlist renames them and stops the run here.
 let ota2power = onoise_n.xota2.xmt.nsg13_hv_pmos^2 + onoise_n.xota2.xm1a.nsg13_hv_pmos^2 + onoise_n.xota2.xm1b.nsg13_hv_pmos^2
 let ota2power = ota2power + onoise_n.xota2.xm2a.nsg13_hv_pmos^2 + onoise_n.xota2.xm2b.nsg13_hv_pmos^2
 let ota2power = ota2power + onoise_n.xota2.xm3.nsg13_hv_nmos^2 + onoise_n.xota2.xm4.nsg13_hv_nmos^2
@@ -117,14 +117,17 @@ let ota2power = ota2power + onoise_n.xota2.xm6.nsg13_hv_nmos^2 + onoise_n.xota2.
 let ota2power = ota2power + onoise_n.xota2.xrz.nr1^2
 let ota2_spectrum = sqrt(ota2power)
 
-* HOLD SWITCHES
-* Their noise on the hold capacitors is booked as kT/C, so it is written apart from the rest.
-let holdpower = onoise_n.xcds.xmsn.nsg13_hv_nmos^2 + onoise_n.xcds.xmsp.nsg13_hv_pmos^2
-let holdpower = holdpower + onoise_n.xcds.xmsdn.nsg13_hv_nmos^2 + onoise_n.xcds.xmsdp.nsg13_hv_pmos^2
-let holdpower = holdpower + onoise_n.xcds.xmrn.nsg13_hv_nmos^2 + onoise_n.xcds.xmrp.nsg13_hv_pmos^2
-let holdpower = holdpower + onoise_n.xcds.xmrdn.nsg13_hv_nmos^2 + onoise_n.xcds.xmrdp.nsg13_hv_pmos^2
-let hold_spectrum = sqrt(holdpower)
-write noise.raw onoise_spectrum ota2_spectrum hold_spectrum
+* HOLD SWITCHES AND FOLLOWERS
+* Both are booked as kT/C terms, so their noise is written apart from the rest. The follower's
+* induced gate noise reaches the hold node and stays flat up to the end of the sweep.
+let apartpower = onoise_n.xcds.xmsn.nsg13_hv_nmos^2 + onoise_n.xcds.xmsp.nsg13_hv_pmos^2
+let apartpower = apartpower + onoise_n.xcds.xmsdn.nsg13_hv_nmos^2 + onoise_n.xcds.xmsdp.nsg13_hv_pmos^2
+let apartpower = apartpower + onoise_n.xcds.xmrn.nsg13_hv_nmos^2 + onoise_n.xcds.xmrp.nsg13_hv_pmos^2
+let apartpower = apartpower + onoise_n.xcds.xmrdn.nsg13_hv_nmos^2 + onoise_n.xcds.xmrdp.nsg13_hv_pmos^2
+let apartpower = apartpower + onoise_n.xbufs.xmf.nsg13_hv_pmos^2 + onoise_n.xbufs.xms.nsg13_hv_pmos^2
+let apartpower = apartpower + onoise_n.xbufr.xmf.nsg13_hv_pmos^2 + onoise_n.xbufr.xms.nsg13_hv_pmos^2
+let sampled_spectrum = sqrt(apartpower)
+write noise.raw onoise_spectrum ota2_spectrum sampled_spectrum
 
 echo "clock_s = $&clockf" > noise.params
 echo "gain_v_per_e = $gainv" >> noise.params

@@ -19,6 +19,7 @@ IPH pd 0 pwl(0 0
 .param cunit={cap_carea*2.835*2.835 + 40e-18*4*2.835}
 .csparam c1f={2*cunit}
 .csparam c2f={6*cunit}
+.csparam mimarea={cap_carea}
 .csparam tclks={tclk}
 .csparam tstop={tfirst+5*tread}
 
@@ -37,6 +38,8 @@ echo "read_charge_c = 0 10e-15 40e-15 100e-15 100e-15" >> read.params
 echo "read_role = 0 1 1 2 2" >> read.params
 echo "c1_f = $&c1f" >> read.params
 echo "c2_f = $&c2f" >> read.params
+echo "mim_area_f_per_um2 = $&mimarea" >> read.params
+echo "mim_edge_f_per_um = 40e-18" >> read.params
 write read.raw v(outr) v(outs)
 .endc
 .end

@@ -19,10 +19,11 @@ COUTSL outsl 0 5p
 
 * READS
 * Both channels: 0 flush, 1 full scale (12.5 fC) in the high range. The first channel then reads
-* dark in tracking mode, latched at its read 2 while the second channel's read 1 is under way.
+* dark in tracking mode. track rises just after the second channel has latched it low for its read 1,
+* and the first channel latches it high at its read 2.
 .param qfull = 12.5e-15
 VRANGE rangesrc 0 0
-VTRACK tracksrc 0 pwl(0 0 {tfirst+1.5*tread} 0 {tfirst+1.5*tread+10n} {vddd})
+VTRACK tracksrc 0 pwl(0 0 {tfirst+treadl+4*tclk} 0 {tfirst+treadl+4*tclk+10n} {vddd})
 VOFFPD offpd 0 0
 IPH pd 0 pwl(0 0 {lighton(1)} 0 {lighton(1)+10n} {qfull/tpulse} {lightoff(1)} {qfull/tpulse}
 + {lightoff(1)+10n} 0)

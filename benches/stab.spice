@@ -121,7 +121,9 @@ foreach phase 0 1 2 3 4 5
 
   * OTA1: return ratio from the closed loop
   * vref reaches only OTA1's non-inverting input, and the bus is the inverting one, so the closed
-  * loop from vref to the bus is T/(1 + T).
+  * loop from vref to the bus is T/(1 + T). vref also reaches the bus through the input pair's gate
+  * capacitance and the shared tail, which this form counts as loop gain. Against a Tian probe on
+  * the schematic it reads the phase margin 6 to 8 degrees high and the crossover about 12% high.
   if $phase lt 3
     alter VREF acmag = 1
     ac dec 20 10 1g

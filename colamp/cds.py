@@ -120,7 +120,12 @@ def _measured(reads):
 
 # FIGURES
 
-def read_figures(reads):
+def read_figures(reads, netlist_caps=None):
+    """Gain error of every measured read against 2Q/C.
+
+    With netlist_caps (C1, C2 as the simulated netlist has them) the error is taken against that
+    capacitance, and the error against the kit's nominal units follows as gain_err_nominal_pct.
+    """
     figures = []
     for read in _measured(reads):
         if read.charge_c <= 0:
@@ -128,7 +133,15 @@ def read_figures(reads):
         if read.cds_v <= 0:
             raise MeasureError(f"read {read.index}: CDS output {read.cds_v:.4g} V has the wrong sign "
                                "(reset and signal samples swapped?)")
-        figures.append(("gain_err_pct", (read.cds_v / read.ideal_v - 1.0) * 100.0))
+        ideal = read.ideal_v
+        if netlist_caps is not None:
+            c1, c2 = netlist_caps
+            if c1 <= 0 or c2 <= 0:
+                raise MeasureError("netlist capacitances must be positive")
+            ideal = 2.0 * read.charge_c / (c1 if read.range_code == HIGH_RANGE else c1 + c2)
+        figures.append(("gain_err_pct", (read.cds_v / ideal - 1.0) * 100.0))
+        if netlist_caps is not None:
+            figures.append(("gain_err_nominal_pct", (read.cds_v / read.ideal_v - 1.0) * 100.0))
         figures.append(("cds_out_v", read.cds_v))
 
     # An over-exposed pixel must read at full scale or above, never darker.
@@ -206,6 +219,9 @@ def settle_figures(plot, params, cycles, long_cycles):
     long_falls = params.values("s0_fall_long_s")
     if falls.size < 3 or long_falls.size < 2:
         raise MeasureError("settle needs three S0 falls of the first channel and two of the second")
+    for name, series, counts in (("s0_fall_s", falls, cycles), ("s0_fall_long_s", long_falls, long_cycles)):
+        if np.any(np.diff(series) < (counts["LAST"] + 1) * clock * (1 - 1e-6)):
+            raise MeasureError(f"{name} must be one read length apart or more")
     if long_cycles["D"] <= cycles["D"]:
         raise MeasureError("the second build's D must be longer than the first's")
 

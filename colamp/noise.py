@@ -20,6 +20,7 @@ READ_SAMPLES = (("ZERO1_END", PRE_WINDOW_GAIN), ("SHR_END", -PRE_WINDOW_GAIN),
                 ("ZERO2_END", -1.0), ("SHS_END", 1.0))
 
 # OTA2 has the same noise gain in both windows, so its own noise enters every sample at full weight.
+# At the zeros the signal-window spectrum stands in for OTA2 in unity feedback.
 OTA2_SAMPLES = (("ZERO1_END", 1.0), ("SHR_END", -1.0), ("ZERO2_END", -1.0), ("SHS_END", 1.0))
 
 
@@ -170,7 +171,7 @@ def noise_figures(plot, params, sequencer=SEQUENCER):
     frequency = plot.vector("frequency")
     density = plot.vector("onoise_spectrum")
     parts = {}
-    for name in ("ota2_spectrum", "hold_spectrum"):
+    for name in ("ota2_spectrum", "sampled_spectrum"):
         parts[name] = plot.vector(name)
         if np.any(parts[name] <= 0) or np.any(parts[name] > density * (1 + 1e-6)):
             raise NoiseError(f"{name} must be positive and below onoise_spectrum")
@@ -179,18 +180,16 @@ def noise_figures(plot, params, sequencer=SEQUENCER):
     # The spectrum is taken in the signal window. Weighted as one, OTA2's own noise would count in
     # the pre-window at a quarter, like the integrator's, though it reaches the output there at full
     # weight. OTA2's devices are therefore taken out and weighted on their own. The hold switches
-    # are taken out too and booked as the kT/C of their capacitors.
-    rest_power = density ** 2 - ota2_density ** 2 - parts["hold_spectrum"] ** 2
+    # and the followers are taken out too, because the sampled terms below book them.
+    rest_power = density ** 2 - ota2_density ** 2 - parts["sampled_spectrum"] ** 2
     rest_density = np.sqrt(np.maximum(rest_power, 1e-12 * density ** 2))
     weights = [weight for _, weight in READ_SAMPLES]
     ota2_weights = [weight for _, weight in OTA2_SAMPLES]
-    spectrum = sampled_variance(frequency, rest_density, read_cycle, weights, clock, check_tail=False)
-    ota2 = sampled_variance(frequency, ota2_density, read_cycle, ota2_weights, clock, check_tail=False)
-
-    # The roll-off is judged on the whole spectrum, at the larger of the two mean weights.
-    check_tail_share(frequency, density, float(np.sum(np.square(ota2_weights))), spectrum + ota2)
+    spectrum = sampled_variance(frequency, rest_density, read_cycle, weights, clock)
+    ota2 = sampled_variance(frequency, ota2_density, read_cycle, ota2_weights, clock)
 
     # output-referred sampled terms in V^2
+    # Each zero freezes its own kT/C on the summing node, and C4 carries it to the output.
     zeros = 2.0 * BOLTZMANN * temp_k * summing_cap / feedback_cap ** 2
     hold = 2.0 * ktc_variance(temp_k, hold_cap)
 

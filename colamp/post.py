@@ -10,6 +10,7 @@ from colamp.linearity import inl_figures
 from colamp.noise import noise_figures
 from colamp.params import read_params
 from colamp.rawfile import find_plot, read_raw
+from colamp.netlist import integration_caps
 from colamp.timing import read_cycles
 
 TRANSIENT = ("time", "v(outr)", "v(outs)")
@@ -40,12 +41,20 @@ def _noise(plots, params, raw_path):
 def _offset(plots, params, raw_path):
     plot = find_plot(plots, TRANSIENT, raw_path)
     reads = load_reads(plot, params, read_cycles())
-    states = params.values("read_state").astype(int).tolist() if "read_state" in params else None
+    states = params.values("read_state").tolist() if "read_state" in params else None
     return offset_figures(reads, states)
 
 
+def _read(plots, params, raw_path):
+    plot = find_plot(plots, TRANSIENT, raw_path)
+    reads = load_reads(plot, params, read_cycles())
+    caps = integration_caps(Path(raw_path).parent / "cells.spice", params.positive("mim_area_f_per_um2"),
+                            params.scalar("mim_edge_f_per_um"))
+    return read_figures(reads, caps) + [("c1_netlist_ff", caps[0] * 1e15), ("c2_netlist_ff", caps[1] * 1e15)]
+
+
 MEASURES = {
-    "read": _reads(read_figures),
+    "read": _read,
     "ratio": _reads(ratio_figures),
     "offset": _offset,
     "inl": _inl,

@@ -57,7 +57,7 @@ def place(cell, x, y, mirror=False):
 class Mos:
     """A kit transistor with its gate bar on one side and Metal2 straps on the other."""
 
-    def __init__(self, kind, w, l, ng, x, y, up=True, gate_reach=0.0):
+    def __init__(self, kind, w, l, ng, x, y, up=True, gate_reach=0.0, contacts=None):
         self.w, self.x, self.y, self.up = w / ng, x, y, up
         cell = pcell(kind, w=f"{w}u", l=f"{l}u", ng=str(ng))
         place(cell, x, y + (0 if up else self.w), mirror=not up)
@@ -68,13 +68,15 @@ class Mos:
         fingers = sorted((box.bbox().left * to_um, box.bbox().right * to_um) for box in poly.each())
 
         # GATE BAR
+        contacted = [fingers[n] for n in (range(len(fingers)) if contacts is None else contacts)]
         for left, right in fingers:
             self.box("poly", left, -0.9, right, -0.18)
+        for left, right in contacted:
             self.box("cont", (left + right) / 2 - 0.08, -0.78, (left + right) / 2 + 0.08, -0.62)
         self.box("poly", fingers[0][0], -0.9, fingers[-1][1], -0.5)
-        self.box("m1", fingers[0][0] - gate_reach, -0.85, fingers[-1][1] + gate_reach, -0.55)
-        self.gate_left = x + fingers[0][0] - gate_reach
-        self.gate_right = x + fingers[-1][1] + gate_reach
+        self.box("m1", contacted[0][0] - gate_reach, -0.85, contacted[-1][1] + gate_reach, -0.55)
+        self.gate_left = x + contacted[0][0] - gate_reach
+        self.gate_right = x + contacted[-1][1] + gate_reach
         self.gate_y = self.to_y(-0.7)
 
     def to_y(self, v):
@@ -150,14 +152,19 @@ for x_tab, x_via in ((-2.02, -1.6), (columns[9] + side + 1.805, columns[9] + sid
     rect("tv1", x_via, centre - 0.21, x_via + 0.42, centre + 0.21)
 
 # ARRAY TRACKS
-c2t_y, c2b_y, switch_x = island_y, -2.3, 48.0
-line("m3", columns[1] + centre, c2t_y, switch_x, c2t_y)
-line("m3", columns[1] + centre, c2b_y, switch_x, c2b_y)
+# Every active unit leaves on the same two Metal4 risers to keep the wiring of C1 and C2
+# equal per unit. The C2 tracks run under and below the dummy ring, away from the plates.
+c2t_y, bus_y, c2b_y, out_y, switch_x = 11.5, 12.2, -7.0, -9.0, 48.0
+for column in c1_columns + c2_columns:
+    x = columns[column] + centre
+    line("m4", x, island_y, x, bus_y if column in c1_columns else c2t_y)
+    line("m4", x, -0.3, x, out_y if column in c1_columns else c2b_y)
 for column in c2_columns:
     x = columns[column] + centre
     stack(x, c2t_y, "m3", "m4")
-    stack(x, -0.3, "m3", "m4")
-    line("m3", x, -0.3, x, c2b_y)
+    stack(x, c2b_y, "m3", "m4")
+line("m3", columns[1] + centre, c2t_y, switch_x, c2t_y)
+line("m3", columns[1] + centre, c2b_y, switch_x, c2b_y)
 
 # MILLER CAPACITOR
 cc_x, cc_y, cc_side = 8.0, -37.5, 29.0
@@ -177,8 +184,11 @@ line("m2", rz_x + 0.5, z_y, 6.47, z_y)
 stack(rz_x + 0.5, rz_top, "m1", "m2")
 
 # INPUT PAIR, ORDER XM2A XM1A XM1B XM2B
+# XM1A and XM1B are contacted on their inner fingers only. Magic books the bus net's Metal1
+# area onto the shorted dummy XMDV as source area, so the bus keeps as little Metal1 as it can.
 pair_y, pair_width, pair_gap = 15.0, 4.7, 0.6
-pair = [Mos("pmosHV", 50, 0.5, 5, 11.8 + k * (pair_width + pair_gap), pair_y) for k in range(4)]
+pair = [Mos("pmosHV", 50, 0.5, 5, 11.8 + k * (pair_width + pair_gap), pair_y, contacts=contacts)
+        for k, contacts in enumerate((None, [4], [0], None))]
 tail_y = pair[0].strap(2, [0, 2, 4])
 for device in pair[1:]:
     device.strap(2, [0, 2, 4])
@@ -277,17 +287,20 @@ stack(d1_x, o1_y, "m1", "m3")
 line("m3", d1_x, 24.5, d1_x, o1_y)
 
 # BUS
-bus_y, bus_switch_x = 12.2, 47.0
+bus_switch_x = 47.0
 stack(pair_centre, pair[1].gate_y, "m1", "m4")
 line("m4", pair_centre, pair[1].gate_y, pair_centre, bus_y)
-for column in c1_columns:
-    line("m4", columns[column] + centre, island_y, columns[column] + centre, bus_y)
 line("m4", columns[3] + centre, bus_y, bus_switch_x, bus_y)
-line("m4", bus_switch_x, switches["xmdv"].far, bus_switch_x, switches["xms0"].far)
+line("m4", bus_switch_x, bus_y, bus_switch_x, switches["xms0"].far)
 for device, y in ((switches["xmdv"], switches["xmdv"].near), (switches["xmdv"], switches["xmdv"].far),
                   (switches["xmtop"], switches["xmtop"].near), (switches["xms0"], switches["xms0"].far)):
-    stack(bus_switch_x, y, "m2", "m4")
-    line("m2", bus_switch_x, y, device.x + (1.0 if y == device.near else 0.45), y, 0.5)
+    line("m2", bus_switch_x, y, device.strip_x(1 if y == device.near else 0), y, 0.5)
+    if y != switches["xmdv"].near:
+        stack(bus_switch_x, y, "m2", "m4")
+
+# The near strap of XMDV joins its far strap on Metal2, because a via stack there would
+# land on the c2t track.
+line("m2", bus_switch_x, switches["xmdv"].near, bus_switch_x, switches["xmdv"].far, 0.5)
 
 # VREF
 vref_y, vref_x = 13.5, 48.6
@@ -303,9 +316,8 @@ for device in (switches["xmpt"], switches["xmpb"]):
     line("m2", vref_x, device.near, device.x + 1.0, device.near, 0.5)
 
 # C2 PLATES TO THE SWITCHES
-line("m3", switch_x, switches["xmpt"].far, switch_x, switches["xmtop"].far)
-rect("m3", switch_x - 0.2, switches["xmpt"].far - 0.2, switch_x + 0.2, c2t_y + 0.15)
-line("m3", switch_x, c2b_y, switch_x, switches["xmbot"].far)
+line("m3", switch_x, c2t_y, switch_x, switches["xmpt"].far)
+line("m3", switch_x, switches["xmpb"].far, switch_x, switches["xmbot"].far)
 for device in (switches["xmtop"], switches["xmpt"], switches["xmpb"], switches["xmbot"]):
     stack(switch_x, device.far, "m2", "m3")
     line("m2", switch_x, device.far, device.x, device.far, 0.5)
@@ -316,16 +328,14 @@ for y in (out_top_y, out_mid_y):
     stack(out_x, y, "m2", "m3")
 line("m3", out_x, out_top_y, out_x, switches["xmdo"].near)
 for column in c1_columns:
-    x = columns[column] + centre
-    line("m4", x, -0.3, x, -9.0)
-    stack(x, -9.0, "m4", "m5")
-stack(out_x, -9.0, "m3", "m4")
-line("m4", out_x, -9.0, 37.0, -9.0)
-stack(37.0, -9.0, "m4", "m5")
+    stack(columns[column] + centre, out_y, "m4", "m5")
+stack(out_x, out_y, "m3", "m4")
+line("m4", out_x, out_y, 37.0, out_y)
+stack(37.0, out_y, "m4", "m5")
 for device, y in ((switches["xms0"], switches["xms0"].near), (switches["xmbot"], switches["xmbot"].near),
                   (switches["xmdo"], switches["xmdo"].near), (switches["xmdo"], switches["xmdo"].far)):
     stack(out_x, y, "m2", "m3")
-    line("m2", device.x + (0.7 if y == device.near else 0.0), y, out_x, y, 0.5)
+    line("m2", device.strip_x(1 if y == device.near else 0), y, out_x, y, 0.5)
 
 # VSS
 vss_x = 51.3
@@ -338,6 +348,11 @@ stack(49.5, tap_y, "m1", "m2")
 line("m2", 49.5, tap_y, vss_x, tap_y)
 stack(45.0, tap_y, "m3", "m5")
 line("m3", 45.0, tap_y, vss_x, tap_y)
+
+# S0 SHIELD
+# A vss strip on Metal1 runs over the gate of S0, between its bus and out risers, up to the tap.
+s0 = switches["xms0"]
+rect("m1", s0.x + 0.485, s0.y - 0.1, s0.x + 0.645, tap_y - 0.4)
 
 # GATE CONTROLS
 controls = {"s0b": (52.0, ["xmdv", "xmdo"]), "mc": (52.7, ["xmtop", "xmbot"]),

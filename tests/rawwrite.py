@@ -8,6 +8,8 @@ ROOT = Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
+from colamp.timing import read_cycles  # noqa: E402
+
 KINDS = {"time": "time", "frequency": "frequency", "onoise_spectrum": "voltage-density"}
 
 
@@ -73,54 +75,88 @@ def write_params(path, values):
 
 C1 = 25e-15
 C2 = 75e-15
-WINDOW = (20e-6, 23.5e-6)
-READ_LENGTH = 24e-6
+TCLK = 250e-9
+FIRST_START = 3 * TCLK
 
 
-def read_bench(charges, ranges, roles, volts, swap=False, seed=1):
-    """Transient plot and parameters of consecutive reads with the given CDS outputs.
+def _channel(cycles, levels, slopes=None):
+    """Corners (time, outr, outr - outs) of back-to-back reads and the S0 fall of each.
 
-    In every read outs ramps down by volts[i] from 7.5 us to 10.5 us and holds it through the
-    averaging window. It moves to another level after the window, and outr sits higher before
-    5.75 us, so a window in the wrong place changes the result.
+    outr - outs holds levels[i] exactly from VALID_START to LAST. It overshoots before the
+    window and jumps to another level after it, and outr sits higher before ZERO1_END, so a
+    window in the wrong place changes the result. A read with a slope tracks from SHS_END + 2
+    to LAST instead, starting at its level.
     """
-    generator = np.random.default_rng(seed)
-    count = len(charges)
-    stop = count * READ_LENGTH
+    slopes = slopes or [None] * len(levels)
+    period = (cycles["LAST"] + 1) * TCLK
+    corners, falls = [], []
+    for index, (level, slope) in enumerate(zip(levels, slopes)):
+        start = FIRST_START + index * period
+        falls.append(start + cycles["S0_END"] * TCLK)
+        overshoot = 1.3 * level + 0.05
+        late = -3.0 * level - 0.3
+        shape = [(0, 2.5, 0.0), (cycles["ZERO1_END"], 2.5, 0.0), (cycles["ZERO1_END"] + 0.2, 2.2, 0.0),
+                 (cycles["S1_START"], 2.2, 0.0), (cycles["SHS_END"], 2.2, overshoot)]
+        if slope is None:
+            shape += [(cycles["VALID_START"] - 0.2, 2.2, overshoot), (cycles["VALID_START"], 2.2, level),
+                      (cycles["LAST"], 2.2, level)]
+        else:
+            track = cycles["SHS_END"] + 2
+            shape += [(track - 0.2, 2.2, overshoot), (track, 2.2, level),
+                      (cycles["LAST"], 2.2, level + slope * (cycles["LAST"] - track) * TCLK)]
+        shape += [(cycles["LAST"] + 0.2, 2.2, late), (cycles["LAST"] + 0.8, 2.2, late)]
+        corners += [(start + cycle * TCLK, reset, difference) for cycle, reset, difference in shape]
+    corners.append((FIRST_START + len(levels) * period, 2.5, 0.0))
+    corners.insert(0, (0.0, 2.5, 0.0))
+    return np.array(corners).T, falls
 
-    # uneven grid, as a simulator's
-    steps = generator.uniform(20e-9, 180e-9, size=int(stop / 50e-9) + 10)
-    time = np.concatenate(([0.0], np.cumsum(steps)))
-    time = time[time < stop]
-    time = np.append(time, stop)
 
-    outr = np.full_like(time, 2.2)
-    outs = np.full_like(time, 2.2)
-    for index, level in enumerate(volts):
-        start = index * READ_LENGTH
-        offset = time - start
-        in_read = (offset >= 0) & (offset < READ_LENGTH)
-        ramp = np.clip((offset - 7.5e-6) / 3e-6, 0.0, 1.0)
-        outs = np.where(in_read, 2.2 - level * ramp, outs)
+def _grid(stop, corner_times, seed):
+    # uneven, as a simulator's, with a point on every corner as at a breakpoint
+    steps = np.random.default_rng(seed).uniform(20e-9, 180e-9, size=int(stop / 50e-9) + 10)
+    time = np.concatenate(([0.0], np.cumsum(steps), corner_times))
+    return np.unique(time[time <= stop])
 
-        # after the window, a different level (tracking released)
-        late = in_read & (offset > WINDOW[1] + 0.2e-6)
-        outs = np.where(late, 2.2 - 3.0 * level - 0.3, outs)
-        outr = np.where(in_read & (offset < 5.75e-6), 2.5, outr)
-    if swap:
-        outr, outs = outs, outr
 
+def _outputs(time, corners, swap):
+    outr = np.interp(time, corners[0], corners[1])
+    outs = outr - np.interp(time, corners[0], corners[2])
+    return (outs, outr) if swap else (outr, outs)
+
+
+def read_bench(charges, ranges, roles, volts, swap=False, cycles=None, seed=1):
+    """Transient plot and parameters of consecutive reads whose CDS outputs are volts."""
+    cycles = cycles or read_cycles()
+    corners, falls = _channel(cycles, volts)
+    time = _grid(corners[0][-1], corners[0], seed)
+    outr, outs = _outputs(time, corners, swap)
     params = {
-        "read_start_s": [index * READ_LENGTH for index in range(count)],
+        "s0_fall_s": falls,
+        "tclk_s": TCLK,
         "read_range": ranges,
         "read_charge_c": charges,
         "read_role": roles,
         "c1_f": C1,
         "c2_f": C2,
-        "window_start_s": WINDOW[0],
-        "window_stop_s": WINDOW[1],
     }
     return {"time": time, "v(outr)": outr, "v(outs)": outs}, params
+
+
+def settle_bench(full_scale, long_full_scale, slope, long_cycles, cycles=None, swap=False, seed=2):
+    """Two channels as the settle bench runs them, the second built with long_cycles.
+
+    Read 1 of each channel holds its full-scale level, and read 2 of the first tracks with slope (V/s).
+    """
+    cycles = cycles or read_cycles()
+    corners, falls = _channel(cycles, [0.0, full_scale, full_scale], [None, None, slope])
+    long_corners, long_falls = _channel(long_cycles, [0.0, long_full_scale])
+    stop = max(corners[0][-1], long_corners[0][-1])
+    time = _grid(stop, np.concatenate((corners[0], long_corners[0])), seed)
+    outr, outs = _outputs(time, corners, swap)
+    outrl, outsl = _outputs(time, long_corners, swap)
+    vectors = {"time": time, "v(outr)": outr, "v(outs)": outs, "v(outrl)": outrl, "v(outsl)": outsl}
+    params = {"s0_fall_s": falls, "s0_fall_long_s": long_falls, "tclk_s": TCLK, "long_d": long_cycles["D"]}
+    return vectors, params
 
 
 def ideal_volts(charge, range_code, c1=C1, c2=C2):

@@ -1,13 +1,18 @@
+import re
+
 import numpy as np
 import pytest
 
-from rawwrite import C1, C2, ideal_volts, read_bench
+from rawwrite import C1, C2, TCLK, ideal_volts, read_bench, settle_bench
+from colamp import ColampError
 from colamp.cds import (MeasureError, Read, load_reads, offset_figures, ratio_figures, read_figures,
-                        settle_figures, window_mean)
+                        read_windows, settle_figures, window_mean)
 from colamp.params import Params
 from colamp.rawfile import Plot
+from colamp.timing import SEQUENCER, read_cycles
 
 ELECTRON = 1.602176634e-19
+CYCLES = read_cycles()
 
 
 def as_plot(vectors):
@@ -19,10 +24,25 @@ def as_params(values):
     return Params({name: list(np.atleast_1d(value)) for name, value in values.items()}, "bench.params")
 
 
-def measure(charges, ranges, roles, volts, swap=False, **overrides):
-    vectors, values = read_bench(charges, ranges, roles, volts, swap=swap)
+def measure(charges, ranges, roles, volts, swap=False, bench_cycles=None, cycles=CYCLES, drop=(), **overrides):
+    vectors, values = read_bench(charges, ranges, roles, volts, swap=swap, cycles=bench_cycles)
     values.update(overrides)
-    return load_reads(as_plot(vectors), as_params(values))
+    for name in drop:
+        del values[name]
+    return load_reads(as_plot(vectors), as_params(values), cycles)
+
+
+@pytest.fixture
+def longer_sequencer(tmp_path):
+    """Cycle counts of a copy of the sequencer whose default D is 8 cycles longer."""
+    declaration = re.compile(r"(parameter\s+int\s+unsigned\s+D\s*=\s*)(\d+)")
+    text, count = declaration.subn(lambda match: match[1] + str(int(match[2]) + 8), SEQUENCER.read_text())
+    assert count == 1, "the sequencer's D declaration was not found"
+    copy = tmp_path / "colamp_seq.sv"
+    copy.write_text(text)
+    cycles = read_cycles(copy)
+    assert cycles["D"] == CYCLES["D"] + 8
+    return cycles
 
 
 # WINDOW AVERAGE
@@ -41,6 +61,29 @@ def test_window_outside_data_fails():
         window_mean(time, time, 5.0, 5.0)
 
 
+# READ WINDOWS
+
+def test_windows_from_s0_falls():
+    falls = [4e-6, 40e-6, 77e-6]
+    params = as_params({"s0_fall_s": falls, "tclk_s": 200e-9})
+    starts, window_start, window_stop = read_windows(params, CYCLES)
+    assert starts == pytest.approx([fall - CYCLES["S0_END"] * 200e-9 for fall in falls], rel=1e-12)
+    assert window_start == pytest.approx(CYCLES["VALID_START"] * 200e-9, rel=1e-12)
+    assert window_stop == pytest.approx(CYCLES["LAST"] * 200e-9, rel=1e-12)
+
+
+def test_windows_move_with_d(longer_sequencer):
+    volts = [0.0, 0.4, 0.0, 0.4]
+    reads = measure(CHARGES, RANGES, ROLES, volts, bench_cycles=longer_sequencer, cycles=longer_sequencer)
+    assert [read.cds_v for read in reads] == pytest.approx(volts, abs=1e-12)
+
+    # the real sequencer's windows fall elsewhere in the longer reads
+    params = as_params({"s0_fall_s": [1e-6], "tclk_s": TCLK})
+    assert read_windows(params, longer_sequencer)[1] > read_windows(params, CYCLES)[1]
+    reads = measure(CHARGES, RANGES, ROLES, volts, bench_cycles=longer_sequencer)
+    assert [read.cds_v for read in reads] != pytest.approx(volts, abs=1e-3)
+
+
 # READ
 
 CHARGES = [0.0, 5e-15, 0.0, 20e-15]
@@ -52,33 +95,51 @@ def ideal(charges=CHARGES, ranges=RANGES):
     return [ideal_volts(charge, code) for charge, code in zip(charges, ranges)]
 
 
+def gain_errors(figures):
+    return [value for name, value in figures if name == "gain_err_pct"]
+
+
 def test_exact_step_gives_zero_error():
     figures = read_figures(measure(CHARGES, RANGES, ROLES, ideal()))
-    errors = [value for name, value in figures if name == "gain_err_pct"]
     outputs = [value for name, value in figures if name == "cds_out_v"]
-    assert len(errors) == 2
-    assert max(abs(error) for error in errors) < 1e-6
+    assert gain_errors(figures) == pytest.approx([0.0, 0.0], abs=1e-6)
     assert outputs == pytest.approx([0.4, 0.4], rel=1e-12)
 
 
 @pytest.mark.parametrize("scale, expected", [(2.0, 100.0), (0.5, -50.0)])
 def test_wrong_capacitance_shows(scale, expected):
     reads = measure(CHARGES, RANGES, ROLES, ideal(), c1_f=C1 * scale, c2_f=C2 * scale)
-    errors = [value for name, value in read_figures(reads) if name == "gain_err_pct"]
-    assert errors == pytest.approx([expected, expected], abs=1e-6)
+    assert gain_errors(read_figures(reads)) == pytest.approx([expected, expected], abs=1e-6)
 
 
 def test_known_gain_error_per_range():
     volts = ideal()
     volts[1] *= 1.013
     volts[3] *= 0.985
-    errors = [value for name, value in read_figures(measure(CHARGES, RANGES, ROLES, volts))
-              if name == "gain_err_pct"]
-    assert errors == pytest.approx([1.3, -1.5], abs=1e-6)
+    assert gain_errors(read_figures(measure(CHARGES, RANGES, ROLES, volts))) == pytest.approx([1.3, -1.5], abs=1e-6)
+
+
+@pytest.mark.parametrize("change", [
+    {"tclk_s": 2 * TCLK},
+    {"tclk_s": TCLK / 2},
+    {"shift": TCLK},
+    {"shift": -TCLK},
+    {"shift": CYCLES["S0_END"] * TCLK},
+])
+def test_misplaced_window_shows(change):
+    vectors, values = read_bench(CHARGES, RANGES, ROLES, ideal())
+    values["tclk_s"] = change.get("tclk_s", TCLK)
+    values["s0_fall_s"] = [fall + change.get("shift", 0.0) for fall in values["s0_fall_s"]]
+    try:
+        reads = load_reads(as_plot(vectors), as_params(values), CYCLES)
+    except MeasureError:
+        return
+    assert [read.cds_v for read in reads] != pytest.approx(ideal(), abs=1e-3)
 
 
 def test_swapped_samples_fail():
     reads = measure(CHARGES, RANGES, ROLES, ideal(), swap=True)
+    assert [read.cds_v for read in reads] == pytest.approx([-volts for volts in ideal()], abs=1e-12)
     with pytest.raises(MeasureError, match="wrong sign"):
         read_figures(reads)
 
@@ -89,23 +150,77 @@ def test_measured_read_needs_charge():
         read_figures(reads)
 
 
+def late_second_fall():
+    """S0 falls that start the third read before the second read's window has ended."""
+    _, values = read_bench(CHARGES, RANGES, ROLES, ideal())
+    falls = list(values["s0_fall_s"])
+    falls[2] = falls[1] + (CYCLES["LAST"] - 1) * TCLK
+    return falls
+
+
 @pytest.mark.parametrize("change", [
     {"read_role": [0, 1, 0]},
+    {"s0_fall_s": [1e-6, 40e-6, 80e-6]},
     {"read_range": [0, 2, 1, 1]},
     {"read_role": [0, 1, 0, 0.5]},
-    {"window_stop_s": 25e-6},
-    {"window_start_s": 24e-6, "window_stop_s": 23e-6},
-    {"read_start_s": [0, 24e-6, 48e-6, 80e-6]},
+    {"read_role": [0, 1, 0, 3]},
     {"read_charge_c": [0, -5e-15, 0, 20e-15]},
+    {"s0_fall_s": late_second_fall()},
+    {"s0_fall_s": [6e-6, 4e-6, 80e-6, 120e-6]},
+    {"s0_fall_s": [3e-6, 40e-6, 80e-6, 300e-6]},
+    {"tclk_s": 0.0},
+    {"tclk_s": [TCLK, TCLK]},
 ])
 def test_bad_read_parameters_fail(change):
-    with pytest.raises(MeasureError):
+    with pytest.raises(ColampError):
         measure(CHARGES, RANGES, ROLES, ideal(), **change)
+
+
+def test_window_into_next_read_named():
+    with pytest.raises(MeasureError, match="next read"):
+        measure(CHARGES, RANGES, ROLES, ideal(), s0_fall_s=late_second_fall())
+
+
+@pytest.mark.parametrize("missing", ["s0_fall_s", "tclk_s", "read_role", "c2_f"])
+def test_missing_parameter_fails(missing):
+    with pytest.raises(ColampError, match=missing):
+        measure(CHARGES, RANGES, ROLES, ideal(), drop=[missing])
+
+
+def test_missing_vector_fails():
+    vectors, values = read_bench(CHARGES, RANGES, ROLES, ideal())
+    del vectors["v(outs)"]
+    with pytest.raises(ColampError, match="outs"):
+        load_reads(as_plot(vectors), as_params(values), CYCLES)
 
 
 def test_no_measured_read_fails():
     with pytest.raises(MeasureError, match="no measured read"):
         read_figures(measure(CHARGES, RANGES, [0, 0, 0, 0], ideal()))
+
+
+# OVER-EXPOSED READS
+
+def test_overexposed_reads_reported():
+    charges = [0.0, 10e-15, 40e-15, 100e-15, 100e-15]
+    ranges = [0, 0, 1, 1, 0]
+    volts = ideal(charges, ranges)[:3] + [1.32, 1.27]
+    figures = read_figures(measure(charges, ranges, [0, 1, 1, 2, 2], volts))
+    assert [name for name, _ in figures] == ["gain_err_pct", "cds_out_v"] * 2 + ["overexposed_v"] * 2
+    assert [value for name, value in figures if name == "overexposed_v"] == pytest.approx([1.32, 1.27], abs=1e-12)
+    assert gain_errors(figures) == pytest.approx([0.0, 0.0], abs=1e-6)
+
+
+@pytest.mark.parametrize("charge, range_code", [(10e-15, 1), (12.5e-15, 0), (40e-15, 1), (0.0, 0)])
+def test_overexposed_read_needs_charge_past_full_scale(charge, range_code):
+    reads = measure([0.0, 10e-15, charge], [0, 0, range_code], [0, 1, 2], [0.0, 0.8, 1.3])
+    with pytest.raises(MeasureError, match="full scale"):
+        read_figures(reads)
+
+
+def test_overexposed_read_just_past_full_scale():
+    reads = measure([0.0, 10e-15, 12.6e-15], [0, 0, 0], [0, 1, 2], [0.0, 0.8, 1.3])
+    assert dict(read_figures(reads))["overexposed_v"] == pytest.approx(1.3, abs=1e-12)
 
 
 # RATIO
@@ -114,8 +229,7 @@ def ratio_reads(high_first, gain_high, gain_low, offset_high=3e-3, offset_low=-2
     high = [(0, q, offset_high + gain_high * q) for q in (2e-15, 10e-15)]
     low = [(1, q, offset_low + gain_low * q) for q in (8e-15, 25e-15, 40e-15)]
     rows = high + low if high_first else low + high
-    return [Read(index, index * 24e-6, code, q, True, 0.0, volts)
-            for index, (code, q, volts) in enumerate(rows)]
+    return [Read(index, index * 34e-6, code, q, 1, 0.0, volts) for index, (code, q, volts) in enumerate(rows)]
 
 
 @pytest.mark.parametrize("high_first", [True, False])
@@ -150,18 +264,55 @@ def test_ratio_wrong_sign_fails():
 
 # OFFSET
 
+OFFSET_RANGES = [0, 0, 1, 1, 0]
+OFFSET_ROLES = [0, 1, 1, 1, 1]
+OFFSET_STATES = [0, 0, 0, 1, 1]
+
+
+def dark_reads(offsets_mv):
+    """Reads laid out as in the offset bench, a flush and then the given offsets."""
+    volts = [0.0] + [value * 1e-3 for value in offsets_mv]
+    return [Read(index, 0.0, code, 0.0, role, C1, value)
+            for index, (code, role, value) in enumerate(zip(OFFSET_RANGES, OFFSET_ROLES, volts))]
+
+
 def test_offset_of_dark_reads():
-    reads = measure([0.0, 0.0, 0.0, 0.0], RANGES, ROLES, [0.0, 3.2e-3, 0.0, -1.5e-3])
-    figures = dict(offset_figures(reads))
-    assert figures["offset_mv"] == pytest.approx(3.2, abs=1e-9)
-    assert sorted([figures["offset_high_mv"], figures["offset_low_mv"]]) == pytest.approx([-1.5, 3.2], abs=1e-9)
+    volts = [0.0, 3.2e-3, -1.5e-3, 0.9e-3, -2.1e-3]
+    reads = measure([0.0] * 5, OFFSET_RANGES, OFFSET_ROLES, volts)
+    figures = offset_figures(reads, OFFSET_STATES)
+    assert [name for name, _ in figures] == ["offset_high_mv", "offset_low_mv", "offset_low_dark_mv",
+                                             "offset_high_dark_mv", "offset_mv"]
+    assert [value for _, value in figures] == pytest.approx([3.2, -1.5, 0.9, -2.1, 3.2], abs=1e-9)
+
+
+def test_offset_without_states_takes_state_zero():
+    reads = measure([0.0] * 4, RANGES, ROLES, [0.0, 1.1e-3, 0.0, -0.6e-3])
+    assert offset_figures(reads) == [("offset_high_mv", pytest.approx(1.1, abs=1e-9)),
+                                     ("offset_low_mv", pytest.approx(-0.6, abs=1e-9)),
+                                     ("offset_mv", pytest.approx(1.1, abs=1e-9))]
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("position", range(4))
+def test_offset_worst_wherever_it_is(position, sign):
+    offsets = [1.1, -2.3, 0.7, 1.9]
+    offsets[position] = sign * 4.2
+    reads = dark_reads(offsets)
+    assert dict(offset_figures(reads, OFFSET_STATES))["offset_mv"] == pytest.approx(sign * 4.2, abs=1e-12)
 
 
 def test_offset_worst_in_both_orders():
-    first = dict(offset_figures(measure([0.0] * 4, RANGES, ROLES, [0.0, 1.1e-3, 0.0, -4.2e-3])))
-    second = dict(offset_figures(measure([0.0] * 4, RANGES, ROLES, [0.0, -4.2e-3, 0.0, 1.1e-3])))
-    assert first["offset_mv"] == pytest.approx(-4.2, abs=1e-9)
-    assert second["offset_mv"] == pytest.approx(-4.2, abs=1e-9)
+    for offsets, worst in [([3.0, -3.5, 0, 0], -3.5), ([-3.5, 3.0, 0, 0], -3.5),
+                           ([-3.0, 3.5, 0, 0], 3.5), ([3.5, -3.0, 0, 0], 3.5)]:
+        reads = dark_reads(offsets)
+        assert dict(offset_figures(reads, OFFSET_STATES))["offset_mv"] == pytest.approx(worst, abs=1e-12)
+
+
+@pytest.mark.parametrize("states", [[0, 0, 0, 1], [0, 0, 0, 1, 2], [0, 0, 0, 0.5, 1]])
+def test_offset_bad_states_fail(states):
+    reads = measure([0.0] * 5, OFFSET_RANGES, OFFSET_ROLES, [0.0] * 5)
+    with pytest.raises(MeasureError, match="read_state"):
+        offset_figures(reads, states)
 
 
 def test_offset_refuses_charge():
@@ -172,28 +323,75 @@ def test_offset_refuses_charge():
 
 # SETTLE
 
-def settle_case(**overrides):
-    time = np.concatenate((np.linspace(0, 10e-6, 37), np.linspace(10.3e-6, 24e-6, 50)))
-    outs = 1.4 + 0.2 * np.exp(-time / 1e-6)
-    values = {"settle_sample_s": 17.5e-6, "final_sample_s": 24e-6}
+LONG = read_cycles(overrides={"D": CYCLES["D"] + 4})
+
+
+def settle(full_scale=1.02, long_full_scale=1.0, slope=400.0, long_cycles=LONG, measure_long=None,
+           swap=False, drop=(), **overrides):
+    vectors, values = settle_bench(full_scale, long_full_scale, slope, long_cycles, swap=swap)
     values.update(overrides)
-    return as_plot({"time": time, "v(outs)": outs}), as_params(values), time, outs
+    for name in drop:
+        del values[name]
+    return dict(settle_figures(as_plot(vectors), as_params(values), CYCLES, measure_long or long_cycles))
 
 
-def test_settle_error_known():
-    plot, params, time, outs = settle_case()
-    expected = (np.interp(17.5e-6, time, outs) - outs[-1]) * 1e3
-    assert expected > 0
-    assert dict(settle_figures(plot, params))["err_mv"] == pytest.approx(expected, rel=1e-12)
+@pytest.mark.parametrize("full_scale, long_full_scale, slope", [
+    (1.02, 1.0, 400.0),
+    (1.0, 1.02, -250.0),
+])
+def test_settle_known(full_scale, long_full_scale, slope):
+    figures = settle(full_scale, long_full_scale, slope)
+    assert figures["err_mv"] == pytest.approx((full_scale - long_full_scale) * 1e3, rel=1e-9)
+    assert figures["full_scale_v"] == pytest.approx(full_scale, rel=1e-12)
+    assert figures["full_scale_long_v"] == pytest.approx(long_full_scale, rel=1e-12)
+    assert figures["track_drift_mv_per_us"] == pytest.approx(slope * 1e-3, rel=1e-6)
 
-    # falling the other way gives the opposite sign
-    plot = as_plot({"time": time, "v(outs)": 2.8 - outs})
-    assert dict(settle_figures(plot, params))["err_mv"] == pytest.approx(-expected, rel=1e-12)
+
+def test_settle_long_window_moves_with_d(longer_sequencer):
+    figures = settle(long_cycles=longer_sequencer)
+    assert figures["full_scale_long_v"] == pytest.approx(1.0, rel=1e-12)
+
+    # the second channel read with the windows of a build 4 cycles shorter
+    figures = settle(long_cycles=longer_sequencer, measure_long=LONG)
+    assert figures["full_scale_long_v"] != pytest.approx(1.0, abs=1e-3)
 
 
-@pytest.mark.parametrize("change", [{"final_sample_s": 24.1e-6}, {"settle_sample_s": -1e-6},
-                                    {"settle_sample_s": 24e-6, "final_sample_s": 17.5e-6}])
-def test_settle_bad_times_fail(change):
-    plot, params, _, _ = settle_case(**change)
+def test_settle_swapped_samples_read_negative():
+    figures = settle(swap=True)
+    assert figures["full_scale_v"] == pytest.approx(-1.02, rel=1e-12)
+    assert figures["full_scale_long_v"] == pytest.approx(-1.0, rel=1e-12)
+    assert figures["err_mv"] == pytest.approx(-20.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("long_d", [0, -3])
+def test_settle_second_build_must_be_longer(long_d):
+    long_cycles = read_cycles(overrides={"D": CYCLES["D"] + long_d})
+    vectors, values = settle_bench(1.02, 1.0, 400.0, LONG)
+    with pytest.raises(MeasureError, match="longer"):
+        settle_figures(as_plot(vectors), as_params(values), CYCLES, long_cycles)
+
+
+@pytest.mark.parametrize("change", [
+    {"drop": ["s0_fall_s"]},
+    {"drop": ["s0_fall_long_s"]},
+    {"drop": ["tclk_s"]},
+    {"s0_fall_s": [3e-6, 40e-6]},
+    {"s0_fall_long_s": [3e-6]},
+    {"tclk_s": -TCLK},
+    {"s0_fall_s": [3e-6, 40e-6, 400e-6]},
+])
+def test_settle_bad_parameters_fail(change):
+    with pytest.raises(ColampError):
+        settle(**change)
+
+
+@pytest.mark.parametrize("garbled", ["swapped", "overlapping"])
+def test_settle_garbled_falls_fail(garbled):
+    _, values = settle_bench(1.02, 1.0, 400.0, LONG)
+    falls = values["s0_fall_s"]
+    if garbled == "swapped":
+        falls = [falls[0], falls[2], falls[1]]
+    else:
+        falls = [falls[0], falls[1], falls[1] + (CYCLES["LAST"] - 1) * TCLK]
     with pytest.raises(MeasureError):
-        settle_figures(plot, params)
+        settle(s0_fall_s=falls)

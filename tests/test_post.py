@@ -6,11 +6,14 @@ import sys
 import numpy as np
 import pytest
 
-from rawwrite import ROOT, ideal_volts, read_bench, write_params, write_raw
+from rawwrite import ROOT, TCLK, ideal_volts, read_bench, settle_bench, write_params, write_raw
+from colamp.timing import read_cycles
 
 CHARGES = [0.0, 5e-15, 0.0, 20e-15]
 RANGES = [0, 0, 1, 1]
 ROLES = [0, 1, 0, 1]
+CYCLES = read_cycles()
+BOLTZMANN = 1.380649e-23
 
 
 def post(bench, folder, use_env=True):
@@ -26,14 +29,38 @@ def post(bench, folder, use_env=True):
     return result, [(name, float(value)) for name, value in figures]
 
 
+def integrator_netlist(folder, coupling=0.0):
+    """A cells.spice whose integrator holds C1 = 25 fF and C2 = 75 fF of 12.5 fF units at 2 fF/um2."""
+    units = ["XC1A bus out cap_cmim w=2.5u l=2.5u", "XC1B bus out cap_cmim w=2.5u l=2.5u"]
+    units += [f"XC2{index} c2t c2b cap_cmim w=2.5u l=2.5u" for index in range(6)]
+    lines = [".subckt colamp_ota inp inn out vbp vdd vss", "XC9 inn out cap_cmim w=9u l=9u", ".ends",
+             ".subckt colamp_integrator bus vref out mc mcb s0 s0b vbp vdd vss", *units,
+             "XDUMMY vss vss cap_cmim w=2.5u l=2.5u", "Cw1 bus c2t 3f", "Cw2 bus vss 9f"]
+    if coupling:
+        lines.append(f"Cw6 bus out {coupling:g}")
+    (folder / "cells.spice").write_text("\n".join(lines + [".ends colamp_integrator", ""]))
+
+
 def read_case(folder, bench="read", volts=None, swap=False, ascii=False, charges=CHARGES, ranges=RANGES,
-              roles=ROLES, **extra):
+              roles=ROLES, coupling=0.0, **extra):
     if volts is None:
         volts = [ideal_volts(charge, code) for charge, code in zip(charges, ranges)]
     vectors, params = read_bench(charges, ranges, roles, volts, swap=swap)
+    if bench == "read":
+        params.update(mim_area_f_per_um2=2e-15, mim_edge_f_per_um=0.0)
+        integrator_netlist(folder, coupling)
     params.update(extra)
     write_raw(folder / f"{bench}.raw", [("Transient Analysis", vectors)], ascii=ascii)
     write_params(folder / f"{bench}.params", params)
+    return params
+
+
+def settle_case(folder, long_d, built_d=None):
+    long_cycles = read_cycles(overrides={"D": built_d or long_d})
+    vectors, params = settle_bench(1.015, 1.0, -300.0, long_cycles)
+    params["long_d"] = long_d
+    write_raw(folder / "settle.raw", [("Transient Analysis", vectors)])
+    write_params(folder / "settle.params", params)
 
 
 def assert_failed(result, figures):
@@ -49,8 +76,9 @@ def test_read(tmp_path, use_env):
     read_case(tmp_path)
     result, figures = post("read", tmp_path, use_env)
     assert result.returncode == 0, result.stderr
-    assert [name for name, _ in figures] == ["gain_err_pct", "cds_out_v"] * 2
-    assert all(abs(value) < 1e-6 for name, value in figures if name == "gain_err_pct")
+    assert [name for name, _ in figures] == ["gain_err_pct", "gain_err_nominal_pct", "cds_out_v"] * 2 + [
+        "c1_netlist_ff", "c2_netlist_ff"]
+    assert [value for _, value in figures] == pytest.approx([0.0, 0.0, 0.4, 0.0, 0.0, 0.4, 25.0, 75.0], abs=1e-6)
     assert result.stderr == ""
 
 
@@ -62,7 +90,52 @@ def test_read_from_ascii_raw_with_gain_error(tmp_path):
     assert [value for name, value in figures if name == "gain_err_pct"] == pytest.approx([1.2, -1.0], abs=1e-6)
 
 
-def test_other_read_benches(tmp_path):
+def test_read_with_overexposed_pixels(tmp_path):
+    charges = [0.0, 10e-15, 40e-15, 100e-15, 100e-15]
+    ranges = [0, 0, 1, 1, 0]
+    volts = [0.0, 0.8, 0.8, 1.31, 1.28]
+    read_case(tmp_path, volts=volts, charges=charges, ranges=ranges, roles=[0, 1, 1, 2, 2])
+    result, figures = post("read", tmp_path)
+    assert result.returncode == 0, result.stderr
+    zero = pytest.approx(0.0, abs=1e-6)
+    assert figures == [("gain_err_pct", zero), ("gain_err_nominal_pct", zero), ("cds_out_v", pytest.approx(0.8)),
+                       ("gain_err_pct", zero), ("gain_err_nominal_pct", zero), ("cds_out_v", pytest.approx(0.8)),
+                       ("overexposed_v", pytest.approx(1.31)), ("overexposed_v", pytest.approx(1.28)),
+                       ("c1_netlist_ff", pytest.approx(25.0)), ("c2_netlist_ff", pytest.approx(75.0))]
+
+
+def test_read_against_the_netlist_capacitance(tmp_path):
+    # 1 fF of extracted bus-to-out coupling makes C1 26 fF: a read that follows it is exact
+    # against the netlist and 1/26 low against the nominal units.
+    volts = [0.0, 2 * 5e-15 / 26e-15, 0.0, 2 * 20e-15 / 101e-15]
+    read_case(tmp_path, volts=volts, coupling=1e-15)
+    result, figures = post("read", tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = dict(figures)
+    assert [value for name, value in figures if name == "gain_err_pct"] == pytest.approx([0.0, 0.0], abs=1e-6)
+    nominal = [value for name, value in figures if name == "gain_err_nominal_pct"]
+    assert nominal == pytest.approx([(25 / 26 - 1) * 100, (100 / 101 - 1) * 100], rel=1e-6)
+    assert values["c1_netlist_ff"] == pytest.approx(26.0)
+    assert values["c2_netlist_ff"] == pytest.approx(75.0)
+
+
+@pytest.mark.parametrize("damage", ["missing", "no cell", "no ends", "bad width"])
+def test_bad_integrator_netlist_fails(tmp_path, damage):
+    read_case(tmp_path)
+    path = tmp_path / "cells.spice"
+    text = path.read_text()
+    if damage == "missing":
+        path.unlink()
+    elif damage == "no cell":
+        path.write_text(text.replace("colamp_integrator", "colamp_other"))
+    elif damage == "no ends":
+        path.write_text(text.replace(".ends colamp_integrator", ""))
+    else:
+        path.write_text(text.replace("XC1A bus out cap_cmim w=2.5u", "XC1A bus out cap_cmim w=2.5q"))
+    assert_failed(*post("read", tmp_path))
+
+
+def test_ratio_and_inl(tmp_path):
     gain_low = 2 / 100e-15
     charges = [0.0, 2e-15, 10e-15, 0.0, 10e-15, 40e-15]
     ranges = [0, 0, 0, 1, 1, 1]
@@ -74,11 +147,6 @@ def test_other_read_benches(tmp_path):
     assert result.returncode == 0, result.stderr
     assert dict(figures)["ratio_err_pct"] == pytest.approx(1.5, abs=1e-6)
 
-    read_case(tmp_path, "offset", volts=[0.0, 2.5e-3, 0.0, -0.8e-3], charges=[0.0] * 4)
-    result, figures = post("offset", tmp_path)
-    assert [name for name, _ in figures] == ["offset_high_mv", "offset_low_mv", "offset_mv"]
-    assert [value for _, value in figures] == [pytest.approx(2.5), pytest.approx(-0.8), pytest.approx(2.5)]
-
     charges = [0.0, 0.0, 12e-15, 25e-15, 37e-15, 50e-15]
     volts = [ideal_volts(q, 1) for q in charges]
     volts[3] += 1.7e-3
@@ -89,28 +157,46 @@ def test_other_read_benches(tmp_path):
     assert figures == [("inl_pct", pytest.approx(0.17, abs=1e-6)), ("inl_points", 5)]
 
 
-def test_settle_and_noise(tmp_path):
-    time = np.linspace(0, 24e-6, 500)
-    write_raw(tmp_path / "settle.raw", [("Transient Analysis", {"time": time, "v(outs)": 1.5 - 1e-4 * time / 24e-6})])
-    write_params(tmp_path / "settle.params", {"settle_sample_s": 12e-6, "final_sample_s": 24e-6})
-    result, figures = post("settle", tmp_path)
-    assert figures == [("err_mv", pytest.approx(0.05, rel=1e-9))]
+OFFSET = {"charges": [0.0] * 5, "ranges": [0, 0, 1, 1, 0], "roles": [0, 1, 1, 1, 1], "read_state": [0, 0, 0, 1, 1]}
 
+
+@pytest.mark.parametrize("offsets_mv, worst", [([2.5, -0.8, 1.1, -3.4], -3.4), ([-3.4, 1.1, -0.8, 2.5], -3.4),
+                                               ([0.4, 3.4, -2.5, 1.1], 3.4)])
+def test_offset(tmp_path, offsets_mv, worst):
+    read_case(tmp_path, "offset", volts=[0.0] + [value * 1e-3 for value in offsets_mv], **OFFSET)
+    result, figures = post("offset", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert [name for name, _ in figures] == ["offset_high_mv", "offset_low_mv", "offset_low_dark_mv",
+                                             "offset_high_dark_mv", "offset_mv"]
+    assert [value for _, value in figures] == pytest.approx(offsets_mv + [worst], abs=1e-6)
+
+
+def test_settle(tmp_path):
+    settle_case(tmp_path, CYCLES["D"] + 4)
+    result, figures = post("settle", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures == [("err_mv", pytest.approx(15.0, rel=1e-6)), ("full_scale_v", pytest.approx(1.015)),
+                       ("full_scale_long_v", pytest.approx(1.0)),
+                       ("track_drift_mv_per_us", pytest.approx(-0.3, rel=1e-6))]
+
+
+def test_noise(tmp_path):
     frequency = np.geomspace(1, 1e11, 221)
     density = 1e-6 / np.sqrt(1 + (frequency / 2e6) ** 2)
     write_raw(tmp_path / "noise.raw", [("Noise Spectral Density Curves",
-                                        {"frequency": frequency, "onoise_spectrum": density})])
-    params = {"interval_s": 10.25e-6, "gain_v_per_e": 12.8e-6, "temp_c": 85.0, "hold_cap_f": 1e-12,
-              "hold_in_spectrum": 0, "follower_load_f": 5e-12, "c_in_f": 0.75e-12, "s0_dt_s": 4.25e-6, "tau_s": 0.6e-6,
-              "vref2_cap_f": 200e-15, "vref2_gain": 3.0, "vref2_droop_s": 1e-3, "op_ok": 1}
+                                        {"frequency": frequency, "onoise_spectrum": density,
+                                         "ota2_spectrum": 0.2 * density, "sampled_spectrum": 0.1 * density})])
+    params = {"clock_s": TCLK, "gain_v_per_e": 12.8e-6, "temp_c": 85.0, "hold_cap_f": 1e-12,
+              "follower_load_f": 5e-12, "c_in_f": 0.75e-12, "tau_s": 0.45e-6, "summing_cap_f": 0.42e-12,
+              "feedback_cap_f": 0.1e-12, "vref2_cap_f": 200e-15, "vref2_gain": 3.0, "vref2_droop_s": 1e-3,
+              "op_ok": 1}
     write_params(tmp_path / "noise.params", params)
     result, figures = post("noise", tmp_path)
     assert result.returncode == 0, result.stderr
-    names = [name for name, _ in figures]
-    assert names == ["noise_cds_e", "noise_hold_e", "noise_follower_e", "noise_s0_e", "noise_vref2_e",
-                     "read_noise_e"]
-    cds = math.sqrt(2 * 1e-12 * math.pi * 2e6 / 2) / 12.8e-6
-    assert dict(figures)["noise_cds_e"] == pytest.approx(cds, rel=0.01)
+    assert [name for name, _ in figures] == ["noise_spectrum_e", "noise_ota2_e", "noise_zeros_e", "noise_hold_e",
+                                             "noise_follower_e", "noise_s0_e", "noise_vref2_e", "read_noise_e"]
+    kt = BOLTZMANN * (85.0 + 273.15)
+    assert dict(figures)["noise_hold_e"] == pytest.approx(math.sqrt(2 * kt / 1e-12) / 12.8e-6, rel=1e-6)
 
     write_params(tmp_path / "noise.params", dict(params, op_ok=0))
     assert_failed(*post("noise", tmp_path))
@@ -151,14 +237,57 @@ def test_garbled_raw_fails(tmp_path):
     assert_failed(*post("read", tmp_path))
 
 
-def test_unparsed_and_missing_params_fail(tmp_path):
+def test_unparsed_params_fail(tmp_path):
     read_case(tmp_path)
     path = tmp_path / "read.params"
-    good = path.read_text()
-    path.write_text(good + "c3_f = 200f\n")
+    path.write_text(path.read_text() + "c3_f = 200f\n")
     assert_failed(*post("read", tmp_path))
-    path.write_text("".join(line + "\n" for line in good.splitlines() if not line.startswith("c2_f")))
-    assert_failed(*post("read", tmp_path))
+
+
+@pytest.mark.parametrize("missing", ["c2_f", "s0_fall_s", "tclk_s", "read_role"])
+def test_missing_param_fails(tmp_path, missing):
+    read_case(tmp_path)
+    path = tmp_path / "read.params"
+    kept = [line for line in path.read_text().splitlines() if not line.startswith(missing + " ")]
+    path.write_text("\n".join(kept) + "\n")
+    result, figures = post("read", tmp_path)
+    assert_failed(result, figures)
+    assert missing in result.stderr
+
+
+def test_garbled_read_timing_fails(tmp_path):
+    falls = read_case(tmp_path)["s0_fall_s"]
+    for garbled in (falls[:3], falls[:2] + [falls[1] + (CYCLES["LAST"] - 1) * TCLK, falls[3]]):
+        read_case(tmp_path, s0_fall_s=garbled)
+        assert_failed(*post("read", tmp_path))
+
+
+def test_overexposed_read_with_little_charge_fails(tmp_path):
+    read_case(tmp_path, volts=[0.0, 0.8, 1.3], charges=[0.0, 10e-15, 10e-15], ranges=[0, 0, 1], roles=[0, 1, 2])
+    result, figures = post("read", tmp_path)
+    assert_failed(result, figures)
+    assert "full scale" in result.stderr
+
+
+@pytest.mark.parametrize("states", [[0, 0, 0, 1], [0, 0, 0, 2, 1], [0, 0, 0, 0.5, 1]])
+def test_garbled_read_state_fails(tmp_path, states):
+    read_case(tmp_path, "offset", volts=[0.0, 1e-3, 1e-3, 1e-3, 1e-3], **dict(OFFSET, read_state=states))
+    assert_failed(*post("offset", tmp_path))
+
+
+@pytest.mark.parametrize("long_d", [CYCLES["D"], CYCLES["D"] - 2])
+def test_settle_second_build_not_longer_fails(tmp_path, long_d):
+    settle_case(tmp_path, long_d, built_d=CYCLES["D"] + 4)
+    result, figures = post("settle", tmp_path)
+    assert_failed(result, figures)
+    assert "longer" in result.stderr
+
+
+def test_truncated_settle_raw_fails(tmp_path):
+    settle_case(tmp_path, CYCLES["D"] + 4)
+    path = tmp_path / "settle.raw"
+    path.write_bytes(path.read_bytes()[:-100])
+    assert_failed(*post("settle", tmp_path))
 
 
 def test_no_folder_fails(tmp_path):
