@@ -20,15 +20,15 @@ module colamp_seq #(
 );
 
   // READ TIMING, IN CLOCK CYCLES
-  // Each name marks the cycle at which its phase changes. The pre-window runs 4D plus LAG_TRIM,
-  // because OTA2 lags the bus leakage ramp by its closed-loop time constant at both gains and the
-  // extra cycle takes the 1.5 ramp times lag residue back out.
-  localparam int unsigned LAG_TRIM = 1;
+  // Each name marks the cycle at which its phase changes. The pre-window runs 4D less LAG_TRIM.
+  // OTA2 lags the bus leakage ramp by its closed-loop time constant at both gains, which loses
+  // 2 - 0.5 = 1.5 ramp times that lag from the signal sample, and the shorter pre-window gives it back.
+  localparam int unsigned LAG_TRIM = 2;
   localparam int unsigned PARK_START = 1;
   localparam int unsigned S0_END = 12;
   localparam int unsigned ZERO1_END = 22;
   localparam int unsigned SHR_START = ZERO1_END + 1;
-  localparam int unsigned SHR_END = ZERO1_END + 4 * D + LAG_TRIM;
+  localparam int unsigned SHR_END = ZERO1_END + 4 * D - LAG_TRIM;
   localparam int unsigned ZERO2_START = SHR_END + 1;
   localparam int unsigned PARK_END = ZERO2_START + 1;
   localparam int unsigned ZERO2_END = PARK_END + 3;

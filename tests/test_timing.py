@@ -27,14 +27,14 @@ def replace_declaration(name, expression):
 def test_real_sequencer():
     cycles = read_cycles()
     assert cycles["D"] == 20
-    assert cycles["SHR_END"] == cycles["ZERO1_END"] + 4 * cycles["D"] + cycles["LAG_TRIM"]
+    assert cycles["SHR_END"] == cycles["ZERO1_END"] + 4 * cycles["D"] - cycles["LAG_TRIM"]
     assert cycles["SHS_END"] == cycles["ZERO2_END"] + cycles["D"]
     assert "WIDTH" not in cycles
 
 
 def test_real_instants_cancel_the_ramp():
     cycles = read_cycles()
-    pre_window = cycles["SHR_END"] - cycles["ZERO1_END"] - cycles["LAG_TRIM"]
+    pre_window = cycles["SHR_END"] - cycles["ZERO1_END"] + cycles["LAG_TRIM"]
     signal_window = cycles["SHS_END"] - cycles["ZERO2_END"]
     assert 0.5 * pre_window == 2 * signal_window
 

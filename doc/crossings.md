@@ -1,6 +1,10 @@
 # Crossing runs
 
-The specification's corners pair slow transistors with the hot end and fast ones with the cold end. Before the corners count as closed, each block's shortest bench was run once more, outside CI, at the crossings that the ranges allow. These runs use a scratch configuration with three extra corners, and every figure below is from the schematic.
+The specification's corners pair slow transistors with the hot end and fast ones with the cold end. Before the corners count as closed, we ran each block's bench once more, outside CI, at the crossings that the ranges allow. The runs use a scratch configuration (build/scratch_cross/cross.toml), which is signoff/colamp.toml with three extra corners. Every channel figure is from the channel with the extracted integrator core, and every other block is from its schematic. The block benches (lshift, rowdrv, buffer, bias) hold their own block alone, and leak holds the pixel column alone. Each figure was made from the project root by
+
+    signoff sim build/scratch_cross/cross.toml BENCH --corner CORNER --samples 0
+
+whose log and spec/values.csv are written to build/signoff/colamp_cross.sim.BENCH. That folder is emptied by every run, so a copy of each run is kept in build/scratch_cross/runs/BENCH.CORNER.
 
 | Corner | Transistors | vdd, vddd | Temperature | Passives |
 |---|---|---|---|---|
@@ -14,22 +18,91 @@ slow_cold (ss, 3.0 V, -20 C, wcs) is one of the specification's own corners and 
 
 | Bench, figure | fast_hot_low | ss_fastpass | ff_slowpass |
 |---|---|---|---|
-| read, gain error (%) | +10.0, +40.3 | +0.02, +0.75 | -0.42, -0.13 |
-| offset, high and low range (mV) | 364, 92 | 12.4, 3.8 | 0.51, 1.16 |
-| settle (mV) | 8.19 | 7.52 | 0.12 |
-| ratio error (%) | -0.33 | -0.11 | +0.02 |
-| bus leakage, stab bench (pA) | 404 | 13.4 | 0.24 |
-| stab, phase margin (deg) | 75.4 to 90.5 | 73.5 to 90.3 | 87.9 to 96.6 |
-| noise (e-) | 190 | 112 | 87.2 |
-| level shifter delay, worst edge (ns) | 2.31 | 3.05 | 1.34 |
-| row driver fall (us) | 0.47 | 0.46 | 0.58 |
-| follower settling to 1 mV, rise (us) | 1.02 | 1.02 | 0.90 |
-| bias, OTA1 current (uA), vref2 (V) | 28.2, 1.449 | 28.0, 1.448 | 28.8, 1.545 |
+| read, gain_err_pct, high range, 10 fC (%) | -1.26 | -0.58 | -0.50 |
+| read, gain_err_pct, low range, 40 fC (%) | -0.48 | -0.34 | -0.27 |
+| read, gain_err_nominal_pct, high range (%) | -4.14 | -3.47 | -2.90 |
+| read, gain_err_nominal_pct, low range (%) | -3.63 | -3.50 | -2.89 |
+| read, cds_out_v, high range (V) | 0.8480 | 0.8539 | 0.7080 |
+| read, cds_out_v, low range (V) | 0.8525 | 0.8537 | 0.7081 |
+| read, overexposed_v, low range (V) | 1.125 | 1.245 | 1.073 |
+| read, overexposed_v, high range (V) | 1.201 | 1.368 | 1.498 |
+| read, c1_netlist_ff (fF) | 23.29 | 23.29 | 28.11 |
+| read, c2_netlist_ff (fF) | 70.11 | 70.11 | 84.57 |
+| offset, offset_high_mv (mV) | -6.64 | -0.88 | -1.38 |
+| offset, offset_high_dark_mv (mV) | 0.11 | -0.62 | -1.20 |
+| offset, offset_low_mv (mV) | -2.35 | -0.76 | -1.21 |
+| offset, offset_low_dark_mv (mV) | -0.94 | -0.72 | -1.21 |
+| offset, offset_mv (mV) | -6.64 | -0.88 | -1.38 |
+| offset, s1_charge_fc (fC) | -1.11 | -1.29 | -2.30 |
+| settle, err_mv (mV) | 6.42 | -0.04 | -0.23 |
+| settle, full_scale_v (V) | 1.0611 | 1.0675 | 0.8851 |
+| settle, full_scale_long_v (V) | 1.0547 | 1.0675 | 0.8854 |
+| settle, track_drift_mv_per_us (mV/us) | 34.5 | 1.15 | 0.019 |
+| ratio, ratio_err_pct (%) | 0.33 | 0.33 | 0.40 |
+| ratio, gain_high_uv_per_e (uV/e-) | 13.69 | 13.70 | 11.37 |
+| ratio, gain_low_uv_per_e (uV/e-) | 3.412 | 3.414 | 2.831 |
+| stab, bus_leak_pa (pA) | 403.8 | 13.37 | 0.242 |
+| leak, bus_leak_pa (pA) | 403.8 | 13.37 | 0.242 |
+| stab, pm_deg, OTA1 reset (deg) | 83.3 | 80.1 | 94.1 |
+| stab, pm_deg, OTA1 high range (deg) | 95.6 | 95.3 | 98.0 |
+| stab, pm_deg, OTA1 low range (deg) | 455.9 | 95.3 | 103.1 |
+| stab, pm_deg, OTA2 autozero (deg) | 73.8 | 71.8 | 92.0 |
+| stab, pm_deg, OTA2 pre-window (deg) | 84.7 | 84.4 | 87.7 |
+| stab, pm_deg, OTA2 amplification (deg) | 84.9 | 85.0 | 88.0 |
+| stab, crossover_mhz, OTA1 reset (MHz) | 13.90 | 13.13 | 32.28 |
+| stab, crossover_mhz, OTA1 high range (MHz) | 0.524 | 0.504 | 0.713 |
+| stab, crossover_mhz, OTA1 low range (MHz) | 1.837 | 1.776 | 2.510 |
+| stab, crossover_mhz, OTA2 autozero (MHz) | 6.01 | 5.80 | 7.76 |
+| stab, crossover_mhz, OTA2 pre-window (MHz) | 1.230 | 1.212 | 1.531 |
+| stab, crossover_mhz, OTA2 amplification (MHz) | 1.229 | 1.273 | 1.529 |
+| stab, tau_high_us (us) | 0.304 | 0.316 | 0.223 |
+| stab, tau2_us, pre-window (us) | 0.129 | 0.131 | 0.104 |
+| stab, tau2_us, amplification (us) | 0.130 | 0.125 | 0.104 |
+| noise, gain_uv_per_e (uV/e-) | failed | 13.71 | 11.37 |
+| noise, tau_high_us (us) | failed | 0.297 | 0.217 |
+| noise, noise_spectrum_e (e-) | failed | 106.4 | 82.2 |
+| noise, noise_ota2_e (e-) | failed | 31.4 | 28.5 |
+| noise, noise_zeros_e (e-) | failed | 50.2 | 44.9 |
+| noise, noise_hold_e (e-) | failed | 7.25 | 7.35 |
+| noise, noise_follower_e (e-) | failed | 3.24 | 3.29 |
+| noise, noise_s0_e (e-) | failed | 0.018 | 0.0007 |
+| noise, noise_vref2_e (e-) | failed | 0.014 | 0.014 |
+| noise, read_noise_e (e-) | failed | 122.0 | 98.2 |
+| lshift, lshift_rise_ns (ns) | 2.28 | 2.99 | 1.31 |
+| lshift, lshift_fall_ns (ns) | 2.31 | 3.05 | 1.34 |
+| lshift, lshift_static_na (nA) | 3.66 | 0.062 | 0.065 |
+| rowdrv, row_rise_ns (ns) | 13.4 | 16.1 | 8.5 |
+| rowdrv, row_fall_us (us) | 0.472 | 0.459 | 0.585 |
+| rowdrv, row_static_na (nA) | 0.055 | 0.0029 | 0.0032 |
+| buffer, buf_shift_lo_v (V) | 0.605 | 0.711 | 0.715 |
+| buffer, buf_shift_hi_v (V) | 0.604 | 0.710 | 0.714 |
+| buffer, buf_out_hi_v (V) | 2.104 | 2.210 | 2.214 |
+| buffer, buf_headroom_v (V) | 0.896 | 0.790 | 1.386 |
+| buffer, buf_idd_lo_ua (uA) | 8.09 | 8.07 | 8.18 |
+| buffer, buf_idd_hi_ua (uA) | 8.06 | 8.03 | 8.15 |
+| buffer, buf_gain_lo | 0.9986 | 0.9986 | 0.9988 |
+| buffer, buf_gain_hi | 0.9986 | 0.9985 | 0.9989 |
+| buffer, buf_settle_rise_us (us) | 1.021 | 1.022 | 0.901 |
+| buffer, buf_settle_fall_us (us) | 0.650 | 0.646 | 0.522 |
+| bias, i_ota1_ua (uA) | 28.20 | 28.00 | 28.81 |
+| bias, i_ota2_ua (uA) | 12.05 | 11.97 | 12.29 |
+| bias, i_buf_ua (uA) | 8.08 | 8.05 | 8.17 |
+| bias, i_vbn_ua (uA) | 1.047 | 1.042 | 1.067 |
+| bias, vref2_v (V) | 1.4489 | 1.4478 | 1.5445 |
+| bias, vref2_step_v (V) | 0.4489 | 0.4478 | 0.5446 |
+| bias, bias_idd_ua (uA) | 5.06 | 5.05 | 5.11 |
 
-The level shifters, row driver, follower and bias work at every crossing. Scratch decks of colamp_ota at the crossings gave at least 59.8 degrees for OTA2 in unity feedback (ss transistors, bcs passives, 85 C).
+The off photodiodes sit at 0 V in offset_high_mv and offset_low_mv, and at 1.0 V (junction leakage only) in the two dark figures. The shot noise of the bus leakage is part of the .noise spectrum, so it is counted in noise_spectrum_e and has no term of its own.
+
+At fast_hot_low the OTA1 low-range phase printed 455.9 degrees, because the phase at crossover came out as +275.9 degrees, one turn above -84.1 degrees. Its margin is therefore 95.9 degrees, in line with the other two crossings. The stability row passed on the printed value, so the bench's phase reading should be fixed before it is trusted near the bar.
+
+The read runs at fast_hot_low and ss_fastpass were repeated, because the read deck and its post-processing changed while the first runs were going. The first run at ss_fastpass printed no figure (its deck did not yet write mim_area_f_per_um2). The table holds the repeated runs, and a second run at ff_slowpass gave the same figures as its first.
+
+The level shifters, row driver, follower and bias work at every crossing.
 
 ## What failed
 
-- Fast transistors at 85 C leak about 400 pA from the bus, thirty times the slow corner. The read row is missed by 40% in the high range, the offset by 364 mV and the settle figure by 8.2 mV. This is the same failure as the offset and settle rows at slow, thirty times larger, and it is listed with them in signoff/pending.
-- The noise at fast_hot_low, 190 e-, is mostly the shot noise of that leakage. It stays under the specification's 200 e- but leaves no margin.
-- The first stab and noise runs at ff_slowpass printed no figure, because the subthreshold replica of S01 sat at 1.5 V while vref2 sits at 1.545 V with wcs resistors, so S01 was held at several times the intended resistance. The replica now sits at vref2 itself.
+- offset at fast_hot_low misses the offset row (-5 to 5 mV) with offset_high_mv = -6.64 mV. With the off photodiodes at 1.0 V the same read gives 0.11 mV, so the offset is the leakage of the off pixels, which reaches 404 pA on the bus at this crossing against 13.4 pA at ss_fastpass.
+- settle at fast_hot_low misses the settle row (-1 to 1 mV) with err_mv = 6.42 mV. The tracking drift of 34.5 mV/us matches that leakage on C1 at the CDS gain of two (2 x 404 pA / 23.3 fF = 34.7 mV/us), and both this miss and the offset are about 0.19 us of that slope.
+- noise at fast_hot_low failed and gives no figure for the noise row (at most 200 e-). The operating point at the first subthreshold gate level did not converge (transient op, timestep too small). The deck then found the point at the next level, but any ngspice error voids a run.
+- noise at ss_fastpass reads 122.0 e-, above the 100 e- of the noise_stretch row. That row is a stretch goal and gates nothing.
