@@ -19,7 +19,7 @@ IPH pd 0 pwl(0 0
 
 .control
 save v(outr) v(outs) v(s0)
-tran 10n $&tstop uic
+tran 50n $&tstop uic
 meas tran fall1 when v(s0)=0.5 fall=1
 meas tran fall2 when v(s0)=0.5 fall=2
 meas tran fall3 when v(s0)=0.5 fall=3

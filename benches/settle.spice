@@ -36,7 +36,7 @@ IPHL pdl 0 pwl(0 0 {tfirst+tlightl} 0 {tfirst+tlightl+10n} {qfull/tpulse} {tfirs
 
 .control
 save v(outr) v(outs) v(outrl) v(outsl) v(s0) v(s0l)
-tran 10n $&tstop uic
+tran 50n $&tstop uic
 meas tran fall1 when v(s0)=0.5 fall=1
 meas tran fall2 when v(s0)=0.5 fall=2
 meas tran fall3 when v(s0)=0.5 fall=3

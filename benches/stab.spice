@@ -150,7 +150,10 @@ foreach phase 0 1 2 3 4 5
   let loopph = 180/pi*cph(loop)
   meas ac fcross when loopdb=0 fall=1
   meas ac phcross find loopph at=fcross
-  let pm = 180 + phcross
+  * The continuous phase can sit a whole turn away at the crossover, so the margin is folded into
+  * -180 to 180 degrees before it is printed.
+  let pmraw = 180 + phcross
+  let pm = pmraw - 360*floor(pmraw/360 + 0.5)
   let fmhz = fcross/1e6
   let tauus = 1/(2*pi*fcross)*1e6
   if $okv = 1

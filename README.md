@@ -2,16 +2,35 @@
 
 wisp-colamp is the column readout channel of a passive-pixel CMOS image sensor on IHP SG13G2. The pixel's access transistor puts the photodiode charge on the column bus. A charge integrator holds the bus at the 1.0 V reference and converts the charge in one of two ranges, a switched-capacitor stage inverts and doubles the step, and a sample-and-hold with a reset branch and a signal branch drives two PMOS followers off the column. The output outr - outs equals 2Q/C, with C = C1 (25 fF, 12.8 uV/e-) in the high range and C1+C2 (100 fF, 3.2 uV/e-) in the low range. Amplifier offset and switch injection are removed by autozero and correlated double sampling, as in the passive single-pixel test structure of D. X. D. Yang, H. Min, B. Fowler, A. El Gamal, M. Beiley and K. Cham, "Test Structures for Characterization and Comparative Analysis of CMOS Image Sensors" (section 4.1).
 
-The analog blocks use sg13_hv devices on 3.3 V (3.0 to 3.6 V). A SystemVerilog sequencer on the 1.2 V logic supply derives every switch phase from one 4 MHz clock, and six level shifters turn its phases into 3.3 V switch drives. The bench supplies the 2 uA bias current, the 1.0 V reference and the clock.
+The analog blocks use sg13_hv devices on 3.3 V (3.0 to 3.6 V). A SystemVerilog sequencer on the 1.2 V logic supply derives every switch phase from one 4 MHz clock, and seven level shifters turn its phases into 3.3 V switch drives. The bench supplies the 2 uA bias current, the 1.0 V reference and the clock.
 
 ```
  pixel, bus ──► integrator ────────► SC amplifier, gain -2 ──┬──► SHR hold ──► PMOS follower ──► outr
                OTA1, C1 or C1+C2     OTA2, C3/C4, S01,       └──► SHS hold ──► PMOS follower ──► outs
-               S0 autozero           vref2 sampled by S01
+               S0 autozero           park, vref2 sampled by S0
 
- clk ──► colamp_seq (1.2 V) ──► level shifters ──► S0 S01 SHR SHS mc (3.3 V), row driver ──► S1 on the row
+ clk ──► colamp_seq (1.2 V) ──► level shifters ──► S0 S01 SHR SHS mc park (3.3 V), row driver ──► S1 on the row
  ibias ──► colamp_bias ──► vbp1 vbp2 vbpf vbn, vref2 = vref + 0.5 V
 ```
+
+## Leakage-cancelling read
+
+Correlated double sampling keeps the ramp that the bus leakage of the 63 off pixels draws on C1 between the two samples, which reaches 13 pA at the slow corner and about 400 pA with fast devices at 85 C. The read therefore measures the column's own ramp before every transfer and cancels it. The SC amplifier is zeroed twice. After the first zero, park holds the input plates of 12 of the 16 C3 units at vref, so the reset branch sees the ramp at a gain of -0.5 over a pre-window of 4D less two clock cycles. The second zero joins the units back while S01 is closed, and the signal branch sees the ramp at -2 over D after the transfer starts. The two contributions cancel in outr - outs for any state of the off pixels. The two cycles taken off the pre-window return the residue of OTA2's lag, 1.5 times the ramp times OTA2's closed-loop time constant (0.10 to 0.15 us). vref2 is sampled once a read while S0 is closed, so both zeros hold the same sample.
+
+| Event (colamp_seq localparam) | Cycle | Time (us) |
+|---|---|---|
+| S0, S01 close, read starts | 0 | 0 |
+| park rises (PARK_START) | 1 | 0.25 |
+| S0 opens (S0_END) | 12 | 3.0 |
+| first zero ends, S01 opens (ZERO1_END) | 22 | 5.5 |
+| SHR holds (SHR_END = ZERO1_END + 4D - LAG_TRIM) | 100 | 25.0 |
+| S01 closes (ZERO2_START), park falls (PARK_END) | 101, 102 | 25.25, 25.5 |
+| second zero ends (ZERO2_END) | 105 | 26.25 |
+| S1 on (S1_START to S1_END), SHS tracks | 106 to 112 | 26.5 to 28.0 |
+| SHS holds (SHS_END = ZERO2_END + D) | 125 | 31.25 |
+| output valid (VALID_START to LAST) | 131 to 133 | 32.75 to 33.25 |
+
+D is 20 cycles (5 us at 4 MHz) and a read takes 134 cycles. Every bench and the Python take these instants from rtl/colamp_seq.sv (`python3 -m colamp.timing`), and none types them again.
 
 ## Results
 

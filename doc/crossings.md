@@ -18,25 +18,25 @@ slow_cold (ss, 3.0 V, -20 C, wcs) is one of the specification's own corners and 
 
 | Bench, figure | fast_hot_low | ss_fastpass | ff_slowpass |
 |---|---|---|---|
-| read, gain_err_pct, high range, 10 fC (%) | -1.26 | -0.58 | -0.50 |
-| read, gain_err_pct, low range, 40 fC (%) | -0.48 | -0.34 | -0.27 |
-| read, gain_err_nominal_pct, high range (%) | -4.14 | -3.47 | -2.90 |
-| read, gain_err_nominal_pct, low range (%) | -3.63 | -3.50 | -2.89 |
-| read, cds_out_v, high range (V) | 0.8480 | 0.8539 | 0.7080 |
-| read, cds_out_v, low range (V) | 0.8525 | 0.8537 | 0.7081 |
-| read, overexposed_v, low range (V) | 1.125 | 1.245 | 1.073 |
-| read, overexposed_v, high range (V) | 1.201 | 1.368 | 1.498 |
+| read, gain_err_pct, high range, 10 fC (%) | -0.51 | -0.58 | -0.50 |
+| read, gain_err_pct, low range, 40 fC (%) | -0.29 | -0.34 | -0.27 |
+| read, gain_err_nominal_pct, high range (%) | -3.41 | -3.47 | -2.90 |
+| read, gain_err_nominal_pct, low range (%) | -3.45 | -3.50 | -2.89 |
+| read, cds_out_v, high range (V) | 0.8545 | 0.8539 | 0.7080 |
+| read, cds_out_v, low range (V) | 0.8541 | 0.8537 | 0.7081 |
+| read, overexposed_v, low range (V) | 1.128 | 1.245 | 1.073 |
+| read, overexposed_v, high range (V) | 1.208 | 1.368 | 1.498 |
 | read, c1_netlist_ff (fF) | 23.29 | 23.29 | 28.11 |
 | read, c2_netlist_ff (fF) | 70.11 | 70.11 | 84.57 |
-| offset, offset_high_mv (mV) | -6.64 | -0.88 | -1.38 |
+| offset, offset_high_mv (mV) | -0.14 | -0.88 | -1.38 |
 | offset, offset_high_dark_mv (mV) | 0.11 | -0.62 | -1.20 |
-| offset, offset_low_mv (mV) | -2.35 | -0.76 | -1.21 |
+| offset, offset_low_mv (mV) | -0.73 | -0.76 | -1.21 |
 | offset, offset_low_dark_mv (mV) | -0.94 | -0.72 | -1.21 |
-| offset, offset_mv (mV) | -6.64 | -0.88 | -1.38 |
+| offset, offset_mv (mV) | -0.94 | -0.88 | -1.38 |
 | offset, s1_charge_fc (fC) | -1.11 | -1.29 | -2.30 |
-| settle, err_mv (mV) | 6.42 | -0.04 | -0.23 |
-| settle, full_scale_v (V) | 1.0611 | 1.0675 | 0.8851 |
-| settle, full_scale_long_v (V) | 1.0547 | 1.0675 | 0.8854 |
+| settle, err_mv (mV) | 5.61 | -0.04 | -0.23 |
+| settle, full_scale_v (V) | 1.0673 | 1.0675 | 0.8851 |
+| settle, full_scale_long_v (V) | 1.0617 | 1.0675 | 0.8854 |
 | settle, track_drift_mv_per_us (mV/us) | 34.5 | 1.15 | 0.019 |
 | ratio, ratio_err_pct (%) | 0.33 | 0.33 | 0.40 |
 | ratio, gain_high_uv_per_e (uV/e-) | 13.69 | 13.70 | 11.37 |
@@ -45,7 +45,7 @@ slow_cold (ss, 3.0 V, -20 C, wcs) is one of the specification's own corners and 
 | leak, bus_leak_pa (pA) | 403.8 | 13.37 | 0.242 |
 | stab, pm_deg, OTA1 reset (deg) | 83.3 | 80.1 | 94.1 |
 | stab, pm_deg, OTA1 high range (deg) | 95.6 | 95.3 | 98.0 |
-| stab, pm_deg, OTA1 low range (deg) | 455.9 | 95.3 | 103.1 |
+| stab, pm_deg, OTA1 low range (deg) | 95.9 | 95.3 | 103.1 |
 | stab, pm_deg, OTA2 autozero (deg) | 73.8 | 71.8 | 92.0 |
 | stab, pm_deg, OTA2 pre-window (deg) | 84.7 | 84.4 | 87.7 |
 | stab, pm_deg, OTA2 amplification (deg) | 84.9 | 85.0 | 88.0 |
@@ -94,15 +94,14 @@ slow_cold (ss, 3.0 V, -20 C, wcs) is one of the specification's own corners and 
 
 The off photodiodes sit at 0 V in offset_high_mv and offset_low_mv, and at 1.0 V (junction leakage only) in the two dark figures. The shot noise of the bus leakage is part of the .noise spectrum, so it is counted in noise_spectrum_e and has no term of its own.
 
-At fast_hot_low the OTA1 low-range phase printed 455.9 degrees, because the phase at crossover came out as +275.9 degrees, one turn above -84.1 degrees. Its margin is therefore 95.9 degrees, in line with the other two crossings. The stability row passed on the printed value, so the bench's phase reading should be fixed before it is trusted near the bar.
+The sequencer's pre-window was shortened by two cycles after the first pass of these runs, because the offset at fast_hot_low showed the sign of OTA2's lag residue (design review, finding 13). The fast_hot_low column of read, offset, settle and stab comes from runs of the final build with the same command on a copy of the configuration (build/scratch_me/crossme.toml). The ss_fastpass and ff_slowpass columns and the other benches come from the build whose pre-window was one cycle longer than 4D, three cycles longer than the final one. At their leakage (13.4 pA and 0.24 pA) one cycle moves the high-range offset by about 0.07 mV, from the 2.2 mV a cycle measured at 404 pA.
 
-The read runs at fast_hot_low and ss_fastpass were repeated, because the read deck and its post-processing changed while the first runs were going. The first run at ss_fastpass printed no figure (its deck did not yet write mim_area_f_per_um2). The table holds the repeated runs, and a second run at ff_slowpass gave the same figures as its first.
+The first stab run at fast_hot_low printed 455.9 degrees for the OTA1 low-range loop, because the continuous phase at crossover sat one turn away. The bench now folds the margin into -180 to 180 degrees, and the rerun prints 95.9 degrees.
 
 The level shifters, row driver, follower and bias work at every crossing.
 
 ## What failed
 
-- offset at fast_hot_low misses the offset row (-5 to 5 mV) with offset_high_mv = -6.64 mV. With the off photodiodes at 1.0 V the same read gives 0.11 mV, so the offset is the leakage of the off pixels, which reaches 404 pA on the bus at this crossing against 13.4 pA at ss_fastpass.
-- settle at fast_hot_low misses the settle row (-1 to 1 mV) with err_mv = 6.42 mV. The tracking drift of 34.5 mV/us matches that leakage on C1 at the CDS gain of two (2 x 404 pA / 23.3 fF = 34.7 mV/us), and both this miss and the offset are about 0.19 us of that slope.
-- noise at fast_hot_low failed and gives no figure for the noise row (at most 200 e-). The operating point at the first subthreshold gate level did not converge (transient op, timestep too small). The deck then found the point at the next level, but any ngspice error voids a run.
+- settle at fast_hot_low misses the settle row (-1 to 1 mV) with err_mv = 5.61 mV. The column's ramp cancels in both reads, so the difference comes from what changes with D. By estimate, not isolated in a run, the read pixel's own photodiode sits below the bus before its transfer and takes about 6 pA through its off access transistor, and the read with the longer D waits 20 us more before S1. That charge belongs to the pixel and no read of the column can take it back. It is listed in signoff/pending.
+- noise at fast_hot_low gives no figure for the noise row (at most 200 e-). The linearised operating point at the first subthreshold gate level does not converge (transient op, timestep too small), and signoff voids a run with any ngspice error, even though a later level converges. Trying the 140 Gohm level first failed the same way. It is listed in signoff/pending.
 - noise at ss_fastpass reads 122.0 e-, above the 100 e- of the noise_stretch row. That row is a stretch goal and gates nothing.
