@@ -34,57 +34,74 @@ D is 20 cycles (5 us at 4 MHz) and a read takes 134 cycles. Every bench and the 
 
 ## Results
 
-Figures come from the schematic (no block is drawn yet) in the full sign-off run of this revision, `make signoff`, at the corners tt (3.3 V, 27 C), slow (ss, 3.0 V, 85 C, wcs passives), fast (ff, 3.6 V, -20 C, bcs passives) and slow_cold (ss, 3.0 V, -20 C, wcs passives). The mismatch rows use 30 fixed-seed samples at tt. Every row that is not met stands in signoff/pending with its reason.
+Every figure below comes from the clean-clone run of `.ci/run` on this revision (signoff 1.6c, `signoff run signoff/colamp.toml` and `signoff run signoff/colamp_integrator.toml`, 1440 s on 8 cores). The channel benches simulate the extracted netlist of the drawn integrator core (OTA1, C1/C2, S0 and the range switches, capacitance extracted by Magic) and every other block from its schematic with estimated wire loads, so a figure marked "extracted core" is of that mix. signoff labels these rows "on the schematic" because the other blocks are schematics. The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, 85 C, wcs passives), fast (ff, 3.6 V, -20 C, bcs passives) and slow_cold (ss, 3.0 V, -20 C, wcs passives). The mismatch rows use 30 fixed-seed samples at tt. Every row that is not met stands in signoff/pending with its reason.
 
-| Row | Limit | Result | Corner | Status |
-|---|---|---|---|---|
-| read_tt, CDS output against 2Q/C | within 2% | -0.39% and -0.19% (high, low range) | tt | met |
-| read | within 2% | -0.54% to +0.85% | all four | met |
-| ratio, range ratio error | within 1.5% | -0.11% worst | slow_cold | met |
-| ratio_mismatch, mean and 3 sigma | within 1.5% | -0.64% to +0.62% | tt | met |
-| offset | within 5 mV | 10.24 mV (tt 1.37, fast 1.37, slow_cold 0.62) | slow | missed |
-| offset_mismatch, sigma | at most 2 mV | 1.23 mV | tt | met |
-| settle, 10 us after the transfer starts | within 1 mV | 6.21 mV (tt 0.64, fast 0.14, slow_cold 0.04) | slow | missed |
-| noise, high range | at most 200 e- | 110.6 e- (tt 97.1, fast 88.4, slow_cold 87.8) | slow | met |
-| supply | at most 80 uA | 61.9 uA | tt | met |
-| stability, every OTA loop | at least 55 deg | 81.8 deg (five loops at each corner, 81.8 to 95.9) | fast | met |
-| noise_stretch | at most 100 e- | 110.6 e- (met at tt, fast and slow_cold) | slow | stretch, missed at slow |
-| inl_stretch, low range | at most 0.3% | 0.017% | tt | stretch, met |
-| model_gain | within 1% | | | model not built |
-| seq_reset, unknown outputs after reset in Icarus | 0 | 0 of 833 samples | logic | met |
-| seq_bench | 0 failures | | | not built |
-| flow_slack, worst setup or hold slack of colamp_seq after the stock flow, 5% derate | at least 0 ns | 0.159 ns (hold, fast Liberty corner) | slow and fast Liberty | met |
-| flow_violations, routing and antenna | 0 | 0 | routed layout | met |
+| Row | Limit | Result | Corner | Source | Status |
+|---|---|---|---|---|---|
+| read_tt, CDS output against 2Q/C | within 2% | -0.53% and -0.30% (high, low range) | tt | extracted core | met |
+| read | within 2% | -0.58% to -0.27% | all four | extracted core | met |
+| overexposed (own row), twice the full well | at least 1 V | 1.034 V (low range) | slow | extracted core | met |
+| ratio, range ratio error | within 1.5% | +0.40% worst | fast | extracted core | met |
+| ratio_mismatch, mean and 3 sigma | within 1.5% | -0.21% to +0.87% | tt | extracted core | met |
+| offset, both ranges, both off-pixel states | within 5 mV | -1.80 mV worst | fast | extracted core | met |
+| offset_mismatch, sigma | at most 2 mV | 1.09 mV | tt | extracted core | met |
+| settle, D against D + 4 us | within 1 mV | +0.040 mV worst | fast | extracted core | met |
+| noise, high range | at most 200 e- | 122.5 e- | slow | extracted core | met |
+| supply | at most 80 uA | 61.9 uA | tt | extracted core | met |
+| stability, six loops a corner | at least 55 deg | 79.9 deg (OTA2 in autozero) | slow | extracted core | met |
+| noise_stretch | at most 100 e- | 122.5 e- (tt 108.3, fast 97.7, slow_cold 99.1) | slow | extracted core | stretch, missed |
+| inl_stretch, low range | at most 0.3% | 0.014% | tt | extracted core | stretch, met |
+| core_ratio, integrator alone | within 1.5% | 0.09% to 0.19% | all four | extracted | met |
+| DRC, LVS of colamp_integrator | clean, matched | 0 errors, 26 devices and 10 ports matched | | layout | met |
+| model_gain | within 1% | | | | model not built |
+| seq_reset, unknown outputs after reset in Icarus | 0 | 0 of 833 samples | logic | RTL | met |
+| seq_bench | 0 failures | | | | not built |
+| flow_slack, 5% derate | at least 0 ns | 0.147 ns | slow and fast Liberty | routed | met |
+| flow_violations, routing and antenna | 0 | 0 | | routed | met |
 
-The offset and settle misses at slow have one cause. The 63 off pixels leak 13.4 pA at 85 C, and that current integrates on C1 between the reset and signal samples. The noise and stability benches linearise the integrating phase with S0 and S01 held subthreshold at 100 to 290 Gohm, and they print no figure when OTA1's output, the bus or OTA2's output sits more than 20 mV from its level. Runs at the crossings of the corners are in doc/crossings.md.
+The read figure is taken against C1 and C1+C2 as the simulated netlist has them: the kit's MIM units at the corner's density plus the coupling that extraction adds across their plates (25.70 fF and 77.34 fF at tt, against 25.02 and 75.06 fF for the units alone). Against the units alone the same reads are 2.8 to 3.5% low (gain_err_nominal_pct). The cause is in doc/failures.md (Conversion gain of the extracted core).
 
-Other figures measured for the next step, all from the schematic. The leak and ota benches carry no row, so their figures come from `signoff sim signoff/colamp.toml BENCH --corner CORNER`.
+Figures per corner from the same run. The leak figure is stab's bus_leak_pa.
 
 | Figure | tt | slow | fast | slow_cold | Bench |
 |---|---|---|---|---|---|
-| bus leakage of the 63 off pixels at 1.0 V (pA) | 1.26 | 13.4 | 0.24 | 0.067 | leak |
-| access transistor charge at S1's rise (fC, negative into the bus) | -1.94 | -1.46 | | | offset, dark high-range read |
-| high-range loop time constant (us), loop crossover | 0.30 | 0.37 | 0.26 | 0.27 | stab |
-| high-range loop time constant (us), OTA1 at 0.032 feedback and 0.3 pF | 0.35 | 0.45 | 0.26 | 0.34 | ota |
-| conversion gain, high range (uV/e-) | 12.74 | 11.62 | 14.09 | 11.63 | noise |
-| OTA1 DC gain (dB), GBW (MHz) | 86.8, 14.5 | 86.3, 11.0 | 87.0, 19.0 | 87.2, 14.9 | ota |
+| offset, high range, off photodiodes at 0 V / 1.0 V (mV) | -1.24 / -1.22 | -0.72 / -0.63 | -1.80 / -1.80 | -0.77 / -0.74 | offset |
+| offset, low range, off photodiodes at 0 V / 1.0 V (mV) | -1.06 / -1.06 | -0.60 / -0.60 | -1.50 / -1.50 | -0.67 / -0.67 | offset |
+| settle error (mV) | 0.033 | -0.020 | 0.040 | 0.027 | settle |
+| tracking-mode drift (mV/us) | 0.098 | 0.953 | 0.016 | 0.006 | settle |
+| read noise (e-) | 108.3 | 122.5 | 97.7 | 99.1 | noise |
+| of which OTA1 and the rest of the spectrum, OTA2, both zeros' kT/C (e-) | 92.4, 29.8, 47.4 | 104.5, 33.7, 53.5 | 83.9, 26.2, 42.2 | 83.5, 27.8, 44.9 | noise |
+| conversion gain, high range (uV/e-) | 12.43 | 11.36 | 13.71 | 11.37 | noise |
+| ratio error (%) | 0.36 | 0.28 | 0.40 | 0.28 | ratio |
+| phase margin, OTA1 reset, high, low range (deg) | 94.4, 96.5, 98.7 | 95.4, 96.2, 98.3 | 90.7, 96.6, 98.7 | 95.8, 97.5, 101.9 | stab |
+| phase margin, OTA2 autozero, pre-window, amplification (deg) | 81.5, 85.9, 86.1 | 79.9, 85.8, 86.1 | 80.5, 85.7, 85.9 | 86.8, 87.2, 87.4 | stab |
+| high-range loop time constant (us) | 0.26 | 0.32 | 0.22 | 0.23 | stab |
+| OTA2 closed-loop time constant tau2 (us) | 0.116 | 0.147 | 0.092 | 0.107 | stab |
+| bus leakage of the 63 off pixels (pA) | 1.26 | 13.4 | 0.24 | 0.067 | stab |
+| access transistor charge at S1's rise (fC, negative into the bus) | -1.78 | -1.29 | -2.31 | -1.38 | offset |
+
+OTA1's phase margins come from the return ratio of the closed loop, because its loops lie inside the drawn cell. On the schematic this reads 6 to 8 degrees above a Tian probe of the same loops (doc/failures.md, Phase margin from the closed loop). The noise and stab benches linearise the integrating phases with S0, S01 and the open hold switches held subthreshold, and print no figure when OTA1's output, the bus or OTA2's output sits more than 20 mV off its level. Runs at the crossings of the corners are in doc/crossings.md, and the drawn core is shown in doc/colamp_integrator_layout.png (5295 um2).
 
 ## Use
 
 ```
-make typ     # the whole channel at typical, both ranges, CDS output against 2Q/C
-make test    # pytest of the measurement package
-make seq-reset # reset test of the sequencer in Icarus
-make flow    # colamp_seq through the kit's stock OpenROAD flow, slack and violations
-make signoff # every bench at every corner, judged against the specification
+make build      # sequencer images for d_cosim and the timing .param files for the benches
+make layout     # the drawn integrator core, build/gds/colamp_integrator.gds
+make layout-png # doc/colamp_integrator_layout.png from that GDS
+make typ        # the whole channel at typical, both ranges, CDS output against 2Q/C
+make test       # pytest of the measurement package
+make seq-reset  # reset test of the sequencer in Icarus
+make flow       # colamp_seq through the kit's stock OpenROAD flow, slack and violations
+make signoff    # every bench at every corner, judged against the specification
 ```
 
-`make build` compiles the sequencer for ngspice's d_cosim. `.ci/run` installs the Python packages into .venv, then runs `make build`, `make test` and `signoff run` on each configuration in signoff/; the sign-off run covers the read bench of `make typ`, the reset test and the flow.
+`.ci/run` installs the Python packages into .venv, then runs `make build`, `make layout`, `make test` and `signoff run` on each configuration in signoff/. signoff/colamp_integrator.toml judges the drawn core alone (DRC, LVS, extraction and its ratio row), and signoff/colamp.toml judges the channel with that core extracted. The channel run covers the read bench of `make typ`, the reset test and the flow.
 
 ## Tools
 
-- `signoff` judges the channel against the locked limits in signoff/colamp.limits.toml. The project needs it, and its last line is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in signoff/pending.
+- `signoff` judges the channel against the locked limits in signoff/colamp.limits.toml and the drawn core against signoff/colamp_integrator.limits.toml. The project needs it, and its last line is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in signoff/pending.
 - ngspice 45 with the kit's OSDI models, and Icarus Verilog 13 with ngspice's ivlng for d_cosim.
+- KLayout with the kit's PCells and DRC deck, Magic and netgen, which signoff runs for extraction and LVS.
 - Python 3.11 with numpy, scipy and pytest (requirements.txt).
 - The IHP SG13G2 kit under $PDK_ROOT.
 
@@ -93,10 +110,11 @@ make signoff # every bench at every corner, judged against the specification
 | Path | Contents |
 |---|---|
 | cells/ | one block a file, hand-written SPICE with a reason beside each device |
-| rtl/colamp_seq.sv | the read sequencer |
+| rtl/colamp_seq.sv | the read sequencer; its localparams are the one source of every sample instant |
+| layout/ | the KLayout scripts that place the integrator core from the kit's PCells and draw its PNG |
 | flow/ | configuration, constraints and script for the stock OpenROAD flow of the sequencer |
-| benches/ | ngspice benches, the bench pixel and bus, the d_cosim wrapper of the sequencer |
-| colamp/ | raw-file reader, CDS, noise integral and linearity fit (`python3 -m colamp.post BENCH`) |
-| tests/ | pytest cases, the RC deck whose ngspice raw files the reader tests make at run time, and the planted faults (a C3 unit left out, the mc reset left out) |
+| benches/ | ngspice benches, the bench pixel and bus, the d_cosim wrappers of the sequencer and of its pair of builds |
+| colamp/ | raw-file reader, sequencer timing, CDS, sampled-noise integral, netlist capacitance and linearity fit (`python3 -m colamp.post BENCH`) |
+| tests/ | pytest cases, the RC deck whose ngspice raw files the reader tests make at run time, and the planted faults (a C3 unit left out, the mc reset left out, a C2 unit's bottom plate left open in the layout) |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review cases, design failures and the crossing runs |
+| doc/ | design review cases, design failures, the crossing runs and the layout PNG |

@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while building the first cut, with its cause and the fix. Figures are from schematic runs at the corner named.
+Each entry is a failure met while building the channel, with its cause and the fix. Figures are from runs at the corner named, on the schematic unless an entry says that the integrator core was extracted.
 
 ## OTA bandwidth short at the slow corner
 With a 2 pF Miller capacitor, OTA1 reached 9.2 MHz at tt and 7.0 MHz at slow, so the high-range loop time constant would have been about 0.7 us at slow against the 0.5 us the read sequence is timed for. The hv PMOS pair reaches a gm/Id of only 21 at 27 C and 17.6 at 85 C, and widening it adds gate capacitance to the bus. We lowered the Miller capacitor to 1.27 pF. OTA1 now has 11 MHz and a 0.45 us loop time constant at slow. The price is OTA1 thermal noise, which rises by about the square root of the capacitor ratio.
@@ -30,13 +30,13 @@ In the stab and noise benches a held node (SHR open) floats at DC, and with it N
 d_cosim passes an input to Icarus only when it differs from its stored 0, so an input held low from time zero stayed x and reset never fired. The sequencer wrapper forces every input high for the first 2 ns. A second trap was a clock edge passing through the unknown band of a two-threshold bridge, which Icarus counted as two rising edges; the bridge now has one threshold at half of vddd.
 
 ## Bus leakage at 85 C
-The 63 off pixels leak 13.4 pA at the slow corner (ss, 85 C). With plain CDS that current integrated on C1 between the reset and signal samples and read as 10.24 mV of offset and 6.21 mV of settle error at slow (schematic). A shorter interval could not close it, because S1's return needs about 5 us at slow, and a fixed replica current would have pushed dark columns the other way. The read now measures the column's own ramp in every read. The SC amplifier is zeroed twice, with 12 of the 16 C3 units parked at vref between the zeros, so the ramp is seen at a gain of -0.5 over 4D + 1 cycles before the transfer and at -2 over D after it, and it cancels in outr - outs. At slow the offset is now -0.76 mV at worst over both ranges and both off-pixel states, and the settle error -0.02 mV (offset and settle benches, extracted core).
+The 63 off pixels leak 13.4 pA at the slow corner (ss, 85 C). With plain CDS that current integrated on C1 between the reset and signal samples and read as 10.24 mV of offset and 6.21 mV of settle error at slow (schematic). A shorter interval could not close it, because S1's return needs about 5 us at slow, and a fixed replica current would have pushed dark columns the other way. The read now measures the column's own ramp in every read. The SC amplifier is zeroed twice, with 12 of the 16 C3 units parked at vref between the zeros, so the ramp is seen at a gain of -0.5 over 4D + 1 cycles before the transfer and at -2 over D after it, and it cancels in outr - outs. At slow the offset is now -0.72 mV at worst over both ranges and both off-pixel states, and the settle error -0.020 mV (clean-clone CI run, extracted core).
 
 ## S01 injection differed between the two zeros
-The first leakage-cancelling build read -7.3 mV of dark offset at tt with the first cut's S01 (1 um NMOS, 2 um PMOS). The step that S01's opening leaves at the SC output was +4.4 mV at the first zero and about +8.4 mV at the second. At the first zero only 4 C3 units sit on the integrator output and 12 on vref, and at the second all 16 sit on the integrator output. The opening kicks the integrator output through C3, OTA1 pulls it back after the summing node has been isolated, and that charge is stored with the gain of C3/C4. We confirmed the cause with park held high through both zeros, which made the two steps equal. S01 is now 0.5 um NMOS and 1 um PMOS with minimum dummies, and the dark offset at tt is -1.03 mV at worst (offset bench, extracted core).
+The first leakage-cancelling build read -7.3 mV of dark offset at tt (schematic) with the first cut's S01 (1 um NMOS, 2 um PMOS). The step that S01's opening leaves at the SC output was +4.4 mV at the first zero and about +8.4 mV at the second. At the first zero only 4 C3 units sit on the integrator output and 12 on vref, and at the second all 16 sit on the integrator output. The opening kicks the integrator output through C3, OTA1 pulls it back after the summing node has been isolated, and that charge is stored with the gain of C3/C4. We confirmed the cause with park held high through both zeros, which made the two steps equal. S01 is now 0.5 um NMOS and 1 um PMOS with minimum dummies, and the dark offset at tt is -1.24 mV at worst (clean-clone CI run, extracted core).
 
 ## First read after a range change
-A dark high-range read that follows a low-range read came out 3.5 mV below one that follows a high-range read at tt. The access transistor leaves the photodiode at a slightly different level in each range, because the bus's virtual ground recovers at a different speed when S1 falls. The first read after a range change takes that difference back. The offset bench now reads each range after a flush read in the same range. The effect is a one-read lag after a range change and is stated in the datasheet.
+A dark high-range read that follows a low-range read came out 3.5 mV below one that follows a high-range read at tt (schematic). The access transistor leaves the photodiode at a slightly different level in each range, because the bus's virtual ground recovers at a different speed when S1 falls. The first read after a range change takes that difference back. The offset bench now reads each range after a flush read in the same range. The effect is a one-read lag after a range change and is stated in the datasheet.
 
 ## Two sequencer images in one simulation
 The settle bench first ran two copies of colamp_seq, each through its own d_cosim instance. ivlng runs one Icarus image a simulation, and the second instance came up with no ports. Both builds now sit in one image (colamp_seq_pair), compiled with the longer D as a parameter.
@@ -45,10 +45,20 @@ The settle bench first ran two copies of colamp_seq, each through its own d_cosi
 The first timing placed the photodiode's light for read k after S1 of read k-1, but before SHS held. A 100 fC over-exposure then drained into the bus while the previous read was still sampling and moved its result by +2.9%. The light now starts two cycles after SHS holds and ends while S0 is still closed in the next read.
 
 ## Conversion gain of the extracted core
-The extracted core reads about 2.7% below 2Q/C with C taken from the kit's MIM units at the corner's density (-3.2% at tt, read bench). The extraction adds 0.34 fF of coupling across each C1 and C2 unit. A bare unit PCell alone extracts with 0.19 fF between its own plates, which the cap_cmim model already holds in its 40 aF/um edge term, and the TopMetal1 tabs add about 0.13 fF more. The read figure is now taken against C1 and C1+C2 as the simulated netlist has them, units plus the coupling across their plates, and the error against the nominal units is printed beside it as gain_err_nominal_pct. The absolute conversion gain is stated from the noise bench's gain_uv_per_e.
+The extracted core reads 2.8 to 3.5% below 2Q/C with C taken from the kit's MIM units at the corner's density (-3.15% at tt, clean-clone CI run). The extraction adds 0.34 fF of coupling across each C1 and C2 unit. A bare unit PCell alone extracts with 0.19 fF between its own plates, which the cap_cmim model already holds in its 40 aF/um edge term, and the TopMetal1 tabs add about 0.13 fF more. The read figure is now taken against C1 and C1+C2 as the simulated netlist has them, units plus the coupling across their plates, and the error against the nominal units is printed beside it as gain_err_nominal_pct. The absolute conversion gain is stated from the noise bench's gain_uv_per_e.
 
 ## Ratio of the drawn core
 The first drawing read 0.33 to 0.49% of core ratio error. Cutting the bus-to-out wiring then raised it to 0.68 to 0.90%, because the C2 side carried more coupling per unit than C1 (a c2t track running over every unit's bottom-plate edge). Every active unit now leaves on the same two risers, the C2 tracks run outside the active row, and the core ratio is 0.09 to 0.19% over the four corners (core bench, extracted).
 
 ## Phase margin from the closed loop
 OTA1's loops now sit inside one drawn cell, so the stab bench takes their loop gain as the return ratio from the closed loop, T = H/(1 - H) with H = v(bus)/v(vref). Against a Tian probe on the schematic of the same loops this reads 6 to 8 degrees high (tt and slow), because vref also reaches the bus through the input pair's gate capacitance and the shared tail. Every OTA1 loop keeps more than 30 degrees over the 55 degree row on either measure, so the bias is stated and not corrected.
+
+## Drawing the core
+The first drawings of the core failed DRC and LVS in a few places, each fixed in the layout script:
+
+- The transistor helper passed the total width as the finger width to the PCell. It now passes w/ng.
+- MIM tab centres at half of 2.835 um fell off the 5 nm grid and gave via errors. The tabs are centred at 1.42 um.
+- The tail device's well enclosure, the pair's pSD spacing and three latch-up distances over 20 um from a well tie failed. The well was widened, one pSD now covers the whole pair, and two more ntap1 cells were placed.
+- The core bench first read +4.0% of ratio error at fast with 5 ns row falls, because a fast fall splits the access transistor's channel charge differently at each output level. The bench now uses the 0.5 us fall that the row driver gives, and one flush transfer after S0 opens, because the photodiode level after a reset under S0 differs from its level after a transfer.
+
+Magic books the whole metal area of a net onto a shorted dummy's empty terminal, so the extracted S0 dummies carry 2.29 um2 of junction area on the bus (as=2.29p) and 16.5 um2 on out, against 0.9 um2 of drawn bus diffusion. It adds a few fF and some junction leakage to the extracted bus, which the read cancels with the rest. It is left as it is.
