@@ -56,7 +56,7 @@ OTA1's loops now sit inside one drawn cell, so the stab bench takes their loop g
 ## Drawing the core
 The first drawings of the core failed DRC and LVS in a few places, each fixed in the layout script:
 
-- The transistor helper passed the total width as the finger width to the PCell. It now passes w/ng.
+- The transistor function of the layout script passed the total width as the finger width to the PCell. It now passes w/ng.
 - MIM tab centres at half of 2.835 um fell off the 5 nm grid and gave via errors. The tabs are centred at 1.42 um.
 - The tail device's well enclosure, the pair's pSD spacing and three latch-up distances over 20 um from a well tie failed. The well was widened, one pSD now covers the whole pair, and two more ntap1 cells were placed.
 - The core bench first read +4.0% of ratio error at fast with 5 ns row falls, because a fast fall splits the access transistor's channel charge differently at each output level. The bench now uses the 0.5 us fall that the row driver gives, and one flush transfer after S0 opens, because the photodiode level after a reset under S0 differs from its level after a transfer.
