@@ -3,10 +3,15 @@ PYTHON ?= python3
 CONFIG := signoff/colamp.toml
 TIMING := $(PYTHON) -m colamp.timing
 
+# Runs that the datasheet and its plots are drawn from
+SIGNOFF_RUN := $(BUILD)/signoff/colamp
+READ_RUN := $(BUILD)/signoff/colamp.sim.read
+NOISE_RUN := $(BUILD)/signoff/colamp.sim.noise
+
 # The settle bench's second build: D longer by 4 us (16 cycles at 4 MHz).
 SETTLE_ADD := D=16
 
-.PHONY: build typ test signoff seq-reset flow layout layout-png clean
+.PHONY: build typ test signoff seq-reset flow layout layout-png datasheet plots clean
 
 build: $(BUILD)/seq/colamp_seq.vvp $(BUILD)/seq/colamp_seq_pair.vvp $(BUILD)/seq/timing.spice $(BUILD)/seq/timing_long.spice
 
@@ -35,6 +40,16 @@ $(BUILD)/seq/colamp_seq_reset_tb.vvp: benches/colamp_seq_reset_tb.sv rtl/colamp_
 seq-reset: $(BUILD)/seq/colamp_seq_reset_tb.vvp
 	vvp -n $<
 
+$(BUILD)/seq/colamp_seq_tb.vvp: benches/colamp_seq_tb.sv rtl/colamp_seq.sv model/colamp_channel.sv model/colamp_channel_tt.svh
+	mkdir -p $(@D)
+	iverilog -g2012 -Wall -I model -o $@ benches/colamp_seq_tb.sv rtl/colamp_seq.sv model/colamp_channel.sv
+
+# Reset test and self-checking bench of the sequencer
+.PHONY: seq
+seq: $(BUILD)/seq/colamp_seq_reset_tb.vvp $(BUILD)/seq/colamp_seq_tb.vvp
+	vvp -n $(BUILD)/seq/colamp_seq_reset_tb.vvp
+	vvp -n $(BUILD)/seq/colamp_seq_tb.vvp
+
 flow:
 	bash flow/run.sh
 
@@ -52,6 +67,25 @@ test:
 
 signoff: build
 	signoff run $(CONFIG)
+
+# Model parameters at tt from the model bench, and the model's long records from them
+MODEL_RUN := $(BUILD)/signoff/colamp.sim.model/spec/model/tt
+.PHONY: model-params records
+model-params: build
+	signoff sim $(CONFIG) model --corner tt
+	{ echo "// Copied by make model-params from $(MODEL_RUN)/model_params.svh"; cat $(MODEL_RUN)/model_params.svh; } >model/colamp_channel_tt.svh
+
+records:
+	$(PYTHON) -m colamp.records model/colamp_channel_tt.svh --work $(BUILD)/records --doc doc
+
+# After a sign-off run
+datasheet:
+	$(PYTHON) -m colamp.datasheet --run $(SIGNOFF_RUN) --template doc/datasheet.in.md --out doc/datasheet.md
+
+# After signoff sim of the read and noise benches at tt
+plots:
+	$(PYTHON) -m colamp.plots read $(READ_RUN) doc/read_waveform.png
+	$(PYTHON) -m colamp.plots noise $(NOISE_RUN) doc/noise_spectrum.png
 
 clean:
 	rm -rf $(BUILD)

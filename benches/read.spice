@@ -24,7 +24,7 @@ IPH pd 0 pwl(0 0
 .csparam tstop={tfirst+5*tread}
 
 .control
-save v(outr) v(outs) v(s0)
+save v(outr) v(outs) v(s0) v(s01) v(s1) v(shr) v(shs) v(park) v(xch.intout) v(xch.scout) v(xch.holdr) v(xch.holds)
 tran 50n $&tstop uic
 meas tran fall1 when v(s0)=0.5 fall=1
 meas tran fall2 when v(s0)=0.5 fall=2
@@ -40,6 +40,6 @@ echo "c1_f = $&c1f" >> read.params
 echo "c2_f = $&c2f" >> read.params
 echo "mim_area_f_per_um2 = $&mimarea" >> read.params
 echo "mim_edge_f_per_um = 40e-18" >> read.params
-write read.raw v(outr) v(outs)
+write read.raw v(outr) v(outs) v(s0) v(s01) v(s1) v(shr) v(shs) v(park) v(xch.intout) v(xch.scout) v(xch.holdr) v(xch.holds)
 .endc
 .end

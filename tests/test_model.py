@@ -1,0 +1,93 @@
+import numpy as np
+import pytest
+
+from colamp.model import ModelError, _exponential_tau, assemble, compile_model, run_reads, write_parameters
+from colamp.records import RecordError, read_parameters
+
+CASES = {
+    "TCLK_NS": 250.0, "SEQ_D": 20,
+    "C_HIGH": 25e-15, "C_LOW": 100e-15, "K_HIGH": 0.0, "K_LOW": 0.0,
+    "TAU_HIGH": 0.25e-6, "TAU_LOW": 0.08e-6, "V_INT_RESET": 1.0, "Q_ROW": 0.0,
+    "GAIN_JOINED": 2.0, "GAIN_PARKED": 0.5, "K_SC": 0.0, "TAU_JOINED": 0.1e-6, "TAU_PARKED": 0.1e-6,
+    "V_SC_ZERO": 1.5, "GAIN_CDS": 0.99, "V_FOLLOWER": 0.7, "OFFSET": -1e-3,
+    "NOISE_HIGH": 0.0, "NOISE_LOW": 0.0, "SEED": 1, "LEAKAGE": 0.0,
+}
+
+
+def _image(folder, **changes):
+    values = dict(CASES, **changes)
+    write_parameters(folder / "model_params.svh", list(values.items()), "a test case")
+    return compile_model(folder)
+
+
+# SETTLING FIT
+
+def test_exponential_tau_recovers_time_constant():
+    time = np.linspace(0.0, 2e-6, 400)
+    assert _exponential_tau(time, 0.1 * np.exp(-time / 0.3e-6), 0.0, 2e-6) == pytest.approx(0.3e-6, rel=1e-6)
+
+
+def test_exponential_tau_refuses_a_growing_error():
+    time = np.linspace(0.0, 1e-6, 100)
+    with pytest.raises(ModelError):
+        _exponential_tau(time, 1e-3 * np.exp(time / 0.3e-6), 0.0, 1e-6)
+
+
+# DECK ASSEMBLY
+
+def test_assemble_leaves_out_the_netlists_cells(tmp_path, monkeypatch):
+    import colamp.model as model
+
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "cells").mkdir()
+    (tmp_path / "cells" / "amp.spice").write_text(".subckt amp a b\nR1 a b 1k\n.ends amp\n")
+    (tmp_path / "cells" / "top.spice").write_text(".subckt top a\nX1 a 0 amp\n.ends top\n")
+    (tmp_path / "benches" / "deck.spice").write_text(
+        "test deck\n.include $ROOT/cells/amp.spice\n.include $ROOT/cells/top.spice\n"
+        ".model seq d_cosim simulation=\"ivlng\" sim_args=[\"$ROOT/image.vvp\"]\nX1 n top\n.end\n")
+    (tmp_path / "image.vvp").write_text("")
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text(".subckt amp a b\nR1 a b 2k\n.ends amp\n")
+    monkeypatch.setattr(model, "ROOT", tmp_path)
+    run = tmp_path / "run"
+    run.mkdir()
+
+    deck = assemble("benches/deck.spice", run, tmp_path / "header.spice", netlist).read_text()
+    assert deck.splitlines()[0] == "test deck"
+    assert "R1 a b 1k" not in deck
+    assert ".subckt top a" in deck
+    assert 'sim_args=["./cosim0.vvp"]' in deck
+    assert (run / "cosim0.vvp").resolve() == (tmp_path / "image.vvp").resolve()
+
+
+# MODEL IN ICARUS
+
+def test_model_reads_two_q_over_c(tmp_path):
+    image = _image(tmp_path)
+    charge = 10e-15
+    dark, lit = run_reads(image, tmp_path, [(0, 0, 0.0, 0.0), (0, 0, 0.0, 0.0), (0, 0, charge, 0.0)])[1:]
+    assert dark == pytest.approx(-1e-3, abs=1e-7)
+    assert lit - dark == pytest.approx(0.99 * 2.0 * charge / 25e-15, rel=1e-4)
+
+
+def test_model_low_range_and_leakage_cancel(tmp_path):
+    image = _image(tmp_path)
+    reads = [(1, 0, 0.0, 0.0), (1, 0, 0.0, 0.0), (1, 0, 40e-15, 0.0), (0, 0, 0.0, 0.0), (0, 0, 0.0, 20e-12)]
+    outputs = run_reads(image, tmp_path, reads)
+    assert outputs[2] - outputs[1] == pytest.approx(0.99 * 2.0 * 40e-15 / 100e-15, rel=1e-4)
+
+    # 20 pA ramps 0.8 V/ms on 25 fF, about 4 mV over the signal window, and the pre-window takes it back
+    assert abs(outputs[4] - outputs[3]) < 0.2e-3
+
+
+def test_model_refuses_an_unset_parameter(tmp_path):
+    image = _image(tmp_path, C_HIGH=0.0)
+    with pytest.raises(ModelError):
+        run_reads(image, tmp_path, [(0, 0, 0.0, 0.0)])
+
+
+def test_records_refuse_a_header_that_was_not_generated(tmp_path):
+    header = tmp_path / "params.svh"
+    header.write_text("localparam real C_HIGH = 25e-15;\n")
+    with pytest.raises(RecordError):
+        read_parameters(header)

@@ -93,6 +93,8 @@ make test       # pytest of the measurement package
 make seq-reset  # reset test of the sequencer in Icarus
 make flow       # colamp_seq through the kit's stock OpenROAD flow, slack and violations
 make signoff    # every bench at every corner, judged against the specification
+make datasheet  # doc/datasheet.md from doc/datasheet.in.md and the last sign-off run
+make plots      # doc/read_waveform.png and doc/noise_spectrum.png from signoff sim runs of read and noise at tt
 ```
 
 `.ci/run` installs the Python packages into .venv, then runs `make build`, `make layout`, `make test` and `signoff run` on each configuration in signoff/. signoff/colamp_integrator.toml judges the drawn core alone (DRC, LVS, extraction and its ratio row), and signoff/colamp.toml judges the channel with that core extracted. The channel run covers the read bench of `make typ`, the reset test and the flow.

@@ -1,0 +1,210 @@
+# wisp-colamp datasheet
+
+## Description
+
+wisp-colamp is the column readout channel of a passive-pixel CMOS image sensor on IHP SG13G2. The read pixel's access transistor puts its photodiode charge on the column bus. A charge integrator (OTA1) holds the bus at the 1.0 V reference and converts the charge on C1 (25 fF nominal) in the high range or on C1+C2 (100 fF nominal) in the low range. A switched-capacitor amplifier (OTA2) inverts the step and doubles it, and a sample-and-hold with a reset branch and a signal branch drives two PMOS source followers off the column. The output is outr - outs = 2Q/C, which is 12.8 uV/e- in the high range and 3.2 uV/e- in the low range with the nominal capacitors.
+
+Amplifier offset and switch injection are removed by autozero and correlated double sampling. The SC amplifier is zeroed twice in every read, so the ramp that the bus leakage of the off pixels draws on C1 is measured before the transfer and cancelled in outr - outs (see Leakage tolerance).
+
+```
+ pixel, bus ──► integrator ────────► SC amplifier, gain -2 ──┬──► SHR hold ──► PMOS follower ──► outr
+               OTA1, C1 or C1+C2     OTA2, C3/C4, S01,       └──► SHS hold ──► PMOS follower ──► outs
+               S0 autozero           park, vref2 sampled by S0
+
+ clk ──► colamp_seq (1.2 V) ──► level shifters ──► S0 S01 SHR SHS mc park (3.3 V), row driver ──► S1 on the row
+ ibias ──► colamp_bias ──► vbp1 vbp2 vbpf vbn, vref2 = vref + 0.5 V
+```
+
+The analog blocks use sg13_hv devices on a 3.3 V supply (3.0 to 3.6 V). The sequencer colamp_seq runs on the 1.2 V logic supply and derives every switch phase from one 4 MHz clock. Seven level shifters in the channel turn its phases into 3.3 V switch drives.
+
+## Pins
+
+The channel (colamp_channel) has these ports.
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| bus | input | held at vref | column bus, the drains of the column's access transistors |
+| vref | input | 1.0 V | reference of OTA1 and of vref2 (vref + 0.5 V) |
+| ibias | input | 2 uA into the pin | bias current for every block |
+| s0 | input | vddd logic | OTA1 autozero, also samples vref2 |
+| s01 | input | vddd logic | zero of the SC amplifier |
+| s1 | input | vddd logic | transfer, drives row through the row driver |
+| shr | input | vddd logic | reset hold tracks while high |
+| shs | input | vddd logic | signal hold tracks while high |
+| mc | input | vddd logic | range, 0 high range (C1), 1 low range (C1+C2) |
+| park | input | vddd logic | holds 12 of the 16 C3 units at vref |
+| row | output | 0 V to vdd | gate line of the read row's access transistors |
+| outr | output | analog | reset level, PMOS source follower |
+| outs | output | analog | signal level, PMOS source follower |
+| vdd | supply | 3.3 V (3.0 to 3.6 V) | analog supply |
+| vddd | supply | 1.2 V (1.08 to 1.32 V) | logic supply, input side of the level shifters |
+| vss | supply | 0 V | ground |
+
+The sequencer (colamp_seq) has these ports. Its parameter D sets the signal window in clock cycles.
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| clk | input | vddd logic | 4 MHz clock |
+| rst_n | input | vddd logic | asynchronous reset, active low |
+| run | input | vddd logic | reads follow each other while high |
+| range | input | vddd logic | range of the next read, latched into mc when the read starts |
+| track | input | vddd logic | keeps shs closed to the end of the read, latched when the read starts |
+| s0, s01, s1, shr, shs, mc, park | output | vddd logic | switch phases to the channel, each straight from a flip-flop |
+
+During reset and between reads s0 and s01 are high, and s1, shr, shs and park are low. mc keeps the range of the last read and is low after reset. The range input is taken only at the start of a read, so a change in the middle of a read waits for the next one. The first read after a range change takes back the small difference in photodiode level that the two ranges leave on the pixel (3.5 mV at tt on the schematic, Design failures, First read after a range change), so that read should be discarded.
+
+## Read timing
+
+Every phase changes at a localparam of colamp_seq, in this order:
+
+- S0 and S01 close at cycle 0 and the read starts. park rises at PARK_START.
+- S0 opens at S0_END, which ends OTA1's autozero. S01 opens at ZERO1_END, which ends the first zero of the SC amplifier, and SHR tracks from SHR_START.
+- SHR holds at SHR_END, 4D less LAG_TRIM after ZERO1_END. This ends the pre-window, in which the reset branch sees the bus leakage ramp.
+- S01 closes at ZERO2_START, park falls at PARK_END, and the second zero ends at ZERO2_END.
+- S1 is on from S1_START to S1_END and transfers the pixel charge. SHS tracks from SHS_START and holds at SHS_END, D after ZERO2_END.
+- The output is valid from VALID_START to LAST, the last cycle of the read.
+
+D is {{cycle D}} cycles and a read runs from cycle 0 to cycle {{cycle LAST}}. The table lists every integer parameter and localparam of the sequencer. The time column uses the clock period of the read bench in {{run}} at tt.
+
+{{timing read tt}}
+
+## Electrical characteristics
+
+Every figure in this section comes from the sign-off run in {{run}} (signoff {{version}}), made by `signoff run signoff/colamp.toml`. The channel benches simulate the extracted netlist of the drawn integrator core (OTA1, C1/C2, S0 and the range switches, capacitance extracted by Magic) together with every other block from its schematic. The Source columns call this mix "extracted core". signoff labels these rows "on the schematic" because the other blocks are schematics. The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, 85 C, wcs passives), fast (ff, 3.6 V, -20 C, bcs passives) and slow_cold (ss, 3.0 V, -20 C, wcs passives). The mismatch rows use 30 fixed-seed samples at tt.
+
+The specification table is copied from the run as signoff wrote it.
+
+{{spec seq="RTL in Icarus" flow="routed layout" model=model}}
+
+### Gain and offset
+
+The read figure is taken against C1 and C1+C2 as the simulated netlist has them, the kit's MIM units at the corner's density plus the coupling that extraction adds across their plates. The figure against the nominal units is listed beside it.
+
+| Figure | Unit | tt | slow | fast | slow_cold | Bench | Source |
+|---|---|---|---|---|---|---|---|
+| conversion gain, high range, small signal at 10 kHz | uV/e- | {{fig noise tt gain_uv_per_e %.2f}} | {{fig noise slow gain_uv_per_e %.2f}} | {{fig noise fast gain_uv_per_e %.2f}} | {{fig noise slow_cold gain_uv_per_e %.2f}} | noise | {{source noise}} |
+| conversion gain, high range, from reads | uV/e- | {{fig ratio tt gain_high_uv_per_e %.2f}} | {{fig ratio slow gain_high_uv_per_e %.2f}} | {{fig ratio fast gain_high_uv_per_e %.2f}} | {{fig ratio slow_cold gain_high_uv_per_e %.2f}} | ratio | {{source ratio}} |
+| conversion gain, low range, from reads | uV/e- | {{fig ratio tt gain_low_uv_per_e %.3f}} | {{fig ratio slow gain_low_uv_per_e %.3f}} | {{fig ratio fast gain_low_uv_per_e %.3f}} | {{fig ratio slow_cold gain_low_uv_per_e %.3f}} | ratio | {{source ratio}} |
+| CDS output against 2Q/C, high range, 10 fC | % | {{fig read tt gain_err_pct#1/2 %+.2f}} | {{fig read slow gain_err_pct#1/2 %+.2f}} | {{fig read fast gain_err_pct#1/2 %+.2f}} | {{fig read slow_cold gain_err_pct#1/2 %+.2f}} | read | {{source read}} |
+| CDS output against 2Q/C, low range, 40 fC | % | {{fig read tt gain_err_pct#2/2 %+.2f}} | {{fig read slow gain_err_pct#2/2 %+.2f}} | {{fig read fast gain_err_pct#2/2 %+.2f}} | {{fig read slow_cold gain_err_pct#2/2 %+.2f}} | read | {{source read}} |
+| the same against the nominal units, high range | % | {{fig read tt gain_err_nominal_pct#1/2 %+.2f}} | {{fig read slow gain_err_nominal_pct#1/2 %+.2f}} | {{fig read fast gain_err_nominal_pct#1/2 %+.2f}} | {{fig read slow_cold gain_err_nominal_pct#1/2 %+.2f}} | read | {{source read}} |
+| the same against the nominal units, low range | % | {{fig read tt gain_err_nominal_pct#2/2 %+.2f}} | {{fig read slow gain_err_nominal_pct#2/2 %+.2f}} | {{fig read fast gain_err_nominal_pct#2/2 %+.2f}} | {{fig read slow_cold gain_err_nominal_pct#2/2 %+.2f}} | read | {{source read}} |
+| C1 in the simulated netlist | fF | {{fig read tt c1_netlist_ff %.2f}} | {{fig read slow c1_netlist_ff %.2f}} | {{fig read fast c1_netlist_ff %.2f}} | {{fig read slow_cold c1_netlist_ff %.2f}} | read | {{source read}} |
+| C2 in the simulated netlist | fF | {{fig read tt c2_netlist_ff %.2f}} | {{fig read slow c2_netlist_ff %.2f}} | {{fig read fast c2_netlist_ff %.2f}} | {{fig read slow_cold c2_netlist_ff %.2f}} | read | {{source read}} |
+| range ratio error, high over low range against 4 | % | {{fig ratio tt ratio_err_pct %+.2f}} | {{fig ratio slow ratio_err_pct %+.2f}} | {{fig ratio fast ratio_err_pct %+.2f}} | {{fig ratio slow_cold ratio_err_pct %+.2f}} | ratio | {{source ratio}} |
+| offset, high range, off photodiodes at 0 V | mV | {{fig offset tt offset_high_mv %+.2f}} | {{fig offset slow offset_high_mv %+.2f}} | {{fig offset fast offset_high_mv %+.2f}} | {{fig offset slow_cold offset_high_mv %+.2f}} | offset | {{source offset}} |
+| offset, high range, off photodiodes at 1.0 V | mV | {{fig offset tt offset_high_dark_mv %+.2f}} | {{fig offset slow offset_high_dark_mv %+.2f}} | {{fig offset fast offset_high_dark_mv %+.2f}} | {{fig offset slow_cold offset_high_dark_mv %+.2f}} | offset | {{source offset}} |
+| offset, low range, off photodiodes at 0 V | mV | {{fig offset tt offset_low_mv %+.2f}} | {{fig offset slow offset_low_mv %+.2f}} | {{fig offset fast offset_low_mv %+.2f}} | {{fig offset slow_cold offset_low_mv %+.2f}} | offset | {{source offset}} |
+| offset, low range, off photodiodes at 1.0 V | mV | {{fig offset tt offset_low_dark_mv %+.2f}} | {{fig offset slow offset_low_dark_mv %+.2f}} | {{fig offset fast offset_low_dark_mv %+.2f}} | {{fig offset slow_cold offset_low_dark_mv %+.2f}} | offset | {{source offset}} |
+| access transistor charge at S1's rise, negative into the bus | fC | {{fig offset tt s1_charge_fc %+.2f}} | {{fig offset slow s1_charge_fc %+.2f}} | {{fig offset fast s1_charge_fc %+.2f}} | {{fig offset slow_cold s1_charge_fc %+.2f}} | offset | {{source offset}} |
+| settle error, D against D + 4 us, full scale | mV | {{fig settle tt err_mv %+.3f}} | {{fig settle slow err_mv %+.3f}} | {{fig settle fast err_mv %+.3f}} | {{fig settle slow_cold err_mv %+.3f}} | settle | {{source settle}} |
+| full-scale output, high range, 12.5 fC | V | {{fig settle tt full_scale_v %.4f}} | {{fig settle slow full_scale_v %.4f}} | {{fig settle fast full_scale_v %.4f}} | {{fig settle slow_cold full_scale_v %.4f}} | settle | {{source settle}} |
+
+Figures at tt alone:
+
+| Figure | Unit | tt | Bench | Source |
+|---|---|---|---|---|
+| output offset mismatch, sigma of 30 samples | mV | {{value offset_mismatch tt %.2f}} | offset | {{source offset tt}} |
+| range ratio error, mean minus and plus 3 sigma of 30 samples | % | {{value ratio_mismatch tt#1/2 %+.2f}} and {{value ratio_mismatch tt#2/2 %+.2f}} | ratio | {{source ratio tt}} |
+| integral nonlinearity, low range, share of 1 V full scale | % | {{fig inl tt inl_pct %.3f}} | inl | {{source inl tt}} |
+| points in the linearity fit | | {{fig inl tt inl_points %.0f}} | inl | {{source inl tt}} |
+| supply current over a read cycle, vdd and vddd | uA | {{fig supply tt idd_ua %.1f}} | supply | {{source supply tt}} |
+
+### Read noise
+
+The noise bench linearises the integrating phase with S0, S01 and the open hold switch held subthreshold, runs .noise at the signal hold and weights the spectrum with the read's samples. The kT/C terms of the sampled nodes are added to it. The total is input-referred in the high range, and the bench prints no figure when OTA1's output, the bus or OTA2's output sits more than 20 mV off its level.
+
+| Figure (e-) | tt | slow | fast | slow_cold | Bench | Source |
+|---|---|---|---|---|---|---|
+| read noise, high range | {{fig noise tt read_noise_e %.1f}} | {{fig noise slow read_noise_e %.1f}} | {{fig noise fast read_noise_e %.1f}} | {{fig noise slow_cold read_noise_e %.1f}} | noise | {{source noise}} |
+| OTA1 and the rest of the spectrum | {{fig noise tt noise_spectrum_e %.1f}} | {{fig noise slow noise_spectrum_e %.1f}} | {{fig noise fast noise_spectrum_e %.1f}} | {{fig noise slow_cold noise_spectrum_e %.1f}} | noise | {{source noise}} |
+| OTA2's devices | {{fig noise tt noise_ota2_e %.1f}} | {{fig noise slow noise_ota2_e %.1f}} | {{fig noise fast noise_ota2_e %.1f}} | {{fig noise slow_cold noise_ota2_e %.1f}} | noise | {{source noise}} |
+| kT/C of both zeros | {{fig noise tt noise_zeros_e %.1f}} | {{fig noise slow noise_zeros_e %.1f}} | {{fig noise fast noise_zeros_e %.1f}} | {{fig noise slow_cold noise_zeros_e %.1f}} | noise | {{source noise}} |
+| kT/C of both hold capacitors | {{fig noise tt noise_hold_e %.2f}} | {{fig noise slow noise_hold_e %.2f}} | {{fig noise fast noise_hold_e %.2f}} | {{fig noise slow_cold noise_hold_e %.2f}} | noise | {{source noise}} |
+| both followers, kT/C of their load | {{fig noise tt noise_follower_e %.2f}} | {{fig noise slow noise_follower_e %.2f}} | {{fig noise fast noise_follower_e %.2f}} | {{fig noise slow_cold noise_follower_e %.2f}} | noise | {{source noise}} |
+| S0 residue | {{fig noise tt noise_s0_e %.4f}} | {{fig noise slow noise_s0_e %.4f}} | {{fig noise fast noise_s0_e %.4f}} | {{fig noise slow_cold noise_s0_e %.4f}} | noise | {{source noise}} |
+| vref2 droop | {{fig noise tt noise_vref2_e %.4f}} | {{fig noise slow noise_vref2_e %.4f}} | {{fig noise fast noise_vref2_e %.4f}} | {{fig noise slow_cold noise_vref2_e %.4f}} | noise | {{source noise}} |
+
+### Loops and leakage
+
+OTA1's phase margins come from the return ratio of the closed loop, because its loops lie inside the drawn cell. On the schematic this reads 6 to 8 degrees above a Tian probe of the same loops (Design failures, Phase margin from the closed loop). OTA2's margins come from a Tian probe.
+
+| Figure | Unit | tt | slow | fast | slow_cold | Bench | Source |
+|---|---|---|---|---|---|---|---|
+| phase margin, OTA1 in reset | deg | {{fig stab tt pm_deg#1/6 %.1f}} | {{fig stab slow pm_deg#1/6 %.1f}} | {{fig stab fast pm_deg#1/6 %.1f}} | {{fig stab slow_cold pm_deg#1/6 %.1f}} | stab | {{source stab}} |
+| phase margin, OTA1 in the high range | deg | {{fig stab tt pm_deg#2/6 %.1f}} | {{fig stab slow pm_deg#2/6 %.1f}} | {{fig stab fast pm_deg#2/6 %.1f}} | {{fig stab slow_cold pm_deg#2/6 %.1f}} | stab | {{source stab}} |
+| phase margin, OTA1 in the low range | deg | {{fig stab tt pm_deg#3/6 %.1f}} | {{fig stab slow pm_deg#3/6 %.1f}} | {{fig stab fast pm_deg#3/6 %.1f}} | {{fig stab slow_cold pm_deg#3/6 %.1f}} | stab | {{source stab}} |
+| phase margin, OTA2 in autozero | deg | {{fig stab tt pm_deg#4/6 %.1f}} | {{fig stab slow pm_deg#4/6 %.1f}} | {{fig stab fast pm_deg#4/6 %.1f}} | {{fig stab slow_cold pm_deg#4/6 %.1f}} | stab | {{source stab}} |
+| phase margin, OTA2 in the pre-window | deg | {{fig stab tt pm_deg#5/6 %.1f}} | {{fig stab slow pm_deg#5/6 %.1f}} | {{fig stab fast pm_deg#5/6 %.1f}} | {{fig stab slow_cold pm_deg#5/6 %.1f}} | stab | {{source stab}} |
+| phase margin, OTA2 in amplification | deg | {{fig stab tt pm_deg#6/6 %.1f}} | {{fig stab slow pm_deg#6/6 %.1f}} | {{fig stab fast pm_deg#6/6 %.1f}} | {{fig stab slow_cold pm_deg#6/6 %.1f}} | stab | {{source stab}} |
+| crossover, OTA1 in reset | MHz | {{fig stab tt crossover_mhz#1/6 %.2f}} | {{fig stab slow crossover_mhz#1/6 %.2f}} | {{fig stab fast crossover_mhz#1/6 %.2f}} | {{fig stab slow_cold crossover_mhz#1/6 %.2f}} | stab | {{source stab}} |
+| crossover, OTA1 in the high range | MHz | {{fig stab tt crossover_mhz#2/6 %.3f}} | {{fig stab slow crossover_mhz#2/6 %.3f}} | {{fig stab fast crossover_mhz#2/6 %.3f}} | {{fig stab slow_cold crossover_mhz#2/6 %.3f}} | stab | {{source stab}} |
+| crossover, OTA1 in the low range | MHz | {{fig stab tt crossover_mhz#3/6 %.3f}} | {{fig stab slow crossover_mhz#3/6 %.3f}} | {{fig stab fast crossover_mhz#3/6 %.3f}} | {{fig stab slow_cold crossover_mhz#3/6 %.3f}} | stab | {{source stab}} |
+| crossover, OTA2 in autozero | MHz | {{fig stab tt crossover_mhz#4/6 %.2f}} | {{fig stab slow crossover_mhz#4/6 %.2f}} | {{fig stab fast crossover_mhz#4/6 %.2f}} | {{fig stab slow_cold crossover_mhz#4/6 %.2f}} | stab | {{source stab}} |
+| crossover, OTA2 in the pre-window | MHz | {{fig stab tt crossover_mhz#5/6 %.3f}} | {{fig stab slow crossover_mhz#5/6 %.3f}} | {{fig stab fast crossover_mhz#5/6 %.3f}} | {{fig stab slow_cold crossover_mhz#5/6 %.3f}} | stab | {{source stab}} |
+| crossover, OTA2 in amplification | MHz | {{fig stab tt crossover_mhz#6/6 %.3f}} | {{fig stab slow crossover_mhz#6/6 %.3f}} | {{fig stab fast crossover_mhz#6/6 %.3f}} | {{fig stab slow_cold crossover_mhz#6/6 %.3f}} | stab | {{source stab}} |
+| high-range loop time constant, from the crossover | us | {{fig stab tt tau_high_us %.3f}} | {{fig stab slow tau_high_us %.3f}} | {{fig stab fast tau_high_us %.3f}} | {{fig stab slow_cold tau_high_us %.3f}} | stab | {{source stab}} |
+| high-range loop time constant, closed-loop corner | us | {{fig noise tt tau_high_us %.3f}} | {{fig noise slow tau_high_us %.3f}} | {{fig noise fast tau_high_us %.3f}} | {{fig noise slow_cold tau_high_us %.3f}} | noise | {{source noise}} |
+| OTA2 closed-loop time constant, pre-window | us | {{fig stab tt tau2_us#1/2 %.3f}} | {{fig stab slow tau2_us#1/2 %.3f}} | {{fig stab fast tau2_us#1/2 %.3f}} | {{fig stab slow_cold tau2_us#1/2 %.3f}} | stab | {{source stab}} |
+| OTA2 closed-loop time constant, amplification | us | {{fig stab tt tau2_us#2/2 %.3f}} | {{fig stab slow tau2_us#2/2 %.3f}} | {{fig stab fast tau2_us#2/2 %.3f}} | {{fig stab slow_cold tau2_us#2/2 %.3f}} | stab | {{source stab}} |
+| bus leakage of the 63 off pixels | pA | {{fig stab tt bus_leak_pa %.3g}} | {{fig stab slow bus_leak_pa %.3g}} | {{fig stab fast bus_leak_pa %.3g}} | {{fig stab slow_cold bus_leak_pa %.3g}} | stab | {{source stab}} |
+
+## Leakage tolerance
+
+The 63 off pixels of the column leak into the bus through their access transistors, and plain correlated double sampling would keep the ramp that this current draws on C1 between the two samples. The read therefore measures the column's own ramp before every transfer. After the first zero, park holds the input plates of 12 of the 16 C3 units at vref, so the reset branch sees the ramp at a gain of -0.5 over the pre-window. The second zero joins the units back while S01 is closed, and the signal branch sees the ramp at -2 over D after the transfer starts. The two contributions cancel in outr - outs for any state of the off pixels. The pre-window is LAG_TRIM cycles shorter than 4D to return the residue of OTA2's lag, 1.5 times the ramp times OTA2's closed-loop time constant.
+
+The offsets in both off-pixel states (photodiodes at 0 V for the most leakage, at 1.0 V for a dark column) and the bus leakage at every corner are in the tables above. At the slow corner (85 C) the off pixels leak {{fig stab slow bus_leak_pa %.3g}} pA ({{source stab slow}}).
+
+Outside the specification's corners, at fast devices, 3.0 V and 85 C, the off pixels leak about 400 pA (Crossing runs, Results, extracted core). The offset and the read hold there, but the settle figure misses its row, by estimate because the read pixel's own photodiode leaks through its off access transistor during the longer wait before S1. That charge belongs to the pixel and no read of the column can take it back. The noise bench gives no figure there, because its linearised operating point does not converge at the first gate level it tries (Crossing runs, What failed).
+
+## Over-exposure
+
+A pixel past full well must never read darker than full scale, which is 1 V at the output in both ranges. The read bench reads a pixel at twice the full well (100 fC), its light collected before the read, in both ranges. The lowest output over the corners is {{value overexposed worst %.3f}} V at {{where overexposed}}.
+
+| Figure | Unit | tt | slow | fast | slow_cold | Bench | Source |
+|---|---|---|---|---|---|---|---|
+| output at twice the full well, low range | V | {{fig read tt overexposed_v#1/2 %.3f}} | {{fig read slow overexposed_v#1/2 %.3f}} | {{fig read fast overexposed_v#1/2 %.3f}} | {{fig read slow_cold overexposed_v#1/2 %.3f}} | read | {{source read}} |
+| output at twice the full well, high range | V | {{fig read tt overexposed_v#2/2 %.3f}} | {{fig read slow overexposed_v#2/2 %.3f}} | {{fig read fast overexposed_v#2/2 %.3f}} | {{fig read slow_cold overexposed_v#2/2 %.3f}} | read | {{source read}} |
+
+No clamp was added. By estimate, a pixel whose light keeps arriving through the read at more than about 2 nA would still rail OTA1 in the pre-window of a high-range read. That case is not in a bench (Design review, finding 14).
+
+## Tracking mode
+
+With track high at the start of a read, the sequencer keeps SHS closed to the end of the read, so outs follows the SC output instead of holding it. The settle bench reads dark in tracking mode and fits the slope of the output from two cycles after SHS would have held to the end of the read. The drift is the bus leakage ramp on C1 seen at the SC amplifier's gain, which the read cancels only between held samples.
+
+| Figure | Unit | tt | slow | fast | slow_cold | Bench | Source |
+|---|---|---|---|---|---|---|---|
+| output drift in tracking mode, dark | mV/us | {{fig settle tt track_drift_mv_per_us %.3f}} | {{fig settle slow track_drift_mv_per_us %.3f}} | {{fig settle fast track_drift_mv_per_us %.3f}} | {{fig settle slow_cold track_drift_mv_per_us %.3f}} | settle | {{source settle}} |
+
+## Layout
+
+OTA1, the C1/C2 array with a ring of dummies, S0 and the range switches are drawn as one cell, colamp_integrator, placed from the kit's PCells by the layout script. Every C1 and C2 unit leaves on the same two risers, so every unit carries the same fringe coupling and the range ratio does not see it. The other blocks are schematics.
+
+The figures below come from the sign-off run of the drawn core in {{run @colamp_integrator}} (signoff {{version @colamp_integrator}}), made by `signoff run signoff/colamp_integrator.toml`.
+
+| Figure | Result |
+|---|---|
+| area of the drawn core | {{report @colamp_integrator colamp_integrator.area_um2 %.0f}} um2 |
+| extracted wiring capacitance | {{report @colamp_integrator colamp_integrator.wiring_fF %.1f}} fF |
+| DRC | {{check @colamp_integrator drc colamp_integrator}} |
+| LVS | {{check @colamp_integrator lvs colamp_integrator}} |
+
+{{spec @colamp_integrator}}
+
+![Drawn integrator core](colamp_integrator_layout.png)
+
+## Plots
+
+Both plots come from single-corner runs at tt, made by `signoff sim signoff/colamp.toml read --corner tt` and `signoff sim signoff/colamp.toml noise --corner tt` and drawn by `make plots`. They are transistor-level simulations of the extracted core, and each plot names its run folder in its caption.
+
+The read waveform shows the second read of the read bench, a 10 fC charge in the high range. The traces are the integrator output, the SC output, both held levels, outr and outs, with the sequencer's phases below.
+
+![Read waveform](read_waveform.png)
+
+The noise plot shows the output noise density at the signal hold, with OTA2's devices and the hold switches and followers apart, and below it the weighting that the samples of a read apply to each part of the spectrum. Above 25 periods of the longest sample spacing the weighting is drawn as its mean.
+
+![Noise spectrum](noise_spectrum.png)
+
+## Model
+
+This section is a placeholder for the real-number model of the channel, which is not built yet. The run holds no model figure, so the model row of the specification table reads not measured. The section will give the agreement of the model's high-range conversion gain with the transistor-level channel at the same corner (model.gain_agree_pct) and the model's long records of noise and low-range linearity.
