@@ -86,6 +86,7 @@ datasheet:
 plots:
 	$(PYTHON) -m colamp.plots read $(READ_RUN) doc/read_waveform.png
 	$(PYTHON) -m colamp.plots noise $(NOISE_RUN) doc/noise_spectrum.png
+	$(PYTHON) -m colamp.plots timing rtl/colamp_seq.sv doc/read_timing.png
 
 clean:
 	rm -rf $(BUILD)

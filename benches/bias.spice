@@ -10,11 +10,11 @@ Xbias ibias vref vref2 vbp1 vbp2 vbpf vbn vddb 0 colamp_bias
 Vdd1 vdd1 0 {vdd}
 Xota1 vref out1 out1 vbp1 vdd1 0 colamp_ota
 Vdd2 vdd2 0 {vdd}
-Vcm2 inp2 0 1.5
+Vcm2 inp2 0 1.7
 Xota2 inp2 out2 out2 vbp2 vdd2 0 colamp_ota
 Vddf vddf 0 {vdd}
 Vins ins 0 0.5
-Vinr inr 0 1.5
+Vinr inr 0 1.7
 Xbufs ins outs vbpf vddf 0 colamp_buffer
 Xbufr inr outr vbpf vddf 0 colamp_buffer
 Vddr vddr 0 {vdd}

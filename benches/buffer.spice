@@ -16,8 +16,8 @@ Rsrca srca ina 1k
 Xbufa ina outa vbpf vdda 0 colamp_buffer
 Cla outa 0 5p
 
-* FOLLOWER HELD AT 1.5 V
-Vhigh srch 0 dc 1.5 ac 0
+* FOLLOWER HELD AT 1.75 V, THE TOP OF VREF2
+Vhigh srch 0 dc 1.75 ac 0
 Rsrch srch inh 1k
 Xbufh inh outh vbpf vddh 0 colamp_buffer
 Clh outh 0 5p

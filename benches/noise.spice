@@ -59,6 +59,19 @@ alter VPARKB dc = $vddv
 alter VROW dc = $vddv
 alter VSHR dc = $&s01c
 alter VSHRB dc = $vddv
+
+* START FROM REST
+* With fast devices at 85 C every level needs the pseudo-transient fallback, and started from the
+* all-closed point above it ends in NaN. A point with the supplies at zero is solved first, so the
+* fallback starts from rest.
+alter VDD dc = 0
+alter VREF dc = 0
+alter IBIAS dc = 0
+op
+alter VDD dc = $vddv
+alter VREF dc = 1.0
+alter IBIAS dc = 2u
+
 set tryv = 0
 repeat 4
   let nexttry = $tryv + 1

@@ -16,7 +16,7 @@ Iinj1 0 out1 dc 0 ac 0
 Cload1 out1 0 1p
 
 * OTA2 UNITY FEEDBACK INTO 1.2 PF
-Vcm2 inp2 0 1.5
+Vcm2 inp2 0 1.7
 Xota2 inp2 fb2 out2 vbp2 vdd2 0 colamp_ota
 Vprobe2 fb2 out2 dc 0 ac 0
 Iinj2 0 out2 dc 0 ac 0

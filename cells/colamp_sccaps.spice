@@ -31,8 +31,8 @@ XC4H inn out cap_cmim w=2.835u l=2.835u mm_ok=1
 * S01 ACROSS C4
 * Small on purpose: each zero stores S01's injection, and the second zero sees sixteen C3 units on the
 * integrator output against four at the first, so the two stored steps differ by a share of that charge.
-XMAZN inn s01 out vss sg13_hv_nmos w=0.5u l=0.45u as=0.15p ad=0.15p ps=1.6u pd=1.6u ; about 20 kohm at 1.5 V, still well above the OTA2 loop
-XMAZP inn s01b out vdd sg13_hv_pmos w=1u l=0.4u as=0.3p ad=0.3p ps=2.6u pd=2.6u ; keeps the switch on at 1.5 V on a 3.0 V supply
+XMAZN inn s01 out vss sg13_hv_nmos w=0.5u l=0.45u as=0.15p ad=0.15p ps=1.6u pd=1.6u ; about 20 kohm at 1.7 V, still well above the OTA2 loop
+XMAZP inn s01b out vdd sg13_hv_pmos w=1u l=0.4u as=0.3p ad=0.3p ps=2.6u pd=2.6u ; keeps the switch on at 1.7 V on a 3.0 V supply
 XMAZDN inn s01b inn vss sg13_hv_nmos w=0.3u l=0.45u as=0.09p ad=0.09p ps=1.2u pd=1.2u ; minimum width, a little over half
 XMAZDP inn s01 inn vdd sg13_hv_pmos w=0.5u l=0.4u as=0.15p ad=0.15p ps=1.6u pd=1.6u ; half-size dummy on the summing node
 

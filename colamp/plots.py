@@ -158,7 +158,48 @@ def noise_plot(folder, out, command):
     plt.close(figure)
 
 
-PLOTS = {"read": read_plot, "noise": noise_plot}
+def timing_plot(source, out, command):
+    """Every phase of one read in clock cycles, as the sequencer's localparams set them."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    cycles = read_cycles(source)
+    last = cycles["LAST"]
+    phases = (
+        ("s0", [(0, cycles["S0_END"])]),
+        ("s01", [(0, cycles["ZERO1_END"]), (cycles["ZERO2_START"], cycles["ZERO2_END"])]),
+        ("park", [(cycles["PARK_START"], cycles["PARK_END"])]),
+        ("shr", [(cycles["SHR_START"], cycles["SHR_END"])]),
+        ("s1", [(cycles["S1_START"], cycles["S1_END"])]),
+        ("shs", [(cycles["SHS_START"], cycles["SHS_END"])]),
+        ("valid", [(cycles["VALID_START"], last + 1)]),  # to the end of cycle LAST
+    )
+    figure, axes = plt.subplots(figsize=(WIDTH_IN, HEIGHT_IN), dpi=DPI)
+    figure.subplots_adjust(left=0.08, right=0.98, top=0.93, bottom=0.17)
+    for row, (name, spans) in enumerate(phases):
+        base = len(phases) - 1 - row
+        x, y = [0], [base]
+        for start, stop in spans:
+            x += [start, start, stop, stop]
+            y += [base, base + 0.7, base + 0.7, base]
+        x.append(last + 1)
+        y.append(base)
+        axes.plot(x, y, color="black", linewidth=1.2)
+        for start, stop in spans:
+            axes.annotate(f"{start}", (start, base + 0.75), fontsize=7, ha="center")
+            if name != "valid":
+                axes.annotate(f"{stop}", (stop, base + 0.75), fontsize=7, ha="center")
+    axes.set_yticks([len(phases) - 1 - row + 0.35 for row in range(len(phases))])
+    axes.set_yticklabels([name for name, _ in phases])
+    axes.set_xlim(-2, last + 3)
+    axes.set_xlabel("clock cycle of the read (a phase changes at the cycle shown)")
+    axes.set_title(f"One read, D = {cycles['D']} cycles, {last + 1} cycles in all")
+    _save(figure, out, f"From the localparams of {source}", command)
+    plt.close(figure)
+
+
+PLOTS = {"read": read_plot, "noise": noise_plot, "timing": timing_plot}
 
 
 def main(argv=None):
@@ -166,15 +207,19 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m colamp.plots",
                                      description="Draw a datasheet plot from a bench run.")
     parser.add_argument("kind", choices=sorted(PLOTS))
-    parser.add_argument("run", help="the bench's run folder, or a sign-off folder holding spec/BENCH/CORNER")
+    parser.add_argument("run", help="the bench's run folder, or a sign-off folder holding spec/BENCH/CORNER "
+                        "(for timing, the sequencer's source)")
     parser.add_argument("out", help="PNG file to write")
     parser.add_argument("--corner", default="tt")
     options = parser.parse_args(argv)
 
     command = "python3 -m colamp.plots " + shlex.join(argv)
     try:
-        folder = bench_folder(options.run, options.kind, options.corner)
-        PLOTS[options.kind](folder, Path(options.out), command)
+        if options.kind == "timing":
+            timing_plot(Path(options.run), Path(options.out), command)
+        else:
+            folder = bench_folder(options.run, options.kind, options.corner)
+            PLOTS[options.kind](folder, Path(options.out), command)
     except ColampError as error:
         print(f"colamp.plots {options.kind}: {error}", file=sys.stderr)
         return 1

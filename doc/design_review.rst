@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the channel was reviewed once before design work, by reviewers who had no part in it and worked concrete cases by hand. A second set of cases came later from a reading of the plan and the specification, and a third from a reading of the first cut and of the leakage-cancelling read. Each case below is kept with the fix and the run that now covers it. Figures come from the full run ``signoff run signoff/colamp.toml`` named in the README results table, with the integrator core extracted and every other block from the schematic, unless the row says otherwise.
+The plan of the channel was reviewed once before design work, from the requirements and the plan alone, by working concrete cases through it. A second set of cases came later from a reading of the plan and the specification, and a third from a reading of the first cut and of the leakage-cancelling read. Each case below is kept with the fix and the run that now covers it. Figures come from the full run ``signoff run signoff/colamp.toml`` named in the README results table, with the integrator core extracted and every other block from the schematic, unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -41,7 +41,7 @@ The plan of the channel was reviewed once before design work, by reviewers who h
      - The channel took the raw range pin, so a range change in the middle of a full-scale high-range read switched an empty C2 across C1.
      - medium
      - The sequencer latches range into mc at the start of a read, and the channel takes mc from it.
-     - seqsim bench prints mc_midread_changes = 0 and mc_next_read = 1. The read and offset benches toggle range in the middle of a read.
+     - seqsim bench prints mc_midread_changes = 0 and mc_next_read = 1. The read and offset benches toggle range in the middle of a read. The sequencer's self-checking bench (``make seq``) flips range inside four reads and checks that mc changes only at the first cycle of a read (30 range checks, 0 failed), and its planted case mc_every_cycle fails them.
    * - 7
      - vref2 noise through the SC amplifier's gain of 3 is 46 to 55 e- after CDS if vref2 is only decoupled.
      - medium
@@ -50,7 +50,7 @@ The plan of the channel was reviewed once before design work, by reviewers who h
    * - S1
      - The integrator core was planned as two leaves with the wiring between them left schematic, so coupling between vg and out would add to C1 in both ranges and escape the extracted ratio row. 0.1 fF of coupling uses up the 0.3% layout share of the ratio budget.
      - high
-     - OTA1, the C1/C2 array with a ring of dummies, S0 and the range switches are one drawn cell, colamp_integrator, placed by layout/colamp_integrator.py. Every C1 and C2 unit leaves on the same two risers. The bus-to-out coupling reads 0.678 fF, of which 0.635 fF is the two C1 units' own fringe that every unit carries alike, and 0.074 fF is wiring. The 0.1 fF target is listed as missed in signoff/pending.
+     - OTA1, the C1/C2 array with a ring of dummies, S0 and the range switches are one drawn cell, colamp_integrator, placed by layout/colamp_integrator.py. Every C1 and C2 unit leaves on the same two risers. In the extraction (``signoff extract signoff/colamp_integrator.toml colamp_integrator``, its coupling capacitors read line by line) bus to out carries 0.678 fF beyond C1's two MIM units and c2t to c2b 2.056 fF beyond C2's six, 0.339 and 0.343 fF a unit. That part lies across each unit's own plates and follows the range with the units, so it belongs to C1 and C2. What does not follow the units is -0.007 fF between bus and out in both ranges (0.678 fF less two units at 0.343 fF) and 0.227 fF that bus to c2b and c2t to out add in the low range only. A low-range-only coupling moves the ratio a third as much as the same coupling in both ranges, so the wiring is worth 0.069 fF against the 0.1 fF target.
      - colamp_integrator configuration: 0 DRC errors, LVS matched (26 devices, 10 ports), core_ratio 0.09 to 0.19% over the four corners. Every channel row runs on the extracted core.
 
 Review of the first cut and of the leakage-cancelling read
@@ -69,7 +69,7 @@ Review of the first cut and of the leakage-cancelling read
      - Plain CDS keeps the bus leakage's ramp between its samples, 10.2 mV of offset and 6.2 mV of settle error at slow in the first cut, and a read 40% off at fast devices, 3.0 V and 85 C.
      - high
      - The SC amplifier is zeroed twice, with 12 of the 16 C3 units parked at vref between the zeros, so the pre-window ramp is seen at -0.5 over 4D less two cycles and the signal-window ramp at -2 over D.
-     - fixed. offset, settle and read rows at every corner (worst offset -0.72 mV at slow over both ranges and both off-pixel states, settle -0.020 mV at slow). Crossing runs at 404 pA: offset -0.14 mV in the high range, read -0.51 and -0.29% (doc/crossings.md).
+     - fixed. offset, settle and read rows at every corner (worst offset -0.72 mV at slow over both ranges and both off-pixel states, settle -0.020 mV at slow). Crossing runs at 404 pA: offset -0.14 mV in the high range, read -0.51 and -0.29% (Crossing runs).
    * - 9
      - Sample instants were typed again in the benches and the Python, so a new timing would leave stale figures with no error.
      - medium
@@ -89,14 +89,19 @@ Review of the first cut and of the leakage-cancelling read
      - Nothing drives the park switches, and parking after S01 falls would move 12 plates while the summing node floats.
      - medium
      - A seventh sequencer output, park, with its own level shifter. park rises one cycle into the first zero and falls one cycle into the second.
-     - fixed. seqsim prints park_moves_s01_open = 0.
+     - fixed. seqsim prints park_moves_s01_open = 0, and the sequencer's self-checking bench checks every edge of park against S01 (42 park checks, 0 failed). Its planted case park_late, park falling one cycle after S01 opens, fails them.
    * - 13
      - OTA2 follows the ramp with its closed-loop lag tau2 at both gains, leaving 1.5 r tau2 in the output.
      - medium
-     - The residue takes the sign that calls for a shorter pre-window, not a longer one. At fast devices, 3.0 V and 85 C the high-range dark offset read -6.64 mV with the pre-window one cycle longer, -2.31 mV one cycle shorter and -0.14 mV two cycles shorter (offset bench at that crossing, extracted core). LAG_TRIM is two cycles. stab prints tau2_us.
-     - fixed. Crossing offset in both off-pixel states (doc/crossings.md); stab prints tau2_us at every corner (0.092 to 0.147 us).
+     - The residue takes the sign that calls for a shorter pre-window, not a longer one. At fast devices, 3.0 V and 85 C the high-range dark offset read -6.64 mV with the pre-window one cycle longer, -2.31 mV one cycle shorter and -0.14 mV two cycles shorter (offset bench at that crossing, extracted core), and -0.36 mV once vref2 had moved to vref + 0.7 V. LAG_TRIM is two cycles. stab prints tau2_us.
+     - fixed. Crossing offset in both off-pixel states (Crossing runs); stab prints tau2_us at every corner (0.092 to 0.147 us).
    * - 14
      - An over-exposed read pixel below 0 V draws its excess photocurrent from the bus in the pre-window only, so the cancellation could read it darker than full scale.
      - medium
      - The read bench reads a pixel at twice the full well (100 fC) in both ranges, its light collected before the read. The output stays at or above full scale, so no clamp was added. By estimate, a pixel whose light keeps arriving through the read at more than about 2 nA would still rail OTA1 in the pre-window of a high-range read. That case is not in a bench.
      - own row overexposed, read.overexposed_v at least 1 V at every corner (lowest 1.034 V, low range at slow).
+   * - 15
+     - The signal sample sits at vref2 - 2Q/C - 2 x (ramp over D). With vref2 at vref + 0.5 V, a full-scale high-range read at 404 pA of bus leakage (fast devices, 3.0 V, 85 C) took the SC amplifier's output to 0.207 V, and to 0.076 V in the settle bench's read with D + 4 us, where OTA2's output device leaves saturation. The settle figure there read 5.61 mV.
+     - medium
+     - vref2 is vref + 0.7 V. The lowest signal sample at that crossing is 0.379 V with D and 0.242 V with D + 4 us, and OTA2 keeps its common-mode range up to 2.1 V at slow_cold. By estimate from the swing, a full-scale read keeps its signal sample above 0.24 V up to about 0.7 nA of bus leakage with D = 5 us.
+     - settle at the crossings, 0.29 mV at fast_hot_low (Crossing runs); settle, read and offset rows at every corner.

@@ -12,7 +12,7 @@ Amplifier offset and switch injection are removed by autozero and correlated dou
                S0 autozero           park, vref2 sampled by S0
 
  clk ──► colamp_seq (1.2 V) ──► level shifters ──► S0 S01 SHR SHS mc park (3.3 V), row driver ──► S1 on the row
- ibias ──► colamp_bias ──► vbp1 vbp2 vbpf vbn, vref2 = vref + 0.5 V
+ ibias ──► colamp_bias ──► vbp1 vbp2 vbpf vbn, vref2 = vref + 0.7 V
 ```
 
 The analog blocks use sg13_hv devices on a 3.3 V supply (3.0 to 3.6 V). The sequencer colamp_seq runs on the 1.2 V logic supply and derives every switch phase from one 4 MHz clock. Seven level shifters in the channel turn its phases into 3.3 V switch drives.
@@ -24,7 +24,7 @@ The channel (colamp_channel) has these ports.
 | Pin | Direction | Level | Function |
 |---|---|---|---|
 | bus | input | held at vref | column bus, the drains of the column's access transistors |
-| vref | input | 1.0 V | reference of OTA1 and of vref2 (vref + 0.5 V) |
+| vref | input | 1.0 V | reference of OTA1 and of vref2 (vref + 0.7 V) |
 | ibias | input | 2 uA into the pin | bias current for every block |
 | s0 | input | vddd logic | OTA1 autozero, also samples vref2 |
 | s01 | input | vddd logic | zero of the SC amplifier |
@@ -67,6 +67,10 @@ Every phase changes at a localparam of colamp_seq, in this order:
 D is {{cycle D}} cycles and a read runs from cycle 0 to cycle {{cycle LAST}}. The table lists every integer parameter and localparam of the sequencer. The time column uses the clock period of the read bench in {{run}} at tt.
 
 {{timing read tt}}
+
+![Read timing](read_timing.png)
+
+The diagram is drawn from the localparams by `make plots`.
 
 ## Electrical characteristics
 
@@ -155,7 +159,7 @@ The 63 off pixels of the column leak into the bus through their access transisto
 
 The offsets in both off-pixel states (photodiodes at 0 V for the most leakage, at 1.0 V for a dark column) and the bus leakage at every corner are in the tables above. At the slow corner (85 C) the off pixels leak {{fig stab slow bus_leak_pa %.3g}} pA ({{source stab slow}}).
 
-Outside the specification's corners, at fast devices, 3.0 V and 85 C, the off pixels leak about 400 pA (Crossing runs, Results, extracted core). The offset and the read hold there, but the settle figure misses its row, by estimate because the read pixel's own photodiode leaks through its off access transistor during the longer wait before S1. That charge belongs to the pixel and no read of the column can take it back. The noise bench gives no figure there, because its linearised operating point does not converge at the first gate level it tries (Crossing runs, What failed).
+Outside the specification's corners, at fast devices, 3.0 V and 85 C, the off pixels leak about 400 pA (Crossing runs, Results, extracted core). The read, offset, settle and noise rows hold there (settle 0.29 mV, high-range offset -0.36 mV, read noise 169.3 e-). The cancellation's limit is the SC amplifier's swing. The signal sample sits at vref2 - 2Q/C - 2 x (ramp over D), and by estimate from that run a full-scale read keeps it above 0.24 V up to about 0.7 nA of bus leakage with D = 5 us. A read below full scale takes more.
 
 ## Over-exposure
 
@@ -179,6 +183,8 @@ With track high at the start of a read, the sequencer keeps SHS closed to the en
 ## Layout
 
 OTA1, the C1/C2 array with a ring of dummies, S0 and the range switches are drawn as one cell, colamp_integrator, placed from the kit's PCells by the layout script. Every C1 and C2 unit leaves on the same two risers, so every unit carries the same fringe coupling and the range ratio does not see it. The other blocks are schematics.
+
+In the extracted netlist of `signoff extract signoff/colamp_integrator.toml colamp_integrator`, read line by line, each C1 unit carries 0.339 fF of coupling across its plates beyond the MIM model and each C2 unit 0.343 fF. The coupling between bus and out that does not follow the units is -0.007 fF in both ranges, with 0.227 fF more between the C2 plates' wires and the opposite nets in the low range only. By its effect on the ratio that is worth 0.069 fF of bus-to-out coupling, against the 0.1 fF that the ratio budget leaves to the layout.
 
 The figures below come from the sign-off run of the drawn core in {{run @colamp_integrator}} (signoff {{version @colamp_integrator}}), made by `signoff run signoff/colamp_integrator.toml`.
 
@@ -207,4 +213,40 @@ The noise plot shows the output noise density at the signal hold, with OTA2's de
 
 ## Model
 
-This section is a placeholder for the real-number model of the channel, which is not built yet. The run holds no model figure, so the model row of the specification table reads not measured. The section will give the agreement of the model's high-range conversion gain with the transistor-level channel at the same corner (model.gain_agree_pct) and the model's long records of noise and low-range linearity.
+A real-number SystemVerilog model of the channel (model/colamp_channel.sv) runs under colamp_seq in Icarus. It carries the integrator with its charge gain, a second-order term and a first-order loop time constant in each range, the residue that a dark row pulse leaves, both zeros of the SC amplifier with its gain and time constant with the 12 units parked and joined, the leakage ramp and its cancellation, the hold branches and followers with their gain and offset, and a seeded Gaussian read noise.
+
+The model bench (`python3 -m colamp.model`, a command bench of the sign-off run) sets every parameter at the corner from three block simulations and the noise bench, then holds the model to the transistors:
+
+- model_int reads the integrator core with the bench column, the row driver and its level shifter. Its charges come through the read pixel's access transistor, as in a read, and a bench source draws one more charge from the bus for the loop's settling. The leakage ramp after the last step gives the column's leakage.
+- model_back reads the SC amplifier, the hold branches and the followers under the sequencer, with a bench source in place of OTA1's output.
+- The noise bench gives the read noise, which the model takes as the sigma of outr - outs in the high range. In the low range that sigma scales with the ratio of the loop time constants, because OTA1's share, which dominates, scales with the loop's noise gain.
+- model_channel reads the whole channel (a flush, a dark read and 10 fC in the high range) at the corner's leakage. The model reads the same charges with the leakage that model_int measured.
+
+| Figure | Unit | tt | slow | fast | slow_cold |
+|---|---|---|---|---|---|
+| model against transistors, high-range conversion gain (model_gain) | % | {{fig model tt gain_agree_pct %+.3f}} | {{fig model slow gain_agree_pct %+.3f}} | {{fig model fast gain_agree_pct %+.3f}} | {{fig model slow_cold gain_agree_pct %+.3f}} |
+| conversion gain, model | uV/e- | {{fig model tt gain_model_uv_per_e %.3f}} | {{fig model slow gain_model_uv_per_e %.3f}} | {{fig model fast gain_model_uv_per_e %.3f}} | {{fig model slow_cold gain_model_uv_per_e %.3f}} |
+| conversion gain, transistors | uV/e- | {{fig model tt gain_transistor_uv_per_e %.3f}} | {{fig model slow gain_transistor_uv_per_e %.3f}} | {{fig model fast gain_transistor_uv_per_e %.3f}} | {{fig model slow_cold gain_transistor_uv_per_e %.3f}} |
+| dark output, model | mV | {{fig model tt offset_model_mv %+.2f}} | {{fig model slow offset_model_mv %+.2f}} | {{fig model fast offset_model_mv %+.2f}} | {{fig model slow_cold offset_model_mv %+.2f}} |
+| dark output, transistors | mV | {{fig model tt offset_transistor_mv %+.2f}} | {{fig model slow offset_transistor_mv %+.2f}} | {{fig model fast offset_transistor_mv %+.2f}} | {{fig model slow_cold offset_transistor_mv %+.2f}} |
+| integrator charge gain as capacitance, high / low range | fF | {{fig model tt c_high_ff %.2f}} / {{fig model tt c_low_ff %.1f}} | {{fig model slow c_high_ff %.2f}} / {{fig model slow c_low_ff %.1f}} | {{fig model fast c_high_ff %.2f}} / {{fig model fast c_low_ff %.1f}} | {{fig model slow_cold c_high_ff %.2f}} / {{fig model slow_cold c_low_ff %.1f}} |
+| loop time constant, high / low range | us | {{fig model tt tau_high_us %.3f}} / {{fig model tt tau_low_us %.3f}} | {{fig model slow tau_high_us %.3f}} / {{fig model slow tau_low_us %.3f}} | {{fig model fast tau_high_us %.3f}} / {{fig model fast tau_low_us %.3f}} | {{fig model slow_cold tau_high_us %.3f}} / {{fig model slow_cold tau_low_us %.3f}} |
+| SC gain, joined / parked | | {{fig model tt gain_joined %.4f}} / {{fig model tt gain_parked %.4f}} | {{fig model slow gain_joined %.4f}} / {{fig model slow gain_parked %.4f}} | {{fig model fast gain_joined %.4f}} / {{fig model fast gain_parked %.4f}} | {{fig model slow_cold gain_joined %.4f}} / {{fig model slow_cold gain_parked %.4f}} |
+| OTA2 time constant, joined / parked | us | {{fig model tt tau_joined_us %.3f}} / {{fig model tt tau_parked_us %.3f}} | {{fig model slow tau_joined_us %.3f}} / {{fig model slow tau_parked_us %.3f}} | {{fig model fast tau_joined_us %.3f}} / {{fig model fast tau_parked_us %.3f}} | {{fig model slow_cold tau_joined_us %.3f}} / {{fig model slow_cold tau_parked_us %.3f}} |
+| hold and follower gain | | {{fig model tt gain_cds %.4f}} | {{fig model slow gain_cds %.4f}} | {{fig model fast gain_cds %.4f}} | {{fig model slow_cold gain_cds %.4f}} |
+| column leakage measured by model_int | pA | {{fig model tt leak_pa %.3g}} | {{fig model slow leak_pa %.3g}} | {{fig model fast leak_pa %.3g}} | {{fig model slow_cold leak_pa %.3g}} |
+| read noise sigma at the output, high range | mV | {{fig model tt noise_high_mv %.3f}} | {{fig model slow noise_high_mv %.3f}} | {{fig model fast noise_high_mv %.3f}} | {{fig model slow_cold noise_high_mv %.3f}} |
+
+The block simulations use the same netlists as the channel benches (extracted core), and every figure in this table is from the model bench of the run in {{run}}. The gain agrees within a tenth of a percent. The dark output does not: the model's offset comes from model_back, whose 100 ohm source holds the SC amplifier's input still while S01 switches, and this misses the 1 to 2 mV that the transistors read. In a probe run at tt with a 10 kohm source in place of the 100 ohm one, model_back's dark output moved from -0.02 mV to -2.3 mV, which points at S01's charge reaching OTA1's output through C3 at the two zeros. The offset is therefore given from the offset bench, not from the model.
+
+A designer's slip at the channel top, the park pins of the SC amplifier crossed, is planted as the fault park_crossed. The transistors then read the signal at a gain of 0.5, while the block simulations drive park directly, so model_gain fails at every corner.
+
+### Long records
+
+`make model-params` takes the parameters at tt from the model bench into model/colamp_channel_tt.svh (generated, committed), and `make records` runs the model from them. The records and their figures are in model_records.md, which the same command writes. The sequencer's self-checking bench (`make seq`) uses the same header.
+
+![Model transfer](model_transfer.png)
+
+![Model noise histogram](model_noise_histogram.png)
+
+![Model leakage residue](model_leakage.png)

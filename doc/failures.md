@@ -62,3 +62,24 @@ The first drawings of the core failed DRC and LVS in a few places, each fixed in
 - The core bench first read +4.0% of ratio error at fast with 5 ns row falls, because a fast fall splits the access transistor's channel charge differently at each output level. The bench now uses the 0.5 us fall that the row driver gives, and one flush transfer after S0 opens, because the photodiode level after a reset under S0 differs from its level after a transfer.
 
 Magic books the whole metal area of a net onto a shorted dummy's empty terminal, so the extracted S0 dummies carry 2.29 um2 of junction area on the bus (as=2.29p) and 16.5 um2 on out, against 0.9 um2 of drawn bus diffusion. It adds a few fF and some junction leakage to the extracted bus, which the read cancels with the rest. It is left as it is.
+
+## Model parameters from the wrong reference
+The first fit of model_back (model bench, `signoff sim signoff/colamp.toml model --corner tt`, extracted core) took each signal swing of the SC amplifier against the dark read before it and gave a gain of 2.148 and a hold gain of 1.064 at tt. vref2 and with it the zero level of OTA2 still settle from power-up over the first reads (0.869 V in the flush read, 1.483 V in the dark read, 1.491 V after), so swings from two reads carried that drift. Each swing is now taken inside its own read, from just before the step to the end of the signal window (gain 1.996, hold gain 0.9996). The read's own output cancels the zero level, so only the fit was wrong.
+
+## Sparse time points in the block decks
+ngspice's default largest step is a fiftieth of the run, about 2.7 us in model_back, so a window that ended 25 ns before a step took its last value from a point after the step and read 1.414 V for 1.491 V. Both block decks now give a 20 ns largest step.
+
+## Row-pulse residue from the initial photodiode level
+The first integrator deck read the residue of a dark row pulse as -0.41 fC at tt, and the transfer gain as 22.2 fF for 25.7 fF. The photodiode started from its initial condition of 1.0 V while the bus sat at vref plus OTA1's offset, so the first pulse carried that difference. A first pulse now levels the photodiode with the bus, as a previous read would, and the dark pulse then leaves 0.001 fC.
+
+## Read noise in the model's transfer record
+The first transfer record of `make records` gave an end-point INL of 0.16% (low range) and 0.53% (high range), because each of its reads carried the model's read noise (1.34 mV sigma at tt). The transfer and leakage records now run the model with its noise set to zero, and read 0.008% and 0.005%. The noise record keeps the noise.
+
+## Model offset from the back end alone
+In the model bench at tt (`signoff sim signoff/colamp.toml model --corner tt`, extracted core) the model's dark output is +0.05 mV against -1.24 mV from the transistors, though its gain agrees within 0.1%. The offset comes from model_back, whose 100 ohm source holds the SC amplifier's input still. In a probe run at tt with a 10 kohm source, model_back's dark output moved from -0.02 mV to -2.3 mV, which points at S01's charge reaching OTA1's output through C3 at each zero, with 4 units on it at the first zero and 16 at the second. No block deck drives the SC amplifier from OTA1 itself, so the model carries no such term. The datasheet gives the offset from the offset bench and states the model's difference.
+
+## SC amplifier swing at the fast, hot, low-supply crossing
+At fast devices, 3.0 V and 85 C the off pixels leak 404 pA, and the settle bench read 5.61 mV against its 1 mV row (crossing run, extracted core). We first put this down to the read pixel's own leakage during the longer wait. A run with the second channel's light moved so that both pixels waited equally long before their transfers still read 5.62 mV, while a run with the off photodiodes at 1.0 V read -0.008 mV, so the cause was the column's ramp. The signal sample sits at vref2 - 2Q/C - 2 x (ramp over D), which at that leakage took the SC amplifier's output to 0.207 V at SHS with D and to 0.076 V with D + 4 us. There OTA2's output device leaves saturation, and the slope of the signal window fell from 4.01 to 3.59 times that of the pre-window. vref2 now sits 0.7 V above vref instead of 0.5 V (the four rppd legs of colamp_bias are 336 um long), and the same run now holds the signal sample at 0.379 V with D and 0.242 V with D + 4 us and reads 0.29 mV. OTA2 follows its input within 1 mV from 1.4 to 2.1 V of common mode at slow_cold, slow, tt and the crossing (probe run of OTA2 in unity feedback), so the higher vref2 costs no input range.
+
+## Noise operating point at the fast, hot crossing
+At fast devices, 3.0 V and 85 C the noise bench gave no figure. Newton's method found no linear operating point at any subthreshold gate level, and ngspice's pseudo-transient fallback, started from the all-closed point before it, ended in NaN, which voids the run. The bench now solves a point with the supplies and the bias at zero before the first level, so the fallback starts from rest. It then reads 169.4 e- there (crossing run, extracted core), and the four corners' figures did not move.
