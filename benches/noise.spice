@@ -43,7 +43,7 @@ meas dc s0b when i(VREPD0)=-7e-14 cross=1
 meas dc s0c when i(VREPD0)=-5e-14 cross=1
 meas dc s0d when i(VREPD0)=-3.5e-14 cross=1
 set s0levels = ( $&s0a $&s0b $&s0c $&s0d )
-dc VREPG1 1.3 2.3 5m
+dc VREPG1 1.3 3.0 5m
 meas dc s01a when i(VREPD1)=-1e-13 cross=1
 meas dc s01b when i(VREPD1)=-7e-14 cross=1
 meas dc s01c when i(VREPD1)=-5e-14 cross=1
