@@ -16,12 +16,12 @@ The plan of the channel was reviewed once before design work, from the requireme
      - The access transistor takes about 1.5 fC from the bus at S1's rise and gives it back during the fall. With the fall ending 1 us before SHS against a 1.3 us loop time constant, 26 to 50 mV stayed unsettled, so dark reads, the read row and the settle row all failed.
      - high
      - OTA1 made fast (28 uA, 14.5 MHz at tt, 11 MHz at slow). S1 is on for 1.5 us with a 0.5 us current-starved fall that ends 2.75 us before SHS holds, 7 to 9 high-range time constants at slow.
-     - offset bench prints offset_high_mv, offset_low_mv and both dark-column values at every corner (worst -1.80 mV at fast; at tt -1.24, -1.22, -1.06 and -1.06 mV). The settle bench compares two reads that differ only in D (+0.040 mV worst, at fast).
+     - offset bench prints offset_high_mv, offset_low_mv and both dark-column values at every corner (worst -1.85 mV at fast; at tt -1.18, -1.12, -0.98 and -0.98 mV). The settle bench compares two reads that differ only in D (-0.024 mV worst, at slow).
    * - 2
      - S0 opened 0.5 us before S01 and 2 us before SHR held, so only a third of S0's kick reached C3, 6 to 13 mV of offset, and about 72 e- of S0's frozen kT/C stayed uncancelled.
      - high
      - S01 falls 2.5 us after S0, about 5.5 time constants of the high-range loop at slow (0.45 us in the OTA bench), and SHR holds 22 us after S0. S0 is NMOS with half-size dummies.
-     - offset bench in the high range. The noise bench prints noise_s0_e (slow: 0.033 e-) and each other sampled term.
+     - offset bench in the high range. The noise bench prints noise_s0_e (slow: 0.031 e-) and each other sampled term.
    * - 3
      - The settling budget used the typical time constant, while weak-inversion gm falls by 16% at 85 C.
      - high
@@ -31,12 +31,12 @@ The plan of the channel was reviewed once before design work, from the requireme
      - Linearising the integrating phase with no DC feedback rails the operating point, so noise and phase margin come from a saturated circuit.
      - high
      - The stab and noise benches hold S0, S01 and the open hold switch subthreshold (100 to 290 Gohm), return the bus leakage measured on a copy of the off pixels to the bus, print op_int_v, op_bus_v and op_sc_v, and print no pm_deg or read_noise_e when a point is more than 20 mV from its level.
-     - stab and noise benches at every corner (tt: op_int_v 1.001 V, op_bus_v 0.999 V, op_sc_v 1.489 V; read noise 108.3 e-; phase margins 81.5 to 98.7 deg).
+     - stab and noise benches at every corner (tt: op_int_v 1.001 V, op_bus_v 0.999 V, op_sc_v 1.686 V against vref2; read noise 108.3 e-; phase margins 81.4 to 98.7 deg).
    * - 5
      - colamp_cds had no vdd, so its PMOS wells could only go to a signal or to vss.
      - high
      - vdd added to colamp_cds; the PMOS halves of both transmission gates have their wells on vdd.
-     - read bench (read_tt met: -0.53 and -0.30%) and LVS of the drawn core.
+     - read bench (read_tt met: -0.50 and -0.27%) and LVS of the drawn core.
    * - 6
      - The channel took the raw range pin, so a range change in the middle of a full-scale high-range read switched an empty C2 across C1.
      - medium
@@ -69,7 +69,7 @@ Review of the first cut and of the leakage-cancelling read
      - Plain CDS keeps the bus leakage's ramp between its samples, 10.2 mV of offset and 6.2 mV of settle error at slow in the first cut, and a read 40% off at fast devices, 3.0 V and 85 C.
      - high
      - The SC amplifier is zeroed twice, with 12 of the 16 C3 units parked at vref between the zeros, so the pre-window ramp is seen at -0.5 over 4D less two cycles and the signal-window ramp at -2 over D.
-     - fixed. offset, settle and read rows at every corner (worst offset -0.72 mV at slow over both ranges and both off-pixel states, settle -0.020 mV at slow). Crossing runs at 404 pA: offset -0.14 mV in the high range, read -0.51 and -0.29% (Crossing runs).
+     - fixed. offset, settle and read rows at every corner (worst offset -0.47 mV at slow over both ranges and both off-pixel states, settle -0.024 mV at slow). Crossing runs at 404 pA: offset -0.36 mV in the high range, read -0.50 and -0.26% (Crossing runs).
    * - 9
      - Sample instants were typed again in the benches and the Python, so a new timing would leave stale figures with no error.
      - medium
@@ -79,12 +79,12 @@ Review of the first cut and of the leakage-cancelling read
      - A settle figure taken as full-scale minus dark tracking reads drops every tail that does not depend on the signal.
      - high
      - settle compares two normal full-scale reads from two builds of colamp_seq, D and D + 4 us, compiled into one Icarus image because ivlng runs one image a simulation.
-     - fixed. settle row at every corner (+0.040 mV worst, at fast).
+     - fixed. settle row at every corner (-0.024 mV worst, at slow).
    * - 11
      - With D = 4 us, S1's fall ends 3.9 time constants before SHS at slow.
      - high
      - D = 5 us, S1 on for 1.5 us, so its fall ends 2.75 us before SHS. A read is 134 cycles and the counter width follows from LAST.
-     - fixed. settle and offset rows at slow (slow: settle -0.020 mV, offset -0.72 mV at worst).
+     - fixed. settle and offset rows at slow (slow: settle -0.024 mV, offset -0.47 mV at worst).
    * - 12
      - Nothing drives the park switches, and parking after S01 falls would move 12 plates while the summing node floats.
      - medium
@@ -94,7 +94,7 @@ Review of the first cut and of the leakage-cancelling read
      - OTA2 follows the ramp with its closed-loop lag tau2 at both gains, leaving 1.5 r tau2 in the output.
      - medium
      - The residue takes the sign that calls for a shorter pre-window, not a longer one. At fast devices, 3.0 V and 85 C the high-range dark offset read -6.64 mV with the pre-window one cycle longer, -2.31 mV one cycle shorter and -0.14 mV two cycles shorter (offset bench at that crossing, extracted core), and -0.36 mV once vref2 had moved to vref + 0.7 V. LAG_TRIM is two cycles. stab prints tau2_us.
-     - fixed. Crossing offset in both off-pixel states (Crossing runs); stab prints tau2_us at every corner (0.092 to 0.147 us).
+     - fixed. Crossing offset in both off-pixel states (Crossing runs); stab prints tau2_us at every corner (0.092 to 0.166 us).
    * - 14
      - An over-exposed read pixel below 0 V draws its excess photocurrent from the bus in the pre-window only, so the cancellation could read it darker than full scale.
      - medium

@@ -13,9 +13,11 @@ The analog blocks use sg13_hv devices on 3.3 V (3.0 to 3.6 V). A SystemVerilog s
  ibias ──► colamp_bias ──► vbp1 vbp2 vbpf vbn, vref2 = vref + 0.7 V
 ```
 
+The datasheet, doc/datasheet.md, covers both ranges: pins and levels, read timing, and every figure with the run that made it.
+
 ## Leakage-cancelling read
 
-Correlated double sampling keeps the ramp that the bus leakage of the 63 off pixels draws on C1 between the two samples, which reaches 13 pA at the slow corner and about 400 pA with fast devices at 85 C. The read therefore measures the column's own ramp before every transfer and cancels it. The SC amplifier is zeroed twice. After the first zero, park holds the input plates of 12 of the 16 C3 units at vref, so the reset branch sees the ramp at a gain of -0.5 over a pre-window of 4D less two clock cycles. The second zero joins the units back while S01 is closed, and the signal branch sees the ramp at -2 over D after the transfer starts. The two contributions cancel in outr - outs for any state of the off pixels. The two cycles taken off the pre-window return the residue of OTA2's lag, 1.5 times the ramp times OTA2's closed-loop time constant (0.10 to 0.15 us). vref2 is sampled once a read while S0 is closed, so both zeros hold the same sample.
+Correlated double sampling keeps the ramp that the bus leakage of the 63 off pixels draws on C1 between the two samples, which reaches 13 pA at the slow corner and about 400 pA with fast devices at 85 C. The read therefore measures the column's own ramp before every transfer and cancels it. The SC amplifier is zeroed twice. After the first zero, park holds the input plates of 12 of the 16 C3 units at vref, so the reset branch sees the ramp at a gain of -0.5 over a pre-window of 4D less two clock cycles. The second zero joins the units back while S01 is closed, and the signal branch sees the ramp at -2 over D after the transfer starts. The two contributions cancel in outr - outs for any state of the off pixels. The two cycles taken off the pre-window return the residue of OTA2's lag, 1.5 times the ramp times OTA2's closed-loop time constant (0.09 to 0.17 us). vref2 is sampled once a read while S0 is closed, so both zeros hold the same sample.
 
 | Event (colamp_seq localparam) | Cycle | Time (us) |
 |---|---|---|
@@ -34,28 +36,28 @@ D is 20 cycles (5 us at 4 MHz) and a read takes 134 cycles. Every bench and the 
 
 ## Results
 
-Every figure below comes from the clean-clone run of `.ci/run` on this revision (signoff 1.6c, `signoff run signoff/colamp.toml` and `signoff run signoff/colamp_integrator.toml`, 1440 s on 8 cores). The channel benches simulate the extracted netlist of the drawn integrator core (OTA1, C1/C2, S0 and the range switches, capacitance extracted by Magic) and every other block from its schematic with estimated wire loads, so a figure marked "extracted core" is of that mix. signoff labels these rows "on the schematic" because the other blocks are schematics. The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, 85 C, wcs passives), fast (ff, 3.6 V, -20 C, bcs passives) and slow_cold (ss, 3.0 V, -20 C, wcs passives). The mismatch rows use 30 fixed-seed samples at tt. Every row that is not met stands in signoff/pending with its reason.
+Every figure below comes from the clean-clone run of `.ci/run` on this revision (signoff 1.6c, `signoff run signoff/colamp.toml` and `signoff run signoff/colamp_integrator.toml`, 1353 s on 8 cores). The channel benches simulate the extracted netlist of the drawn integrator core (OTA1, C1/C2, S0 and the range switches, capacitance extracted by Magic) and every other block from its schematic with estimated wire loads, so a figure marked "extracted core" is of that mix. signoff labels these rows "on the schematic" because the other blocks are schematics. The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, 85 C, wcs passives), fast (ff, 3.6 V, -20 C, bcs passives) and slow_cold (ss, 3.0 V, -20 C, wcs passives). The mismatch rows use 30 fixed-seed samples at tt. Both configurations end in SIGNOFF PASS, and signoff/pending is empty. Every row is met but the noise stretch goal, which gates nothing.
 
 | Row | Limit | Result | Corner | Source | Status |
 |---|---|---|---|---|---|
-| read_tt, CDS output against 2Q/C | within 2% | -0.53% and -0.30% (high, low range) | tt | extracted core | met |
-| read | within 2% | -0.58% to -0.27% | all four | extracted core | met |
+| read_tt, CDS output against 2Q/C | within 2% | -0.50% and -0.27% (high, low range) | tt | extracted core | met |
+| read | within 2% | -0.55% to -0.24% | all four | extracted core | met |
 | overexposed (own row), twice the full well | at least 1 V | 1.034 V (low range) | slow | extracted core | met |
-| ratio, range ratio error | within 1.5% | +0.40% worst | fast | extracted core | met |
-| ratio_mismatch, mean and 3 sigma | within 1.5% | -0.21% to +0.87% | tt | extracted core | met |
-| offset, both ranges, both off-pixel states | within 5 mV | -1.80 mV worst | fast | extracted core | met |
+| ratio, range ratio error | within 1.5% | +0.39% worst | fast | extracted core | met |
+| ratio_mismatch, mean and 3 sigma | within 1.5% | -0.20% to +0.86% | tt | extracted core | met |
+| offset, both ranges, both off-pixel states | within 5 mV | -1.85 mV worst | fast | extracted core | met |
 | offset_mismatch, sigma | at most 2 mV | 1.09 mV | tt | extracted core | met |
-| settle, D against D + 4 us | within 1 mV | +0.040 mV worst | fast | extracted core | met |
-| noise, high range | at most 200 e- | 122.5 e- | slow | extracted core | met |
-| supply | at most 80 uA | 61.9 uA | tt | extracted core | met |
-| stability, six loops a corner | at least 55 deg | 79.9 deg (OTA2 in autozero) | slow | extracted core | met |
-| noise_stretch | at most 100 e- | 122.5 e- (tt 108.3, fast 97.7, slow_cold 99.1) | slow | extracted core | stretch, missed |
-| inl_stretch, low range | at most 0.3% | 0.014% | tt | extracted core | stretch, met |
+| settle, D against D + 4 us | within 1 mV | -0.024 mV worst | slow | extracted core | met |
+| noise, high range | at most 200 e- | 122.4 e- | slow | extracted core | met |
+| supply | at most 80 uA | 61.8 uA | tt | extracted core | met |
+| stability, six loops a corner | at least 55 deg | 78.6 deg (OTA2 in autozero) | slow | extracted core | met |
+| noise_stretch | at most 100 e- | 122.4 e- (tt 108.3, fast 97.7, slow_cold 99.0) | slow | extracted core | stretch, missed |
+| inl_stretch, low range | at most 0.3% | 0.019% | tt | extracted core | stretch, met |
 | core_ratio, integrator alone | within 1.5% | 0.09% to 0.19% | all four | extracted | met |
 | DRC, LVS of colamp_integrator | clean, matched | 0 errors, 26 devices and 10 ports matched | | layout | met |
-| model_gain | within 1% | | | | model not built |
+| model_gain, model against transistors, high-range gain | within 1% | -0.100, -0.137, -0.051, -0.165% | tt, slow, fast, slow_cold | model | met |
 | seq_reset, unknown outputs after reset in Icarus | 0 | 0 of 833 samples | logic | RTL | met |
-| seq_bench | 0 failures | | | | not built |
+| seq_bench, failed checks of the self-checking bench | 0 | 0 of 834 checks | logic | RTL and model | met |
 | flow_slack, 5% derate | at least 0 ns | 0.147 ns | slow and fast Liberty | routed | met |
 | flow_violations, routing and antenna | 0 | 0 | | routed | met |
 
@@ -65,20 +67,22 @@ Figures per corner from the same run. The leak figure is stab's bus_leak_pa.
 
 | Figure | tt | slow | fast | slow_cold | Bench |
 |---|---|---|---|---|---|
-| offset, high range, off photodiodes at 0 V / 1.0 V (mV) | -1.24 / -1.22 | -0.72 / -0.63 | -1.80 / -1.80 | -0.77 / -0.74 | offset |
-| offset, low range, off photodiodes at 0 V / 1.0 V (mV) | -1.06 / -1.06 | -0.60 / -0.60 | -1.50 / -1.50 | -0.67 / -0.67 | offset |
-| settle error (mV) | 0.033 | -0.020 | 0.040 | 0.027 | settle |
-| tracking-mode drift (mV/us) | 0.098 | 0.953 | 0.016 | 0.006 | settle |
-| read noise (e-) | 108.3 | 122.5 | 97.7 | 99.1 | noise |
-| of which OTA1 and the rest of the spectrum, OTA2, both zeros' kT/C (e-) | 92.4, 29.8, 47.4 | 104.5, 33.7, 53.5 | 83.9, 26.2, 42.2 | 83.5, 27.8, 44.9 | noise |
-| conversion gain, high range (uV/e-) | 12.43 | 11.36 | 13.71 | 11.37 | noise |
-| ratio error (%) | 0.36 | 0.28 | 0.40 | 0.28 | ratio |
-| phase margin, OTA1 reset, high, low range (deg) | 94.4, 96.5, 98.7 | 95.4, 96.2, 98.3 | 90.7, 96.6, 98.7 | 95.8, 97.5, 101.9 | stab |
-| phase margin, OTA2 autozero, pre-window, amplification (deg) | 81.5, 85.9, 86.1 | 79.9, 85.8, 86.1 | 80.5, 85.7, 85.9 | 86.8, 87.2, 87.4 | stab |
-| high-range loop time constant (us) | 0.26 | 0.32 | 0.22 | 0.23 | stab |
-| OTA2 closed-loop time constant tau2 (us) | 0.116 | 0.147 | 0.092 | 0.107 | stab |
+| offset, high range, off photodiodes at 0 V / 1.0 V (mV) | -1.18 / -1.12 | -0.47 / -0.34 | -1.85 / -1.81 | -0.50 / -0.38 | offset |
+| offset, low range, off photodiodes at 0 V / 1.0 V (mV) | -0.98 / -0.98 | -0.36 / -0.36 | -1.52 / -1.52 | -0.40 / -0.40 | offset |
+| settle error (mV) | 0.004 | -0.024 | -0.001 | -0.009 | settle |
+| tracking-mode drift (mV/us) | 0.101 | 0.955 | 0.020 | 0.008 | settle |
+| read noise (e-) | 108.3 | 122.4 | 97.7 | 99.0 | noise |
+| of which OTA1 and the rest of the spectrum, OTA2, both zeros' kT/C (e-) | 92.3, 29.8, 47.4 | 104.5, 33.5, 53.5 | 83.9, 26.2, 42.2 | 83.5, 27.5, 44.9 | noise |
+| conversion gain, high range (uV/e-) | 12.43 | 11.36 | 13.72 | 11.37 | noise |
+| ratio error (%) | 0.37 | 0.28 | 0.39 | 0.28 | ratio |
+| phase margin, OTA1 reset, high, low range (deg) | 94.5, 96.5, 98.7 | 95.4, 96.2, 98.3 | 90.7, 96.6, 98.7 | 95.9, 97.5, 101.9 | stab |
+| phase margin, OTA2 autozero, pre-window, amplification (deg) | 81.4, 85.9, 86.4 | 78.6, 85.8, 86.0 | 80.6, 85.7, 85.9 | 85.8, 87.2, 87.4 | stab |
+| high-range loop time constant (us) | 0.26 | 0.32 | 0.22 | 0.24 | stab |
+| OTA2 closed-loop time constant tau2 (us) | 0.116 | 0.166 | 0.092 | 0.107 | stab |
 | bus leakage of the 63 off pixels (pA) | 1.26 | 13.4 | 0.24 | 0.067 | stab |
 | access transistor charge at S1's rise (fC, negative into the bus) | -1.78 | -1.29 | -2.31 | -1.38 | offset |
+| model against transistors, high-range gain (%) | -0.100 | -0.137 | -0.051 | -0.165 | model |
+| dark output, model / transistors (mV) | +0.22 / -1.18 | +0.34 / -0.47 | +0.09 / -1.85 | +0.35 / -0.50 | model |
 
 OTA1's phase margins come from the return ratio of the closed loop, because its loops lie inside the drawn cell. On the schematic this reads 6 to 8 degrees above a Tian probe of the same loops (doc/failures.md, Phase margin from the closed loop). The noise and stab benches linearise the integrating phases with S0, S01 and the open hold switches held subthreshold, and print no figure when OTA1's output, the bus or OTA2's output sits more than 20 mV off its level. Runs at the crossings of the corners are in doc/crossings.md, and the drawn core is shown in doc/colamp_integrator_layout.png (5295 um2).
 
@@ -100,14 +104,14 @@ make datasheet  # doc/datasheet.md from doc/datasheet.in.md and the last sign-of
 make plots      # read waveform and noise spectrum from signoff sim runs at tt, and the read timing diagram
 ```
 
-`.ci/run` installs the Python packages into .venv, then runs `make build`, `make layout`, `make test` and `signoff run` on each configuration in signoff/. signoff/colamp_integrator.toml judges the drawn core alone (DRC, LVS, extraction and its ratio row), and signoff/colamp.toml judges the channel with that core extracted. The channel run covers the read bench of `make typ`, the reset test and the flow.
+`.ci/run` installs the Python packages into .venv, then runs `make build`, `make layout`, `make test` and `signoff run` on each configuration in signoff/. signoff/colamp_integrator.toml judges the drawn core alone (DRC, LVS, extraction and its ratio row), and signoff/colamp.toml judges the channel with that core extracted. The channel run covers the read bench of `make typ`, the reset test, the sequencer's self-checking bench, the model bench and the flow.
 
 ## Tools
 
 - `signoff` judges the channel against the locked limits in signoff/colamp.limits.toml and the drawn core against signoff/colamp_integrator.limits.toml. The project needs it, and its last line is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in signoff/pending.
 - ngspice 45 with the kit's OSDI models, and Icarus Verilog 13 with ngspice's ivlng for d_cosim.
 - KLayout with the kit's PCells and DRC deck, Magic and netgen, which signoff runs for extraction and LVS.
-- Python 3.11 with numpy, scipy and pytest (requirements.txt).
+- Python 3.11 with numpy, scipy, matplotlib and pytest (requirements.txt).
 - The IHP SG13G2 kit under $PDK_ROOT.
 
 ## Files

@@ -237,7 +237,7 @@ The model bench (`python3 -m colamp.model`, a command bench of the sign-off run)
 | column leakage measured by model_int | pA | {{fig model tt leak_pa %.3g}} | {{fig model slow leak_pa %.3g}} | {{fig model fast leak_pa %.3g}} | {{fig model slow_cold leak_pa %.3g}} |
 | read noise sigma at the output, high range | mV | {{fig model tt noise_high_mv %.3f}} | {{fig model slow noise_high_mv %.3f}} | {{fig model fast noise_high_mv %.3f}} | {{fig model slow_cold noise_high_mv %.3f}} |
 
-The block simulations use the same netlists as the channel benches (extracted core), and every figure in this table is from the model bench of the run in {{run}}. The gain agrees within a tenth of a percent. The dark output does not: the model's offset comes from model_back, whose 100 ohm source holds the SC amplifier's input still while S01 switches, and this misses the 1 to 2 mV that the transistors read. In a probe run at tt with a 10 kohm source in place of the 100 ohm one, model_back's dark output moved from -0.02 mV to -2.3 mV, which points at S01's charge reaching OTA1's output through C3 at the two zeros. The offset is therefore given from the offset bench, not from the model.
+The block simulations use the same netlists as the channel benches (extracted core), and every figure in this table is from the model bench of the run in {{run}}. The gain agrees within 0.2% at every corner. The dark output does not: the model's offset comes from model_back, whose 100 ohm source holds the SC amplifier's input still while S01 switches, and this misses 0.8 to 1.9 mV of the offset that the transistors read. In a probe run at tt with a 10 kohm source in place of the 100 ohm one, model_back's dark output moved from -0.02 mV to -2.3 mV, which points at S01's charge reaching OTA1's output through C3 at the two zeros. The offset is therefore given from the offset bench, not from the model.
 
 A designer's slip at the channel top, the park pins of the SC amplifier crossed, is planted as the fault park_crossed. The transistors then read the signal at a gain of 0.5, while the block simulations drive park directly, so model_gain fails at every corner.
 

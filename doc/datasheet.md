@@ -13,7 +13,7 @@ Amplifier offset and switch injection are removed by autozero and correlated dou
                S0 autozero           park, vref2 sampled by S0
 
  clk ──► colamp_seq (1.2 V) ──► level shifters ──► S0 S01 SHR SHS mc park (3.3 V), row driver ──► S1 on the row
- ibias ──► colamp_bias ──► vbp1 vbp2 vbpf vbn, vref2 = vref + 0.5 V
+ ibias ──► colamp_bias ──► vbp1 vbp2 vbpf vbn, vref2 = vref + 0.7 V
 ```
 
 The analog blocks use sg13_hv devices on a 3.3 V supply (3.0 to 3.6 V). The sequencer colamp_seq runs on the 1.2 V logic supply and derives every switch phase from one 4 MHz clock. Seven level shifters in the channel turn its phases into 3.3 V switch drives.
@@ -25,7 +25,7 @@ The channel (colamp_channel) has these ports.
 | Pin | Direction | Level | Function |
 |---|---|---|---|
 | bus | input | held at vref | column bus, the drains of the column's access transistors |
-| vref | input | 1.0 V | reference of OTA1 and of vref2 (vref + 0.5 V) |
+| vref | input | 1.0 V | reference of OTA1 and of vref2 (vref + 0.7 V) |
 | ibias | input | 2 uA into the pin | bias current for every block |
 | s0 | input | vddd logic | OTA1 autozero, also samples vref2 |
 | s01 | input | vddd logic | zero of the SC amplifier |
@@ -86,6 +86,10 @@ D is 20 cycles and a read runs from cycle 0 to cycle 133. The table lists every 
 | VALID_START | 131 | 32.75 |
 | LAST | 133 | 33.25 |
 
+![Read timing](read_timing.png)
+
+The diagram is drawn from the localparams by `make plots`.
+
 ## Electrical characteristics
 
 Every figure in this section comes from the sign-off run in build/signoff/colamp (signoff 1.6c), made by `signoff run signoff/colamp.toml`. The channel benches simulate the extracted netlist of the drawn integrator core (OTA1, C1/C2, S0 and the range switches, capacitance extracted by Magic) together with every other block from its schematic. The Source columns call this mix "extracted core". signoff labels these rows "on the schematic" because the other blocks are schematics. The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, 85 C, wcs passives), fast (ff, 3.6 V, -20 C, bcs passives) and slow_cold (ss, 3.0 V, -20 C, wcs passives). The mismatch rows use 30 fixed-seed samples at tt.
@@ -94,24 +98,24 @@ The specification table is copied from the run as signoff wrote it.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
-| Whole channel at typical: CDS output against 2Q/C, both ranges | at least -2, at most 2 | -0.50014 | % | tt | -0.50014 | -0.29902 | met on the schematic | extracted core |
-| Whole channel: CDS output against 2Q/C at the corner's capacitance, both ranges | at least -2, at most 2 | -0.55521 | % | fast | -0.55521 | -0.27135 | met on the schematic | extracted core |
-| Range ratio error, high over low range against 4 | at least -1.5, at most 1.5 | 0.38627 | % | fast | 0.26997 | 0.38627 | met on the schematic | extracted core |
-| Range ratio error, mean and 3 sigma of the fixed-seed mismatch run at typical | at least -1.5, at most 1.5 | 0.86653 | % | tt, 3sigma of 30 samples | -0.21007 | 0.86653 | met on the schematic | extracted core |
-| Output offset after autozero and CDS, untrimmed, both ranges | at least -5, at most 5 | -1.6164 | mV | fast | -1.6164 | -0.58038 | met on the schematic | extracted core |
-| Output offset mismatch sigma at typical (column fixed-pattern noise) | at most 2 | 1.0529 | mV | tt, sigma of 30 samples | 1.0529 | 1.0529 | met on the schematic | extracted core |
-| High-range output 10 us after a full-scale transfer starts, against its final value | at least -1, at most 1 | 0.039589 | mV | fast | -0.020041 | 0.039589 | met on the schematic | extracted core |
-| Input-referred read noise, high range, .noise estimate with sampled kT/C terms | at most 200 | 122.51 | e- | slow | 97.701 | 122.51 | met on the schematic | extracted core |
-| Total supply current over a read cycle at nominal supplies | at most 80 | 61.875 | uA | tt | 61.875 | 61.875 | met on the schematic | extracted core |
-| Phase margin of every OTA loop, both ranges | at least 55 | 79.932 | deg | slow | 79.932 | 101.86 | met on the schematic | extracted core |
-| Stretch: input-referred read noise, high range | at most 100 | 122.51 | e- | slow | 97.701 | 122.51 | missed on the schematic (stretch) | extracted core |
-| Stretch: low-range integral nonlinearity, share of 1 V full scale | at most 0.3 | 0.017107 | % | tt | 0.017107 | 0.017107 | met on the schematic (stretch) | extracted core |
-| Model against transistors: high-range conversion gain at the same corner | at least -1, at most 1 | none | % | none | none | none | not measured | none |
-| Sequencer: failures of its self-checking bench around the channel model | at most 0 | none |  | none | none | none | not measured | none |
+| Whole channel at typical: CDS output against 2Q/C, both ranges | at least -2, at most 2 | -0.50191 | % | tt | -0.50191 | -0.26511 | met on the schematic | extracted core |
+| Whole channel: CDS output against 2Q/C at the corner's capacitance, both ranges | at least -2, at most 2 | -0.55014 | % | fast | -0.55014 | -0.23835 | met on the schematic | extracted core |
+| Range ratio error, high over low range against 4 | at least -1.5, at most 1.5 | 0.39307 | % | fast | 0.28212 | 0.39307 | met on the schematic | extracted core |
+| Range ratio error, mean and 3 sigma of the fixed-seed mismatch run at typical | at least -1.5, at most 1.5 | 0.86367 | % | tt, 3sigma of 30 samples | -0.20181 | 0.86367 | met on the schematic | extracted core |
+| Output offset after autozero and CDS, untrimmed, both ranges | at least -5, at most 5 | -1.854 | mV | fast | -1.854 | -0.47213 | met on the schematic | extracted core |
+| Output offset mismatch sigma at typical (column fixed-pattern noise) | at most 2 | 1.0868 | mV | tt, sigma of 30 samples | 1.0868 | 1.0868 | met on the schematic | extracted core |
+| High-range output 10 us after a full-scale transfer starts, against its final value | at least -1, at most 1 | -0.02352 | mV | slow | -0.02352 | 0.0036647 | met on the schematic | extracted core |
+| Input-referred read noise, high range, .noise estimate with sampled kT/C terms | at most 200 | 122.45 | e- | slow | 97.696 | 122.45 | met on the schematic | extracted core |
+| Total supply current over a read cycle at nominal supplies | at most 80 | 61.842 | uA | tt | 61.842 | 61.842 | met on the schematic | extracted core |
+| Phase margin of every OTA loop, both ranges | at least 55 | 78.573 | deg | slow | 78.573 | 101.86 | met on the schematic | extracted core |
+| Stretch: input-referred read noise, high range | at most 100 | 122.45 | e- | slow | 97.696 | 122.45 | missed on the schematic (stretch) | extracted core |
+| Stretch: low-range integral nonlinearity, share of 1 V full scale | at most 0.3 | 0.018538 | % | tt | 0.018538 | 0.018538 | met on the schematic (stretch) | extracted core |
+| Model against transistors: high-range conversion gain at the same corner | at least -1, at most 1 | -0.16499 | % | slow_cold | -0.16499 | -0.051356 | met on the schematic | model |
+| Sequencer: failures of its self-checking bench around the channel model | at most 0 | 0 |  | tt | 0 | 0 | met | RTL in Icarus |
 | Sequencer: unknown outputs after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met | RTL in Icarus |
 | Sequencer: setup and hold slack at the slow and fast corners, 5% derate | at least 0 | 0.1473 | ns | tt | 0.1473 | 0.1473 | met | routed layout |
 | Sequencer: routing and antenna violations after the stock flow | at most 0 | 0 |  | tt | 0 | 0 | met | routed layout |
-| Over-exposed pixel, twice the full well before its read, both ranges: output at or above full scale | at least 1 | 1.0338 | V | slow | 1.0338 | 1.4896 | met on the schematic | extracted core |
+| Over-exposed pixel, twice the full well before its read, both ranges: output at or above full scale | at least 1 | 1.0341 | V | slow | 1.0341 | 1.7026 | met on the schematic | extracted core |
 
 ### Gain and offset
 
@@ -119,33 +123,33 @@ The read figure is taken against C1 and C1+C2 as the simulated netlist has them,
 
 | Figure | Unit | tt | slow | fast | slow_cold | Bench | Source |
 |---|---|---|---|---|---|---|---|
-| conversion gain, high range, small signal at 10 kHz | uV/e- | 12.43 | 11.36 | 13.71 | 11.37 | noise | extracted core |
-| conversion gain, high range, from reads | uV/e- | 12.43 | 11.35 | 13.71 | 11.36 | ratio | extracted core |
-| conversion gain, low range, from reads | uV/e- | 3.095 | 2.831 | 3.414 | 2.833 | ratio | extracted core |
-| CDS output against 2Q/C, high range, 10 fC | % | -0.50 | -0.51 | -0.56 | -0.43 | read | extracted core |
-| CDS output against 2Q/C, low range, 40 fC | % | -0.30 | -0.30 | -0.32 | -0.27 | read | extracted core |
-| the same against the nominal units, high range | % | -3.13 | -2.91 | -3.45 | -2.83 | read | extracted core |
-| the same against the nominal units, low range | % | -3.16 | -2.92 | -3.48 | -2.89 | read | extracted core |
+| conversion gain, high range, small signal at 10 kHz | uV/e- | 12.43 | 11.36 | 13.72 | 11.37 | noise | extracted core |
+| conversion gain, high range, from reads | uV/e- | 12.43 | 11.36 | 13.71 | 11.37 | ratio | extracted core |
+| conversion gain, low range, from reads | uV/e- | 3.096 | 2.832 | 3.415 | 2.833 | ratio | extracted core |
+| CDS output against 2Q/C, high range, 10 fC | % | -0.50 | -0.50 | -0.55 | -0.41 | read | extracted core |
+| CDS output against 2Q/C, low range, 40 fC | % | -0.27 | -0.28 | -0.29 | -0.24 | read | extracted core |
+| the same against the nominal units, high range | % | -3.13 | -2.90 | -3.45 | -2.81 | read | extracted core |
+| the same against the nominal units, low range | % | -3.13 | -2.90 | -3.45 | -2.86 | read | extracted core |
 | C1 in the simulated netlist | fF | 25.70 | 28.11 | 23.29 | 28.11 | read | extracted core |
 | C2 in the simulated netlist | fF | 77.34 | 84.57 | 70.11 | 84.57 | read | extracted core |
-| range ratio error, high over low range against 4 | % | +0.36 | +0.27 | +0.39 | +0.27 | ratio | extracted core |
-| offset, high range, off photodiodes at 0 V | mV | -1.01 | -0.58 | -1.61 | -0.68 | offset | extracted core |
-| offset, high range, off photodiodes at 1.0 V | mV | -0.99 | -0.48 | -1.62 | -0.63 | offset | extracted core |
-| offset, low range, off photodiodes at 0 V | mV | -1.00 | -0.57 | -1.39 | -0.64 | offset | extracted core |
-| offset, low range, off photodiodes at 1.0 V | mV | -1.01 | -0.57 | -1.39 | -0.64 | offset | extracted core |
-| access transistor charge at S1's rise, negative into the bus | fC | -1.78 | -1.29 | -2.30 | -1.37 | offset | extracted core |
-| settle error, D against D + 4 us, full scale | mV | +0.029 | -0.020 | +0.040 | +0.029 | settle | extracted core |
-| full-scale output, high range, 12.5 fC | V | 0.9682 | 0.8850 | 1.0678 | 0.8857 | settle | extracted core |
+| range ratio error, high over low range against 4 | % | +0.37 | +0.28 | +0.39 | +0.28 | ratio | extracted core |
+| offset, high range, off photodiodes at 0 V | mV | -1.18 | -0.47 | -1.85 | -0.50 | offset | extracted core |
+| offset, high range, off photodiodes at 1.0 V | mV | -1.12 | -0.34 | -1.81 | -0.38 | offset | extracted core |
+| offset, low range, off photodiodes at 0 V | mV | -0.98 | -0.36 | -1.52 | -0.40 | offset | extracted core |
+| offset, low range, off photodiodes at 1.0 V | mV | -0.98 | -0.36 | -1.52 | -0.40 | offset | extracted core |
+| access transistor charge at S1's rise, negative into the bus | fC | -1.78 | -1.29 | -2.31 | -1.38 | offset | extracted core |
+| settle error, D against D + 4 us, full scale | mV | +0.004 | -0.024 | -0.001 | -0.009 | settle | extracted core |
+| full-scale output, high range, 12.5 fC | V | 0.9683 | 0.8850 | 1.0680 | 0.8860 | settle | extracted core |
 
 Figures at tt alone:
 
 | Figure | Unit | tt | Bench | Source |
 |---|---|---|---|---|
-| output offset mismatch, sigma of 30 samples | mV | 1.05 | offset | extracted core |
-| range ratio error, mean minus and plus 3 sigma of 30 samples | % | -0.21 and +0.87 | ratio | extracted core |
-| integral nonlinearity, low range, share of 1 V full scale | % | 0.017 | inl | extracted core |
+| output offset mismatch, sigma of 30 samples | mV | 1.09 | offset | extracted core |
+| range ratio error, mean minus and plus 3 sigma of 30 samples | % | -0.20 and +0.86 | ratio | extracted core |
+| integral nonlinearity, low range, share of 1 V full scale | % | 0.019 | inl | extracted core |
 | points in the linearity fit | | 6 | inl | extracted core |
-| supply current over a read cycle, vdd and vddd | uA | 61.9 | supply | extracted core |
+| supply current over a read cycle, vdd and vddd | uA | 61.8 | supply | extracted core |
 
 ### Read noise
 
@@ -153,13 +157,13 @@ The noise bench linearises the integrating phase with S0, S01 and the open hold 
 
 | Figure (e-) | tt | slow | fast | slow_cold | Bench | Source |
 |---|---|---|---|---|---|---|
-| read noise, high range | 108.3 | 122.5 | 97.7 | 99.1 | noise | extracted core |
-| OTA1 and the rest of the spectrum | 92.4 | 104.5 | 83.9 | 83.5 | noise | extracted core |
-| OTA2's devices | 29.8 | 33.7 | 26.2 | 27.8 | noise | extracted core |
+| read noise, high range | 108.3 | 122.4 | 97.7 | 99.0 | noise | extracted core |
+| OTA1 and the rest of the spectrum | 92.3 | 104.5 | 83.9 | 83.5 | noise | extracted core |
+| OTA2's devices | 29.8 | 33.5 | 26.2 | 27.5 | noise | extracted core |
 | kT/C of both zeros | 47.4 | 53.5 | 42.2 | 44.9 | noise | extracted core |
 | kT/C of both hold capacitors | 7.32 | 8.75 | 6.10 | 7.35 | noise | extracted core |
 | both followers, kT/C of their load | 3.28 | 3.91 | 2.73 | 3.29 | noise | extracted core |
-| S0 residue | 0.0027 | 0.0327 | 0.0002 | 0.0013 | noise | extracted core |
+| S0 residue | 0.0027 | 0.0311 | 0.0002 | 0.0011 | noise | extracted core |
 | vref2 droop | 0.0132 | 0.0157 | 0.0110 | 0.0132 | noise | extracted core |
 
 ### Loops and leakage
@@ -168,22 +172,22 @@ OTA1's phase margins come from the return ratio of the closed loop, because its 
 
 | Figure | Unit | tt | slow | fast | slow_cold | Bench | Source |
 |---|---|---|---|---|---|---|---|
-| phase margin, OTA1 in reset | deg | 94.4 | 95.4 | 90.7 | 95.8 | stab | extracted core |
+| phase margin, OTA1 in reset | deg | 94.5 | 95.4 | 90.7 | 95.9 | stab | extracted core |
 | phase margin, OTA1 in the high range | deg | 96.5 | 96.2 | 96.6 | 97.5 | stab | extracted core |
 | phase margin, OTA1 in the low range | deg | 98.7 | 98.3 | 98.7 | 101.9 | stab | extracted core |
-| phase margin, OTA2 in autozero | deg | 81.5 | 79.9 | 80.5 | 86.8 | stab | extracted core |
+| phase margin, OTA2 in autozero | deg | 81.4 | 78.6 | 80.6 | 85.8 | stab | extracted core |
 | phase margin, OTA2 in the pre-window | deg | 85.9 | 85.8 | 85.7 | 87.2 | stab | extracted core |
-| phase margin, OTA2 in amplification | deg | 86.1 | 86.1 | 85.9 | 87.4 | stab | extracted core |
-| crossover, OTA1 in reset | MHz | 18.60 | 13.32 | 24.29 | 26.16 | stab | extracted core |
-| crossover, OTA1 in the high range | MHz | 0.606 | 0.500 | 0.723 | 0.677 | stab | extracted core |
-| crossover, OTA1 in the low range | MHz | 2.123 | 1.724 | 2.554 | 2.377 | stab | extracted core |
-| crossover, OTA2 in autozero | MHz | 6.62 | 4.90 | 8.77 | 7.14 | stab | extracted core |
-| crossover, OTA2 in the pre-window | MHz | 1.377 | 1.081 | 1.722 | 1.485 | stab | extracted core |
-| crossover, OTA2 in amplification | MHz | 1.375 | 1.083 | 1.720 | 1.483 | stab | extracted core |
+| phase margin, OTA2 in amplification | deg | 86.4 | 86.0 | 85.9 | 87.4 | stab | extracted core |
+| crossover, OTA1 in reset | MHz | 18.60 | 13.32 | 24.29 | 26.14 | stab | extracted core |
+| crossover, OTA1 in the high range | MHz | 0.606 | 0.499 | 0.723 | 0.677 | stab | extracted core |
+| crossover, OTA1 in the low range | MHz | 2.123 | 1.733 | 2.554 | 2.377 | stab | extracted core |
+| crossover, OTA2 in autozero | MHz | 6.62 | 4.89 | 8.77 | 7.09 | stab | extracted core |
+| crossover, OTA2 in the pre-window | MHz | 1.377 | 0.959 | 1.722 | 1.483 | stab | extracted core |
+| crossover, OTA2 in amplification | MHz | 1.372 | 1.075 | 1.720 | 1.481 | stab | extracted core |
 | high-range loop time constant, from the crossover | us | 0.262 | 0.319 | 0.220 | 0.235 | stab | extracted core |
-| high-range loop time constant, closed-loop corner | us | 0.245 | 0.320 | 0.197 | 0.230 | noise | extracted core |
-| OTA2 closed-loop time constant, pre-window | us | 0.116 | 0.147 | 0.092 | 0.107 | stab | extracted core |
-| OTA2 closed-loop time constant, amplification | us | 0.116 | 0.147 | 0.093 | 0.107 | stab | extracted core |
+| high-range loop time constant, closed-loop corner | us | 0.245 | 0.318 | 0.197 | 0.228 | noise | extracted core |
+| OTA2 closed-loop time constant, pre-window | us | 0.116 | 0.166 | 0.092 | 0.107 | stab | extracted core |
+| OTA2 closed-loop time constant, amplification | us | 0.116 | 0.148 | 0.093 | 0.107 | stab | extracted core |
 | bus leakage of the 63 off pixels | pA | 1.26 | 13.4 | 0.242 | 0.0667 | stab | extracted core |
 
 ## Leakage tolerance
@@ -192,7 +196,7 @@ The 63 off pixels of the column leak into the bus through their access transisto
 
 The offsets in both off-pixel states (photodiodes at 0 V for the most leakage, at 1.0 V for a dark column) and the bus leakage at every corner are in the tables above. At the slow corner (85 C) the off pixels leak 13.4 pA (extracted core).
 
-Outside the specification's corners, at fast devices, 3.0 V and 85 C, the off pixels leak about 400 pA (Crossing runs, Results, extracted core). The offset and the read hold there, but the settle figure misses its row, by estimate because the read pixel's own photodiode leaks through its off access transistor during the longer wait before S1. That charge belongs to the pixel and no read of the column can take it back. The noise bench gives no figure there, because its linearised operating point does not converge at the first gate level it tries (Crossing runs, What failed).
+Outside the specification's corners, at fast devices, 3.0 V and 85 C, the off pixels leak about 400 pA (Crossing runs, Results, extracted core). The read, offset, settle and noise rows hold there (settle 0.29 mV, high-range offset -0.36 mV, read noise 169.3 e-). The cancellation's limit is the SC amplifier's swing. The signal sample sits at vref2 - 2Q/C - 2 x (ramp over D), and by estimate from that run a full-scale read keeps it above 0.24 V up to about 0.7 nA of bus leakage with D = 5 us. A read below full scale takes more.
 
 ## Over-exposure
 
@@ -200,8 +204,8 @@ A pixel past full well must never read darker than full scale, which is 1 V at t
 
 | Figure | Unit | tt | slow | fast | slow_cold | Bench | Source |
 |---|---|---|---|---|---|---|---|
-| output at twice the full well, low range | V | 1.164 | 1.034 | 1.294 | 1.175 | read | extracted core |
-| output at twice the full well, high range | V | 1.437 | 1.481 | 1.393 | 1.490 | read | extracted core |
+| output at twice the full well, low range | V | 1.165 | 1.034 | 1.295 | 1.175 | read | extracted core |
+| output at twice the full well, high range | V | 1.635 | 1.699 | 1.570 | 1.703 | read | extracted core |
 
 No clamp was added. By estimate, a pixel whose light keeps arriving through the read at more than about 2 nA would still rail OTA1 in the pre-window of a high-range read. That case is not in a bench (Design review, finding 14).
 
@@ -211,11 +215,13 @@ With track high at the start of a read, the sequencer keeps SHS closed to the en
 
 | Figure | Unit | tt | slow | fast | slow_cold | Bench | Source |
 |---|---|---|---|---|---|---|---|
-| output drift in tracking mode, dark | mV/us | 0.097 | 0.953 | 0.016 | 0.006 | settle | extracted core |
+| output drift in tracking mode, dark | mV/us | 0.101 | 0.955 | 0.020 | 0.008 | settle | extracted core |
 
 ## Layout
 
 OTA1, the C1/C2 array with a ring of dummies, S0 and the range switches are drawn as one cell, colamp_integrator, placed from the kit's PCells by the layout script. Every C1 and C2 unit leaves on the same two risers, so every unit carries the same fringe coupling and the range ratio does not see it. The other blocks are schematics.
+
+In the extracted netlist of `signoff extract signoff/colamp_integrator.toml colamp_integrator`, read line by line, each C1 unit carries 0.339 fF of coupling across its plates beyond the MIM model and each C2 unit 0.343 fF. The coupling between bus and out that does not follow the units is -0.007 fF in both ranges, with 0.227 fF more between the C2 plates' wires and the opposite nets in the low range only. By its effect on the ratio that is worth 0.069 fF of bus-to-out coupling, against the 0.1 fF that the ratio budget leaves to the layout.
 
 The figures below come from the sign-off run of the drawn core in build/signoff/colamp_integrator (signoff 1.6c), made by `signoff run signoff/colamp_integrator.toml`.
 
@@ -246,4 +252,40 @@ The noise plot shows the output noise density at the signal hold, with OTA2's de
 
 ## Model
 
-This section is a placeholder for the real-number model of the channel, which is not built yet. The run holds no model figure, so the model row of the specification table reads not measured. The section will give the agreement of the model's high-range conversion gain with the transistor-level channel at the same corner (model.gain_agree_pct) and the model's long records of noise and low-range linearity.
+A real-number SystemVerilog model of the channel (model/colamp_channel.sv) runs under colamp_seq in Icarus. It carries the integrator with its charge gain, a second-order term and a first-order loop time constant in each range, the residue that a dark row pulse leaves, both zeros of the SC amplifier with its gain and time constant with the 12 units parked and joined, the leakage ramp and its cancellation, the hold branches and followers with their gain and offset, and a seeded Gaussian read noise.
+
+The model bench (`python3 -m colamp.model`, a command bench of the sign-off run) sets every parameter at the corner from three block simulations and the noise bench, then holds the model to the transistors:
+
+- model_int reads the integrator core with the bench column, the row driver and its level shifter. Its charges come through the read pixel's access transistor, as in a read, and a bench source draws one more charge from the bus for the loop's settling. The leakage ramp after the last step gives the column's leakage.
+- model_back reads the SC amplifier, the hold branches and the followers under the sequencer, with a bench source in place of OTA1's output.
+- The noise bench gives the read noise, which the model takes as the sigma of outr - outs in the high range. In the low range that sigma scales with the ratio of the loop time constants, because OTA1's share, which dominates, scales with the loop's noise gain.
+- model_channel reads the whole channel (a flush, a dark read and 10 fC in the high range) at the corner's leakage. The model reads the same charges with the leakage that model_int measured.
+
+| Figure | Unit | tt | slow | fast | slow_cold |
+|---|---|---|---|---|---|
+| model against transistors, high-range conversion gain (model_gain) | % | -0.100 | -0.137 | -0.051 | -0.165 |
+| conversion gain, model | uV/e- | 12.415 | 11.336 | 13.709 | 11.345 |
+| conversion gain, transistors | uV/e- | 12.428 | 11.352 | 13.716 | 11.364 |
+| dark output, model | mV | +0.22 | +0.34 | +0.09 | +0.35 |
+| dark output, transistors | mV | -1.18 | -0.47 | -1.85 | -0.50 |
+| integrator charge gain as capacitance, high / low range | fF | 25.75 / 103.1 | 28.19 / 112.7 | 23.32 / 93.4 | 28.17 / 112.7 |
+| loop time constant, high / low range | us | 0.268 / 0.077 | 0.325 / 0.095 | 0.224 / 0.062 | 0.246 / 0.074 |
+| SC gain, joined / parked | | 1.9965 / 0.4991 | 1.9972 / 0.4991 | 1.9958 / 0.4989 | 1.9972 / 0.4991 |
+| OTA2 time constant, joined / parked | us | 0.105 / 0.104 | 0.134 / 0.132 | 0.084 / 0.083 | 0.101 / 0.099 |
+| hold and follower gain | | 0.9996 | 0.9990 | 1.0001 | 0.9992 |
+| column leakage measured by model_int | pA | 1.3 | 13.6 | 0.273 | 0.0935 |
+| read noise sigma at the output, high range | mV | 1.346 | 1.392 | 1.340 | 1.126 |
+
+The block simulations use the same netlists as the channel benches (extracted core), and every figure in this table is from the model bench of the run in build/signoff/colamp. The gain agrees within 0.2% at every corner. The dark output does not: the model's offset comes from model_back, whose 100 ohm source holds the SC amplifier's input still while S01 switches, and this misses 0.8 to 1.9 mV of the offset that the transistors read. In a probe run at tt with a 10 kohm source in place of the 100 ohm one, model_back's dark output moved from -0.02 mV to -2.3 mV, which points at S01's charge reaching OTA1's output through C3 at the two zeros. The offset is therefore given from the offset bench, not from the model.
+
+A designer's slip at the channel top, the park pins of the SC amplifier crossed, is planted as the fault park_crossed. The transistors then read the signal at a gain of 0.5, while the block simulations drive park directly, so model_gain fails at every corner.
+
+### Long records
+
+`make model-params` takes the parameters at tt from the model bench into model/colamp_channel_tt.svh (generated, committed), and `make records` runs the model from them. The records and their figures are in model_records.md, which the same command writes. The sequencer's self-checking bench (`make seq`) uses the same header.
+
+![Model transfer](model_transfer.png)
+
+![Model noise histogram](model_noise_histogram.png)
+
+![Model leakage residue](model_leakage.png)
