@@ -96,7 +96,7 @@ The off photodiodes sit at 0 V in offset_high_mv and offset_low_mv, and at 1.0 V
 
 Every column comes from the final build, with vref2 at vref + 0.7 V. lshift, rowdrv and leak hold no part that the vref2 change touched (rowdrv's bias line vbn does not depend on vref2), so they were not run again and their columns come from the build before it. The first stab run at fast_hot_low printed 455.9 degrees for the OTA1 low-range loop, because the continuous phase at crossover sat one turn away. The bench now folds the margin into -180 to 180 degrees.
 
-Every row is met at every crossing. The level shifters, row driver, follower and bias work at each of them. noise at ss_fastpass (122.0 e-) and fast_hot_low (169.3 e-) is above the 100 e- of the noise_stretch row, which is a stretch goal and gates nothing.
+Every row that these benches judge is met at every crossing. The inl, supply and model benches and the mismatch runs were not run at the crossings. The level shifters, row driver, follower and bias work at each of them. noise at ss_fastpass (122.0 e-) and fast_hot_low (169.3 e-) is above the 100 e- of the noise_stretch row, which is a stretch goal and gates nothing.
 
 ## What failed on the way
 

@@ -79,7 +79,7 @@ The first transfer record of `make records` gave an end-point INL of 0.16% (low 
 In the model bench at tt (`signoff sim signoff/colamp.toml model --corner tt`, extracted core) the model's dark output is +0.05 mV against -1.24 mV from the transistors, though its gain agrees within 0.1%. The offset comes from model_back, whose 100 ohm source holds the SC amplifier's input still. In a probe run at tt with a 10 kohm source, model_back's dark output moved from -0.02 mV to -2.3 mV, which points at S01's charge reaching OTA1's output through C3 at each zero, with 4 units on it at the first zero and 16 at the second. No block deck drives the SC amplifier from OTA1 itself, so the model carries no such term. The datasheet gives the offset from the offset bench and states the model's difference.
 
 ## SC amplifier swing at the fast, hot, low-supply crossing
-At fast devices, 3.0 V and 85 C the off pixels leak 404 pA, and the settle bench read 5.61 mV against its 1 mV row (crossing run, extracted core). We first put this down to the read pixel's own leakage during the longer wait. A run with the second channel's light moved so that both pixels waited equally long before their transfers still read 5.62 mV, while a run with the off photodiodes at 1.0 V read -0.008 mV, so the cause was the column's ramp. The signal sample sits at vref2 - 2Q/C - 2 x (ramp over D), which at that leakage took the SC amplifier's output to 0.207 V at SHS with D and to 0.076 V with D + 4 us. There OTA2's output device leaves saturation, and the slope of the signal window fell from 4.01 to 3.59 times that of the pre-window. vref2 now sits 0.7 V above vref instead of 0.5 V (the four rppd legs of colamp_bias are 336 um long), and the same run now holds the signal sample at 0.379 V with D and 0.242 V with D + 4 us and reads 0.29 mV. OTA2 follows its input within 1 mV from 1.4 to 2.1 V of common mode at slow_cold, slow, tt and the crossing (probe run of OTA2 in unity feedback), so the higher vref2 costs no input range. The first CI run after the change lost the noise, stab and model figures at slow_cold, because the S01 replica of the linearised benches sits at vref2 and its gate sweep, which ended at 2.3 V, no longer reached the subthreshold levels (2.38 to 2.41 V at slow_cold). The sweep now runs to 3.0 V.
+At fast devices, 3.0 V and 85 C the off pixels leak 404 pA, and the settle bench read 5.61 mV against its 1 mV row (crossing run, extracted core). We first put this down to the read pixel's own leakage during the longer wait. A run with the second channel's light moved so that both pixels waited equally long before their transfers still read 5.62 mV, while a run with the off photodiodes at 1.0 V read -0.008 mV, so the cause was the column's ramp. The signal sample sits at vref2 - 2Q/C - 2 x (ramp over D), which at that leakage took the SC amplifier's output to 0.207 V at SHS with D and to 0.076 V with D + 4 us. There OTA2's output device leaves saturation, and the slope of the signal window fell from 4.01 to 3.59 times that of the pre-window. vref2 now sits 0.7 V above vref instead of 0.5 V (the four rppd legs of colamp_bias are 336 um long), and the same run now holds the signal sample at 0.379 V with D and 0.242 V with D + 4 us and reads 0.29 mV. In a probe run of OTA2 in unity feedback at slow_cold, slow, tt and the crossing, its error stays at its offset of 0.8 to 1.0 mV from 1.4 to 2.1 V of common mode, so the higher vref2 costs no input range. The first CI run after the change lost the noise, stab and model figures at slow_cold, because the S01 replica of the linearised benches sits at vref2 and its gate sweep, which ended at 2.3 V, no longer reached the subthreshold levels (2.38 to 2.41 V at slow_cold). The sweep now runs to 3.0 V.
 
 ## Noise operating point at the fast, hot crossing
 At fast devices, 3.0 V and 85 C the noise bench gave no figure. Newton's method found no linear operating point at any subthreshold gate level, and ngspice's pseudo-transient fallback, started from the all-closed point before it, ended in NaN, which voids the run. The bench now solves a point with the supplies and the bias at zero before the first level, so the fallback starts from rest. It then reads 169.4 e- there (crossing run, extracted core), and the four corners' figures did not move.
