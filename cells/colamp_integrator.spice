@@ -22,17 +22,17 @@ XM7 out vbp vdd vdd sg13_hv_pmos w=136u l=2u ng=17 as=21.6p ad=21.6p ps=149.4u p
 XRZ o1 z vss rppd w=1u l=50u ; 13 kohm, over twice 1/gm of XM6
 XCC z out cap_cmim w=29u l=29u mm_ok=1 ; 1.27 pF, GBW 11 MHz at slow for a 0.46 us high-range loop
 
-* C1, two 12.5 fF units, top plate on the bus
-XC1A bus out cap_cmim w=2.835u l=2.835u mm_ok=1 ; 12.5 fF unit, 25 fF with its twin for 12.8 uV/e- at the SC output
-XC1B bus out cap_cmim w=2.835u l=2.835u mm_ok=1 ; same unit as C2 so the ratio tracks
+* C1, two units, top plate on the bus
+XC1A bus out cap_cmim w=2.795u l=2.795u mm_ok=1 ; 12.17 fF, 25 fF with its twin and their extracted plate coupling, 12.8 uV/e-
+XC1B bus out cap_cmim w=2.795u l=2.795u mm_ok=1 ; same unit as C2 so the ratio tracks
 
 * C2, six units
-XC2A c2t c2b cap_cmim w=2.835u l=2.835u mm_ok=1 ; ratio 4 needs six units against C1's two
-XC2B c2t c2b cap_cmim w=2.835u l=2.835u mm_ok=1
-XC2C c2t c2b cap_cmim w=2.835u l=2.835u mm_ok=1
-XC2D c2t c2b cap_cmim w=2.835u l=2.835u mm_ok=1
-XC2E c2t c2b cap_cmim w=2.835u l=2.835u mm_ok=1
-XC2F c2t c2b cap_cmim w=2.835u l=2.835u mm_ok=1
+XC2A c2t c2b cap_cmim w=2.795u l=2.795u mm_ok=1 ; ratio 4 needs six units against C1's two, C1 + C2 100 fF extracted
+XC2B c2t c2b cap_cmim w=2.795u l=2.795u mm_ok=1
+XC2C c2t c2b cap_cmim w=2.795u l=2.795u mm_ok=1
+XC2D c2t c2b cap_cmim w=2.795u l=2.795u mm_ok=1
+XC2E c2t c2b cap_cmim w=2.795u l=2.795u mm_ok=1
+XC2F c2t c2b cap_cmim w=2.795u l=2.795u mm_ok=1
 
 * RANGE SWITCHES
 XMTOP bus mc c2t vss sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u ; 2.5 kohm at 1.0 V, pole far above the loop

@@ -9,7 +9,6 @@ LAYERS = {
 }
 METALS = ["m1", "m2", "m3", "m4", "m5"]
 VIAS = ["v1", "v2", "v3", "v4"]
-UNIT = "2.835u"
 
 layout = pya.Layout()
 layout.technology_name = "sg13g2"
@@ -106,16 +105,20 @@ class Mos:
 
 
 def unit_cap(x, y):
-    place(pcell("cmim", w=UNIT, l=UNIT), x, y)
+    place(pcell("cmim", w=f"{side}u", l=f"{side}u"), x, y)
 
 
 # MIM ARRAY
 # One active row between dummy rows. C1 units sit in columns 3 and 6, so both
 # capacitors share the row's centre. Every top plate leaves upwards by a TopMetal1
 # tab onto a Metal5 island, every bottom plate downwards from its own margin.
+# The units are 12.17 fF rather than 12.5 fF, because extraction adds about 0.34 fF
+# across the plates of every unit, 0.19 fF of it on a bare unit. The side is one grid
+# step above the one that matches the full coupling, so the read stays within 1% at tt
+# even if the bare unit's share only repeats the model's edge term.
 pitch = 4.6
-side = 2.835
-centre = 1.42  # half of 2.835 is off the 5 nm grid
+side = 2.795
+centre = round(side / 2 / 0.005) * 0.005  # kept on the 5 nm grid
 columns = [pitch * column for column in range(10)]
 c1_columns = [3, 6]
 c2_columns = [1, 2, 4, 5, 7, 8]
@@ -144,7 +147,7 @@ rect("m5", columns[9] - 0.6, dummy_low, ring_right, dummy_high)
 for x in columns:
     x += centre
     rect("tm1", x - 0.82, dummy_high + 2.0, x + 0.82, dummy_high + side + 2.105)
-    rect("tv1", x - 0.21, dummy_high + 4.1, x + 0.21, dummy_high + 4.52)
+    rect("tv1", x - 0.21, dummy_high + side + 1.265, x + 0.21, dummy_high + side + 1.685)
     rect("tm1", x - 0.82, dummy_low - 2.085, x + 0.82, dummy_low + 1.0)
     rect("tv1", x - 0.21, dummy_low - 1.665, x + 0.21, dummy_low - 1.245)
 for x_tab, x_via in ((-2.02, -1.6), (columns[9] + side + 1.805, columns[9] + side + 0.965)):
