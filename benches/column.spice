@@ -35,12 +35,21 @@ COUTR outr 0 5p
 COUTS outs 0 5p
 
 * READ TIMES
+* S0 falls twice a read, at S0_END and at the end of the pixel reset's S0 pulse, so the benches
+* take the S0_END of read k from S0's fall number 2k + 1.
 * Read k starts at the first clock edge with run high plus k read lengths. The light for read k
-* falls on the photodiode from just after SHS holds in read k-1 until S0 is about to open in read k,
-* so it is collected before read k and a pixel past full well drains into the bus while S0 is closed.
+* falls on the photodiode from just after the pixel reset of read k-1 until S0 is about to open in
+* read k, as a frame's exposure starts in the sensor, so it is collected before read k and a pixel
+* past full well drains into the bus while S0 is closed.
 .param tfirst = {1.5*tclk}
 .param tread = {(seq_last+1)*tclk}
-.param tlight = {(seq_shs_end+2)*tclk}
-.param tpulse = {16*tclk}
+.param tlight = {(seq_reset_s1_end+2)*tclk}
+.param tpulse = {(seq_last+1-seq_reset_s1_end-2+seq_s0_end-2)*tclk}
 .func lighton(k) {tfirst + (k-1)*tread + tlight}
 .func lightoff(k) {tfirst + (k-1)*tread + tlight + tpulse}
+
+* DESIGN CAPACITANCE
+* The read is held to 2Q/C on the design's C1 = 25 fF and C1 + C2 = 100 fF at the typical MIM
+* density of 1.5 fF/um2, scaled by the corner's density.
+.param c1design = {25e-15*cap_carea/1.5e-15}
+.param c2design = {75e-15*cap_carea/1.5e-15}

@@ -13,9 +13,8 @@ IPH pd 0 pwl(0 0
 + {lighton(5)} 0 {lighton(5)+10n} {38.5e-15/tpulse} {lightoff(5)} {38.5e-15/tpulse} {lightoff(5)+10n} 0
 + {lighton(6)} 0 {lighton(6)+10n} {47.5e-15/tpulse} {lightoff(6)} {47.5e-15/tpulse} {lightoff(6)+10n} 0)
 
-.param cunit={cap_carea*2.835*2.835 + 40e-18*4*2.835}
-.csparam c1f={2*cunit}
-.csparam c2f={6*cunit}
+.csparam c1f={c1design}
+.csparam c2f={c2design}
 .csparam tclks={tclk}
 .csparam tstop={tfirst+7*tread}
 
@@ -23,12 +22,12 @@ IPH pd 0 pwl(0 0
 save v(outr) v(outs) v(s0)
 tran 50n $&tstop uic
 meas tran fall1 when v(s0)=0.5 fall=1
-meas tran fall2 when v(s0)=0.5 fall=2
-meas tran fall3 when v(s0)=0.5 fall=3
-meas tran fall4 when v(s0)=0.5 fall=4
-meas tran fall5 when v(s0)=0.5 fall=5
-meas tran fall6 when v(s0)=0.5 fall=6
-meas tran fall7 when v(s0)=0.5 fall=7
+meas tran fall2 when v(s0)=0.5 fall=3
+meas tran fall3 when v(s0)=0.5 fall=5
+meas tran fall4 when v(s0)=0.5 fall=7
+meas tran fall5 when v(s0)=0.5 fall=9
+meas tran fall6 when v(s0)=0.5 fall=11
+meas tran fall7 when v(s0)=0.5 fall=13
 echo "s0_fall_s = $&fall1 $&fall2 $&fall3 $&fall4 $&fall5 $&fall6 $&fall7" > inl.params
 echo "tclk_s = $&tclks" >> inl.params
 echo "read_range = 1 1 1 1 1 1 1" >> inl.params

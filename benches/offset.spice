@@ -12,9 +12,8 @@ VTRACK tracksrc 0 0
 VOFFPD offpd 0 pwl(0 0 {lighton(2)} 0 {lighton(2)+1u} 1.0 {lighton(5)} 1.0 {lighton(5)+1u} 0)
 IPH pd 0 0
 
-.param cunit={cap_carea*2.835*2.835 + 40e-18*4*2.835}
-.csparam c1f={2*cunit}
-.csparam c2f={6*cunit}
+.csparam c1f={c1design}
+.csparam c2f={c2design}
 .csparam tclks={tclk}
 .csparam tstop={tfirst+6*tread}
 .csparam s1delay={(seq_s1_start-seq_s0_end)*tclk}
@@ -23,11 +22,11 @@ IPH pd 0 0
 save v(outr) v(outs) v(s0) v(xch.intout)
 tran 50n $&tstop uic
 meas tran fall1 when v(s0)=0.5 fall=1
-meas tran fall2 when v(s0)=0.5 fall=2
-meas tran fall3 when v(s0)=0.5 fall=3
-meas tran fall4 when v(s0)=0.5 fall=4
-meas tran fall5 when v(s0)=0.5 fall=5
-meas tran fall6 when v(s0)=0.5 fall=6
+meas tran fall2 when v(s0)=0.5 fall=3
+meas tran fall3 when v(s0)=0.5 fall=5
+meas tran fall4 when v(s0)=0.5 fall=7
+meas tran fall5 when v(s0)=0.5 fall=9
+meas tran fall6 when v(s0)=0.5 fall=11
 
 * access transistor channel charge: integrator step when S1 rises in the first dark read
 let before = fall2 + s1delay - 0.3u

@@ -11,9 +11,8 @@ IPH pd 0 pwl(0 0
 + {lighton(3)} 0 {lighton(3)+10n} {12e-15/tpulse} {lightoff(3)} {12e-15/tpulse} {lightoff(3)+10n} 0
 + {lighton(4)} 0 {lighton(4)+10n} {40e-15/tpulse} {lightoff(4)} {40e-15/tpulse} {lightoff(4)+10n} 0)
 
-.param cunit={cap_carea*2.835*2.835 + 40e-18*4*2.835}
-.csparam c1f={2*cunit}
-.csparam c2f={6*cunit}
+.csparam c1f={c1design}
+.csparam c2f={c2design}
 .csparam tclks={tclk}
 .csparam tstop={tfirst+5*tread}
 
@@ -21,10 +20,10 @@ IPH pd 0 pwl(0 0
 save v(outr) v(outs) v(s0)
 tran 50n $&tstop uic
 meas tran fall1 when v(s0)=0.5 fall=1
-meas tran fall2 when v(s0)=0.5 fall=2
-meas tran fall3 when v(s0)=0.5 fall=3
-meas tran fall4 when v(s0)=0.5 fall=4
-meas tran fall5 when v(s0)=0.5 fall=5
+meas tran fall2 when v(s0)=0.5 fall=3
+meas tran fall3 when v(s0)=0.5 fall=5
+meas tran fall4 when v(s0)=0.5 fall=7
+meas tran fall5 when v(s0)=0.5 fall=9
 echo "s0_fall_s = $&fall1 $&fall2 $&fall3 $&fall4 $&fall5" > ratio.params
 echo "tclk_s = $&tclks" >> ratio.params
 echo "read_range = 0 0 0 1 1" >> ratio.params

@@ -16,9 +16,8 @@ IPH pd 0 pwl(0 0
 + {lighton(3)} 0 {lighton(3)+10n} {qover/tpulse} {lightoff(3)} {qover/tpulse} {lightoff(3)+10n} 0
 + {lighton(4)} 0 {lighton(4)+10n} {qover/tpulse} {lightoff(4)} {qover/tpulse} {lightoff(4)+10n} 0)
 
-.param cunit={cap_carea*2.835*2.835 + 40e-18*4*2.835}
-.csparam c1f={2*cunit}
-.csparam c2f={6*cunit}
+.csparam c1f={c1design}
+.csparam c2f={c2design}
 .csparam mimarea={cap_carea}
 .csparam tclks={tclk}
 .csparam tstop={tfirst+5*tread}
@@ -27,10 +26,10 @@ IPH pd 0 pwl(0 0
 save v(outr) v(outs) v(s0) v(s01) v(s1) v(shr) v(shs) v(park) v(xch.intout) v(xch.scout) v(xch.holdr) v(xch.holds)
 tran 50n $&tstop uic
 meas tran fall1 when v(s0)=0.5 fall=1
-meas tran fall2 when v(s0)=0.5 fall=2
-meas tran fall3 when v(s0)=0.5 fall=3
-meas tran fall4 when v(s0)=0.5 fall=4
-meas tran fall5 when v(s0)=0.5 fall=5
+meas tran fall2 when v(s0)=0.5 fall=3
+meas tran fall3 when v(s0)=0.5 fall=5
+meas tran fall4 when v(s0)=0.5 fall=7
+meas tran fall5 when v(s0)=0.5 fall=9
 echo "s0_fall_s = $&fall1 $&fall2 $&fall3 $&fall4 $&fall5" > read.params
 echo "tclk_s = $&tclks" >> read.params
 echo "read_range = 0 0 1 1 0" >> read.params

@@ -15,7 +15,7 @@ XPIXL busl rowl pdl offpd 0 colamp_column
 COUTRL outrl 0 5p
 COUTSL outsl 0 5p
 .param treadl = {(long_last+1)*tclk}
-.param tlightl = {(long_shs_end+2)*tclk}
+.param tlightl = {(long_reset_s1_end+2)*tclk}
 
 * READS
 * Both channels: 0 flush, 1 full scale (12.5 fC) in the high range. The first channel then reads
@@ -38,10 +38,10 @@ IPHL pdl 0 pwl(0 0 {tfirst+tlightl} 0 {tfirst+tlightl+10n} {qfull/tpulse} {tfirs
 save v(outr) v(outs) v(outrl) v(outsl) v(s0) v(s0l)
 tran 50n $&tstop uic
 meas tran fall1 when v(s0)=0.5 fall=1
-meas tran fall2 when v(s0)=0.5 fall=2
-meas tran fall3 when v(s0)=0.5 fall=3
+meas tran fall2 when v(s0)=0.5 fall=3
+meas tran fall3 when v(s0)=0.5 fall=5
 meas tran falll1 when v(s0l)=0.5 fall=1
-meas tran falll2 when v(s0l)=0.5 fall=2
+meas tran falll2 when v(s0l)=0.5 fall=3
 echo "s0_fall_s = $&fall1 $&fall2 $&fall3" > settle.params
 echo "s0_fall_long_s = $&falll1 $&falll2" >> settle.params
 echo "long_d = $&longd" >> settle.params

@@ -13,7 +13,7 @@ IPH pd 0 pwl(0 0 {lighton(1)} 0 {lighton(1)+10n} {10e-15/tpulse} {lightoff(1)} {
 .control
 save i(VDD) i(VDDD) v(s0)
 tran 50n $&tstop uic
-meas tran fall2 when v(s0)=0.5 fall=2
+meas tran fall2 when v(s0)=0.5 fall=3
 let start2 = fall2 - s0delay
 let stop2 = start2 + treads
 meas tran ivdd avg i(VDD) from=$&start2 to=$&stop2

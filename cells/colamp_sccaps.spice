@@ -1,7 +1,7 @@
 .subckt colamp_sccaps in vref vref2 inn inp out s01 s01b park parkb s0 s0b vdd vss
 
 * C3, SIXTEEN 12.5 fF UNITS
-XC3A in inn cap_cmim w=2.835u l=2.835u mm_ok=1 ; same unit as C1 and C4, gain set by the count
+XC3A in inn cap_cmim w=2.835u l=2.835u mm_ok=1 ; same unit as C4, gain set by the count
 XC3B in inn cap_cmim w=2.835u l=2.835u mm_ok=1
 XC3C in inn cap_cmim w=2.835u l=2.835u mm_ok=1
 XC3D in inn cap_cmim w=2.835u l=2.835u mm_ok=1

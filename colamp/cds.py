@@ -121,10 +121,11 @@ def _measured(reads):
 # FIGURES
 
 def read_figures(reads, netlist_caps=None):
-    """Gain error of every measured read against 2Q/C.
+    """Gain error of every measured read against 2Q/C, C the design's capacitance of its range.
 
-    With netlist_caps (C1, C2 as the simulated netlist has them) the error is taken against that
-    capacitance, and the error against the kit's nominal units follows as gain_err_nominal_pct.
+    With netlist_caps (C1, C2 as the simulated netlist has them) the error against that
+    capacitance follows as gain_err_netlist_pct, which separates the circuit's own gain error
+    from the drawn capacitors' distance to the design values.
     """
     figures = []
     for read in _measured(reads):
@@ -133,15 +134,13 @@ def read_figures(reads, netlist_caps=None):
         if read.cds_v <= 0:
             raise MeasureError(f"read {read.index}: CDS output {read.cds_v:.4g} V has the wrong sign "
                                "(reset and signal samples swapped?)")
-        ideal = read.ideal_v
+        figures.append(("gain_err_pct", (read.cds_v / read.ideal_v - 1.0) * 100.0))
         if netlist_caps is not None:
             c1, c2 = netlist_caps
             if c1 <= 0 or c2 <= 0:
                 raise MeasureError("netlist capacitances must be positive")
-            ideal = 2.0 * read.charge_c / (c1 if read.range_code == HIGH_RANGE else c1 + c2)
-        figures.append(("gain_err_pct", (read.cds_v / ideal - 1.0) * 100.0))
-        if netlist_caps is not None:
-            figures.append(("gain_err_nominal_pct", (read.cds_v / read.ideal_v - 1.0) * 100.0))
+            netlist_ideal = 2.0 * read.charge_c / (c1 if read.range_code == HIGH_RANGE else c1 + c2)
+            figures.append(("gain_err_netlist_pct", (read.cds_v / netlist_ideal - 1.0) * 100.0))
         figures.append(("cds_out_v", read.cds_v))
 
     # An over-exposed pixel must read at full scale or above, never darker.
@@ -150,6 +149,76 @@ def read_figures(reads, netlist_caps=None):
             if read.charge_c <= FULL_SCALE_V * read.capacitance_f / 2.0:
                 raise MeasureError(f"read {read.index}: an over-exposed read needs a charge past full scale")
             figures.append(("overexposed_v", read.cds_v))
+    return figures
+
+
+def lag_figures(reads):
+    """Each measured read after the first against the first, in mV.
+
+    The first measured read follows a dark read and is the reference. Every later one reads the same
+    charge in the same range after an over-exposed read of the same pixel, so the difference is lag.
+    """
+    measured = _measured(reads)
+    if len(measured) < 2:
+        raise MeasureError("lag needs a reference read and at least one read after an over-exposed read")
+    reference = measured[0]
+    figures = []
+    for read in measured[1:]:
+        if read.charge_c != reference.charge_c or read.range_code != reference.range_code:
+            raise MeasureError(f"read {read.index}: a lag read must have the reference read's charge and range")
+        before = reads[read.index - 1] if read.index > 0 else None
+        if before is None or before.role != OVEREXPOSED:
+            raise MeasureError(f"read {read.index}: a lag read must follow an over-exposed read")
+        figures.append(("lag_mv", (read.cds_v - reference.cds_v) * 1e3))
+        figures.append(("lag_after_fc", before.charge_c * 1e15))
+    return figures + [("lag_reference_v", reference.cds_v)]
+
+
+# A read counts as darker than one with less light only past this margin, well above the
+# microvolts by which two clipped or forced reads differ in a simulation.
+DARKER_MARGIN_V = 1e-3
+
+
+def exposure_s(cycles, clock):
+    """Light collected by a read: from the S1 fall of the pixel reset before it to its transfer's S1 fall."""
+    cycles_exposed = cycles["LAST"] + 1 - cycles["RESET_S1_END"] + cycles["S1_END"]
+    if not cycles["S1_END"] < cycles["RESET_S1_END"] <= cycles["LAST"]:
+        raise MeasureError("the sequencer's RESET_S1_END must lie after S1_END and within the read")
+    return cycles_exposed * clock
+
+
+def sun_figures(reads, lights, exposure_s):
+    """Reads under continuous light, in each range: the lowest output past full scale, and the count
+    of points that read darker than a point with less light.
+
+    lights holds each read's photocurrent (A). A measured read's charge is its light times the
+    exposure, the time from the pixel reset of the read before to the end of its own transfer, and
+    it passes full scale where 2Q/C exceeds 1 V on the range's design capacitance.
+    """
+    if len(lights) != len(reads):
+        raise MeasureError("read_light_a and the reads differ in length")
+    if not exposure_s > 0:
+        raise MeasureError("the exposure must be positive")
+    figures = []
+    for range_code, name in ((HIGH_RANGE, "high"), (LOW_RANGE, "low")):
+        points = sorted(((lights[read.index], read) for read in _measured(reads) if read.range_code == range_code),
+                        key=lambda point: point[0])
+        if any(light <= 0 for light, _ in points):
+            raise MeasureError(f"{name} range: every measured read needs a positive light")
+        if len({light for light, _ in points}) != len(points):
+            raise MeasureError(f"{name} range: two measured reads have the same light")
+        past = [read.cds_v for light, read in points
+                if light * exposure_s > FULL_SCALE_V * read.capacitance_f / 2.0]
+        if not past or len(past) == len(points):
+            raise MeasureError(f"{name} range needs points below and past full scale")
+
+        darker, brightest = 0, -np.inf
+        for light, read in points:
+            figures.append((f"sun_{name}_out_v", read.cds_v))
+            if read.cds_v < brightest - DARKER_MARGIN_V:
+                darker += 1
+            brightest = max(brightest, read.cds_v)
+        figures += [("sun_v", min(past)), ("darker_points", darker)]
     return figures
 
 
@@ -235,8 +304,8 @@ def settle_figures(plot, params, cycles, long_cycles):
     start, stop = _window(long_cycles, clock, long_falls[1], long_cycles["VALID_START"], long_cycles["LAST"])
     long_read = window_mean(time, second, start, stop)
 
-    # tracking drift from two steps after SHS would have held to the end of the read
-    start, stop = _window(cycles, clock, falls[2], cycles["SHS_END"] + 2, cycles["LAST"])
+    # tracking drift from two steps after SHS would have held until SHS opens for the pixel reset
+    start, stop = _window(cycles, clock, falls[2], cycles["SHS_END"] + 2, cycles["RESET_START"] - 1)
     inside = (time >= start) & (time <= stop)
     if np.count_nonzero(inside) < 3:
         raise MeasureError("too few points in the tracking window")

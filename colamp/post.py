@@ -5,7 +5,8 @@ import sys
 from pathlib import Path
 
 from colamp import ColampError
-from colamp.cds import load_reads, offset_figures, ratio_figures, read_figures, settle_figures
+from colamp.cds import (exposure_s, lag_figures, load_reads, offset_figures, ratio_figures, read_figures,
+                        settle_figures, sun_figures)
 from colamp.linearity import inl_figures
 from colamp.noise import noise_figures
 from colamp.params import read_params
@@ -53,9 +54,18 @@ def _read(plots, params, raw_path):
     return read_figures(reads, caps) + [("c1_netlist_ff", caps[0] * 1e15), ("c2_netlist_ff", caps[1] * 1e15)]
 
 
+def _sun(plots, params, raw_path):
+    plot = find_plot(plots, TRANSIENT, raw_path)
+    cycles = read_cycles()
+    reads = load_reads(plot, params, cycles)
+    return sun_figures(reads, params.values("read_light_a").tolist(), exposure_s(cycles, params.positive("tclk_s")))
+
+
 MEASURES = {
     "read": _read,
     "ratio": _reads(ratio_figures),
+    "lag": _reads(lag_figures),
+    "sun": _sun,
     "offset": _offset,
     "inl": _inl,
     "settle": _settle,

@@ -37,7 +37,11 @@ module colamp_seq #(
   localparam int unsigned SHS_START = S1_START;
   localparam int unsigned SHS_END = ZERO2_END + D;
   localparam int unsigned VALID_START = SHS_END + 6;
-  localparam int unsigned LAST = VALID_START + 2;
+  localparam int unsigned RESET_START = VALID_START + 2;
+  localparam int unsigned RESET_S0_END = RESET_START + 2;
+  localparam int unsigned RESET_S1_START = RESET_S0_END + 1;
+  localparam int unsigned RESET_S1_END = RESET_S1_START + S1_END - S1_START;
+  localparam int unsigned LAST = RESET_S1_END + 3;
   localparam int unsigned WIDTH = $clog2(LAST + 1);
 
   logic             busy;           // a read is under way
@@ -76,14 +80,16 @@ module colamp_seq #(
       cycle         <= cycle_next;
       track_latched <= track_next;
       if (start) mc <= range;
-      s0   <= !busy_next || cycle_next < WIDTH'(S0_END);
+      s0   <= !busy_next || cycle_next < WIDTH'(S0_END)
+              || (cycle_next >= WIDTH'(RESET_START) && cycle_next < WIDTH'(RESET_S0_END));
       s01  <= !busy_next || cycle_next < WIDTH'(ZERO1_END)
               || (cycle_next >= WIDTH'(ZERO2_START) && cycle_next < WIDTH'(ZERO2_END));
       park <= busy_next && cycle_next >= WIDTH'(PARK_START) && cycle_next < WIDTH'(PARK_END);
-      s1   <= busy_next && cycle_next >= WIDTH'(S1_START) && cycle_next < WIDTH'(S1_END);
+      s1   <= busy_next && ((cycle_next >= WIDTH'(S1_START) && cycle_next < WIDTH'(S1_END))
+              || (cycle_next >= WIDTH'(RESET_S1_START) && cycle_next < WIDTH'(RESET_S1_END)));
       shr  <= busy_next && cycle_next >= WIDTH'(SHR_START) && cycle_next < WIDTH'(SHR_END);
       shs  <= busy_next && cycle_next >= WIDTH'(SHS_START)
-              && (cycle_next < WIDTH'(SHS_END) || track_next);
+              && (cycle_next < WIDTH'(SHS_END) || (track_next && cycle_next < WIDTH'(RESET_START - 1)));
     end
   end
 

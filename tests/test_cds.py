@@ -5,8 +5,8 @@ import pytest
 
 from rawwrite import C1, C2, TCLK, ideal_volts, read_bench, settle_bench
 from colamp import ColampError
-from colamp.cds import (MeasureError, Read, load_reads, offset_figures, ratio_figures, read_figures,
-                        read_windows, settle_figures, window_mean)
+from colamp.cds import (MeasureError, Read, exposure_s, lag_figures, load_reads, offset_figures, ratio_figures,
+                        read_figures, read_windows, settle_figures, sun_figures, window_mean)
 from colamp.params import Params
 from colamp.rawfile import Plot
 from colamp.timing import SEQUENCER, read_cycles
@@ -348,12 +348,12 @@ def test_settle_known(full_scale, long_full_scale, slope):
 
 
 def test_settle_long_window_moves_with_d(longer_sequencer):
-    figures = settle(long_cycles=longer_sequencer)
-    assert figures["full_scale_long_v"] == pytest.approx(1.0, rel=1e-12)
+    figures = settle(long_full_scale=0.9, long_cycles=longer_sequencer)
+    assert figures["full_scale_long_v"] == pytest.approx(0.9, rel=1e-12)
 
     # the second channel read with the windows of a build 4 cycles shorter
-    figures = settle(long_cycles=longer_sequencer, measure_long=LONG)
-    assert figures["full_scale_long_v"] != pytest.approx(1.0, abs=1e-3)
+    figures = settle(long_full_scale=0.9, long_cycles=longer_sequencer, measure_long=LONG)
+    assert figures["full_scale_long_v"] != pytest.approx(0.9, abs=1e-3)
 
 
 def test_settle_swapped_samples_read_negative():
@@ -395,3 +395,104 @@ def test_settle_garbled_falls_fail(garbled):
         falls = [falls[0], falls[1], falls[1] + (CYCLES["LAST"] - 1) * TCLK]
     with pytest.raises(MeasureError):
         settle(s0_fall_s=falls)
+
+
+# LAG
+
+LAG_CHARGES = [0.0, 0.0, 10e-15, 100e-15, 10e-15, 500e-15, 10e-15]
+LAG_ROLES = [0, 0, 1, 2, 1, 2, 1]
+
+
+def lag_reads(volts, charges=LAG_CHARGES, roles=LAG_ROLES, ranges=None):
+    return measure(charges, ranges or [0] * len(charges), roles, volts)
+
+
+def test_lag_known():
+    figures = lag_figures(lag_reads([0.0, 0.0, 0.8, 1.4, 0.8021, 1.6, 0.7996]))
+    assert [value for name, value in figures if name == "lag_mv"] == pytest.approx([2.1, -0.4], abs=1e-6)
+    assert dict(figures)["lag_reference_v"] == pytest.approx(0.8, abs=1e-12)
+
+
+def test_lag_sign_follows_the_later_read():
+    figures = lag_figures(lag_reads([0.0, 0.0, 0.8021, 1.4, 0.8, 1.6, 0.8]))
+    assert [value for name, value in figures if name == "lag_mv"] == pytest.approx([-2.1, -2.1], abs=1e-6)
+
+
+@pytest.mark.parametrize("change", ["charge", "range", "order", "alone"])
+def test_lag_bad_reads_fail(change):
+    charges, roles, ranges = list(LAG_CHARGES), list(LAG_ROLES), [0] * 7
+    if change == "charge":
+        charges[4] = 12e-15
+    elif change == "range":
+        ranges[4] = 1
+    elif change == "order":
+        roles[3], roles[4] = 1, 2
+        charges[3], charges[4] = 10e-15, 100e-15
+    else:
+        roles = [0, 0, 1, 0, 0, 0, 0]
+    with pytest.raises(MeasureError):
+        lag_figures(lag_reads([0.0, 0.0, 0.8, 1.4, 0.8, 1.6, 0.8], charges, roles, ranges))
+
+
+# SUN
+
+SUN_RANGES = [0, 0, 0, 0, 0, 1, 1, 1, 1]
+SUN_ROLES = [0, 1, 1, 1, 1, 1, 1, 1, 1]
+SUN_LIGHTS = [0.0, 0.1e-9, 1e-9, 10e-9, 1e-6, 0.1e-9, 3e-9, 10e-9, 1e-6]
+EXPOSURE = 29e-6
+
+
+def sun(volts, lights=SUN_LIGHTS, ranges=SUN_RANGES, roles=SUN_ROLES):
+    reads = measure([0.0] * len(volts), ranges, roles, volts)
+    return sun_figures(reads, lights, EXPOSURE)
+
+
+def named(figures, name):
+    return [value for figure, value in figures if figure == name]
+
+
+def test_sun_lowest_past_full_scale():
+    # 0.1 nA collects 2.9 fC, below both full scales, so its low output is not held to 1 V.
+    figures = sun([0.0, 0.06, 1.5, 2.4, 2.3995, 0.015, 1.2, 2.4, 2.4])
+    assert named(figures, "sun_v") == pytest.approx([1.5, 1.2], abs=1e-12)
+    assert named(figures, "darker_points") == [0, 0]
+
+
+@pytest.mark.parametrize("order", ["ascending", "descending"])
+def test_sun_darker_point_counted_in_either_order(order):
+    volts = [0.0, 0.06, 1.5, -0.7, 2.4, 0.015, 1.2, 0.9, 2.4]
+    lights, ranges, roles = list(SUN_LIGHTS), list(SUN_RANGES), list(SUN_ROLES)
+    if order == "descending":
+        volts = volts[:1] + volts[1:5][::-1] + volts[5:][::-1]
+        lights = lights[:1] + lights[1:5][::-1] + lights[5:][::-1]
+    figures = sun(volts, lights, ranges, roles)
+    assert named(figures, "darker_points") == [1, 1]
+    assert named(figures, "sun_v") == pytest.approx([-0.7, 0.9], abs=1e-12)
+
+
+def test_sun_darker_needs_more_than_the_margin():
+    figures = sun([0.0, 0.06, 1.5, 1.4995, 1.4989, 0.015, 1.2, 1.2, 1.2])
+    assert named(figures, "darker_points") == [1, 0]
+
+
+@pytest.mark.parametrize("change", ["same light", "no light", "none past", "all past", "length"])
+def test_sun_bad_points_fail(change):
+    lights = list(SUN_LIGHTS)
+    if change == "same light":
+        lights[3] = lights[2]
+    elif change == "no light":
+        lights[2] = 0.0
+    elif change == "none past":
+        lights[2:5] = [0.2e-9, 0.3e-9, 0.4e-9]
+    elif change == "all past":
+        lights[1] = 0.5e-9
+    else:
+        lights = lights[:-1]
+    with pytest.raises(MeasureError):
+        sun([0.0, 0.06, 1.5, 2.4, 2.4, 0.015, 1.2, 2.4, 2.4], lights)
+
+
+def test_exposure_from_the_sequencer():
+    expected = (CYCLES["LAST"] + 1 - CYCLES["RESET_S1_END"] + CYCLES["S1_END"]) * TCLK
+    assert exposure_s(CYCLES, TCLK) == pytest.approx(expected)
+    assert CYCLES["S1_END"] < CYCLES["RESET_S1_END"] < CYCLES["LAST"]

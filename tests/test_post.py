@@ -76,7 +76,7 @@ def test_read(tmp_path, use_env):
     read_case(tmp_path)
     result, figures = post("read", tmp_path, use_env)
     assert result.returncode == 0, result.stderr
-    assert [name for name, _ in figures] == ["gain_err_pct", "gain_err_nominal_pct", "cds_out_v"] * 2 + [
+    assert [name for name, _ in figures] == ["gain_err_pct", "gain_err_netlist_pct", "cds_out_v"] * 2 + [
         "c1_netlist_ff", "c2_netlist_ff"]
     assert [value for _, value in figures] == pytest.approx([0.0, 0.0, 0.4, 0.0, 0.0, 0.4, 25.0, 75.0], abs=1e-6)
     assert result.stderr == ""
@@ -98,25 +98,48 @@ def test_read_with_overexposed_pixels(tmp_path):
     result, figures = post("read", tmp_path)
     assert result.returncode == 0, result.stderr
     zero = pytest.approx(0.0, abs=1e-6)
-    assert figures == [("gain_err_pct", zero), ("gain_err_nominal_pct", zero), ("cds_out_v", pytest.approx(0.8)),
-                       ("gain_err_pct", zero), ("gain_err_nominal_pct", zero), ("cds_out_v", pytest.approx(0.8)),
+    assert figures == [("gain_err_pct", zero), ("gain_err_netlist_pct", zero), ("cds_out_v", pytest.approx(0.8)),
+                       ("gain_err_pct", zero), ("gain_err_netlist_pct", zero), ("cds_out_v", pytest.approx(0.8)),
                        ("overexposed_v", pytest.approx(1.31)), ("overexposed_v", pytest.approx(1.28)),
                        ("c1_netlist_ff", pytest.approx(25.0)), ("c2_netlist_ff", pytest.approx(75.0))]
 
 
-def test_read_against_the_netlist_capacitance(tmp_path):
-    # 1 fF of extracted bus-to-out coupling makes C1 26 fF: a read that follows it is exact
-    # against the netlist and 1/26 low against the nominal units.
+def test_read_against_the_design_capacitance(tmp_path):
+    # 1 fF of extracted bus-to-out coupling makes the netlist's C1 26 fF. A read that follows it is
+    # 1/26 low against the design's 25 fF, which the row judges, and exact against the netlist.
     volts = [0.0, 2 * 5e-15 / 26e-15, 0.0, 2 * 20e-15 / 101e-15]
     read_case(tmp_path, volts=volts, coupling=1e-15)
     result, figures = post("read", tmp_path)
     assert result.returncode == 0, result.stderr
     values = dict(figures)
-    assert [value for name, value in figures if name == "gain_err_pct"] == pytest.approx([0.0, 0.0], abs=1e-6)
-    nominal = [value for name, value in figures if name == "gain_err_nominal_pct"]
-    assert nominal == pytest.approx([(25 / 26 - 1) * 100, (100 / 101 - 1) * 100], rel=1e-6)
+    design = [value for name, value in figures if name == "gain_err_pct"]
+    assert design == pytest.approx([(25 / 26 - 1) * 100, (100 / 101 - 1) * 100], rel=1e-6)
+    netlist = [value for name, value in figures if name == "gain_err_netlist_pct"]
+    assert netlist == pytest.approx([0.0, 0.0], abs=1e-6)
     assert values["c1_netlist_ff"] == pytest.approx(26.0)
     assert values["c2_netlist_ff"] == pytest.approx(75.0)
+
+
+def test_lag(tmp_path):
+    charges = [0.0, 0.0, 10e-15, 100e-15, 10e-15, 500e-15, 10e-15]
+    volts = [0.0, 0.0, 0.8, 1.4, 0.8003, 1.6, 0.7995]
+    read_case(tmp_path, bench="lag", volts=volts, charges=charges, ranges=[0] * 7, roles=[0, 0, 1, 2, 1, 2, 1])
+    result, figures = post("lag", tmp_path)
+    assert result.returncode == 0, result.stderr
+    lags = [value for name, value in figures if name == "lag_mv"]
+    assert lags == pytest.approx([0.3, -0.5], abs=1e-6)
+    assert [value for name, value in figures if name == "lag_after_fc"] == pytest.approx([100.0, 500.0])
+
+
+def test_sun(tmp_path):
+    lights = [0.0, 0.1e-9, 1e-9, 10e-9, 0.0, 0.1e-9, 3e-9, 10e-9]
+    volts = [0.0, 0.06, 1.55, 2.4, 0.0, 0.015, 0.95, 2.4]
+    read_case(tmp_path, bench="sun", volts=volts, charges=[0.0] * 8, ranges=[0, 0, 0, 0, 1, 1, 1, 1],
+              roles=[0, 1, 1, 1, 0, 1, 1, 1], read_light_a=lights)
+    result, figures = post("sun", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert [value for name, value in figures if name == "sun_v"] == pytest.approx([1.55, 0.95], abs=1e-6)
+    assert [value for name, value in figures if name == "darker_points"] == [0, 0]
 
 
 @pytest.mark.parametrize("damage", ["missing", "no cell", "no ends", "bad width"])
