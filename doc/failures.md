@@ -45,7 +45,14 @@ The settle bench first ran two copies of colamp_seq, each through its own d_cosi
 The first timing placed the photodiode's light for read k after S1 of read k-1, but before SHS held. A 100 fC over-exposure then drained into the bus while the previous read was still sampling and moved its result by +2.9%. The light now starts two cycles after SHS holds and ends while S0 is still closed in the next read.
 
 ## Conversion gain of the extracted core
-The extracted core reads 2.8 to 3.5% below 2Q/C with C taken from the kit's MIM units at the corner's density (-3.15% at tt, clean-clone CI run). The extraction adds 0.34 fF of coupling across each C1 and C2 unit. A bare unit PCell alone extracts with 0.19 fF between its own plates, which the cap_cmim model already holds in its 40 aF/um edge term, and the TopMetal1 tabs add about 0.13 fF more. The read figure is now taken against C1 and C1+C2 as the simulated netlist has them, units plus the coupling across their plates, and the error against the nominal units is printed beside it as gain_err_nominal_pct. The absolute conversion gain is stated from the noise bench's gain_uv_per_e.
+With 2.835 um MIM units the extracted core read 2.8 to 3.5% below 2Q/C on the design's capacitors (-3.15% at tt, clean-clone CI run before the trim). Extraction adds 0.34 fF across the plates of every C1 unit and 0.38 fF across every C2 unit, so the core held C1 = 25.70 fF and C1 + C2 = 103.04 fF at tt against the design's 25 and 100 fF. The read had first been taken against the netlist's own capacitance, which hid the error by holding the circuit to itself.
+
+A bare cap_cmim PCell unit, drawn alone and extracted the same way, shows 0.188 fF between its own plates, and the tabs and wiring of the array add 0.151 fF per C1 unit and 0.191 fF per C2 unit. Whether the bare-unit part repeats the 40 aF/um edge term of the cap_cmim model is not settled. The kit's capacitor model file says beside cap_cmim that the plate parasitics come from extraction, which speaks for counting all of it. We therefore sized the trim for both readings:
+
+- (a) all of the extracted coupling is real: the simulated read, which the read rows judge.
+- (b) the bare-unit 0.188 fF is counted twice: the real capacitance is lower by that much a unit.
+
+Every C1, C2 and dummy unit is now 2.795 um, and the extracted C1 and C1 + C2 are 25.01 and 100.28 fF at tt. With the read's own error against its netlist (-0.50% high, -0.26% low at tt), the read at tt is -0.54% under (a) and +0.98% under (b). Over the four corners the worst is -1.27% under (a) at fast and +1.53% under (b) at slow_cold, because about 1.6 fF of C1 (edge and coupling) does not follow the MIM area density. A side of 2.790 um would land (a) exactly but leave (b) at +1.3%, and 2.800 um would read -0.87% under (a) at tt. The figures are from `signoff extract` of the drawn core and the read bench at each corner (extracted core).
 
 ## Ratio of the drawn core
 The first drawing read 0.33 to 0.49% of core ratio error. Cutting the bus-to-out wiring then raised it to 0.68 to 0.90%, because the C2 side carried more coupling per unit than C1 (a c2t track running over every unit's bottom-plate edge). Every active unit now leaves on the same two risers, the C2 tracks run outside the active row, and the core ratio is 0.09 to 0.19% over the four corners (core bench, extracted).
