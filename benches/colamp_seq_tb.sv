@@ -42,7 +42,8 @@ module colamp_seq_tb;
   localparam int CHECK_TRACK = 4;
   localparam int CHECK_GAIN = 5;
   localparam int CHECK_RESET = 6;
-  localparam int GROUPS = 7;
+  localparam int CHECK_PIXEL = 7;
+  localparam int GROUPS = 8;
 
   int unsigned checks = 0;
   int unsigned failures = 0;
@@ -57,6 +58,7 @@ module colamp_seq_tb;
       CHECK_RANGE:    return "range";
       CHECK_TRACK:    return "track";
       CHECK_GAIN:     return "gain";
+      CHECK_PIXEL:    return "pixel";
       default:        return "reset";
     endcase
   endfunction
@@ -241,8 +243,8 @@ module colamp_seq_tb;
     check(CHECK_RELATION, at < 0, record_read, at, what);
   endtask
 
-  task automatic expect_before(input int early, input int late, input string what);
-    check(CHECK_RELATION, early >= 0 && late >= 0 && early < late, record_read, late, what);
+  task automatic expect_before(input int group, input int early, input int late, input string what);
+    check(group, early >= 0 && late >= 0 && early < late, record_read, late, what);
   endtask
 
   // JUDGE ONE READ
@@ -250,12 +252,15 @@ module colamp_seq_tb;
     int last;
     int s0_fall, zero1_end, zero2_start, zero2_end, s1_rise, s1_fall, shr_rise, shr_fall;
     int shs_fall, mc_at;
+    int reset_s0_rise, reset_s0_fall, reset_s1_rise, reset_s1_fall, quiet_at;
     last = seq.LAST;
     judged++;
     for (int at = 0; at <= last + 1; at++) marked[at] = '0;
 
     // ORDER AND SPACING
     expect_edge(PHASE_S0, 1'b0, seq.S0_END);
+    expect_edge(PHASE_S0, 1'b1, seq.RESET_START);
+    expect_edge(PHASE_S0, 1'b0, seq.RESET_S0_END);
     expect_edge(PHASE_S0, 1'b1, last + 1);
     expect_edge(PHASE_S01, 1'b0, seq.ZERO1_END);
     expect_edge(PHASE_S01, 1'b1, seq.ZERO2_START);
@@ -265,10 +270,12 @@ module colamp_seq_tb;
     expect_edge(PHASE_PARK, 1'b0, seq.PARK_END);
     expect_edge(PHASE_S1, 1'b1, seq.S1_START);
     expect_edge(PHASE_S1, 1'b0, seq.S1_END);
+    expect_edge(PHASE_S1, 1'b1, seq.RESET_S1_START);
+    expect_edge(PHASE_S1, 1'b0, seq.RESET_S1_END);
     expect_edge(PHASE_SHR, 1'b1, seq.SHR_START);
     expect_edge(PHASE_SHR, 1'b0, seq.SHR_END);
     expect_edge(PHASE_SHS, 1'b1, seq.SHS_START);
-    expect_edge(PHASE_SHS, 1'b0, record_track ? last + 1 : seq.SHS_END);
+    expect_edge(PHASE_SHS, 1'b0, record_track ? seq.RESET_START - 1 : seq.SHS_END);
     for (int phase = PHASE_S0; phase <= PHASE_PARK; phase++) expect_no_other_edge(phase);
 
     // RELATIONS THE READ NEEDS
@@ -281,6 +288,10 @@ module colamp_seq_tb;
     shr_rise = nth_edge(PHASE_SHR, 1'b1, 0);
     shr_fall = nth_edge(PHASE_SHR, 1'b0, 0);
     shs_fall = nth_edge(PHASE_SHS, 1'b0, 0);
+    reset_s0_rise = nth_edge(PHASE_S0, 1'b1, 0);
+    reset_s0_fall = nth_edge(PHASE_S0, 1'b0, 1);
+    reset_s1_rise = nth_edge(PHASE_S1, 1'b1, 1);
+    reset_s1_fall = nth_edge(PHASE_S1, 1'b0, 1);
 
     check(CHECK_RELATION, zero1_end >= 0 && shr_fall - zero1_end == 4 * seq.D - seq.LAG_TRIM,
           record_read, shr_fall,
@@ -290,11 +301,11 @@ module colamp_seq_tb;
       check(CHECK_RELATION, zero2_end >= 0 && shs_fall - zero2_end == seq.D, record_read, shs_fall,
             $sformatf("SHS holds %0d cycles after the second zero ends, D is %0d",
                       shs_fall - zero2_end, seq.D));
-    expect_before(s0_fall, zero1_end, "S01 opens before S0");
-    expect_before(zero1_end, shr_rise, "SHR tracks before the first zero ends");
-    expect_before(shr_fall, zero2_start, "SHR holds after the second zero starts");
-    expect_before(zero2_end, s1_rise, "S1 rises before the second zero ends");
-    expect_before(s1_fall, shs_fall, "SHS holds before S1 opens");
+    expect_before(CHECK_RELATION, s0_fall, zero1_end, "S01 opens before S0");
+    expect_before(CHECK_RELATION, zero1_end, shr_rise, "SHR tracks before the first zero ends");
+    expect_before(CHECK_RELATION, shr_fall, zero2_start, "SHR holds after the second zero starts");
+    expect_before(CHECK_RELATION, zero2_end, s1_rise, "S1 rises before the second zero ends");
+    expect_before(CHECK_RELATION, s1_fall, shs_fall, "SHS holds before S1 opens");
     expect_never(7'b0000101, 7'b0000101, "s0 and s1 high together");
     expect_never(7'b0000110, 7'b0000110, "s1 high while s01 is closed");
     expect_never(7'b0011000, 7'b0011000, "shr and shs high together");
@@ -302,6 +313,28 @@ module colamp_seq_tb;
     expect_never(7'b0001010, 7'b0001010, "shr high while s01 is closed");
     expect_never(7'b0010001, 7'b0010001, "shs high while s0 is closed");
     expect_never(7'b0010010, 7'b0010010, "shs high while s01 is closed");
+
+    // PIXEL RESET
+    // The reset follows the held samples and leaves the photodiode through the transfer's own
+    // loop, so its S1 pulse must match the transfer's and come after S0 has opened again.
+    expect_before(CHECK_PIXEL, shs_fall, reset_s0_rise,
+                  "S0 closes for the pixel reset before SHS holds");
+    expect_before(CHECK_PIXEL, reset_s0_rise, reset_s0_fall, "no S0 pulse in the pixel reset");
+    expect_before(CHECK_PIXEL, reset_s0_fall, reset_s1_rise,
+                  "the reset's S1 rises before S0 opens");
+    expect_before(CHECK_PIXEL, reset_s1_rise, reset_s1_fall, "no S1 pulse in the pixel reset");
+    expect_before(CHECK_PIXEL, reset_s1_fall, last + 1,
+                  "the reset's S1 falls after the read ends");
+    check(CHECK_PIXEL, reset_s1_rise >= 0 && s1_rise >= 0
+          && reset_s1_fall - reset_s1_rise == s1_fall - s1_rise, record_read, reset_s1_fall,
+          $sformatf("the reset's S1 pulse lasts %0d cycles, the transfer's %0d",
+                    reset_s1_fall - reset_s1_rise, s1_fall - s1_rise));
+    quiet_at = -1;
+    for (int at = last; at >= seq.RESET_START - 1; at--)
+      if ((wave[at] & 7'b0111010) !== 7'b0000000
+          || wave[at][PHASE_MC] !== wave[seq.S1_START][PHASE_MC]) quiet_at = at;
+    check(CHECK_PIXEL, quiet_at < 0, record_read, quiet_at,
+          "s01, park, shr or shs closed, or mc off the transfer's level, in the pixel reset");
 
     // PARK ONLY UNDER S01
     for (int at = 1; at <= last + 1; at++)
@@ -317,9 +350,15 @@ module colamp_seq_tb;
           $sformatf("mc differs from the range %0d at the start of the read", record_range));
 
     // TRACKING
-    check(CHECK_TRACK, wave[last][PHASE_SHS] === record_track, record_read, last,
-          $sformatf("shs %b at the end of a read with track %0d at its start",
-                    wave[last][PHASE_SHS], record_track));
+    // In tracking mode SHS opens one cycle before S0 closes for the pixel reset.
+    check(CHECK_TRACK, wave[seq.RESET_START - 2][PHASE_SHS] === record_track, record_read,
+          seq.RESET_START - 2,
+          $sformatf("shs %b just before the pixel reset, with track %0d at the start",
+                    wave[seq.RESET_START - 2][PHASE_SHS], record_track));
+    if (record_track)
+      check(CHECK_TRACK, reset_s0_rise >= 0 && shs_fall == reset_s0_rise - 1, record_read, shs_fall,
+            $sformatf("SHS opens at cycle %0d, S0 closes for the pixel reset at %0d",
+                      shs_fall, reset_s0_rise));
   endtask
 
   // STIMULUS
@@ -363,6 +402,8 @@ module colamp_seq_tb;
       @(negedge clk);
       sum += outr - outs;
       samples++;
+      if (flip_range && cycle == seq.RESET_START) range = low;
+      if (flip_range && cycle == seq.RESET_S1_START) range = !low;
     end
     level = sum / samples;
   endtask

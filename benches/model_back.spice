@@ -45,8 +45,9 @@ Cwbpf vbpf 0 10f
 * INTEGRATOR OUTPUT
 * A bench source stands for OTA1's output. Read 0 flushes and read 1 is dark, with a step of
 * vpre inside its pre-window that returns a D before SHR. Reads 2 and 3 step by vsig and
-* 2 vsig when S1 would rise, and return when the next read starts. Edges take 20 ns, so the
-* SC output shows OTA2's own settling.
+* 2 vsig when S1 would rise, and return when the next read starts, so the source ignores the
+* pixel reset. Edges take 20 ns, so the SC output shows OTA2's own settling. S0 falls twice a
+* read, so read k's S0_END is S0's fall number 2k + 1.
 .param tfirst = {1.5*tclk}
 .param tread = {(seq_last+1)*tclk}
 .param vpre = 0.1
@@ -71,9 +72,9 @@ Cwint intout 0 5f
 save v(scout) v(holdr) v(holds) v(outr) v(outs) v(s0) v(intout)
 tran 10n $&tstop 0 20n uic
 meas tran fall1 when v(s0)=0.5 fall=1
-meas tran fall2 when v(s0)=0.5 fall=2
-meas tran fall3 when v(s0)=0.5 fall=3
-meas tran fall4 when v(s0)=0.5 fall=4
+meas tran fall2 when v(s0)=0.5 fall=3
+meas tran fall3 when v(s0)=0.5 fall=5
+meas tran fall4 when v(s0)=0.5 fall=7
 write model_back.raw v(scout) v(holdr) v(holds) v(outr) v(outs) v(intout)
 echo "s0_fall_s = $&fall1 $&fall2 $&fall3 $&fall4" > model_back.params
 echo "tclk_s = $&tclks" >> model_back.params

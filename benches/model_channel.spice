@@ -10,9 +10,8 @@ VOFFPD offpd 0 0
 IPH pd 0 pwl(0 0
 + {lighton(2)} 0 {lighton(2)+10n} {qread/tpulse} {lightoff(2)} {qread/tpulse} {lightoff(2)+10n} 0)
 
-.param cunit={cap_carea*2.835*2.835 + 40e-18*4*2.835}
-.csparam c1f={2*cunit}
-.csparam c2f={6*cunit}
+.csparam c1f={c1design}
+.csparam c2f={c2design}
 .csparam tclks={tclk}
 .csparam qreadv={qread}
 .csparam mimarea={cap_carea}
@@ -22,8 +21,8 @@ IPH pd 0 pwl(0 0
 save v(outr) v(outs) v(s0)
 tran 50n $&tstop uic
 meas tran fall1 when v(s0)=0.5 fall=1
-meas tran fall2 when v(s0)=0.5 fall=2
-meas tran fall3 when v(s0)=0.5 fall=3
+meas tran fall2 when v(s0)=0.5 fall=3
+meas tran fall3 when v(s0)=0.5 fall=5
 echo "s0_fall_s = $&fall1 $&fall2 $&fall3" > model_channel.params
 echo "tclk_s = $&tclks" >> model_channel.params
 echo "read_range = 0 0 0" >> model_channel.params

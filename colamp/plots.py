@@ -167,16 +167,23 @@ def timing_plot(source, out, command):
     cycles = read_cycles(source)
     last = cycles["LAST"]
     phases = (
-        ("s0", [(0, cycles["S0_END"])]),
+        ("s0", [(0, cycles["S0_END"]), (cycles["RESET_START"], cycles["RESET_S0_END"])]),
         ("s01", [(0, cycles["ZERO1_END"]), (cycles["ZERO2_START"], cycles["ZERO2_END"])]),
         ("park", [(cycles["PARK_START"], cycles["PARK_END"])]),
         ("shr", [(cycles["SHR_START"], cycles["SHR_END"])]),
-        ("s1", [(cycles["S1_START"], cycles["S1_END"])]),
+        ("s1", [(cycles["S1_START"], cycles["S1_END"]), (cycles["RESET_S1_START"], cycles["RESET_S1_END"])]),
         ("shs", [(cycles["SHS_START"], cycles["SHS_END"])]),
+        ("shs, track", [(cycles["SHS_START"], cycles["RESET_START"] - 1)]),
         ("valid", [(cycles["VALID_START"], last + 1)]),  # to the end of cycle LAST
     )
     figure, axes = plt.subplots(figsize=(WIDTH_IN, HEIGHT_IN), dpi=DPI)
-    figure.subplots_adjust(left=0.08, right=0.98, top=0.93, bottom=0.17)
+    figure.subplots_adjust(left=0.1, right=0.98, top=0.93, bottom=0.17)
+
+    # pixel reset
+    axes.axvspan(cycles["RESET_START"], cycles["RESET_S1_END"], color="0.9", linewidth=0)
+    axes.annotate("pixel reset", ((cycles["RESET_START"] + cycles["RESET_S1_END"]) / 2, -0.45),
+                  fontsize=7, ha="center", color="0.35")
+
     for row, (name, spans) in enumerate(phases):
         base = len(phases) - 1 - row
         x, y = [0], [base]
@@ -186,13 +193,17 @@ def timing_plot(source, out, command):
         x.append(last + 1)
         y.append(base)
         axes.plot(x, y, color="black", linewidth=1.2)
+
+        # Labels of a short pulse sit outside its edges, so they do not overlap.
         for start, stop in spans:
-            axes.annotate(f"{start}", (start, base + 0.75), fontsize=7, ha="center")
+            short = stop - start < 4
+            axes.annotate(f"{start}", (start, base + 0.75), fontsize=7, ha="right" if short else "center")
             if name != "valid":
-                axes.annotate(f"{stop}", (stop, base + 0.75), fontsize=7, ha="center")
+                axes.annotate(f"{stop}", (stop, base + 0.75), fontsize=7, ha="left" if short else "center")
     axes.set_yticks([len(phases) - 1 - row + 0.35 for row in range(len(phases))])
     axes.set_yticklabels([name for name, _ in phases])
     axes.set_xlim(-2, last + 3)
+    axes.set_ylim(-0.6, len(phases))
     axes.set_xlabel("clock cycle of the read (a phase changes at the cycle shown)")
     axes.set_title(f"One read, D = {cycles['D']} cycles, {last + 1} cycles in all")
     _save(figure, out, f"From the localparams of {source}", command)

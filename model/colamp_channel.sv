@@ -40,7 +40,7 @@ module colamp_channel #(
     input  logic shs,
     input  logic mc,
     input  logic park,
-    input  real  charge,   // collected by the read pixel, moved onto the bus when s1 rises (C)
+    input  real  charge,   // collected by the read pixel, moved onto the bus by its transfer (C)
     input  real  leakage,  // drawn from the bus by the column, constant over a read (A)
     output real  outr,
     output real  outs
@@ -55,6 +55,7 @@ module colamp_channel #(
   real held_s;
   real last_ns;
   int  seed;
+  bit  pixel_full;     // the read pixel holds its charge until the transfer
 
   // phases as the state was last advanced under them
   logic was_s0, was_s01, was_s1, was_shr, was_shs, was_mc, was_park;
@@ -68,6 +69,7 @@ module colamp_channel #(
     held_s     = V_SC_ZERO;
     last_ns    = 0.0;
     seed       = SEED;
+    pixel_full = 1'b0;
     {was_s0, was_s01, was_s1, was_shr, was_shs, was_mc, was_park} = 7'b1100000;
     if (!(C_HIGH > 0.0 && C_LOW > 0.0 && TAU_HIGH > 0.0 && TAU_LOW > 0.0 && TAU_JOINED > 0.0
           && TAU_PARKED > 0.0
@@ -140,10 +142,16 @@ module colamp_channel #(
   endfunction
 
   // PHASE EDGES
+  // The transfer is the first S1 pulse after SHR holds. The pixel reset's S1 pulse finds the
+  // photodiode empty and leaves only the row pulse's residue, like every S1 fall.
   // The signal sample takes the read's whole noise, since the model has no noise source of its own.
   always @(s0, s01, s1, shr, shs, mc, park) begin
     advance_to($realtime);
-    if (s1 && !was_s1) q_int = q_int + charge;
+    if (!shr && was_shr) pixel_full = 1'b1;
+    if (s1 && !was_s1 && pixel_full) begin
+      q_int = q_int + charge;
+      pixel_full = 1'b0;
+    end
     if (!s1 && was_s1) q_int = q_int + Q_ROW;
     if (!shs && was_shs) held_s = held_s - (was_mc ? NOISE_LOW : NOISE_HIGH) * gaussian() / GAIN_CDS;
     {was_s0, was_s01, was_s1, was_shr, was_shs, was_mc, was_park} = {s0, s01, s1, shr, shs, mc, park};

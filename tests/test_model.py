@@ -1,7 +1,10 @@
+import subprocess
+
 import numpy as np
 import pytest
 
-from colamp.model import ModelError, _exponential_tau, assemble, compile_model, run_reads, write_parameters
+from colamp.model import (ROOT, ModelError, _exponential_tau, assemble, compile_model, run_reads,
+                          write_parameters)
 from colamp.records import RecordError, read_parameters
 
 CASES = {
@@ -78,6 +81,49 @@ def test_model_low_range_and_leakage_cancel(tmp_path):
 
     # 20 pA ramps 0.8 V/ms on 25 fF, about 4 mV over the signal window, and the pre-window takes it back
     assert abs(outputs[4] - outputs[3]) < 0.2e-3
+
+
+RESET_PROBE = """
+`timescale 1ns / 1ps
+module reset_probe;
+  `include "model_params.svh"
+  logic clk = 1'b0, rst_n = 1'b0, run = 1'b0, range = 1'b0, track = 1'b0;
+  logic s0, s01, s1, shr, shs, mc, park;
+  real  charge = 10e-15, leakage = 0.0, outr, outs;
+  colamp_seq #(.D(SEQ_D)) seq (.*);
+  colamp_channel #(
+      .C_HIGH(C_HIGH), .C_LOW(C_LOW), .K_HIGH(K_HIGH), .K_LOW(K_LOW), .TAU_HIGH(TAU_HIGH),
+      .TAU_LOW(TAU_LOW), .V_INT_RESET(V_INT_RESET), .Q_ROW(Q_ROW), .GAIN_JOINED(GAIN_JOINED),
+      .GAIN_PARKED(GAIN_PARKED), .K_SC(K_SC), .TAU_JOINED(TAU_JOINED), .TAU_PARKED(TAU_PARKED),
+      .V_SC_ZERO(V_SC_ZERO), .GAIN_CDS(GAIN_CDS), .V_FOLLOWER(V_FOLLOWER), .OFFSET(OFFSET)
+  ) channel (.*);
+  always #(TCLK_NS / 2.0) clk = ~clk;
+  initial begin
+    #(2 * TCLK_NS) rst_n = 1'b1;
+    #(TCLK_NS) run = 1'b1;
+    wait (seq.busy && seq.cycle == seq.S1_END);
+    @(negedge clk) $display("transfer %.6e %.6e", channel.q_int, channel.v_int);
+    wait (seq.busy && seq.cycle == seq.LAST);
+    @(negedge clk) $display("reset %.6e %.6e", channel.q_int, channel.v_int);
+    $finish;
+  end
+endmodule
+"""
+
+
+def test_pixel_reset_clears_the_integrator_and_moves_no_charge(tmp_path):
+    write_parameters(tmp_path / "model_params.svh", list(CASES.items()), "a test case")
+    (tmp_path / "reset_probe.sv").write_text(RESET_PROBE)
+    image = tmp_path / "reset_probe.vvp"
+    subprocess.run(["iverilog", "-g2012", "-Wall", "-I", str(tmp_path), "-o", str(image),
+                    str(tmp_path / "reset_probe.sv"), str(ROOT / "model" / "colamp_channel.sv"),
+                    str(ROOT / "rtl" / "colamp_seq.sv")], check=True, capture_output=True)
+    lines = subprocess.run(["vvp", "-n", str(image)], check=True, capture_output=True, text=True).stdout
+    levels = {words[0]: (float(words[1]), float(words[2])) for words in map(str.split, lines.splitlines())
+              if words and words[0] in ("transfer", "reset")}
+    assert levels["transfer"][0] == pytest.approx(10e-15, rel=1e-9)
+    assert levels["reset"][0] == 0.0
+    assert levels["reset"][1] == pytest.approx(1.0, abs=1e-4)
 
 
 def test_model_refuses_an_unset_parameter(tmp_path):

@@ -4,11 +4,11 @@ Model runs of `make records` with the parameters in model/colamp_channel_tt.svh,
 
 | Record | Figure | Value |
 |---|---|---|
-| 10000 dark high-range reads | mean of outr - outs | 0.192 mV |
-| | sigma | 108.1 e- (1.343 mV) |
-| 64 charges, low range, 0 to 50 fC | end-point INL | 0.0079 % of 1 V |
-| | slope | 3.101 uV/e- |
-| 64 charges, high range, 0 to 12.5 fC | end-point INL | 0.0070 % of 1 V |
-| | slope | 12.415 uV/e- |
-| leakage 0 to 500 pA, high range | largest residue | +1.861 mV at 500 pA |
-| leakage 0 to 500 pA, low range | largest residue | +0.455 mV at 500 pA |
+| 10000 dark high-range reads | mean of outr - outs | 0.199 mV |
+| | sigma | 106.6 e- (1.361 mV) |
+| 64 charges, low range, 0 to 50 fC | end-point INL | 0.0083 % of 1 V |
+| | slope | 3.187 uV/e- |
+| 64 charges, high range, 0 to 12.5 fC | end-point INL | 0.0069 % of 1 V |
+| | slope | 12.756 uV/e- |
+| leakage 0 to 500 pA, high range | largest residue | +1.931 mV at 500 pA |
+| leakage 0 to 500 pA, low range | largest residue | +0.471 mV at 500 pA |
