@@ -9,7 +9,7 @@ module colamp_seq #(
     input  logic rst_n,
     input  logic run,
     input  logic range,   // 0 high range (C1), 1 low range (C1+C2)
-    input  logic track,   // keep shs closed to the end of the read
+    input  logic track,   // keep shs closed until the pixel reset
     output logic s0,
     output logic s01,
     output logic s1,
