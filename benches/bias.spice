@@ -4,7 +4,7 @@ colamp_bias currents into its real loads, vref2 and own supply current
 Vddb vddb 0 {vdd}
 Vref vref 0 1.0
 Ibias 0 ibias 2u
-Xbias ibias vref vref2 vbp1 vbp2 vbpf vbn vddb 0 colamp_bias
+Xbias ibias vref vref2 vbp1 vbp2 vbpf vbn vtriph vtripl vddb 0 colamp_bias
 
 * LOADS AT THEIR LEVELS
 Vdd1 vdd1 0 {vdd}

@@ -8,7 +8,7 @@ Vdda vdda 0 {vdd}
 Vddh vddh 0 {vdd}
 Vref vref 0 1.0
 Ibias 0 ibias 2u
-Xbias ibias vref vref2 vbp1 vbp2 vbpf vbn vddb 0 colamp_bias
+Xbias ibias vref vref2 vbp1 vbp2 vbpf vbn vtriph vtripl vddb 0 colamp_bias
 
 * FOLLOWER STEPPED BETWEEN 0.5 V AND 1.5 V
 Vstep srca 0 dc 0.5 ac 0 pwl(0 0.5 1u 0.5 1.01u 1.5 6u 1.5 6.01u 0.5)

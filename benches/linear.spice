@@ -8,7 +8,7 @@ VREF vrefsrc 0 dc 1.0 ac 0
 RREF vrefsrc vref 100
 IBIAS vdd ibias 2u
 RBIAS vdd ibias 1G
-XBIAS ibias vref vref2 vbp1 vbp2 vbpf vbn vdd 0 colamp_bias
+XBIAS ibias vref vref2 vbp1 vbp2 vbpf vbn vtriph vtripl vdd 0 colamp_bias
 
 * SWITCH GATES, 3.3 V DOMAIN
 * Each gate is a bench source so a phase can be frozen, or held subthreshold as a large resistor.

@@ -13,7 +13,7 @@ VREF vrefsrc 0 pwl(0 0 1u 1.0)
 RREF vrefsrc vref 100
 IBIAS vdd ibias pwl(0 0 1u 2u)
 RBIAS vdd ibias 1G
-XBIAS ibias vref vref2 vbp1 vbp2 vbpf vbn vdd 0 colamp_bias
+XBIAS ibias vref vref2 vbp1 vbp2 vbpf vbn vtriph vtripl vdd 0 colamp_bias
 
 * SEQUENCER AND LEVEL SHIFTERS
 VCLK clksrc 0 pulse(0 {vddd} {tclk/2} 1n 1n {tclk/2-1n} {tclk})

@@ -12,7 +12,7 @@ VREF vrefsrc 0 pwl(0 0 1u 1.0)
 RREF vrefsrc vref 100
 IBIAS vdd ibias pwl(0 0 1u 2u)
 RBIAS vdd ibias 1G
-XBIAS ibias vref vref2 vbp1 vbp2 vbpf vbn vdd 0 colamp_bias
+XBIAS ibias vref vref2 vbp1 vbp2 vbpf vbn vtriph vtripl vdd 0 colamp_bias
 
 * TIMELINE OF ONE RANGE, FROM S0 OPENING
 * A first row pulse brings the photodiode to the bus level, as a previous read would. A dark pulse

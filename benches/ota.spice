@@ -6,7 +6,7 @@ Vdd1 vdd1 0 {vdd}
 Vdd2 vdd2 0 {vdd}
 Vref vref 0 1.0
 Ibias 0 ibias 2u
-Xbias ibias vref vref2 vbp1 vbp2 vbpf vbn vddb 0 colamp_bias
+Xbias ibias vref vref2 vbp1 vbp2 vbpf vbn vtriph vtripl vddb 0 colamp_bias
 
 * OTA1 UNITY FEEDBACK INTO 1 PF
 Vcm1 inp1 0 1.0

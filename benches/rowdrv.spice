@@ -10,7 +10,7 @@ Vss vss 0 0
 * BIAS
 Ibias vdd ibias 2u
 Vref vref 0 1.0
-Xbias ibias vref vref2 vbp1 vbp2 vbpf vbn vdd vss colamp_bias
+Xbias ibias vref vref2 vbp1 vbp2 vbpf vbn vtriph vtripl vdd vss colamp_bias
 
 * STIMULUS
 Vstim stim 0 PULSE(0 {vddd} 0.5u 0.5n 0.5n 3u 6u)

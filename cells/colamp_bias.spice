@@ -1,4 +1,4 @@
-.subckt colamp_bias ibias vref vref2 vbp1 vbp2 vbpf vbn vdd vss
+.subckt colamp_bias ibias vref vref2 vbp1 vbp2 vbpf vbn vtriph vtripl vdd vss
 
 * NMOS REFERENCE
 XMN0 ibias ibias vss vss sg13_hv_nmos w=8u l=4u ng=2 as=2.4p ad=1.2p ps=17.2u pd=8.6u ; bench 2 uA, 1 uA per 4u finger
@@ -14,10 +14,10 @@ XCF vbpf vdd cap_cmim w=25.8u l=25.8u mm_ok=1 ; 1 pF, keeps one follower's steps
 
 * VREF2
 XMPR vref2 vbpf vdd vdd sg13_hv_pmos w=8u l=2u as=2.4p ad=2.4p ps=16.6u pd=16.6u ; 1 uA
-XR1 vref2 r1 vss rppd w=0.5u l=336u ; 700 kohm in four legs for 0.7 V, room for full scale and 400 pA of ramp below vref2
-XR2 r1 r2 vss rppd w=0.5u l=336u
-XR3 r2 r3 vss rppd w=0.5u l=336u
-XR4 r3 vref vss rppd w=0.5u l=336u
+XR1 vref2 vtriph vss rppd w=0.5u l=336u ; 700 kohm in four legs for 0.7 V, room for full scale and 400 pA of ramp below vref2
+XR2 vtriph r2 vss rppd w=0.5u l=336u ; taps at vref + 0.525 V and vref + 0.175 V give the black-sun trip levels
+XR3 r2 vtripl vss rppd w=0.5u l=336u
+XR4 vtripl vref vss rppd w=0.5u l=336u
 XCR vref2 vss cap_cmim w=51.6u l=51.6u mm_ok=1 ; 4 pF
 
 * ROW DRIVER BIAS

@@ -10,7 +10,7 @@ XLMC mc mch mchb vddd vdd vss colamp_lshift
 XLPARK park parkh parkhb vddd vdd vss colamp_lshift
 
 * BIAS AND ROW DRIVE
-XBIAS ibias vref vref2 vbp1 vbp2 vbpf vbn vdd vss colamp_bias
+XBIAS ibias vref vref2 vbp1 vbp2 vbpf vbn vtriph vtripl vdd vss colamp_bias
 XROW s1h row vbn vdd vss colamp_rowdrv
 
 * SIGNAL PATH
@@ -20,6 +20,9 @@ XCDS scout holdr holds shrh shrhb shsh shshb vdd vss colamp_cds
 XBUFR holdr outr vbpf vdd vss colamp_buffer
 XBUFS holds outs vbpf vdd vss colamp_buffer
 
+* BLACK-SUN DETECTOR
+XSUN intout vtriph vtripl mch mchb s0h parkh shsh holdr holds vbpf vdd vss colamp_sun
+
 * WIRE LOADS
 Cwint intout vss 5f ; integrator to C3
 Cwsc scout vss 5f ; SC amplifier to the CDS branches
@@ -27,6 +30,11 @@ Cwbp1 vbp1 vss 10f ; bias lines run the column height
 Cwbp2 vbp2 vss 10f
 Cwbpf vbpf vss 10f
 Cwvbn vbn vss 10f
+Cwtriph vtriph vss 5f ; trip taps from the vref2 string
+Cwtripl vtripl vss 5f
+Cwsun intout vss 3f ; integrator output to the detector
+Cwfr holdr vss 2f ; holds to the force switches
+Cwfs holds vss 2f
 Cws0 s0h vss 5f ; phase lines from the shifters
 Cws0b s0hb vss 5f
 Cws01 s01h vss 5f

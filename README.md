@@ -10,7 +10,8 @@ The analog blocks use sg13_hv devices on 3.3 V (3.0 to 3.6 V). A SystemVerilog s
                S0 autozero           park, vref2 sampled by S0
 
  clk ──► colamp_seq (1.2 V) ──► level shifters ──► S0 S01 SHR SHS mc park (3.3 V), row driver ──► S1 on the row
- ibias ──► colamp_bias ──► vbp1 vbp2 vbpf vbn, vref2 = vref + 0.7 V
+ ibias ──► colamp_bias ──► vbp1 vbp2 vbpf vbn, vref2 = vref + 0.7 V, trip taps vtriph vtripl
+ intout ──► colamp_sun ──► holds forced past full scale after a railed pre-window
 ```
 
 The datasheet, doc/datasheet.md, covers both ranges: pins and levels, read timing, and every figure with the run that made it.
@@ -33,6 +34,35 @@ Correlated double sampling keeps the ramp that the bus leakage of the 63 off pix
 | output valid (VALID_START to LAST) | 131 to 133 | 32.75 to 33.25 |
 
 D is 20 cycles (5 us at 4 MHz) and a read takes 134 cycles. Every bench and the Python take these instants from rtl/colamp_seq.sv (`python3 -m colamp.timing`), and none types them again.
+
+## Black-sun detector
+
+A read pixel under strong continuous light keeps drawing current from the bus through its own access transistor once its photodiode sits below 0 V. The pre-window takes that current for leakage and the cancellation subtracts it at four times the weight, so the sun would read black. colamp_sun watches the integrator output from the opening of S0 to the fall of park. When the output passes the trip level of the latched range in that window, the read is forced past full scale: from the fall of park until park rises in the next read, except while SHS tracks, a PMOS holds the reset hold at vdd and an NMOS holds the signal hold at vss. outr - outs then sits at vdd less a follower's VGS, above every unforced read (at most vref2 less the SC amplifier's lowest output, about 1.6 V), so more light never reads darker.
+
+| Part | Design |
+|---|---|
+| Trip levels | taps of the vref2 string, vtriph = vref + 0.525 V (high range) and vtripl = vref + 0.175 V (low range), chosen by mc |
+| Comparator | PMOS pair on 0.25 uA from vbpf, a 0.25 uA gain stage that draws nothing below the trip level, an inverter |
+| Flag | set while park and the comparator are high, cleared while S0 and park are high (cycles PARK_START to S0_END - 1), held on 20 fF by a 7.5 nA keeper |
+| Force | flag and not park and not shs |
+
+S0 alone does not clear the flag, so an S0 phase later in the read, with park low, leaves a forced read forced. A full-scale transfer crosses the trip levels only after park has fallen, and sets nothing.
+
+The trip levels sit above the ramp that the largest leakage served by the cancellation draws over the 22.5 us window (404 pA at fast devices, 3.0 V and 85 C, which is 0.39 V on C1 and 0.10 V on C1 + C2) and well below the point where OTA1 runs out of room. In the low range that point is set by the NMOS range switch, whose gate sits at vdd. At 3.0 V the bottom plate of C2 stops following the integrator output at 2.06 V (slow_cold), 2.13 V (slow), 2.16 V (tt) and 2.20 V (fast), taken where the two part by 10 mV in a scratch run of the integrator schematic with 4 nA drawn from the bus. A full-scale low-range transfer that starts at the trip level ends near 1.7 V.
+
+The block bench sundet drives colamp_sun, colamp_bias and colamp_cds (schematics) through 1 kohm phase sources and ramps the integrator output through each trip level. Figures from `signoff sim signoff/colamp.toml sundet --corner C`, and from a scratch configuration for the crossing of fast devices, 3.0 V and 85 C:
+
+| Figure | tt | slow | fast | slow_cold | ff, 3.0 V, 85 C |
+|---|---|---|---|---|---|
+| trip level above vref, high range (V) | 0.527 | 0.583 | 0.475 | 0.567 | 0.479 |
+| trip level above vref, low range (V) | 0.181 | 0.200 | 0.164 | 0.195 | 0.165 |
+| forced reset hold (V) | 3.30 | 3.00 | 3.60 | 3.00 | 3.00 |
+| forced signal hold at the valid output, from 1.8 V at SHS (uV) | 0.02 | 0.10 | 0.14 | 0.00 | 1.2 |
+| flag after S0 alone / after S0 and park (V) | 3.30 / 0.00 | 3.00 / 0.00 | 3.60 / 0.00 | 3.00 / 0.00 | 3.00 / 0.00 |
+| supply current, idle / tripped (uA) | 0.27 / 0.54 | 0.27 / 0.53 | 0.28 / 0.55 | 0.27 / 0.53 | 0.27 / 0.53 |
+| droop of a 1 pF hold over 10 us through the off switches, reset / signal (uV) | +0.35 / -0.03 | +1.2 / -0.43 | +4.8 / -0.02 | +0.03 / -0.02 | +11.4 / -2.5 |
+
+The trip levels follow the string's sheet resistance, high with wcs resistors and low with bcs. At the crossing they leave 89 mV (high range) and 65 mV (low range) above the leakage ramp.
 
 ## Results
 
