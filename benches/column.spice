@@ -5,6 +5,11 @@
 .include $ROOT/cells/colamp_scamp.spice
 .include $ROOT/cells/colamp_channel.spice
 
+* INTEGRATION METHOD
+* The black-sun detector's comparator and flag switch between time points, and the trapezoidal rule
+* stopped there with too small a timestep at power-up. Gear integration steps through them.
+.options method=gear
+
 * SUPPLIES AND REFERENCE
 * The run starts from power-up: every supply ramps in 1 us and the transient uses uic, because
 * at time zero the hold nodes float and the operating point fails at the fast corner.

@@ -80,6 +80,10 @@ meas tran s1_rise when v(s1)=$&half rise=1 td=$&from_start
 meas tran s1_fall when v(s1)=$&half fall=1 td=$&from_start
 meas tran shs_rise when v(shs)=$&half rise=1 td=$&from_start
 meas tran shs_fall when v(shs)=$&half fall=1 td=$&from_start
+meas tran reset_s0_rise when v(s0)=$&half rise=1 td=$&from_start
+meas tran reset_s0_fall when v(s0)=$&half fall=2 td=$&from_start
+meas tran reset_s1_rise when v(s1)=$&half rise=2 td=$&from_start
+meas tran reset_s1_fall when v(s1)=$&half fall=2 td=$&from_start
 let s0_fall_us = 1e6*(s0_fall - tstart)
 let s01_fall_us = 1e6*(s01_fall - tstart)
 let s01_rise_us = 1e6*(s01_rise - tstart)
@@ -91,6 +95,10 @@ let s1_rise_us = 1e6*(s1_rise - tstart)
 let s1_fall_us = 1e6*(s1_fall - tstart)
 let shs_rise_us = 1e6*(shs_rise - tstart)
 let shs_fall_us = 1e6*(shs_fall - tstart)
+let reset_s0_rise_us = 1e6*(reset_s0_rise - tstart)
+let reset_s0_fall_us = 1e6*(reset_s0_fall - tstart)
+let reset_s1_rise_us = 1e6*(reset_s1_rise - tstart)
+let reset_s1_fall_us = 1e6*(reset_s1_fall - tstart)
 echo "s0_fall_us = $&s0_fall_us"
 echo "s01_fall_us = $&s01_fall_us"
 echo "s01_rise_us = $&s01_rise_us"
@@ -102,6 +110,10 @@ echo "s1_rise_us = $&s1_rise_us"
 echo "s1_fall_us = $&s1_fall_us"
 echo "shs_rise_us = $&shs_rise_us"
 echo "shs_fall_us = $&shs_fall_us"
+echo "reset_s0_rise_us = $&reset_s0_rise_us"
+echo "reset_s0_fall_us = $&reset_s0_fall_us"
+echo "reset_s1_rise_us = $&reset_s1_rise_us"
+echo "reset_s1_fall_us = $&reset_s1_fall_us"
 
 * MC DURING THE FIRST READ
 * Edges are counted on the thresholded waveform, so a read with no edge gives 0 and no failed measure.
@@ -132,8 +144,11 @@ meas tran mc_average avg v(mc) from=$&second_from to=$&second_to
 let mc_next_read = floor(mc_average/$&vdddc + 0.5)
 echo "mc_next_read = $&mc_next_read"
 meas tran shs_track_fall when v(shs)=$&half fall=1 td=$&second_from
+meas tran track_reset_s0_rise when v(s0)=$&half rise=1 td=$&second_from
 let shs_track_fall_us = 1e6*(shs_track_fall - tstart - treads)
+let shs_track_lead_us = 1e6*(track_reset_s0_rise - shs_track_fall)
 echo "shs_track_fall_us = $&shs_track_fall_us"
+echo "shs_track_lead_us = $&shs_track_lead_us"
 .endc
 
 .end

@@ -22,15 +22,28 @@ XMCLRN2 clearn s0 vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.15p ad=0.15p ps=1.6u 
 XMCLRP1 clearb s0 vdd vdd sg13_hv_pmos w=1u l=0.4u as=0.3p ad=0.3p ps=2.6u pd=2.6u ; twice the NMOS for similar edges
 XMCLRP2 clearb park vdd vdd sg13_hv_pmos w=1u l=0.4u as=0.3p ad=0.3p ps=2.6u pd=2.6u ; same as XMCLRP1
 
-* SET, PARK AND TRIP WHILE NO CLEAR
-* Park is next to the output. With park low, trip edges in the signal window then never share charge
-* with setb, and a dip there would set the flag.
+* OTA1 AT ITS RAIL
+* A pixel that saturates before its transfer rails OTA1 while SHS tracks. With OTA1 railed the SC amplifier
+* clips, and the reset sample falls with the pixel's own current in the pre-window, so without a force the
+* read would come out darker with more light. No read within full scale takes OTA1 this close to vdd.
+XMRLP railb in vdd vdd sg13_hv_pmos w=0.5u l=2u as=0.15p ad=0.15p ps=1.6u pd=1.6u ; below 15 nA only within about 0.7 V of vdd
+XMRLN railb kbias vss vss sg13_hv_nmos w=0.6u l=10u as=0.18p ad=0.18p ps=2.2u pd=2.2u ; twice the keeper's sink, 15 nA
+XMRIN rail railb vss vss sg13_hv_nmos w=0.3u l=2u as=0.09p ad=0.09p ps=1.2u pd=1.2u ; long, so the crowbar of the slow edge stays small
+XMRIP rail railb vdd vdd sg13_hv_pmos w=0.5u l=2u as=0.15p ad=0.15p ps=1.6u pd=1.6u ; wider than the NMOS for a mid-rail threshold
+
+* SET, (PARK AND TRIP) OR (SHS AND RAIL), WHILE NO CLEAR
+* Park and SHS are next to the output. With park low, trip edges in the signal window never share charge
+* with setb, and with SHS low neither do rail edges in the pre-window.
 XMSETN1 setb park setn1 vss sg13_hv_nmos w=0.5u l=0.45u as=0.15p ad=0.15p ps=1.6u pd=1.6u ; logic size, three in series still pull setb in a few ns
 XMSETN2 setn1 trip setn2 vss sg13_hv_nmos w=0.5u l=0.45u as=0.15p ad=0.15p ps=1.6u pd=1.6u ; same
+XMSETN4 setb shs setn3 vss sg13_hv_nmos w=0.5u l=0.45u as=0.15p ad=0.15p ps=1.6u pd=1.6u ; same
+XMSETN5 setn3 rail setn2 vss sg13_hv_nmos w=0.5u l=0.45u as=0.15p ad=0.15p ps=1.6u pd=1.6u ; same
 XMSETN3 setn2 clearb vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.15p ad=0.15p ps=1.6u pd=1.6u ; same
-XMSETP1 setb park vdd vdd sg13_hv_pmos w=1u l=0.4u as=0.3p ad=0.3p ps=2.6u pd=2.6u ; logic size
-XMSETP2 setb trip vdd vdd sg13_hv_pmos w=1u l=0.4u as=0.3p ad=0.3p ps=2.6u pd=2.6u ; same
-XMSETP3 setb clearb vdd vdd sg13_hv_pmos w=1u l=0.4u as=0.3p ad=0.3p ps=2.6u pd=2.6u ; same
+XMSETP3 setb clearb vdd vdd sg13_hv_pmos w=1u l=0.4u as=0.3p ad=0.3p ps=2.6u pd=2.6u ; logic size
+XMSETP1 setp park vdd vdd sg13_hv_pmos w=1u l=0.4u as=0.3p ad=0.3p ps=2.6u pd=2.6u ; same
+XMSETP2 setp trip vdd vdd sg13_hv_pmos w=1u l=0.4u as=0.3p ad=0.3p ps=2.6u pd=2.6u ; same
+XMSETP4 setb shs setp vdd sg13_hv_pmos w=1u l=0.4u as=0.3p ad=0.3p ps=2.6u pd=2.6u ; same
+XMSETP5 setb rail setp vdd sg13_hv_pmos w=1u l=0.4u as=0.3p ad=0.3p ps=2.6u pd=2.6u ; same
 
 * FLAG
 * The flag is a capacitor node that the set and clear devices drive, and a starved inverter of 7.5 nA only
@@ -78,6 +91,10 @@ Cwflagb flagb vss 1f
 Cwsetb setb vss 1f
 Cwstack1 setn1 vss 0.5f ; stack nodes
 Cwstack2 setn2 vss 0.5f
+Cwstack4 setn3 vss 0.5f
+Cwsetp setp vss 0.5f
+Cwrailb railb vss 0.5f ; rail detector to its inverter
+Cwrail rail vss 1f ; inverter to the set gate
 Cwstack3 clearn2 vss 0.5f
 Cwkeepup keepup vss 0.5f
 Cwkeepdn keepdn vss 0.5f

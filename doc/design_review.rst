@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the channel was reviewed once before design work, from the requirements and the plan alone, by working concrete cases through it. A second set of cases came later from a reading of the plan and the specification, and a third from a reading of the first cut and of the leakage-cancelling read. Each case below is kept with the fix and the run that now covers it. Figures come from the full run ``signoff run signoff/colamp.toml`` named in the README results table, with the integrator core extracted and every other block from the schematic, unless the row says otherwise.
+The plan of the channel was reviewed once before design work, from the requirements and the plan alone, by working concrete cases through it. A second set of cases came later from a reading of the plan and the specification, a third from a reading of the first cut and of the leakage-cancelling read, and a fourth from runs of the signed-off channel on the scenes a sensor sees (highlights, continuous strong light, lag) and a reading of the fixes planned for them (rows 16 to 23). Each case below is kept with the fix and the run that now covers it. Figures come from the full run ``signoff run signoff/colamp.toml`` named in the README results table, with the integrator core extracted and every other block from the schematic, unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -105,3 +105,43 @@ Review of the first cut and of the leakage-cancelling read
      - medium
      - vref2 is vref + 0.7 V. The lowest signal sample at that crossing is 0.379 V with D and 0.242 V with D + 4 us, and OTA2 keeps its common-mode range up to 2.1 V at slow_cold. By estimate from the swing, a full-scale read keeps its signal sample above 0.24 V up to about 0.7 nA of bus leakage with D = 5 us.
      - settle at the crossings, 0.29 mV at fast_hot_low (Crossing runs); settle, read and offset rows at every corner.
+   * - 16
+     - In the high range OTA1 swings about 2 V, 50 fC on C1. A read of 200 fC railed it during the transfer, the bus left vref, and S1 closed on a photodiode 2 to 18 mV short of its level after a normal read. The next 10 fC read of that pixel read 1.3% (fast) to 9.2% (slow_cold) high.
+     - high
+     - Every read ends with a pixel reset (RESET_START to RESET_S1_END): S0 closes for two cycles to bring OTA1 off its rail, then S1 pulses with the transfer's own length and slow fall in the latched range, with both holds open. A frame's exposure starts at the reset's S1 fall, so the benches start their light there.
+     - fixed. Own row lag, lag.lag_mv within 1 mV at every corner: a 10 fC high-range read after reads at 2 and 10 times the full well against the same read after a dark read ({{LAG}}).
+   * - 17
+     - A read pixel under continuous light draws current from the bus through its own access transistor once its photodiode sits below 0 V. The pre-window takes it for leakage and the cancellation subtracts it at four times the weight, so 10 nA read -0.74 V (high range) and -1.04 V (low range) at tt. The sun read black.
+     - high
+     - colamp_sun forces the read past full scale when OTA1 leaves its range before the second zero. A comparator on the integrator output trips at vref + 0.525 V in the high range and vref + 0.175 V in the low range, taken from taps of the vref2 string and selected by mc, while park is high. The flag is cleared while S0 and park are both high, at the start of every read, and while it is set and neither park nor SHS is high, the reset hold is pulled to vdd and the signal hold to vss.
+     - fixed. Own rows sun (sun.sun_v at least 1 V) and sun_darker (sun.darker_points at most 0) at every corner, 0.1 nA to 1 uA in both ranges ({{SUN}}). Planted fault sun_detector_on_vref is caught by spec:sun.
+   * - 18
+     - The read rows took C from the simulated netlist, the MIM units plus the 0.34 fF a unit that extraction adds across their plates, which held the circuit to itself. Against the design's 25 and 100 fF the extracted channel read -2.81 to -3.45%.
+     - high
+     - The read is held to 2Q/C on the design's C1 = 25 fF and C1 + C2 = 100 fF, scaled by the corner's MIM density. Every drawn C1, C2 and dummy unit is trimmed to 2.795 um, so the extracted C1 and C1 + C2 are 25.01 and 100.28 fF at tt. The trim keeps the read within 2% whether or not the 0.188 fF that a bare unit extracts with repeats the model's edge term (Design failures, Conversion gain of the extracted core).
+     - fixed. read_tt and read on the extracted core ({{READ}}).
+   * - 19
+     - A clamp on the reset sample's travel does not fix finding 17. Once OTA1 has railed before the second zero the signal window sees no step, so outr - outs is minus the clamped step.
+     - high
+     - No clamp. The detector of finding 17 forces the output from a decision taken before the second zero. Its trip lies above the largest leakage that the cancellation serves (404 pA at fast devices, 3.0 V, 85 C, about 0.39 V of ramp on C1 over the detection window) and below the current at which OTA1 has no room left for a full-scale transfer.
+     - sun rows; the crossing runs hold the offset at fast_hot_low with the detector in ({{CROSS}}).
+   * - 20
+     - The sun row first asked for full scale where the charge per read passes the full well. In the high range full scale is 12.5 fC, so a pixel at 1 nA could read below 1 V and pass.
+     - medium
+     - The sun bench holds every point whose charge per read passes the range's own full scale (2Q/C above 1 V on the design's capacitance) to at least 1 V. The charge is the light times the exposure from the pixel reset before the read to the transfer's S1 fall (29 us).
+     - own row sun.
+   * - 21
+     - A pixel reset with S0 closed leaves the photodiode at the level of a stiff loop, while a high-range transfer leaves it at the level of a 0.5 to 0.7 MHz loop. Every high-range dark read after such a reset would move by 3.5 to 7 mV and fail the offset row.
+     - high
+     - S0 is closed only for two cycles, then S1 pulses with S0 open, so the photodiode is left by the same loop as after a transfer. After a railed read the reset pulse moves at most about 0.9 fC, which OTA1 takes without railing.
+     - offset row in both off-pixel states ({{OFFSET}}); lag row.
+   * - 22
+     - The reset does not fit in the eight cycles between SHS_END and LAST, and an S1 pulse placed where the benches switched the light on would send about 45% of a read's light into the held bus.
+     - medium
+     - The reset has its own localparams inside the read, which grows from 134 to 146 cycles, and the benches start the light two cycles after the reset's S1 falls. colamp.timing, the benches, the Python and the model take every instant from the localparams.
+     - read, lag and sun rows; the sequencer's self-checking bench checks the reset's phases in both modes (pixel group), and the planted patch pixel_reset_left_out fails it.
+   * - 23
+     - With track high SHS stayed closed to LAST, so outs would follow the reset back to the zero level, and the settle bench's drift fit would span the reset's step.
+     - medium
+     - SHS opens at RESET_START - 1, one cycle before the reset's S0 closes, in both modes. The drift fit ends there.
+     - settle bench's track_drift_mv_per_us; the self-checking bench's track group.

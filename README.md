@@ -18,7 +18,7 @@ The datasheet, doc/datasheet.md, covers both ranges: pins and levels, read timin
 
 ## Leakage-cancelling read
 
-Correlated double sampling keeps the ramp that the bus leakage of the 63 off pixels draws on C1 between the two samples, which reaches 13 pA at the slow corner and about 400 pA with fast devices at 85 C. The read therefore measures the column's own ramp before every transfer and cancels it. The SC amplifier is zeroed twice. After the first zero, park holds the input plates of 12 of the 16 C3 units at vref, so the reset branch sees the ramp at a gain of -0.5 over a pre-window of 4D less two clock cycles. The second zero joins the units back while S01 is closed, and the signal branch sees the ramp at -2 over D after the transfer starts. The two contributions cancel in outr - outs for any state of the off pixels. The two cycles taken off the pre-window return the residue of OTA2's lag, 1.5 times the ramp times OTA2's closed-loop time constant (0.09 to 0.17 us). vref2 is sampled once a read while S0 is closed, so both zeros hold the same sample.
+Correlated double sampling keeps the ramp that the bus leakage of the 63 off pixels draws on C1 between the two samples, which reaches 13 pA at the slow corner and about 400 pA with fast devices at 85 C. The read therefore measures the column's own ramp before every transfer and cancels it. The SC amplifier is zeroed twice. After the first zero, park holds the input plates of 12 of the 16 C3 units at vref, so the reset branch sees the ramp at a gain of -0.5 over a pre-window of 4D less two clock cycles. The second zero joins the units back while S01 is closed, and the signal branch sees the ramp at -2 over D after the transfer starts. The two contributions cancel in outr - outs for any state of the off pixels. The two cycles taken off the pre-window return the residue of OTA2's lag, 1.5 times the ramp times OTA2's closed-loop time constant (0.09 to 0.17 us). vref2 is sampled while S0 is closed, at the start of a read and again in its pixel reset, so both zeros of a read hold the same sample.
 
 | Event (colamp_seq localparam) | Cycle | Time (us) |
 |---|---|---|
@@ -31,9 +31,11 @@ Correlated double sampling keeps the ramp that the bus leakage of the 63 off pix
 | second zero ends (ZERO2_END) | 105 | 26.25 |
 | S1 on (S1_START to S1_END), SHS tracks | 106 to 112 | 26.5 to 28.0 |
 | SHS holds (SHS_END = ZERO2_END + D) | 125 | 31.25 |
-| output valid (VALID_START to LAST) | 131 to 133 | 32.75 to 33.25 |
+| output valid (VALID_START to LAST) | 131 to 145 | 32.75 to 36.25 |
+| pixel reset: S0 closes (RESET_START), opens (RESET_S0_END) | 133, 135 | 33.25, 33.75 |
+| pixel reset: S1 on (RESET_S1_START to RESET_S1_END) | 136 to 142 | 34.0 to 35.5 |
 
-D is 20 cycles (5 us at 4 MHz) and a read takes 134 cycles. Every bench and the Python take these instants from rtl/colamp_seq.sv (`python3 -m colamp.timing`), and none types them again.
+D is 20 cycles (5 us at 4 MHz) and a read takes 146 cycles. Every bench and the Python take these instants from rtl/colamp_seq.sv (`python3 -m colamp.timing`), and none types them again.
 
 ## Black-sun detector
 

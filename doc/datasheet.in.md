@@ -2,7 +2,7 @@
 
 ## Description
 
-wisp-colamp is the column readout channel of a passive-pixel CMOS image sensor on IHP SG13G2. The read pixel's access transistor puts its photodiode charge on the column bus. A charge integrator (OTA1) holds the bus at the 1.0 V reference and converts the charge on C1 (25 fF nominal) in the high range or on C1+C2 (100 fF nominal) in the low range. A switched-capacitor amplifier (OTA2) inverts the step and doubles it, and a sample-and-hold with a reset branch and a signal branch drives two PMOS source followers off the column. The output is outr - outs = 2Q/C, which is 12.8 uV/e- in the high range and 3.2 uV/e- in the low range with the nominal capacitors.
+wisp-colamp is the column readout channel of a passive-pixel CMOS image sensor on IHP SG13G2. The read pixel's access transistor puts its photodiode charge on the column bus. A charge integrator (OTA1) holds the bus at the 1.0 V reference and converts the charge on C1 (25 fF) in the high range or on C1+C2 (100 fF) in the low range. A switched-capacitor amplifier (OTA2) inverts the step and doubles it, and a sample-and-hold with a reset branch and a signal branch drives two PMOS source followers off the column. The output is outr - outs = 2Q/C, which is 12.8 uV/e- in the high range and 3.2 uV/e- in the low range on the design's capacitors. The drawn MIM units are trimmed so that C1 and C1+C2, with the plate coupling that extraction adds, land on 25 and 100 fF at tt (Conversion gain).
 
 Amplifier offset and switch injection are removed by autozero and correlated double sampling. The SC amplifier is zeroed twice in every read, so the ramp that the bus leakage of the off pixels draws on C1 is measured before the transfer and cancelled in outr - outs (see Leakage tolerance).
 
@@ -48,7 +48,7 @@ The sequencer (colamp_seq) has these ports. Its parameter D sets the signal wind
 | rst_n | input | vddd logic | asynchronous reset, active low |
 | run | input | vddd logic | reads follow each other while high |
 | range | input | vddd logic | range of the next read, latched into mc when the read starts |
-| track | input | vddd logic | keeps shs closed to the end of the read, latched when the read starts |
+| track | input | vddd logic | keeps shs closed until the pixel reset, latched when the read starts |
 | s0, s01, s1, shr, shs, mc, park | output | vddd logic | switch phases to the channel, each straight from a flip-flop |
 
 During reset and between reads s0 and s01 are high, and s1, shr, shs and park are low. mc keeps the range of the last read and is low after reset. The range input is taken only at the start of a read, so a change in the middle of a read waits for the next one. The first read after a range change takes back the small difference in photodiode level that the two ranges leave on the pixel (3.5 mV at tt on the schematic, Design failures, First read after a range change), so that read should be discarded.
@@ -63,6 +63,8 @@ Every phase changes at a localparam of colamp_seq, in this order:
 - S01 closes at ZERO2_START, park falls at PARK_END, and the second zero ends at ZERO2_END.
 - S1 is on from S1_START to S1_END and transfers the pixel charge. SHS tracks from SHS_START and holds at SHS_END, D after ZERO2_END.
 - The output is valid from VALID_START to LAST, the last cycle of the read.
+- The read ends by resetting its pixel in the transfer's own state. S0 closes at RESET_START for two cycles, which brings OTA1 off its rail after an over-exposed read. S1 then pulses from RESET_S1_START to RESET_S1_END, as long as the transfer and with the same slow fall, in the latched range. The holds stay open, so the output stays valid through the reset. A frame's exposure starts at the reset's S1 fall.
+- In tracking mode SHS stays closed until RESET_START - 1, one cycle before the reset's S0 closes.
 
 D is {{cycle D}} cycles and a read runs from cycle 0 to cycle {{cycle LAST}}. The table lists every integer parameter and localparam of the sequencer. The time column uses the clock period of the read bench in {{run}} at tt.
 
@@ -82,7 +84,7 @@ The specification table is copied from the run as signoff wrote it.
 
 ### Gain and offset
 
-The read figure is taken against C1 and C1+C2 as the simulated netlist has them, the kit's MIM units at the corner's density plus the coupling that extraction adds across their plates. The figure against the nominal units is listed beside it.
+The read figure is taken against the design's capacitors, C1 = 25 fF and C1+C2 = 100 fF at tt, scaled at each corner by the MIM area density against tt (1.35 fF/um2 at fast, 1.65 fF/um2 at slow and slow_cold, against 1.5 fF/um2). The same read against C1 and C1+C2 as the simulated netlist has them (MIM units at the corner's density plus the coupling that extraction adds across their plates) is listed beside it, and separates the channel's own gain error from the drawn capacitors' distance to the design values.
 
 | Figure | Unit | tt | slow | fast | slow_cold | Bench | Source |
 |---|---|---|---|---|---|---|---|
@@ -91,10 +93,10 @@ The read figure is taken against C1 and C1+C2 as the simulated netlist has them,
 | conversion gain, low range, from reads | uV/e- | {{fig ratio tt gain_low_uv_per_e %.3f}} | {{fig ratio slow gain_low_uv_per_e %.3f}} | {{fig ratio fast gain_low_uv_per_e %.3f}} | {{fig ratio slow_cold gain_low_uv_per_e %.3f}} | ratio | {{source ratio}} |
 | CDS output against 2Q/C, high range, 10 fC | % | {{fig read tt gain_err_pct#1/2 %+.2f}} | {{fig read slow gain_err_pct#1/2 %+.2f}} | {{fig read fast gain_err_pct#1/2 %+.2f}} | {{fig read slow_cold gain_err_pct#1/2 %+.2f}} | read | {{source read}} |
 | CDS output against 2Q/C, low range, 40 fC | % | {{fig read tt gain_err_pct#2/2 %+.2f}} | {{fig read slow gain_err_pct#2/2 %+.2f}} | {{fig read fast gain_err_pct#2/2 %+.2f}} | {{fig read slow_cold gain_err_pct#2/2 %+.2f}} | read | {{source read}} |
-| the same against the nominal units, high range | % | {{fig read tt gain_err_nominal_pct#1/2 %+.2f}} | {{fig read slow gain_err_nominal_pct#1/2 %+.2f}} | {{fig read fast gain_err_nominal_pct#1/2 %+.2f}} | {{fig read slow_cold gain_err_nominal_pct#1/2 %+.2f}} | read | {{source read}} |
-| the same against the nominal units, low range | % | {{fig read tt gain_err_nominal_pct#2/2 %+.2f}} | {{fig read slow gain_err_nominal_pct#2/2 %+.2f}} | {{fig read fast gain_err_nominal_pct#2/2 %+.2f}} | {{fig read slow_cold gain_err_nominal_pct#2/2 %+.2f}} | read | {{source read}} |
-| C1 in the simulated netlist | fF | {{fig read tt c1_netlist_ff %.2f}} | {{fig read slow c1_netlist_ff %.2f}} | {{fig read fast c1_netlist_ff %.2f}} | {{fig read slow_cold c1_netlist_ff %.2f}} | read | {{source read}} |
-| C2 in the simulated netlist | fF | {{fig read tt c2_netlist_ff %.2f}} | {{fig read slow c2_netlist_ff %.2f}} | {{fig read fast c2_netlist_ff %.2f}} | {{fig read slow_cold c2_netlist_ff %.2f}} | read | {{source read}} |
+| the same against the netlist's capacitance, high range | % | {{fig read tt gain_err_netlist_pct#1/2 %+.2f}} | {{fig read slow gain_err_netlist_pct#1/2 %+.2f}} | {{fig read fast gain_err_netlist_pct#1/2 %+.2f}} | {{fig read slow_cold gain_err_netlist_pct#1/2 %+.2f}} | read | {{source read}} |
+| the same against the netlist's capacitance, low range | % | {{fig read tt gain_err_netlist_pct#2/2 %+.2f}} | {{fig read slow gain_err_netlist_pct#2/2 %+.2f}} | {{fig read fast gain_err_netlist_pct#2/2 %+.2f}} | {{fig read slow_cold gain_err_netlist_pct#2/2 %+.2f}} | read | {{source read}} |
+| C1 in the extracted netlist, units and plate coupling | fF | {{fig read tt c1_netlist_ff %.2f}} | {{fig read slow c1_netlist_ff %.2f}} | {{fig read fast c1_netlist_ff %.2f}} | {{fig read slow_cold c1_netlist_ff %.2f}} | read | {{source read}} |
+| C2 in the extracted netlist, units and plate coupling | fF | {{fig read tt c2_netlist_ff %.2f}} | {{fig read slow c2_netlist_ff %.2f}} | {{fig read fast c2_netlist_ff %.2f}} | {{fig read slow_cold c2_netlist_ff %.2f}} | read | {{source read}} |
 | range ratio error, high over low range against 4 | % | {{fig ratio tt ratio_err_pct %+.2f}} | {{fig ratio slow ratio_err_pct %+.2f}} | {{fig ratio fast ratio_err_pct %+.2f}} | {{fig ratio slow_cold ratio_err_pct %+.2f}} | ratio | {{source ratio}} |
 | offset, high range, off photodiodes at 0 V | mV | {{fig offset tt offset_high_mv %+.2f}} | {{fig offset slow offset_high_mv %+.2f}} | {{fig offset fast offset_high_mv %+.2f}} | {{fig offset slow_cold offset_high_mv %+.2f}} | offset | {{source offset}} |
 | offset, high range, off photodiodes at 1.0 V | mV | {{fig offset tt offset_high_dark_mv %+.2f}} | {{fig offset slow offset_high_dark_mv %+.2f}} | {{fig offset fast offset_high_dark_mv %+.2f}} | {{fig offset slow_cold offset_high_dark_mv %+.2f}} | offset | {{source offset}} |
