@@ -37,22 +37,32 @@ Correlated double sampling keeps the ramp that the bus leakage of the 63 off pix
 
 D is 20 cycles (5 us at 4 MHz) and a read takes 146 cycles. Every bench and the Python take these instants from rtl/colamp_seq.sv (`python3 -m colamp.timing`), and none types them again.
 
+## Pixel reset
+
+In the high range OTA1 swings about 2 V, 50 fC on C1. A pixel with more charge rails OTA1 during its transfer, the bus leaves vref, and S1 would close on a photodiode short of its reset level, which the next read of that pixel would carry as lag. Every read therefore ends by resetting its pixel in the transfer's own state. After SHS holds, S0 closes for two cycles to bring OTA1 off its rail and opens again, and S1 then pulses with the transfer's own length and slow fall in the latched range. The photodiode is left by the same loop as after a transfer, because a level left under S0 differs by 3.5 mV or more (doc/failures.md, First read after a range change). Both holds stay open, so the output stays valid through the reset, and what the reset couples into them counts in the offset row. A frame's exposure starts at the reset's S1 fall, and the benches start their light two cycles later.
+
 ## Black-sun detector
 
-A read pixel under strong continuous light keeps drawing current from the bus through its own access transistor once its photodiode sits below 0 V. The pre-window takes that current for leakage and the cancellation subtracts it at four times the weight, so the sun would read black. colamp_sun watches the integrator output from the opening of S0 to the fall of park. When the output passes the trip level of the latched range in that window, the read is forced past full scale: from the fall of park until park rises in the next read, except while SHS tracks, a PMOS holds the reset hold at vdd and an NMOS holds the signal hold at vss. outr - outs then sits at vdd less a follower's VGS, above every unforced read (at most vref2 less the SC amplifier's lowest output, about 1.6 V), so more light never reads darker.
+A read pixel under strong continuous light keeps drawing current from the bus through its own access transistor once its photodiode sits below 0 V. The pre-window takes that current for leakage and the cancellation subtracts it at four times the weight, so the sun would read black. colamp_sun sets a flag in two cases:
+
+- The integrator output passes the trip level of the latched range while park is high, from the opening of S0 to the second zero. OTA1 then has left its range before the second zero, and the signal window could see no step.
+- OTA1 sits within about 0.7 V of vdd while SHS tracks. This happens only when the pixel saturated before its transfer. With OTA1 railed the SC amplifier clips, and the reset sample falls with the pixel's own current in the pre-window, so without this case a pixel at 3 nA read 0.18 V darker than one at 1 nA in the high range (sun bench, tt). No read within full scale takes OTA1 this close to vdd.
+
+While the flag is set and neither park nor SHS is high, from the second zero until park rises in the next read, a PMOS holds the reset hold at vdd and an NMOS holds the signal hold at vss. outr - outs then sits at vdd less a follower's VGS (2.58 V at tt), above every unforced read (at most vref2 less the SC amplifier's lowest output, about 1.7 V), so more light never reads darker.
 
 | Part | Design |
 |---|---|
 | Trip levels | taps of the vref2 string, vtriph = vref + 0.525 V (high range) and vtripl = vref + 0.175 V (low range), chosen by mc |
 | Comparator | PMOS pair on 0.25 uA from vbpf, a 0.25 uA gain stage that draws nothing below the trip level, an inverter |
-| Flag | set while park and the comparator are high, cleared while S0 and park are high (cycles PARK_START to S0_END - 1), held on 20 fF by a 7.5 nA keeper |
+| Rail detector | a PMOS from vdd with its gate on the integrator output against a 15 nA sink, and an inverter |
+| Flag | set while (park and the comparator) or (shs and the rail detector) are high, cleared while S0 and park are high (cycles PARK_START to S0_END - 1), held on 20 fF by a 7.5 nA keeper |
 | Force | flag and not park and not shs |
 
-S0 alone does not clear the flag, so an S0 phase later in the read, with park low, leaves a forced read forced. A full-scale transfer crosses the trip levels only after park has fallen, and sets nothing.
+S0 alone does not clear the flag, so the pixel reset's S0 phase, with park low, leaves a forced read forced. A full-scale transfer crosses the trip levels only after park has fallen, and sets nothing.
 
-The trip levels sit above the ramp that the largest leakage served by the cancellation draws over the 22.5 us window (404 pA at fast devices, 3.0 V and 85 C, which is 0.39 V on C1 and 0.10 V on C1 + C2) and well below the point where OTA1 runs out of room. In the low range that point is set by the NMOS range switch, whose gate sits at vdd. At 3.0 V the bottom plate of C2 stops following the integrator output at 2.06 V (slow_cold), 2.13 V (slow), 2.16 V (tt) and 2.20 V (fast), taken where the two part by 10 mV in a scratch run of the integrator schematic with 4 nA drawn from the bus. A full-scale low-range transfer that starts at the trip level ends near 1.7 V.
+The trip levels sit above the ramp that the largest leakage served by the cancellation draws over the 22.5 us window (404 pA at fast devices, 3.0 V and 85 C, which is 0.39 V on C1 and 0.10 V on C1 + C2) and well below the point where OTA1 runs out of room. In the low range that point is set by the NMOS range switch, whose gate sits at vdd. At 3.0 V the bottom plate of C2 stops following the integrator output at 2.06 V (slow_cold), 2.13 V (slow), 2.16 V (tt) and 2.20 V (fast), taken where the two part by 10 mV in a scratch run of the integrator schematic with 4 nA drawn from the bus. A full-scale low-range transfer that starts at the trip level ends near 1.7 V. The highest bus current that the cancellation still serves is the trip level's ramp: in the high range 0.525 V on 25 fF over 22.5 us, 0.58 nA at tt, and in the low range 0.175 V on 100 fF, 0.78 nA at tt. A pixel of another row that draws more than that from the bus forces the reads of the column past full scale.
 
-The block bench sundet drives colamp_sun, colamp_bias and colamp_cds (schematics) through 1 kohm phase sources and ramps the integrator output through each trip level. Figures from `signoff sim signoff/colamp.toml sundet --corner C`, and from a scratch configuration for the crossing of fast devices, 3.0 V and 85 C:
+The block bench sundet drives colamp_sun, colamp_bias and colamp_cds (schematics) through 1 kohm phase sources and ramps the integrator output through each trip level. Figures from `signoff sim signoff/colamp.toml sundet --corner C` before the rail detector was added (it adds 15 nA of idle current and does not touch the trip levels), and from a scratch configuration for the crossing of fast devices, 3.0 V and 85 C:
 
 | Figure | tt | slow | fast | slow_cold | ff, 3.0 V, 85 C |
 |---|---|---|---|---|---|

@@ -172,11 +172,39 @@ A pixel past full well must never read darker than full scale, which is 1 V at t
 | output at twice the full well, low range | V | {{fig read tt overexposed_v#1/2 %.3f}} | {{fig read slow overexposed_v#1/2 %.3f}} | {{fig read fast overexposed_v#1/2 %.3f}} | {{fig read slow_cold overexposed_v#1/2 %.3f}} | read | {{source read}} |
 | output at twice the full well, high range | V | {{fig read tt overexposed_v#2/2 %.3f}} | {{fig read slow overexposed_v#2/2 %.3f}} | {{fig read fast overexposed_v#2/2 %.3f}} | {{fig read slow_cold overexposed_v#2/2 %.3f}} | read | {{source read}} |
 
-No clamp was added. By estimate, a pixel whose light keeps arriving through the read at more than about 2 nA would still rail OTA1 in the pre-window of a high-range read. That case is not in a bench (Design review, finding 14).
+The over-exposed pixel's light ends while S0 is still closed at the start of its read, so its excess drains into the bus under the autozero. A high-range read past about 45 fC rails OTA1 during its transfer and is then forced past full scale (Bright light).
+
+## Pixel reset and lag
+
+Every read ends by resetting its pixel in the transfer's own state (Read timing), so a read that rails OTA1 leaves no charge behind in its photodiode. The lag bench reads 10 fC in the high range after a dark read and after reads at 2 and 10 times the full well (100 and 500 fC, light collected before the read), and prints the difference.
+
+| Figure | Unit | tt | slow | fast | slow_cold | Bench | Source |
+|---|---|---|---|---|---|---|---|
+| lag after twice the full well | mV | {{fig lag tt lag_mv#1/2 %+.3f}} | {{fig lag slow lag_mv#1/2 %+.3f}} | {{fig lag fast lag_mv#1/2 %+.3f}} | {{fig lag slow_cold lag_mv#1/2 %+.3f}} | lag | {{source lag}} |
+| lag after ten times the full well | mV | {{fig lag tt lag_mv#2/2 %+.3f}} | {{fig lag slow lag_mv#2/2 %+.3f}} | {{fig lag fast lag_mv#2/2 %+.3f}} | {{fig lag slow_cold lag_mv#2/2 %+.3f}} | lag | {{source lag}} |
+| the 10 fC reference read | V | {{fig lag tt lag_reference_v %.4f}} | {{fig lag slow lag_reference_v %.4f}} | {{fig lag fast lag_reference_v %.4f}} | {{fig lag slow_cold lag_reference_v %.4f}} | lag | {{source lag}} |
+
+## Bright light
+
+A read pixel under continuous strong light draws current from the bus through its own access transistor once its photodiode sits below 0 V, which the leakage cancellation would subtract at four times the weight. The detector colamp_sun forces such a read past full scale. It sets its flag when the integrator output passes vref + 0.525 V (high range) or vref + 0.175 V (low range) while park is high, before the second zero, or when OTA1 sits within about 0.7 V of vdd while SHS tracks. While the flag is set and neither park nor SHS is high, the reset hold is pulled to vdd and the signal hold to vss, so outr - outs sits at vdd less a follower's VGS. The flag is cleared at the start of every read, while S0 and park are both high.
+
+The sun bench lights the read pixel continuously at 0.1, 1, 3, 10 and 100 nA and 1 uA in each range, one read a point with the light stepped just after the pixel reset of the read before. A point's charge per read is its light times 29 us, the time from that pixel reset to the transfer's S1 fall. Every point whose charge passes the range's full scale must read at or above 1 V, and no point may read more than 1 mV darker than a point with less light.
+
+| Figure | Unit | tt | slow | fast | slow_cold | Bench | Source |
+|---|---|---|---|---|---|---|---|
+| lowest output past full scale, high range | V | {{fig sun tt sun_v#1/2 %.3f}} | {{fig sun slow sun_v#1/2 %.3f}} | {{fig sun fast sun_v#1/2 %.3f}} | {{fig sun slow_cold sun_v#1/2 %.3f}} | sun | {{source sun}} |
+| lowest output past full scale, low range | V | {{fig sun tt sun_v#2/2 %.3f}} | {{fig sun slow sun_v#2/2 %.3f}} | {{fig sun fast sun_v#2/2 %.3f}} | {{fig sun slow_cold sun_v#2/2 %.3f}} | sun | {{source sun}} |
+| points darker than one with less light, high range | | {{fig sun tt darker_points#1/2 %.0f}} | {{fig sun slow darker_points#1/2 %.0f}} | {{fig sun fast darker_points#1/2 %.0f}} | {{fig sun slow_cold darker_points#1/2 %.0f}} | sun | {{source sun}} |
+| points darker than one with less light, low range | | {{fig sun tt darker_points#2/2 %.0f}} | {{fig sun slow darker_points#2/2 %.0f}} | {{fig sun fast darker_points#2/2 %.0f}} | {{fig sun slow_cold darker_points#2/2 %.0f}} | sun | {{source sun}} |
+| output at 1 uA, high range (forced) | V | {{fig sun tt sun_high_out_v#6/6 %.3f}} | {{fig sun slow sun_high_out_v#6/6 %.3f}} | {{fig sun fast sun_high_out_v#6/6 %.3f}} | {{fig sun slow_cold sun_high_out_v#6/6 %.3f}} | sun | {{source sun}} |
+| trip level above vref, high range | V | {{fig sundet tt trip_high_v %.3f}} | {{fig sundet slow trip_high_v %.3f}} | {{fig sundet fast trip_high_v %.3f}} | {{fig sundet slow_cold trip_high_v %.3f}} | sundet | {{source sundet}} |
+| trip level above vref, low range | V | {{fig sundet tt trip_low_v %.3f}} | {{fig sundet slow trip_low_v %.3f}} | {{fig sundet fast trip_low_v %.3f}} | {{fig sundet slow_cold trip_low_v %.3f}} | sundet | {{source sundet}} |
+
+The trip level also bounds the bus current that the leakage cancellation serves. Over the 22.5 us from the opening of S0 to the second zero it corresponds to about 0.58 nA in the high range and 0.78 nA in the low range at tt (the trip level times the design's C1 or C1 + C2, over 22.5 us). The largest leakage of the off pixels, 404 pA at fast devices, 3.0 V and 85 C, stays below it in both ranges (Crossing runs). A column whose bus draws more, from its own off pixels or from a pixel of another row under strong light, reads forced past full scale.
 
 ## Tracking mode
 
-With track high at the start of a read, the sequencer keeps SHS closed to the end of the read, so outs follows the SC output instead of holding it. The settle bench reads dark in tracking mode and fits the slope of the output from two cycles after SHS would have held to the end of the read. The drift is the bus leakage ramp on C1 seen at the SC amplifier's gain, which the read cancels only between held samples.
+With track high at the start of a read, the sequencer keeps SHS closed until RESET_START - 1, one cycle before the pixel reset, so outs follows the SC output instead of holding it. The settle bench reads dark in tracking mode and fits the slope of the output from two cycles after SHS would have held to the cycle before SHS opens. The drift is the bus leakage ramp on C1 seen at the SC amplifier's gain, which the read cancels only between held samples.
 
 | Figure | Unit | tt | slow | fast | slow_cold | Bench | Source |
 |---|---|---|---|---|---|---|---|

@@ -93,3 +93,14 @@ At fast devices, 3.0 V and 85 C the noise bench gave no figure. Newton's method 
 
 ## Black-sun flag lost in the simulator
 The first colamp_sun held its flag in a cross-coupled NAND latch with 1 fF on each node. In the sundet bench at ngspice's default tolerances the latch turned over on its own at phase edges and at comparator edges: at slow_cold it lost a set flag when park fell, at fast it set itself in a read whose input stayed below the trip level, and some corners stopped with too small a timestep. The same deck with reltol=1e-4 or gear integration read correctly at every corner, and a run with 2 ns steps showed no drive that could flip it, so the simulator had settled a strong bistable pair on its other state within one step. Reordering the series stacks, so that park and the feedback inputs sit next to the outputs, and 10 fF on each latch node did not cure it. The flag is now a 20 fF node that the set and clear devices drive, with a keeper starved to 7.5 nA from vbpf, which needs 8 us to move it. The comparator's edges still fall between breakpoints. At the default tolerances ngspice stopped there with too small a timestep in the block bench at fast, and, with a 1 uA keeper, in the channel at tt with 3 nA of continuous light on the read pixel. The sundet bench runs with gear integration and reltol=1e-4, and the channel decks with continuous light were run the same way.
+
+## Lag after a railed read
+A 200 fC read rails OTA1 in the high range during its transfer, the bus leaves vref, and S1 closed on a photodiode 2 to 18 mV short of its level after a normal read. The next 10 fC read of the same pixel read 1.3% (fast) to 9.2% (slow_cold) high, up to 0.92 fC of lag. Every read now ends with a pixel reset: S0 closes for two cycles to bring OTA1 off its rail, then S1 pulses with the transfer's own length and slow fall with S0 open, so the photodiode is left by the same loop as after a transfer. In the lag bench at tt the photodiode after the reset sits at 0.99437 V after a read at ten times the full well and at 0.99443 V after a dark read (extracted core).
+
+The 10 fC read after ten times the full well still reads 0.78 mV high at tt, against under 0.25 mV at the other corners. Its photodiode starts the transfer at the same level as the reference read, and the difference arises in the transfer's S1 fall, where the row line's fall lands a few nanoseconds apart from read to read and leaves the photodiode 0.2 mV higher. We did not find a cause in the circuit for that spread and left it as it is, within the 1 mV row.
+
+## Black sun
+With continuous light on the read pixel the signed-off channel read 10 nA as -0.74 V (high range) and -1.04 V (low range) at tt, and the sun bench read 100 nA and 1 uA as 0 V in both ranges, because OTA1 railed before the first zero ended. colamp_sun now forces the read past full scale when the integrator output passes a trip level while park is high. With that alone the sun bench read 1.504 V at 3 nA against 1.687 V at 1 nA in the high range at tt, one point darker than a point with less light. At 3 nA the pixel saturates late in the pre-window and draws 9 fC there, below the trip level, and the reset sample falls with it while the clipped SC amplifier holds the signal sample at its floor. A pixel that saturates before its transfer always rails OTA1 in the high range, so the flag is now also set when OTA1 sits within about 0.7 V of vdd while SHS tracks. The 3 nA point then reads 2.575 V, forced, and no point reads darker (sun bench, tt, extracted core).
+
+## Timestep too small with the detector in the channel
+With colamp_sun in the channel the read and sun benches stopped at 4.46 us at tt with "Timestep too small" on vdd. At power-up vref2 and with it the trip taps rise over several microseconds, the comparator sees the integrator output above its reference in the first read and sets the flag, and its edges and the flag's fell between time points that the trapezoidal rule could not resolve. The channel benches now integrate with Gear's method (benches/column.spice), as the block bench of the detector already did. The first read after power-up is a flush in every bench and may come out forced. The read figures at tt moved by under 0.02% with the change.
