@@ -104,7 +104,7 @@ CIN in 0 5f
 * farthest the signal hold must be pulled in the six cycles to the valid output.
 VSC scsrc 0 1.8
 RSC scsrc scout 5k
-XCDS scout holdr holds shr shrb shs shsb vddsun 0 colamp_cds
+XCDS scout holdr holds shr shrb shs shsb vdd 0 colamp_cds
 
 * DETECTOR
 XSUN in vtriph vtripl mc mcb s0 park shs holdr holds vbpf vddsun 0 colamp_sun

@@ -64,6 +64,8 @@ The block bench sundet drives colamp_sun, colamp_bias and colamp_cds (schematics
 
 The trip levels follow the string's sheet resistance, high with wcs resistors and low with bcs. At the crossing they leave 89 mV (high range) and 65 mV (low range) above the leakage ramp.
 
+In a scratch copy of the read bench with continuous light on the read pixel (extracted core, gear integration and reltol=1e-4), each level read twice and the second read taken, the high range reads 1.69 V at 1 nA (1.76 V at slow) and the forced 2.58 V at tt (2.29 V at slow) from 3 nA to 1 uA. The low range reads the forced level from 3 nA to 1 uA. Its first read at 3 nA after a dark read is not forced (1.34 V at tt, 1.21 V at slow), because the photodiode starts from its reset level. With the detector in, the channel rows at tt read as before (`signoff sim`, extracted core): read -0.50% and -0.26%, offset -1.17 mV at worst (-0.47 mV at slow), settle -0.007 mV and supply 60.8 uA. The offset bench at fast devices, 3.0 V and 85 C reads -0.89 mV at worst, so the 404 pA of leakage there does not trip the detector.
+
 ## Results
 
 Every figure below comes from the clean-clone run of `.ci/run` on this revision (signoff 1.6c, `signoff run signoff/colamp.toml` and `signoff run signoff/colamp_integrator.toml`, 1353 s on 8 cores). The channel benches simulate the extracted netlist of the drawn integrator core (OTA1, C1/C2, S0 and the range switches, capacitance extracted by Magic) and every other block from its schematic with estimated wire loads, so a figure marked "extracted core" is of that mix. signoff labels these rows "on the schematic" because the other blocks are schematics. The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, 85 C, wcs passives), fast (ff, 3.6 V, -20 C, bcs passives) and slow_cold (ss, 3.0 V, -20 C, wcs passives). The mismatch rows use 30 fixed-seed samples at tt. Both configurations end in SIGNOFF PASS, and signoff/pending is empty. Every row is met but the noise stretch goal, which gates nothing.
