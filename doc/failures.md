@@ -85,4 +85,4 @@ At fast devices, 3.0 V and 85 C the off pixels leak 404 pA, and the settle bench
 At fast devices, 3.0 V and 85 C the noise bench gave no figure. Newton's method found no linear operating point at any subthreshold gate level, and ngspice's pseudo-transient fallback, started from the all-closed point before it, ended in NaN, which voids the run. The bench now solves a point with the supplies and the bias at zero before the first level, so the fallback starts from rest. It then reads 169.4 e- there (crossing run, extracted core), and the four corners' figures did not move.
 
 ## Black-sun flag lost in the simulator
-The first colamp_sun held its flag in a cross-coupled NAND latch with 1 fF on each node. In the sundet bench at ngspice's default tolerances the latch turned over on its own at phase edges and at comparator edges: at slow_cold it lost a set flag when park fell, at fast it set itself in a read whose input stayed below the trip level, and some corners stopped with too small a timestep. The same deck with reltol=1e-4 or gear integration read correctly at every corner, and a run with 2 ns steps showed no drive that could flip it, so the simulator had settled a strong bistable pair on its other state within one step. Reordering the series stacks, so that park and the feedback inputs sit next to the outputs, and 10 fF on each latch node did not cure it. The flag is now a 20 fF node that the set and clear devices drive, with a keeper starved to 7.5 nA from vbpf, which needs 8 us to move it. With a first keeper of about 1 uA, a channel deck with 3 nA of continuous light on the read pixel still stopped with too small a timestep at tt when the comparator tripped. With the 7.5 nA keeper the same deck runs through its trips at the default tolerances and reads as it does with reltol=1e-4 (1.69 V at 1 nA, 2.58 V at 3 nA). The block bench still stopped at fast at the default tolerances, at a clear that follows a trip, so sundet runs with gear integration and reltol=1e-4, and so did the channel decks with continuous light.
+The first colamp_sun held its flag in a cross-coupled NAND latch with 1 fF on each node. In the sundet bench at ngspice's default tolerances the latch turned over on its own at phase edges and at comparator edges: at slow_cold it lost a set flag when park fell, at fast it set itself in a read whose input stayed below the trip level, and some corners stopped with too small a timestep. The same deck with reltol=1e-4 or gear integration read correctly at every corner, and a run with 2 ns steps showed no drive that could flip it, so the simulator had settled a strong bistable pair on its other state within one step. Reordering the series stacks, so that park and the feedback inputs sit next to the outputs, and 10 fF on each latch node did not cure it. The flag is now a 20 fF node that the set and clear devices drive, with a keeper starved to 7.5 nA from vbpf, which needs 8 us to move it. With a first keeper of about 1 uA, a channel deck with 3 nA of continuous light on the read pixel still stopped with too small a timestep at tt when the comparator tripped. With the 7.5 nA keeper the same deck runs through its trips at the default tolerances and reads as it does with reltol=1e-4 (1.69 V at 1 nA, 2.58 V at 3 nA). The block bench still stopped at fast at the default tolerances, at the park edge that opens the clear of its fourth read, so sundet runs with gear integration and reltol=1e-4, and so did the channel decks with continuous light.
