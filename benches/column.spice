@@ -6,9 +6,10 @@
 .include $ROOT/cells/colamp_channel.spice
 
 * INTEGRATION METHOD
-* The black-sun detector's comparator and flag switch between time points, and the trapezoidal rule
-* stopped there with too small a timestep at power-up. Gear integration steps through them.
-.options method=gear
+* The black-sun detector's comparator and flag switch between time points, where the trapezoidal rule
+* and Gear's method at the default reltol stopped with too small a timestep. Gear's method at reltol 1e-4
+* steps through them.
+.options method=gear reltol=1e-4
 
 * SUPPLIES AND REFERENCE
 * The run starts from power-up: every supply ramps in 1 us and the transient uses uic, because

@@ -82,6 +82,15 @@ foreach phase 0 1 2 3 4 5
       alter VSHS dc = $vddv
       alter VSHSB dc = 0
     end
+    * Each integrating phase starts its fallback from a point with the supplies at zero, as the
+    * noise bench does, because at tt one fallback from the phase before stopped with too small a timestep.
+    alter VDD dc = 0
+    alter VREF dc = 0
+    alter IBIAS dc = 0
+    op
+    alter VDD dc = $vddv
+    alter VREF dc = 1.0
+    alter IBIAS dc = 2u
     set tryv = 0
     repeat 4
       let nexttry = $tryv + 1

@@ -97,10 +97,12 @@ The first colamp_sun held its flag in a cross-coupled NAND latch with 1 fF on ea
 ## Lag after a railed read
 A 200 fC read rails OTA1 in the high range during its transfer, the bus leaves vref, and S1 closed on a photodiode 2 to 18 mV short of its level after a normal read. The next 10 fC read of the same pixel read 1.3% (fast) to 9.2% (slow_cold) high, up to 0.92 fC of lag. Every read now ends with a pixel reset: S0 closes for two cycles to bring OTA1 off its rail, then S1 pulses with the transfer's own length and slow fall with S0 open, so the photodiode is left by the same loop as after a transfer. In the lag bench at tt the photodiode after the reset sits at 0.99437 V after a read at ten times the full well and at 0.99443 V after a dark read (extracted core).
 
-The 10 fC read after ten times the full well still reads 0.78 mV high at tt, against under 0.25 mV at the other corners. Its photodiode starts the transfer at the same level as the reference read, and the difference arises in the transfer's S1 fall, where the row line's fall lands a few nanoseconds apart from read to read and leaves the photodiode 0.2 mV higher. We did not find a cause in the circuit for that spread and left it as it is, within the 1 mV row.
+With Gear's method at the default reltol the 10 fC read after ten times the full well read 0.78 mV high at tt, against under 0.25 mV at the other corners. Its photodiode started the transfer at the same level as the reference read, and the difference arose in the transfer's S1 fall, where the row line's fall landed a few nanoseconds apart from read to read. At reltol 1e-4, which the channel benches now use (Timestep too small with the detector in the channel), the same read is 0.01 mV from the reference, so the 0.78 mV was the simulator's.
 
 ## Black sun
 With continuous light on the read pixel the signed-off channel read 10 nA as -0.74 V (high range) and -1.04 V (low range) at tt, and the sun bench read 100 nA and 1 uA as 0 V in both ranges, because OTA1 railed before the first zero ended. colamp_sun now forces the read past full scale when the integrator output passes a trip level while park is high. With that alone the sun bench read 1.504 V at 3 nA against 1.687 V at 1 nA in the high range at tt, one point darker than a point with less light. At 3 nA the pixel saturates late in the pre-window and draws 9 fC there, below the trip level, and the reset sample falls with it while the clipped SC amplifier holds the signal sample at its floor. A pixel that saturates before its transfer always rails OTA1 in the high range, so the flag is now also set when OTA1 sits within about 0.7 V of vdd while SHS tracks. The 3 nA point then reads 2.575 V, forced, and no point reads darker (sun bench, tt, extracted core).
 
 ## Timestep too small with the detector in the channel
-With colamp_sun in the channel the read and sun benches stopped at 4.46 us at tt with "Timestep too small" on vdd. At power-up vref2 and with it the trip taps rise over several microseconds, the comparator sees the integrator output above its reference in the first read and sets the flag, and its edges and the flag's fell between time points that the trapezoidal rule could not resolve. The channel benches now integrate with Gear's method (benches/column.spice), as the block bench of the detector already did. The first read after power-up is a flush in every bench and may come out forced. The read figures at tt moved by under 0.02% with the change.
+With colamp_sun in the channel the read and sun benches stopped at 4.46 us at tt with "Timestep too small" on vdd. At power-up vref2 and with it the trip taps rise over several microseconds, the comparator sees the integrator output above its reference in the first read and sets the flag, and its edges fell between time points that the trapezoidal rule could not resolve. Gear's method at the default reltol ran those two decks, but the first full sign-off run still lost ten runs the same way: three mismatch samples of each of ratio and offset at power-up, settle at fast during the supply ramp, and read, lag and sun at the transfers that rail OTA1. The same decks ran through with reltol 1e-4, so the channel benches now use Gear's method at reltol 1e-4 (benches/column.spice). It costs time: in a scratch run of the read bench at fast the detector took the run from 75 s to 137 s. The first read after power-up is a flush in every bench and may come out forced.
+
+The stab bench lost its operating point at tt in the same run, with "Timestep too small" in ngspice's pseudo-transient fallback, after the integrator's units were trimmed. Each integrating phase now starts from a point with the supplies at zero, as the noise bench already did, and stab reads 81.4 to 98.6 degrees at tt.
