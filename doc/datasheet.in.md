@@ -192,15 +192,15 @@ The sun bench lights the read pixel continuously at 0.1, 1, 3, 10 and 100 nA and
 
 | Figure | Unit | tt | slow | fast | slow_cold | Bench | Source |
 |---|---|---|---|---|---|---|---|
-| lowest output past full scale, high range | V | {{fig sun tt sun_v#1/2 %.3f}} | {{fig sun slow sun_v#1/2 %.3f}} | {{fig sun fast sun_v#1/2 %.3f}} | {{fig sun slow_cold sun_v#1/2 %.3f}} | sun | {{source sun}} |
-| lowest output past full scale, low range | V | {{fig sun tt sun_v#2/2 %.3f}} | {{fig sun slow sun_v#2/2 %.3f}} | {{fig sun fast sun_v#2/2 %.3f}} | {{fig sun slow_cold sun_v#2/2 %.3f}} | sun | {{source sun}} |
-| points darker than one with less light, high range | | {{fig sun tt darker_points#1/2 %.0f}} | {{fig sun slow darker_points#1/2 %.0f}} | {{fig sun fast darker_points#1/2 %.0f}} | {{fig sun slow_cold darker_points#1/2 %.0f}} | sun | {{source sun}} |
-| points darker than one with less light, low range | | {{fig sun tt darker_points#2/2 %.0f}} | {{fig sun slow darker_points#2/2 %.0f}} | {{fig sun fast darker_points#2/2 %.0f}} | {{fig sun slow_cold darker_points#2/2 %.0f}} | sun | {{source sun}} |
-| output at 1 uA, high range (forced) | V | {{fig sun tt sun_high_out_v#6/6 %.3f}} | {{fig sun slow sun_high_out_v#6/6 %.3f}} | {{fig sun fast sun_high_out_v#6/6 %.3f}} | {{fig sun slow_cold sun_high_out_v#6/6 %.3f}} | sun | {{source sun}} |
-| trip level above vref, high range | V | {{fig sundet tt trip_high_v %.3f}} | {{fig sundet slow trip_high_v %.3f}} | {{fig sundet fast trip_high_v %.3f}} | {{fig sundet slow_cold trip_high_v %.3f}} | sundet | {{source sundet}} |
-| trip level above vref, low range | V | {{fig sundet tt trip_low_v %.3f}} | {{fig sundet slow trip_low_v %.3f}} | {{fig sundet fast trip_low_v %.3f}} | {{fig sundet slow_cold trip_low_v %.3f}} | sundet | {{source sundet}} |
+| lowest output past full scale, high range | V | {{fig sun tt sun_v#1/2 %.3f}} | {{fig sun slow sun_v#1/2 %.3f}} | no value | {{fig sun slow_cold sun_v#1/2 %.3f}} | sun | {{source sun}} |
+| lowest output past full scale, low range | V | {{fig sun tt sun_v#2/2 %.3f}} | {{fig sun slow sun_v#2/2 %.3f}} | no value | {{fig sun slow_cold sun_v#2/2 %.3f}} | sun | {{source sun}} |
+| points darker than one with less light, high range | | {{fig sun tt darker_points#1/2 %.0f}} | {{fig sun slow darker_points#1/2 %.0f}} | no value | {{fig sun slow_cold darker_points#1/2 %.0f}} | sun | {{source sun}} |
+| points darker than one with less light, low range | | {{fig sun tt darker_points#2/2 %.0f}} | {{fig sun slow darker_points#2/2 %.0f}} | no value | {{fig sun slow_cold darker_points#2/2 %.0f}} | sun | {{source sun}} |
+| output at 1 uA, high range (forced) | V | {{fig sun tt sun_high_out_v#6/6 %.3f}} | {{fig sun slow sun_high_out_v#6/6 %.3f}} | no value | {{fig sun slow_cold sun_high_out_v#6/6 %.3f}} | sun | {{source sun}} |
 
-The trip level also bounds the bus current that the leakage cancellation serves. Over the 22.5 us from the opening of S0 to the second zero it corresponds to about 0.58 nA in the high range and 0.78 nA in the low range at tt (the trip level times the design's C1 or C1 + C2, over 22.5 us). The largest leakage of the off pixels, 404 pA at fast devices, 3.0 V and 85 C, stays below it in both ranges (Crossing runs). A column whose bus draws more, from its own off pixels or from a pixel of another row under strong light, reads forced past full scale.
+At fast the sun bench gives no value: ngspice stops at 282.4 us with too small a timestep, after a time reversal in the Icarus co-simulation at 256.1 us, at the transfer of the dark flush read that follows 1 uA in the high range. The row stands open in signoff/pending.
+
+The trip levels above vref, from runs of the block bench sundet (`signoff sim signoff/colamp.toml sundet`, schematic, not part of the sign-off run) made before the rail detector was added, are 0.527 V (high range) and 0.181 V (low range) at tt, 0.583 and 0.200 V at slow, 0.475 and 0.164 V at fast and 0.567 and 0.195 V at slow_cold. They follow the sheet resistance of the vref2 string. The trip level also bounds the bus current that the leakage cancellation serves. Over the 22.5 us from the opening of S0 to the second zero it corresponds to about 0.58 nA in the high range and 0.78 nA in the low range at tt (the trip level times the design's C1 or C1 + C2, over 22.5 us). The largest leakage of the off pixels, 404 pA at fast devices, 3.0 V and 85 C, stays below it in both ranges (Crossing runs). A column whose bus draws more, from its own off pixels or from a pixel of another row under strong light, reads forced past full scale.
 
 ## Tracking mode
 
