@@ -109,22 +109,22 @@ Review of the first cut and of the leakage-cancelling read
      - In the high range OTA1 swings about 2 V, 50 fC on C1. A read of 200 fC railed it during the transfer, the bus left vref, and S1 closed on a photodiode 2 to 18 mV short of its level after a normal read. The next 10 fC read of that pixel read 1.3% (fast) to 9.2% (slow_cold) high.
      - high
      - Every read ends with a pixel reset (RESET_START to RESET_S1_END): S0 closes for two cycles to bring OTA1 off its rail, then S1 pulses with the transfer's own length and slow fall in the latched range, with both holds open. A frame's exposure starts at the reset's S1 fall, so the benches start their light there.
-     - fixed. Own row lag, lag.lag_mv within 1 mV at every corner: a 10 fC high-range read after reads at 2 and 10 times the full well against the same read after a dark read ({{LAG}}).
+     - fixed. Own row lag, lag.lag_mv within 1 mV at every corner: a 10 fC high-range read after reads at 2 and 10 times the full well against the same read after a dark read (+0.122 mV worst, at slow).
    * - 17
      - A read pixel under continuous light draws current from the bus through its own access transistor once its photodiode sits below 0 V. The pre-window takes it for leakage and the cancellation subtracts it at four times the weight, so 10 nA read -0.74 V (high range) and -1.04 V (low range) at tt. The sun read black.
      - high
      - colamp_sun forces the read past full scale when OTA1 leaves its range before the second zero. A comparator on the integrator output trips at vref + 0.525 V in the high range and vref + 0.175 V in the low range, taken from taps of the vref2 string and selected by mc, while park is high. The flag is cleared while S0 and park are both high, at the start of every read, and while it is set and neither park nor SHS is high, the reset hold is pulled to vdd and the signal hold to vss.
-     - fixed. Own rows sun (sun.sun_v at least 1 V) and sun_darker (sun.darker_points at most 0) at every corner, 0.1 nA to 1 uA in both ranges ({{SUN}}). Planted fault sun_detector_on_vref is caught by spec:sun.
+     - fixed. Own rows sun (sun.sun_v at least 1 V) and sun_darker (sun.darker_points at most 0) at every corner, 0.1 nA to 1 uA in both ranges (tt 1.687 and 1.397 V, slow 1.756 and 1.255 V, slow_cold 1.743 and 1.397 V, no darker point; the fast run stopped with too small a timestep and stands open in signoff/pending). Planted fault sun_detector_on_vref is caught by spec:sun.
    * - 18
      - The read rows took C from the simulated netlist, the MIM units plus the 0.34 fF a unit that extraction adds across their plates, which held the circuit to itself. Against the design's 25 and 100 fF the extracted channel read -2.81 to -3.45%.
      - high
      - The read is held to 2Q/C on the design's C1 = 25 fF and C1 + C2 = 100 fF, scaled by the corner's MIM density. Every drawn C1, C2 and dummy unit is trimmed to 2.795 um, so the extracted C1 and C1 + C2 are 25.01 and 100.28 fF at tt. The trim keeps the read within 2% whether or not the 0.188 fF that a bare unit extracts with repeats the model's edge term (Design failures, Conversion gain of the extracted core).
-     - fixed. read_tt and read on the extracted core ({{READ}}).
+     - fixed. read_tt and read on the extracted core (-1.27% (fast) to +0.13% (slow_cold); -0.53% and -0.54% at tt).
    * - 19
      - A clamp on the reset sample's travel does not fix finding 17. Once OTA1 has railed before the second zero the signal window sees no step, so outr - outs is minus the clamped step.
      - high
      - No clamp. The detector of finding 17 forces the output from a decision taken before the second zero. Its trip lies above the largest leakage that the cancellation serves (404 pA at fast devices, 3.0 V, 85 C, about 0.39 V of ramp on C1 over the detection window) and below the current at which OTA1 has no room left for a full-scale transfer.
-     - sun rows; the crossing runs hold the offset at fast_hot_low with the detector in ({{CROSS}}).
+     - sun rows; the crossing runs hold the offset at fast_hot_low with the detector in (offset -0.89 mV worst at fast_hot_low, and every sun point there past full scale forced; the settle bench's second build trips there (Crossing runs)).
    * - 20
      - The sun row first asked for full scale where the charge per read passes the full well. In the high range full scale is 12.5 fC, so a pixel at 1 nA could read below 1 V and pass.
      - medium
@@ -134,7 +134,7 @@ Review of the first cut and of the leakage-cancelling read
      - A pixel reset with S0 closed leaves the photodiode at the level of a stiff loop, while a high-range transfer leaves it at the level of a 0.5 to 0.7 MHz loop. Every high-range dark read after such a reset would move by 3.5 to 7 mV and fail the offset row.
      - high
      - S0 is closed only for two cycles, then S1 pulses with S0 open, so the photodiode is left by the same loop as after a transfer. After a railed read the reset pulse moves at most about 0.9 fC, which OTA1 takes without railing.
-     - offset row in both off-pixel states ({{OFFSET}}); lag row.
+     - offset row in both off-pixel states (-1.80 mV worst, at fast); lag row.
    * - 22
      - The reset does not fit in the eight cycles between SHS_END and LAST, and an S1 pulse placed where the benches switched the light on would send about 45% of a read's light into the held bus.
      - medium

@@ -80,55 +80,62 @@ In a scratch copy of the read bench with continuous light on the read pixel (ext
 
 ## Results
 
-Every figure below comes from the clean-clone run of `.ci/run` on this revision (signoff 1.6c, `signoff run signoff/colamp.toml` and `signoff run signoff/colamp_integrator.toml`, 1353 s on 8 cores). The channel benches simulate the extracted netlist of the drawn integrator core (OTA1, C1/C2, S0 and the range switches, capacitance extracted by Magic) and every other block from its schematic with estimated wire loads, so a figure marked "extracted core" is of that mix. signoff labels these rows "on the schematic" because the other blocks are schematics. The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, 85 C, wcs passives), fast (ff, 3.6 V, -20 C, bcs passives) and slow_cold (ss, 3.0 V, -20 C, wcs passives). The mismatch rows use 30 fixed-seed samples at tt. Both configurations end in SIGNOFF PASS, and signoff/pending is empty. Every row is met but the noise stretch goal, which gates nothing.
+Every figure below comes from the clean-clone run of `.ci/run` on revision 6146a44 (signoff 1.6c, `signoff run signoff/colamp.toml` and `signoff run signoff/colamp_integrator.toml`, empty HOME, CI=true), which took 4602 s on 8 cores. The channel benches simulate the extracted netlist of the drawn integrator core (OTA1, C1/C2, S0 and the range switches, capacitance extracted by Magic) and every other block from its schematic with estimated wire loads, so a figure marked "extracted core" is of that mix. signoff labels these rows "on the schematic" because the other blocks are schematics. The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, 85 C, wcs passives), fast (ff, 3.6 V, -20 C, bcs passives) and slow_cold (ss, 3.0 V, -20 C, wcs passives). The mismatch rows use 30 fixed-seed samples at tt.
+
+colamp_integrator ends in SIGNOFF PASS. colamp ended in SIGNOFF FAIL in that run, because the sun bench gave no value at fast and the planted fault aimed at the sun row could not be judged without it. Both now stand in signoff/pending, with the settle crossing, the detector's block bench and the CI time, so the configuration closes SIGNOFF OPEN until they are met. Every other row is met.
 
 | Row | Limit | Result | Corner | Source | Status |
 |---|---|---|---|---|---|
-| read_tt, CDS output against 2Q/C | within 2% | -0.50% and -0.27% (high, low range) | tt | extracted core | met |
-| read | within 2% | -0.55% to -0.24% | all four | extracted core | met |
-| overexposed (own row), twice the full well | at least 1 V | 1.034 V (low range) | slow | extracted core | met |
+| read_tt, CDS output against 2Q/C on the design's capacitors | within 2% | -0.53% and -0.54% (high, low range) | tt | extracted core | met |
+| read | within 2% | -1.27% to +0.13% | all four | extracted core | met |
+| overexposed (own row), twice the full well | at least 1 V | 1.063 V (low range) | slow | extracted core | met |
+| lag (own row), 10 fC after 2 and 10 times the full well | within 1 mV | +0.122 mV worst | slow | extracted core | met |
+| sun (own row), lowest output past full scale | at least 1 V | 1.255 V (low range) at slow; no value at fast | tt, slow, slow_cold | extracted core | open at fast |
+| sun_darker (own row), points darker than one with less light | at most 0 | 0; no value at fast | tt, slow, slow_cold | extracted core | open at fast |
 | ratio, range ratio error | within 1.5% | +0.39% worst | fast | extracted core | met |
-| ratio_mismatch, mean and 3 sigma | within 1.5% | -0.20% to +0.86% | tt | extracted core | met |
-| offset, both ranges, both off-pixel states | within 5 mV | -1.85 mV worst | fast | extracted core | met |
+| ratio_mismatch, mean and 3 sigma | within 1.5% | -0.30% to +0.87% | tt | extracted core | met |
+| offset, both ranges, both off-pixel states | within 5 mV | -1.80 mV worst | fast | extracted core | met |
 | offset_mismatch, sigma | at most 2 mV | 1.09 mV | tt | extracted core | met |
-| settle, D against D + 4 us | within 1 mV | -0.024 mV worst | slow | extracted core | met |
-| noise, high range | at most 200 e- | 122.4 e- | slow | extracted core | met |
-| supply | at most 80 uA | 61.8 uA | tt | extracted core | met |
-| stability, six loops a corner | at least 55 deg | 78.6 deg (OTA2 in autozero) | slow | extracted core | met |
-| noise_stretch | at most 100 e- | 122.4 e- (tt 108.3, fast 97.7, slow_cold 99.0) | slow | extracted core | stretch, missed |
-| inl_stretch, low range | at most 0.3% | 0.019% | tt | extracted core | stretch, met |
-| core_ratio, integrator alone | within 1.5% | 0.09% to 0.19% | all four | extracted | met |
-| DRC, LVS of colamp_integrator | clean, matched | 0 errors, 26 devices and 10 ports matched | | layout | met |
-| model_gain, model against transistors, high-range gain | within 1% | -0.100, -0.137, -0.051, -0.165% | tt, slow, fast, slow_cold | model | met |
-| seq_reset, unknown outputs after reset in Icarus | 0 | 0 of 833 samples | logic | RTL | met |
-| seq_bench, failed checks of the self-checking bench | 0 | 0 of 834 checks | logic | RTL and model | met |
-| flow_slack, 5% derate | at least 0 ns | 0.147 ns | slow and fast Liberty | routed | met |
+| settle, D against D + 4 us | within 1 mV | -0.054 mV worst | tt | extracted core | met |
+| noise, high range | at most 200 e- | 120.8 e- | slow | extracted core | met |
+| supply | at most 80 uA | 61.0 uA | tt | extracted core | met |
+| stability, six loops a corner | at least 55 deg | 79.4 deg (OTA2 in autozero) | slow | extracted core | met |
+| noise_stretch | at most 100 e- | 120.8 e- (tt 106.8, fast 96.3, slow_cold 97.6) | slow | extracted core | stretch, missed |
+| inl_stretch, low range | at most 0.3% | 0.018% | tt | extracted core | stretch, met |
+| core_ratio, integrator alone | within 1.5% | 0.08% to 0.18% | all four | extracted | met |
+| DRC, LVS of colamp_integrator | clean, matched | 0 errors, matched | | layout | met |
+| model_gain, model against transistors, high-range gain | within 1% | -0.096, -0.117, -0.051, -0.150% | tt, slow, fast, slow_cold | model | met |
+| seq_reset, unknown outputs after reset in Icarus | 0 | 0 | logic | RTL | met |
+| seq_bench, failed checks of the self-checking bench | 0 | 0 | logic | RTL and model | met |
+| flow_slack, 5% derate | at least 0 ns | 0.126 ns | slow and fast Liberty | routed | met |
 | flow_violations, routing and antenna | 0 | 0 | | routed | met |
 
-The read figure is taken against C1 and C1+C2 as the simulated netlist has them: the kit's MIM units at the corner's density plus the coupling that extraction adds across their plates (25.70 fF and 77.34 fF at tt, against 25.02 and 75.06 fF for the units alone). Against the units alone the same reads are 2.8 to 3.5% low (gain_err_nominal_pct). The cause is in doc/failures.md (Conversion gain of the extracted core).
+The read is held to 2Q/C on the design's C1 = 25 fF and C1 + C2 = 100 fF, scaled by the corner's MIM density. The drawn units are 2.795 um, and the extracted C1 and C1 + C2 are 25.01 and 100.28 fF at tt (22.67 and 90.90 fF at fast, 27.35 and 109.65 fF at slow and slow_cold). Against the netlist's own capacitance the same reads are -0.24% to -0.54% (gain_err_netlist_pct). doc/failures.md (Conversion gain of the extracted core) gives the trim and the plate coupling behind it.
 
-Figures per corner from the same run. The leak figure is stab's bus_leak_pa.
+Figures per corner from the same run.
 
 | Figure | tt | slow | fast | slow_cold | Bench |
 |---|---|---|---|---|---|
-| offset, high range, off photodiodes at 0 V / 1.0 V (mV) | -1.18 / -1.12 | -0.47 / -0.34 | -1.85 / -1.81 | -0.50 / -0.38 | offset |
-| offset, low range, off photodiodes at 0 V / 1.0 V (mV) | -0.98 / -0.98 | -0.36 / -0.36 | -1.52 / -1.52 | -0.40 / -0.40 | offset |
-| settle error (mV) | 0.004 | -0.024 | -0.001 | -0.009 | settle |
-| tracking-mode drift (mV/us) | 0.101 | 0.955 | 0.020 | 0.008 | settle |
-| read noise (e-) | 108.3 | 122.4 | 97.7 | 99.0 | noise |
-| of which OTA1 and the rest of the spectrum, OTA2, both zeros' kT/C (e-) | 92.3, 29.8, 47.4 | 104.5, 33.5, 53.5 | 83.9, 26.2, 42.2 | 83.5, 27.5, 44.9 | noise |
-| conversion gain, high range (uV/e-) | 12.43 | 11.36 | 13.72 | 11.37 | noise |
-| ratio error (%) | 0.37 | 0.28 | 0.39 | 0.28 | ratio |
-| phase margin, OTA1 reset, high, low range (deg) | 94.5, 96.5, 98.7 | 95.4, 96.2, 98.3 | 90.7, 96.6, 98.7 | 95.9, 97.5, 101.9 | stab |
-| phase margin, OTA2 autozero, pre-window, amplification (deg) | 81.4, 85.9, 86.4 | 78.6, 85.8, 86.0 | 80.6, 85.7, 85.9 | 85.8, 87.2, 87.4 | stab |
-| high-range loop time constant (us) | 0.26 | 0.32 | 0.22 | 0.24 | stab |
-| OTA2 closed-loop time constant tau2 (us) | 0.116 | 0.166 | 0.092 | 0.107 | stab |
+| read against 2Q/C, high / low range (%) | -0.53 / -0.54 | +0.03 / +0.03 | -1.27 / -1.27 | +0.13 / +0.07 | read |
+| offset, high range, off photodiodes at 0 V / 1.0 V (mV) | -1.16 / -1.13 | -0.42 / -0.37 | -1.80 / -1.77 | -0.49 / -0.46 | offset |
+| offset, low range, off photodiodes at 0 V / 1.0 V (mV) | -0.97 / -0.97 | -0.37 / -0.37 | -1.47 / -1.47 | -0.41 / -0.41 | offset |
+| lag after 2 / 10 times the full well (mV) | -0.010 / -0.093 | +0.033 / +0.122 | -0.020 / -0.033 | -0.005 / +0.008 | lag |
+| sun, lowest output past full scale, high / low range (V) | 1.687 / 1.397 | 1.756 / 1.255 | no value | 1.743 / 1.397 | sun |
+| sun, forced output (V) | 2.575 | 2.287 | no value | 2.176 | sun |
+| settle error (mV) | -0.054 | -0.028 | -0.046 | -0.036 | settle |
+| tracking-mode drift (mV/us) | 0.106 | 0.983 | 0.025 | 0.009 | settle |
+| read noise (e-) | 106.8 | 120.8 | 96.3 | 97.6 | noise |
+| of which OTA1 and the rest of the spectrum, OTA2, both zeros' kT/C (e-) | 91.5, 29.0, 46.2 | 103.6, 32.6, 52.0 | 83.1, 25.5, 41.0 | 82.7, 26.8, 43.7 | noise |
+| conversion gain, high range (uV/e-) | 12.77 | 11.68 | 14.09 | 11.68 | noise |
+| ratio error (%) | 0.32 | 0.20 | 0.39 | 0.26 | ratio |
+| phase margin, OTA1 reset, high, low range (deg) | 94.5, 96.4, 98.6 | 95.4, 96.3, 98.2 | 90.7, 96.6, 98.6 | 95.9, 97.5, 101.7 | stab |
+| phase margin, OTA2 autozero, pre-window, amplification (deg) | 81.4, 85.9, 86.1 | 79.4, 85.9, 85.6 | 80.6, 85.7, 85.9 | 85.8, 87.2, 87.5 | stab |
+| OTA2 closed-loop time constant tau2 (us) | 0.116 | 0.147 | 0.092 | 0.107 | stab |
 | bus leakage of the 63 off pixels (pA) | 1.26 | 13.4 | 0.24 | 0.067 | stab |
-| access transistor charge at S1's rise (fC, negative into the bus) | -1.78 | -1.29 | -2.31 | -1.38 | offset |
-| model against transistors, high-range gain (%) | -0.100 | -0.137 | -0.051 | -0.165 | model |
-| dark output, model / transistors (mV) | +0.22 / -1.18 | +0.34 / -0.47 | +0.09 / -1.85 | +0.35 / -0.50 | model |
+| access transistor charge at S1's rise (fC, negative into the bus) | -1.82 | -1.32 | -2.35 | -1.41 | offset |
+| model against transistors, high-range gain (%) | -0.096 | -0.117 | -0.051 | -0.150 | model |
 
-OTA1's phase margins come from the return ratio of the closed loop, because its loops lie inside the drawn cell. On the schematic this reads 6 to 8 degrees above a Tian probe of the same loops (doc/failures.md, Phase margin from the closed loop). The noise and stab benches linearise the integrating phases with S0, S01 and the open hold switches held subthreshold, and print no figure when OTA1's output, the bus or OTA2's output sits more than 20 mV off its level. Runs at the crossings of the corners are in doc/crossings.md, and the drawn core is shown in doc/colamp_integrator_layout.png (5295 um2).
+The first channel run in the sign-off lost ten runs to "Timestep too small" once the detector was in, and 41 minutes of wall time. The channel benches now integrate with Gear's method at reltol 1e-4, which makes the run take 77 minutes, above the 30 minute aim (doc/failures.md, Timestep too small with the detector in the channel). Runs at the crossings of the corners are in doc/crossings.md, and the drawn core is shown in doc/colamp_integrator_layout.png (5295 um2).
 
 ## Use
 

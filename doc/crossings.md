@@ -98,6 +98,33 @@ Every column comes from the final build, with vref2 at vref + 0.7 V. lshift, row
 
 Every row that these benches judge is met at every crossing. The inl, supply and model benches and the mismatch runs were not run at the crossings. The level shifters, row driver, follower and bias work at each of them. noise at ss_fastpass (122.0 e-) and fast_hot_low (169.3 e-) is above the 100 e- of the noise_stretch row, which is a stretch goal and gates nothing.
 
+## Pixel reset, black-sun detector and trimmed units
+
+After the pixel reset, the black-sun detector and the trim of the integrator's units, we ran lag, sun, offset, read and settle once more at the three crossings, with the channel benches at Gear's method and reltol 1e-4. Each crossing had its own scratch configuration (build/scratch_cross/crossN.toml, the same corners), so that the three ran at once, by
+
+    signoff sim build/scratch_cross/crossN.toml BENCH --corner CORNER --samples 0
+
+on the revision of the clean-clone run in the README results, and the logs are kept in build/scratch_cross/runs. The extracted core and every other block from its schematic, as in the sign-off.
+
+| Bench, figure | fast_hot_low | ss_fastpass | ff_slowpass |
+|---|---|---|---|
+| read, gain_err_pct, high / low range (%) | -1.26 / -1.24 | -1.31 / -1.28 | +0.06 / +0.09 |
+| read, gain_err_netlist_pct, high / low range (%) | -0.52 / -0.27 | -0.55 / -0.32 | -0.48 / -0.23 |
+| read, overexposed_v, low / high range (V) | 1.159 / 2.394 | 1.281 / 2.287 | 1.104 / 2.884 |
+| offset, high range, off photodiodes at 0 V / 1.0 V (mV) | -0.45 / -0.12 | -0.69 / -0.65 | -1.54 / -1.52 |
+| offset, low range, off photodiodes at 0 V / 1.0 V (mV) | -0.68 / -0.89 | -0.61 / -0.62 | -1.25 / -1.25 |
+| lag, after 2 / 10 times the full well (mV) | +0.051 / +0.072 | +0.063 / +0.180 | -0.043 / -0.024 |
+| sun, sun_v, high / low range (V) | 2.394 / 2.394 | 1.504 / 1.617 | no value |
+| sun, darker_points, high / low range | 0 / 0 | 0 / 0 | no value |
+| settle, err_mv (mV) | -1296 | -0.050 | -0.056 |
+| settle, full_scale_v / full_scale_long_v (V) | 1.0969 / 2.3931 | 1.0969 / 1.0970 | 0.9099 / 0.9099 |
+| settle, track_drift_mv_per_us (mV/us) | 35.4 | 1.18 | 0.022 |
+
+The 404 pA of leakage at fast_hot_low trips no read of the offset and read benches there, and every point of the sun bench past full scale reads the forced level. Two figures are missed:
+
+- settle at fast_hot_low. The settle bench's second build has D longer by 16 cycles, so its pre-window is 16 us longer, and 404 pA ramps C1 past the detector's high-range trip level in it. Its full-scale read is forced to 2.393 V, and the difference reads -1296 mV. The build with D = 20, which the product uses, reads 1.097 V unforced. The bench cannot measure settling there with the detector in, and the case stands in signoff/pending under crossings.
+- sun at ff_slowpass stops at 282.4 us with too small a timestep, at the same instant and in the same way as the sign-off run at fast (signoff/pending).
+
 ## What failed on the way
 
 - settle at fast_hot_low first read 5.61 mV against the settle row (-1 to 1 mV). The signal sample took the SC amplifier's output down to 0.076 V in the bench's longer read, where OTA2's output device leaves saturation. vref2 was raised from vref + 0.5 V to vref + 0.7 V, and the figure is now 0.29 mV (Design failures, SC amplifier swing at the fast, hot, low-supply crossing).

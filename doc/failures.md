@@ -106,3 +106,6 @@ With continuous light on the read pixel the signed-off channel read 10 nA as -0.
 With colamp_sun in the channel the read and sun benches stopped at 4.46 us at tt with "Timestep too small" on vdd. At power-up vref2 and with it the trip taps rise over several microseconds, the comparator sees the integrator output above its reference in the first read and sets the flag, and its edges fell between time points that the trapezoidal rule could not resolve. Gear's method at the default reltol ran those two decks, but the first full sign-off run still lost ten runs the same way: three mismatch samples of each of ratio and offset at power-up, settle at fast during the supply ramp, and read, lag and sun at the transfers that rail OTA1. The same decks ran through with reltol 1e-4, so the channel benches now use Gear's method at reltol 1e-4 (benches/column.spice). It costs time: in a scratch run of the read bench at fast the detector took the run from 75 s to 137 s. The first read after power-up is a flush in every bench and may come out forced.
 
 The stab bench lost its operating point at tt in the same run, with "Timestep too small" in ngspice's pseudo-transient fallback, after the integrator's units were trimmed. Each integrating phase now starts from a point with the supplies at zero, as the noise bench already did, and stab reads 81.4 to 98.6 degrees at tt.
+
+## Sun bench stops at fast
+In the clean-clone sign-off run the sun bench at fast stopped at 282.4 us with "Timestep too small", after an Icarus co-simulation time reversal at 256.1 us, at the transfer of the dark flush read that follows the 1 uA point of the high range. The crossing ff_slowpass (ff, 3.6 V, -20 C) stops at the same instant. At that transfer the photodiode sits deep below 0 V and S1 pulls it back to 1.0 V. Gear's method at reltol 1e-4, which cured the other stops of the detector, did not cure this one. It is not fixed, and the sun rows at fast stand open in signoff/pending.
