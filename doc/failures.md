@@ -108,4 +108,4 @@ With colamp_sun in the channel the read and sun benches stopped at 4.46 us at tt
 The stab bench lost its operating point at tt in the same run, with "Timestep too small" in ngspice's pseudo-transient fallback, after the integrator's units were trimmed. Each integrating phase now starts from a point with the supplies at zero, as the noise bench already did, and stab reads 81.4 to 98.6 degrees at tt.
 
 ## Sun bench stops at fast
-In the clean-clone sign-off run the sun bench at fast stopped at 282.4 us with "Timestep too small", after an Icarus co-simulation time reversal at 256.1 us, at the transfer of the dark flush read that follows the 1 uA point of the high range. The crossing ff_slowpass (ff, 3.6 V, -20 C) stops at the same instant. At that transfer the photodiode sits deep below 0 V and S1 pulls it back to 1.0 V. Gear's method at reltol 1e-4, which cured the other stops of the detector, did not cure this one. It is not fixed, and the sun rows at fast stand open in signoff/pending.
+In the clean-clone sign-off run the sun bench at fast stopped at 282.4 us with "Timestep too small", after an Icarus co-simulation time reversal at 256.1 us, at the transfer of the dark flush read that follows the 1 uA point of the high range. The crossing ff_slowpass (ff, 3.6 V, -20 C) stops at the same instant. At that transfer the photodiode sits deep below 0 V and S1 pulls it back to 1.0 V. Two attempts are recorded. Gear's method at reltol 1e-4, which cured the other stops of the detector, did not cure this one. Ending the 1 uA light one cycle before that read's pixel reset, so that the reset and not the low-range flush takes the photodiode back, stopped at the same instant in a scratch run at fast, so the light through the reset is not the trigger; the bench was left as it was. It is not fixed, and the sun rows at fast stand open in signoff/pending.
