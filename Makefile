@@ -8,30 +8,26 @@ SIGNOFF_RUN := $(BUILD)/signoff/colamp
 READ_RUN := $(BUILD)/signoff/colamp.sim.read
 NOISE_RUN := $(BUILD)/signoff/colamp.sim.noise
 
-# The settle bench's second build: D longer by 4 us (16 cycles at 4 MHz).
-SETTLE_ADD := D=16
+# Recorded phases of every channel bench, one file a schedule
+SCHEDULES := $(wildcard benches/*.schedule)
+PHASES := $(patsubst benches/%.schedule,$(BUILD)/phases/%.spice,$(SCHEDULES))
 
 .PHONY: build typ test signoff seq-reset flow layout layout-png datasheet plots clean
 
-build: $(BUILD)/seq/colamp_seq.vvp $(BUILD)/seq/colamp_seq_pair.vvp $(BUILD)/seq/timing.spice $(BUILD)/seq/timing_long.spice
+build: $(BUILD)/seq/colamp_seq.vvp $(BUILD)/seq/timing.spice $(PHASES)
 
 # Icarus images that d_cosim loads through ivlng
 $(BUILD)/seq/colamp_seq.vvp: rtl/colamp_seq.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -Wall -o $@ $<
 
-$(BUILD)/seq/colamp_seq_pair.vvp: benches/colamp_seq_pair.sv rtl/colamp_seq.sv colamp/timing.py
-	mkdir -p $(@D)
-	iverilog -g2012 -Wall -Pcolamp_seq_pair.LONG_D=$$($(TIMING) --add $(SETTLE_ADD) --value D) -o $@ $< rtl/colamp_seq.sv
-
-# Cycle counts of both builds as .param lines for the benches
+# Cycle counts as .param lines for the benches
 $(BUILD)/seq/timing.spice: rtl/colamp_seq.sv colamp/timing.py
 	mkdir -p $(@D)
 	$(TIMING) --prefix seq_ >$@.tmp && mv $@.tmp $@
 
-$(BUILD)/seq/timing_long.spice: rtl/colamp_seq.sv colamp/timing.py
-	mkdir -p $(@D)
-	$(TIMING) --add $(SETTLE_ADD) --prefix long_ >$@.tmp && mv $@.tmp $@
+$(BUILD)/phases/%.spice: benches/%.schedule rtl/colamp_seq.sv benches/colamp_seq_record_tb.sv colamp/phases.py colamp/schedule.py colamp/timing.py
+	$(PYTHON) -m colamp.phases $< --out $@
 
 $(BUILD)/seq/colamp_seq_reset_tb.vvp: benches/colamp_seq_reset_tb.sv rtl/colamp_seq.sv
 	mkdir -p $(@D)

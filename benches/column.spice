@@ -5,12 +5,6 @@
 .include $ROOT/cells/colamp_scamp.spice
 .include $ROOT/cells/colamp_channel.spice
 
-* INTEGRATION METHOD
-* The black-sun detector's comparator and flag switch between time points, where the trapezoidal rule
-* and Gear's method at the default reltol stopped with too small a timestep. Gear's method at reltol 1e-4
-* steps through them.
-.options method=gear reltol=1e-4
-
 * SUPPLIES AND REFERENCE
 * The run starts from power-up: every supply ramps in 1 us and the transient uses uic, because
 * at time zero the hold nodes float and the operating point fails at the fast corner.
@@ -22,16 +16,6 @@ VREF vrefsrc 0 pwl(0 0 1u 1.0)
 RREF vrefsrc vref 100
 IBIAS vdd ibias pwl(0 0 1u 2u)
 RBIAS vdd ibias 1G
-
-* CLOCK AND CONTROL, 1.2 V
-VCLK clksrc 0 pulse(0 {vddd} {tclk/2} 1n 1n {tclk/2-1n} {tclk})
-RCLK clksrc clk 50
-VRST rstsrc 0 pwl(0 0 200n 0 201n {vddd})
-RRST rstsrc rst_n 50
-VRUN runsrc 0 pwl(0 0 300n 0 301n {vddd})
-RRUN runsrc run 50
-RRANGE rangesrc range 50
-RTRACK tracksrc track 50
 
 * CHANNEL UNDER TEST
 XCH bus vref ibias s0 s01 s1 shr shs mc park outr outs row vdd vddd 0 colamp_channel

@@ -1,22 +1,25 @@
 wisp-colamp inl: six charges across the low range
+.include $ROOT/build/phases/inl.spice
 .include $ROOT/benches/channel.spice
 
-* READS: FLUSH, THEN 2.5 TO 47.5 fC IN 9 fC STEPS, ALL LOW RANGE
-VRANGE rangesrc 0 {vddd}
-VTRACK tracksrc 0 0
+* INTEGRATION METHOD
+* The black-sun detector's edges need Gear's method at reltol 1e-4.
+.options method=gear reltol=1e-4
+
+* READS
 VOFFPD offpd 0 0
 IPH pd 0 pwl(0 0
-+ {lighton(1)} 0 {lighton(1)+10n} {2.5e-15/tpulse} {lightoff(1)} {2.5e-15/tpulse} {lightoff(1)+10n} 0
-+ {lighton(2)} 0 {lighton(2)+10n} {11.5e-15/tpulse} {lightoff(2)} {11.5e-15/tpulse} {lightoff(2)+10n} 0
-+ {lighton(3)} 0 {lighton(3)+10n} {20.5e-15/tpulse} {lightoff(3)} {20.5e-15/tpulse} {lightoff(3)+10n} 0
-+ {lighton(4)} 0 {lighton(4)+10n} {29.5e-15/tpulse} {lightoff(4)} {29.5e-15/tpulse} {lightoff(4)+10n} 0
-+ {lighton(5)} 0 {lighton(5)+10n} {38.5e-15/tpulse} {lightoff(5)} {38.5e-15/tpulse} {lightoff(5)+10n} 0
-+ {lighton(6)} 0 {lighton(6)+10n} {47.5e-15/tpulse} {lightoff(6)} {47.5e-15/tpulse} {lightoff(6)+10n} 0)
++ {lighton(1)} 0 {lighton(1)+10n} {sched_charge_c_1/tpulse} {lightoff(1)} {sched_charge_c_1/tpulse} {lightoff(1)+10n} 0
++ {lighton(2)} 0 {lighton(2)+10n} {sched_charge_c_2/tpulse} {lightoff(2)} {sched_charge_c_2/tpulse} {lightoff(2)+10n} 0
++ {lighton(3)} 0 {lighton(3)+10n} {sched_charge_c_3/tpulse} {lightoff(3)} {sched_charge_c_3/tpulse} {lightoff(3)+10n} 0
++ {lighton(4)} 0 {lighton(4)+10n} {sched_charge_c_4/tpulse} {lightoff(4)} {sched_charge_c_4/tpulse} {lightoff(4)+10n} 0
++ {lighton(5)} 0 {lighton(5)+10n} {sched_charge_c_5/tpulse} {lightoff(5)} {sched_charge_c_5/tpulse} {lightoff(5)+10n} 0
++ {lighton(6)} 0 {lighton(6)+10n} {sched_charge_c_6/tpulse} {lightoff(6)} {sched_charge_c_6/tpulse} {lightoff(6)+10n} 0)
 
 .csparam c1f={c1design}
 .csparam c2f={c2design}
 .csparam tclks={tclk}
-.csparam tstop={tfirst+7*tread}
+.csparam tstop={tfirst+sched_reads*tread}
 
 .control
 save v(outr) v(outs) v(s0)
@@ -30,9 +33,6 @@ meas tran fall6 when v(s0)=0.5 fall=11
 meas tran fall7 when v(s0)=0.5 fall=13
 echo "s0_fall_s = $&fall1 $&fall2 $&fall3 $&fall4 $&fall5 $&fall6 $&fall7" > inl.params
 echo "tclk_s = $&tclks" >> inl.params
-echo "read_range = 1 1 1 1 1 1 1" >> inl.params
-echo "read_charge_c = 0 2.5e-15 11.5e-15 20.5e-15 29.5e-15 38.5e-15 47.5e-15" >> inl.params
-echo "read_role = 0 1 1 1 1 1 1" >> inl.params
 echo "c1_f = $&c1f" >> inl.params
 echo "c2_f = $&c2f" >> inl.params
 echo "full_scale_v = 1.0" >> inl.params

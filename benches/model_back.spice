@@ -1,5 +1,6 @@
 wisp-colamp model_back: SC amplifier, hold branches and followers for the channel model
-.include $ROOT/benches/seqdrv.spice
+.include $ROOT/build/phases/model_back.spice
+.include $ROOT/benches/phasebuf.spice
 .include $ROOT/benches/clock.spice
 .include $ROOT/build/seq/timing.spice
 .include $ROOT/cells/colamp_scamp.spice
@@ -15,16 +16,9 @@ IBIAS vdd ibias pwl(0 0 1u 2u)
 RBIAS vdd ibias 1G
 XBIAS ibias vref vref2 vbp1 vbp2 vbpf vbn vtriph vtripl vdd 0 colamp_bias
 
-* SEQUENCER AND LEVEL SHIFTERS
-VCLK clksrc 0 pulse(0 {vddd} {tclk/2} 1n 1n {tclk/2-1n} {tclk})
-RCLK clksrc clk 50
-VRST rstsrc 0 pwl(0 0 200n 0 201n {vddd})
-RRST rstsrc rst_n 50
-VRUN runsrc 0 pwl(0 0 300n 0 301n {vddd})
-RRUN runsrc run 50
-VRANGE range 0 0
-VTRACK track 0 0
-XSEQ clk rst_n run range track s0 s01 s1 shr shs mc park vddd 0 colamp_seqdrv
+* RECORDED PHASES AND LEVEL SHIFTERS
+XPH s0_q s01_q s1_q shr_q shs_q mc_q park_q 0 colamp_phases
+XBUF s0_q s01_q s1_q shr_q shs_q mc_q park_q s0 s01 s1 shr shs mc park vddd 0 colamp_phasebuf
 XLS0 s0 s0h s0hb vddd vdd 0 colamp_lshift
 XLS01 s01 s01h s01hb vddd vdd 0 colamp_lshift
 XLSHR shr shrh shrhb vddd vdd 0 colamp_lshift

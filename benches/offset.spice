@@ -1,21 +1,27 @@
 wisp-colamp offset: dark reads in each range and both states of the off pixels
+.include $ROOT/build/phases/offset.spice
 .include $ROOT/benches/channel.spice
 
+* INTEGRATION METHOD
+* The black-sun detector's edges need Gear's method at reltol 1e-4.
+.options method=gear reltol=1e-4
+
 * READS
-* 0 flush, 1 and 2 dark in the high range, 3 flush, 4 and 5 dark in the low range. The off photodiodes
-* sit at 0 V (most leakage) for reads 1 and 5 and at 1.0 V (a dark column, junction leakage only) for
-* reads 2 and 4. They move after SHS holds in the read before, and S0 clears their kick. Each range
-* has its own flush, because the first read after a range change takes back the small difference
-* in the level that the two ranges leave on the photodiode.
-VRANGE rangesrc 0 pwl(0 0 {tfirst+2.5*tread} 0 {tfirst+2.5*tread+10n} {vddd})
-VTRACK tracksrc 0 0
-VOFFPD offpd 0 pwl(0 0 {lighton(2)} 0 {lighton(2)+1u} 1.0 {lighton(5)} 1.0 {lighton(5)+1u} 0)
+* The off photodiodes take the state of the read in the schedule after SHS holds in the read before,
+* and S0 clears their kick.
+.param vdark = 1.0
+VOFFPD offpd 0 pwl(0 0
++ {lighton(1)} {vdark*sched_state_0} {lighton(1)+1u} {vdark*sched_state_1}
++ {lighton(2)} {vdark*sched_state_1} {lighton(2)+1u} {vdark*sched_state_2}
++ {lighton(3)} {vdark*sched_state_2} {lighton(3)+1u} {vdark*sched_state_3}
++ {lighton(4)} {vdark*sched_state_3} {lighton(4)+1u} {vdark*sched_state_4}
++ {lighton(5)} {vdark*sched_state_4} {lighton(5)+1u} {vdark*sched_state_5})
 IPH pd 0 0
 
 .csparam c1f={c1design}
 .csparam c2f={c2design}
 .csparam tclks={tclk}
-.csparam tstop={tfirst+6*tread}
+.csparam tstop={tfirst+sched_reads*tread}
 .csparam s1delay={(seq_s1_start-seq_s0_end)*tclk}
 
 .control
@@ -38,10 +44,6 @@ echo "s1_charge_fc = $&chargefc"
 
 echo "s0_fall_s = $&fall1 $&fall2 $&fall3 $&fall4 $&fall5 $&fall6" > offset.params
 echo "tclk_s = $&tclks" >> offset.params
-echo "read_range = 0 0 0 1 1 1" >> offset.params
-echo "read_charge_c = 0 0 0 0 0 0" >> offset.params
-echo "read_role = 0 1 1 0 1 1" >> offset.params
-echo "read_state = 0 0 1 1 1 0" >> offset.params
 echo "c1_f = $&c1f" >> offset.params
 echo "c2_f = $&c2f" >> offset.params
 write offset.raw v(outr) v(outs)

@@ -1,12 +1,15 @@
 wisp-colamp settle: full-scale high-range reads with the signal window D and D + 4 us
-.include $ROOT/benches/column.spice
-.include $ROOT/build/seq/timing_long.spice
-.include $ROOT/benches/seqdrv_pair.spice
-XSEQ clk rst_n run range track s0 s01 s1 shr shs mc park s0l s01l s1l shrl shsl mcl parkl vddd 0
-+ colamp_seqdrv_pair
+.include $ROOT/build/phases/settle.spice
+.include $ROOT/benches/channel.spice
+
+* INTEGRATION METHOD
+* The black-sun detector's edges need Gear's method at reltol 1e-4.
+.options method=gear reltol=1e-4
 
 * SECOND CHANNEL
-* The same channel behind the second build of colamp_seq, on its own bias current, bus and pixel.
+* The same channel behind the longer build of colamp_seq, on its own bias current, bus and pixel.
+XPHL s0l_q s01l_q s1l_q shrl_q shsl_q mcl_q parkl_q 0 colamp_phases_long
+XBUFL s0l_q s01l_q s1l_q shrl_q shsl_q mcl_q parkl_q s0l s01l s1l shrl shsl mcl parkl vddd 0 colamp_phasebuf
 IBIASL vdd ibiasl pwl(0 0 1u 2u)
 RBIASL vdd ibiasl 1G
 XCHL busl vref ibiasl s0l s01l s1l shrl shsl mcl parkl outrl outsl rowl vdd vddd 0 colamp_channel
@@ -18,17 +21,12 @@ COUTSL outsl 0 5p
 .param tlightl = {(long_reset_s1_end+2)*tclk}
 
 * READS
-* Both channels: 0 flush, 1 full scale (12.5 fC) in the high range. The first channel then reads
-* dark in tracking mode. track rises just after the second channel has latched it low for its read 1,
-* and the first channel latches it high at its read 2.
-.param qfull = 12.5e-15
-VRANGE rangesrc 0 0
-VTRACK tracksrc 0 pwl(0 0 {tfirst+treadl+4*tclk} 0 {tfirst+treadl+4*tclk+10n} {vddd})
+* Read 1 of both channels is full scale, and read 2 of the first channel tracks.
 VOFFPD offpd 0 0
-IPH pd 0 pwl(0 0 {lighton(1)} 0 {lighton(1)+10n} {qfull/tpulse} {lightoff(1)} {qfull/tpulse}
+IPH pd 0 pwl(0 0 {lighton(1)} 0 {lighton(1)+10n} {sched_charge_c_1/tpulse} {lightoff(1)} {sched_charge_c_1/tpulse}
 + {lightoff(1)+10n} 0)
-IPHL pdl 0 pwl(0 0 {tfirst+tlightl} 0 {tfirst+tlightl+10n} {qfull/tpulse} {tfirst+tlightl+tpulse} {qfull/tpulse}
-+ {tfirst+tlightl+tpulse+10n} 0)
+IPHL pdl 0 pwl(0 0 {tfirst+tlightl} 0 {tfirst+tlightl+10n} {sched_charge_c_1/tpulse} {tfirst+tlightl+tpulse}
++ {sched_charge_c_1/tpulse} {tfirst+tlightl+tpulse+10n} 0)
 
 .csparam tclks={tclk}
 .csparam tstop={tfirst+2*treadl}

@@ -1,10 +1,13 @@
 wisp-colamp supply: mean supply current over a read in continuous reads
+.include $ROOT/build/phases/supply.spice
 .include $ROOT/benches/channel.spice
 
-VRANGE rangesrc 0 0
-VTRACK tracksrc 0 0
+* INTEGRATION METHOD
+* The black-sun detector's edges need Gear's method at reltol 1e-4.
+.options method=gear reltol=1e-4
+
 VOFFPD offpd 0 0
-IPH pd 0 pwl(0 0 {lighton(1)} 0 {lighton(1)+10n} {10e-15/tpulse} {lightoff(1)} {10e-15/tpulse} {lightoff(1)+10n} 0)
+IPH pd 0 pwl(0 0 {lighton(1)} 0 {lighton(1)+10n} {sched_charge_c_1/tpulse} {lightoff(1)} {sched_charge_c_1/tpulse} {lightoff(1)+10n} 0)
 
 .csparam tstop={tfirst+2*tread+0.1u}
 .csparam treads={tread}

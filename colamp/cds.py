@@ -153,25 +153,37 @@ def read_figures(reads, netlist_caps=None):
 
 
 def lag_figures(reads):
-    """Each measured read after the first against the first, in mV.
+    """Each lag read against the reference, in mV, and the run's numerical floor.
 
-    The first measured read follows a dark read and is the reference. Every later one reads the same
-    charge in the same range after an over-exposed read of the same pixel, so the difference is lag.
+    A measured read after a dark read is a reference. A measured read after an over-exposed read of
+    the same pixel is a lag read, and its difference from the mean of the
+    references is lag. Two references that differ show what the simulation itself resolves.
     """
     measured = _measured(reads)
-    if len(measured) < 2:
-        raise MeasureError("lag needs a reference read and at least one read after an over-exposed read")
-    reference = measured[0]
-    figures = []
-    for read in measured[1:]:
-        if read.charge_c != reference.charge_c or read.range_code != reference.range_code:
-            raise MeasureError(f"read {read.index}: a lag read must have the reference read's charge and range")
+    references, lagged = [], []
+    for read in measured:
         before = reads[read.index - 1] if read.index > 0 else None
-        if before is None or before.role != OVEREXPOSED:
-            raise MeasureError(f"read {read.index}: a lag read must follow an over-exposed read")
-        figures.append(("lag_mv", (read.cds_v - reference.cds_v) * 1e3))
-        figures.append(("lag_after_fc", before.charge_c * 1e15))
-    return figures + [("lag_reference_v", reference.cds_v)]
+        if before is not None and before.role == OVEREXPOSED:
+            lagged.append(read)
+        elif before is not None and before.charge_c == 0:
+            references.append(read)
+        else:
+            raise MeasureError(f"read {read.index}: a lag read must follow an over-exposed read, "
+                               "and a reference a dark read")
+    if not references or not lagged:
+        raise MeasureError("lag needs a reference read and at least one read after an over-exposed read")
+    first = references[0]
+    for read in measured[1:]:
+        if read.charge_c != first.charge_c or read.range_code != first.range_code:
+            raise MeasureError(f"read {read.index}: a lag read must have the reference read's charge and range")
+    reference = float(np.mean([read.cds_v for read in references]))
+    figures = []
+    for read in lagged:
+        figures.append(("lag_mv", (read.cds_v - reference) * 1e3))
+        figures.append(("lag_after_fc", reads[read.index - 1].charge_c * 1e15))
+    if len(references) > 1:
+        figures.append(("lag_floor_mv", (references[-1].cds_v - references[0].cds_v) * 1e3))
+    return figures + [("lag_reference_v", reference)]
 
 
 # A read counts as darker than one with less light only past this margin, well above the

@@ -12,6 +12,7 @@ from colamp.cds import load_reads, window_mean
 from colamp.params import read_params
 from colamp.post import figures_for
 from colamp.rawfile import find_plot, read_raw
+from colamp.schedule import bench_params
 from colamp.timing import read_cycles
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -231,7 +232,7 @@ def back_end_fit(folder, cycles):
 
 
 def channel_reads(folder, cycles):
-    params = read_params(folder / "model_channel.params")
+    params = bench_params(folder, "model_channel")
     plot = _plot(folder, "model_channel", ("v(outr)", "v(outs)"))
     reads = load_reads(plot, params, cycles)
     dark, lit = reads[1], reads[2]

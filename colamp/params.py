@@ -34,6 +34,13 @@ class Params:
             raise ParamError(f"{self.path}: parameter {name} must be one number, has {values.size}")
         return float(values[0])
 
+    def with_plan(self, plan, source):
+        """These parameters and a bench's read plan, which must not repeat any of them."""
+        repeated = sorted(set(plan) & set(self._values))
+        if repeated:
+            raise ParamError(f"{self.path}: {', '.join(repeated)} also given by {source}")
+        return Params(self._values | {name: list(values) for name, values in plan.items()}, self.path)
+
     def positive(self, name):
         value = self.scalar(name)
         if value <= 0:

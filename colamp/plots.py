@@ -10,6 +10,7 @@ from colamp.cds import HIGH_RANGE, read_windows
 from colamp.datasheet import cells_source
 from colamp.noise import OTA2_SAMPLES, POINTS_PER_PERIOD, READ_SAMPLES, sample_weighting
 from colamp.params import read_params
+from colamp.schedule import bench_params
 from colamp.rawfile import find_plot, read_raw
 from colamp.timing import SEQUENCER, read_cycles
 
@@ -60,14 +61,14 @@ def _save(figure, path, text, command):
 
 # READ WAVEFORM
 
-def read_plot(folder, out, command):
+def read_plot(folder, out, command, schedule=None):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     raw_path = folder / "read.raw"
     plot = find_plot(read_raw(raw_path), ("time",) + tuple(name for name, _ in ANALOG) + PHASES, raw_path)
-    params = read_params(folder / "read.params")
+    params = bench_params(folder, "read", schedule)
     cycles = read_cycles()
     clock = params.positive("tclk_s")
     starts, _, _ = read_windows(params, cycles)
@@ -222,6 +223,7 @@ def main(argv=None):
                         "(for timing, the sequencer's source)")
     parser.add_argument("out", help="PNG file to write")
     parser.add_argument("--corner", default="tt")
+    parser.add_argument("--schedule", help="the read bench's reads, in place of benches/read.schedule")
     options = parser.parse_args(argv)
 
     command = "python3 -m colamp.plots " + shlex.join(argv)
@@ -230,7 +232,10 @@ def main(argv=None):
             timing_plot(Path(options.run), Path(options.out), command)
         else:
             folder = bench_folder(options.run, options.kind, options.corner)
-            PLOTS[options.kind](folder, Path(options.out), command)
+            if options.kind == "read":
+                read_plot(folder, Path(options.out), command, options.schedule)
+            else:
+                PLOTS[options.kind](folder, Path(options.out), command)
     except ColampError as error:
         print(f"colamp.plots {options.kind}: {error}", file=sys.stderr)
         return 1

@@ -10,8 +10,10 @@ from colamp.cds import (exposure_s, lag_figures, load_reads, offset_figures, rat
 from colamp.linearity import inl_figures
 from colamp.noise import noise_figures
 from colamp.params import read_params
+from colamp.schedule import bench_params
 from colamp.rawfile import find_plot, read_raw
 from colamp.netlist import integration_caps
+from colamp.phases import edge_difference
 from colamp.timing import read_cycles
 
 TRANSIENT = ("time", "v(outr)", "v(outs)")
@@ -42,8 +44,7 @@ def _noise(plots, params, raw_path):
 def _offset(plots, params, raw_path):
     plot = find_plot(plots, TRANSIENT, raw_path)
     reads = load_reads(plot, params, read_cycles())
-    states = params.values("read_state").tolist() if "read_state" in params else None
-    return offset_figures(reads, states)
+    return offset_figures(reads, params.values("read_state").tolist())
 
 
 def _read(plots, params, raw_path):
@@ -51,7 +52,9 @@ def _read(plots, params, raw_path):
     reads = load_reads(plot, params, read_cycles())
     caps = integration_caps(Path(raw_path).parent / "cells.spice", params.positive("mim_area_f_per_um2"),
                             params.scalar("mim_edge_f_per_um"))
-    return read_figures(reads, caps) + [("c1_netlist_ff", caps[0] * 1e15), ("c2_netlist_ff", caps[1] * 1e15)]
+    edge_s, edges = edge_difference(plot, params.positive("tclk_s"))
+    return read_figures(reads, caps) + [("c1_netlist_ff", caps[0] * 1e15), ("c2_netlist_ff", caps[1] * 1e15),
+                                        ("edge_diff_ns", edge_s * 1e9), ("edges_compared", edges)]
 
 
 def _sun(plots, params, raw_path):
@@ -73,10 +76,14 @@ MEASURES = {
 }
 
 
-def figures_for(bench, folder):
+# Benches whose reads come from a schedule beside the deck
+SCHEDULED = ("read", "ratio", "lag", "sun", "offset", "inl")
+
+
+def figures_for(bench, folder, schedule=None):
     params_path = Path(folder) / f"{bench}.params"
     raw_path = Path(folder) / f"{bench}.raw"
-    params = read_params(params_path)
+    params = bench_params(folder, bench, schedule) if bench in SCHEDULED else read_params(params_path)
     plots = read_raw(raw_path)
     figures = MEASURES[bench](plots, params, raw_path)
     for name, value in figures:
@@ -89,6 +96,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m colamp.post")
     parser.add_argument("bench", choices=sorted(MEASURES))
     parser.add_argument("--dir", help="run folder, in place of $SIGNOFF_DIR")
+    parser.add_argument("--schedule", help="the bench's reads, in place of benches/BENCH.schedule")
     options = parser.parse_args(argv)
 
     folder = options.dir or os.environ.get("SIGNOFF_DIR")
@@ -98,7 +106,7 @@ def main(argv=None):
 
     # Every figure is computed before any is printed, so a failure prints none.
     try:
-        figures = figures_for(options.bench, folder)
+        figures = figures_for(options.bench, folder, options.schedule)
     except ColampError as error:
         print(f"colamp.post {options.bench}: {error}", file=sys.stderr)
         return 1

@@ -60,7 +60,41 @@ def write_raw(path, plots, ascii=False):
     return path
 
 
+RANGE_NAMES = {0: "high", 1: "low"}
+ROLE_NAMES = {0: "flush", 1: "measured", 2: "overexposed"}
+
+
+def write_schedule(path, plan):
+    """A schedule file from read_* lists, as a bench keeps beside its deck."""
+    columns = {"range": plan.pop("read_range"), "track": plan.pop("read_track", None),
+               "role": plan.pop("read_role")}
+    count = len(columns["range"])
+    if columns["track"] is None:
+        columns["track"] = [0] * count
+    for name in list(plan):
+        columns[name[len("read_"):]] = plan.pop(name)
+
+    def word(name, value):
+        if name == "range":
+            return RANGE_NAMES.get(value, repr(value))
+        if name == "role":
+            return ROLE_NAMES.get(value, repr(value))
+        if name == "track":
+            return str(value)
+        return repr(float(value))
+
+    lines = ["  ".join(columns)]
+    lines += ["  ".join(word(name, values[index]) for name, values in columns.items()) for index in range(count)]
+    Path(path).write_text("\n".join(lines) + "\n")
+    return path
+
+
 def write_params(path, values):
+    """A bench's parameter file. The read_* lists go to a schedule beside it, BENCH.schedule."""
+    values = dict(values)
+    plan = {name: values.pop(name) for name in list(values) if name.startswith("read_")}
+    if plan:
+        write_schedule(Path(path).with_suffix(".schedule"), plan)
     lines = []
     for name, value in values.items():
         if np.ndim(value) == 0:
@@ -124,11 +158,46 @@ def _outputs(time, corners, swap):
     return (outs, outr) if swap else (outr, outs)
 
 
-def read_bench(charges, ranges, roles, volts, swap=False, cycles=None, seed=1):
-    """Transient plot and parameters of consecutive reads whose CDS outputs are volts."""
+PHASE_NAMES = ("s0", "s01", "s1", "shr", "shs", "mc", "park")
+PHASE_EDGE = 0.2e-9
+
+
+def _phase_corners(edges, shift):
+    """Corners of a 1.2 V phase that starts low and toggles at each edge time plus shift."""
+    corners = [(0.0, 0.0)]
+    level = 0.0
+    for edge in edges:
+        corners += [(edge + shift, level), (edge + shift + PHASE_EDGE, 1.2 - level)]
+        level = 1.2 - level
+    return np.array(corners).T
+
+
+def phase_vectors(time, edges, shift):
+    """Live phases (v(xseq.NAME_q)) shifted against the recorded ones (v(rec_NAME)).
+
+    edges maps a phase to its toggle times; a dict value for shift moves single phases."""
+    vectors = {}
+    for name in PHASE_NAMES:
+        moved = shift.get(name, 0.0) if isinstance(shift, dict) else shift
+        live = _phase_corners(edges.get(name, []), moved)
+        recorded = _phase_corners(edges.get(name, []), 0.0)
+        vectors[f"v(xseq.{name}_q)"] = np.interp(time, live[0], live[1])
+        vectors[f"v(rec_{name})"] = np.interp(time, recorded[0], recorded[1])
+    return vectors
+
+
+def read_bench(charges, ranges, roles, volts, swap=False, cycles=None, seed=1, edges=None, shift=0.0):
+    """Transient plot and parameters of consecutive reads whose CDS outputs are volts.
+
+    With edges, the plot also holds live and recorded phases whose edges differ by shift."""
     cycles = cycles or read_cycles()
     corners, falls = _channel(cycles, volts)
-    time = _grid(corners[0][-1], corners[0], seed)
+    phase_times = []
+    for times in (edges or {}).values():
+        for edge in times:
+            for moved in [0.0] + (list(shift.values()) if isinstance(shift, dict) else [shift]):
+                phase_times += [edge + moved, edge + moved + PHASE_EDGE]
+    time = _grid(corners[0][-1], np.concatenate((corners[0], phase_times)), seed)
     outr, outs = _outputs(time, corners, swap)
     params = {
         "s0_fall_s": falls,
@@ -139,7 +208,10 @@ def read_bench(charges, ranges, roles, volts, swap=False, cycles=None, seed=1):
         "c1_f": C1,
         "c2_f": C2,
     }
-    return {"time": time, "v(outr)": outr, "v(outs)": outs}, params
+    vectors = {"time": time, "v(outr)": outr, "v(outs)": outs}
+    if edges is not None:
+        vectors.update(phase_vectors(time, edges, shift))
+    return vectors, params
 
 
 def settle_bench(full_scale, long_full_scale, slope, long_cycles, cycles=None, swap=False, seed=2):

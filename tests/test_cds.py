@@ -413,6 +413,17 @@ def test_lag_known():
     assert dict(figures)["lag_reference_v"] == pytest.approx(0.8, abs=1e-12)
 
 
+def test_lag_floor_from_two_references():
+    charges = [0.0, 0.0, 10e-15, 0.0, 10e-15, 100e-15, 10e-15]
+    roles = [0, 0, 1, 0, 1, 2, 1]
+    figures = dict(lag_figures(lag_reads([0.0, 0.0, 0.8, 0.0, 0.8004, 1.4, 0.8012], charges, roles)))
+    assert figures["lag_floor_mv"] == pytest.approx(0.4, abs=1e-6)
+    assert figures["lag_reference_v"] == pytest.approx(0.8002, abs=1e-12)
+    assert figures["lag_mv"] == pytest.approx(1.0, abs=1e-6)
+    swapped = dict(lag_figures(lag_reads([0.0, 0.0, 0.8004, 0.0, 0.8, 1.4, 0.8012], charges, roles)))
+    assert swapped["lag_floor_mv"] == pytest.approx(-0.4, abs=1e-6)
+
+
 def test_lag_sign_follows_the_later_read():
     figures = lag_figures(lag_reads([0.0, 0.0, 0.8021, 1.4, 0.8, 1.6, 0.8]))
     assert [value for name, value in figures if name == "lag_mv"] == pytest.approx([-2.1, -2.1], abs=1e-6)

@@ -61,7 +61,9 @@ def noise_folder(folder):
 def test_small_png_from_signoff_folder(tmp_path, kind, make):
     make(tmp_path / "run" / "spec" / kind / "tt")
     out = tmp_path / f"{kind}.png"
-    assert main([kind, str(tmp_path / "run"), str(out)]) == 0
+    schedule = tmp_path / "run" / "spec" / kind / "tt" / f"{kind}.schedule"
+    extra = ["--schedule", str(schedule)] if schedule.exists() else []
+    assert main([kind, str(tmp_path / "run"), str(out)] + extra) == 0
     size, width, height, blob = png_facts(out)
     assert size < 80_000
     assert (width, height) == (900, 500)

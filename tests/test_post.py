@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 
 from rawwrite import ROOT, TCLK, ideal_volts, read_bench, settle_bench, write_params, write_raw
+from colamp.post import SCHEDULED
 from colamp.timing import read_cycles
 
 CHARGES = [0.0, 5e-15, 0.0, 20e-15]
@@ -20,6 +21,8 @@ def post(bench, folder, use_env=True):
     environment = dict(os.environ)
     environment.pop("SIGNOFF_DIR", None)
     command = [sys.executable, "-m", "colamp.post", bench]
+    if bench in SCHEDULED:
+        command += ["--schedule", str(folder / f"{bench}.schedule")]
     if use_env:
         environment["SIGNOFF_DIR"] = str(folder)
     else:
@@ -41,11 +44,17 @@ def integrator_netlist(folder, coupling=0.0):
     (folder / "cells.spice").write_text("\n".join(lines + [".ends colamp_integrator", ""]))
 
 
+# Phase edges of the read bench's live and recorded sequencer, 14 in all
+PHASE_EDGES = {"s0": [2e-6, 5e-6, 40e-6, 43e-6], "s01": [5.5e-6, 25e-6], "s1": [26.5e-6, 28e-6],
+               "shr": [5.75e-6, 24.5e-6], "shs": [26.5e-6, 31.25e-6], "park": [0.5e-6, 25.5e-6]}
+
+
 def read_case(folder, bench="read", volts=None, swap=False, ascii=False, charges=CHARGES, ranges=RANGES,
-              roles=ROLES, coupling=0.0, **extra):
+              roles=ROLES, coupling=0.0, edges=PHASE_EDGES, edge_shift=0.3e-9, **extra):
     if volts is None:
         volts = [ideal_volts(charge, code) for charge, code in zip(charges, ranges)]
-    vectors, params = read_bench(charges, ranges, roles, volts, swap=swap)
+    vectors, params = read_bench(charges, ranges, roles, volts, swap=swap,
+                                 edges=edges if bench == "read" else None, shift=edge_shift)
     if bench == "read":
         params.update(mim_area_f_per_um2=2e-15, mim_edge_f_per_um=0.0)
         integrator_netlist(folder, coupling)
@@ -77,8 +86,9 @@ def test_read(tmp_path, use_env):
     result, figures = post("read", tmp_path, use_env)
     assert result.returncode == 0, result.stderr
     assert [name for name, _ in figures] == ["gain_err_pct", "gain_err_netlist_pct", "cds_out_v"] * 2 + [
-        "c1_netlist_ff", "c2_netlist_ff"]
-    assert [value for _, value in figures] == pytest.approx([0.0, 0.0, 0.4, 0.0, 0.0, 0.4, 25.0, 75.0], abs=1e-6)
+        "c1_netlist_ff", "c2_netlist_ff", "edge_diff_ns", "edges_compared"]
+    assert [value for _, value in figures] == pytest.approx([0.0, 0.0, 0.4, 0.0, 0.0, 0.4, 25.0, 75.0, 0.3, 14],
+                                                            abs=1e-6)
     assert result.stderr == ""
 
 
@@ -101,7 +111,8 @@ def test_read_with_overexposed_pixels(tmp_path):
     assert figures == [("gain_err_pct", zero), ("gain_err_netlist_pct", zero), ("cds_out_v", pytest.approx(0.8)),
                        ("gain_err_pct", zero), ("gain_err_netlist_pct", zero), ("cds_out_v", pytest.approx(0.8)),
                        ("overexposed_v", pytest.approx(1.31)), ("overexposed_v", pytest.approx(1.28)),
-                       ("c1_netlist_ff", pytest.approx(25.0)), ("c2_netlist_ff", pytest.approx(75.0))]
+                       ("c1_netlist_ff", pytest.approx(25.0)), ("c2_netlist_ff", pytest.approx(75.0)),
+                       ("edge_diff_ns", pytest.approx(0.3)), ("edges_compared", 14)]
 
 
 def test_read_against_the_design_capacitance(tmp_path):
@@ -118,6 +129,30 @@ def test_read_against_the_design_capacitance(tmp_path):
     assert netlist == pytest.approx([0.0, 0.0], abs=1e-6)
     assert values["c1_netlist_ff"] == pytest.approx(26.0)
     assert values["c2_netlist_ff"] == pytest.approx(75.0)
+
+
+@pytest.mark.parametrize("shift, worst", [({"s1": 0.8e-9}, 0.8), ({"shs": -1.5e-9, "park": 0.4e-9}, 1.5),
+                                          ({"park": 0.4e-9, "shs": -1.5e-9}, 1.5)])
+def test_read_edge_difference(tmp_path, shift, worst):
+    read_case(tmp_path, edge_shift=shift)
+    result, figures = post("read", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert dict(figures)["edge_diff_ns"] == pytest.approx(worst, abs=1e-6)
+
+
+@pytest.mark.parametrize("phase", ["s01", "mc"])
+def test_read_edge_missing_fails(tmp_path, phase):
+    read_case(tmp_path)
+    path = tmp_path / "read.raw"
+    from colamp.rawfile import read_raw
+    plot = read_raw(path)[0]
+    vectors = {name: np.real(plot.vector(name)) for name in plot.names}
+    live = f"v(xseq.{phase}_q)"
+    vectors[live] = np.where(vectors["time"] > 20e-6, 1.2, vectors[live])
+    write_raw(path, [("Transient Analysis", vectors)])
+    result, figures = post("read", tmp_path)
+    assert_failed(result, figures)
+    assert phase in result.stderr
 
 
 def test_lag(tmp_path):
@@ -267,7 +302,7 @@ def test_unparsed_params_fail(tmp_path):
     assert_failed(*post("read", tmp_path))
 
 
-@pytest.mark.parametrize("missing", ["c2_f", "s0_fall_s", "tclk_s", "read_role"])
+@pytest.mark.parametrize("missing", ["c2_f", "s0_fall_s", "tclk_s"])
 def test_missing_param_fails(tmp_path, missing):
     read_case(tmp_path)
     path = tmp_path / "read.params"
@@ -292,10 +327,41 @@ def test_overexposed_read_with_little_charge_fails(tmp_path):
     assert "full scale" in result.stderr
 
 
-@pytest.mark.parametrize("states", [[0, 0, 0, 1], [0, 0, 0, 2, 1], [0, 0, 0, 0.5, 1]])
+@pytest.mark.parametrize("states", [[0, 0, 0, 2, 1], [0, 0, 0, 0.5, 1]])
 def test_garbled_read_state_fails(tmp_path, states):
     read_case(tmp_path, "offset", volts=[0.0, 1e-3, 1e-3, 1e-3, 1e-3], **dict(OFFSET, read_state=states))
     assert_failed(*post("offset", tmp_path))
+
+
+@pytest.mark.parametrize("damage", ["row_short", "no_role", "bad_range", "empty", "missing"])
+def test_garbled_schedule_fails(tmp_path, damage):
+    read_case(tmp_path, "offset", volts=[0.0, 1e-3, 1e-3, 1e-3, 1e-3], **OFFSET)
+    path = tmp_path / "offset.schedule"
+    lines = path.read_text().splitlines()
+    if damage == "row_short":
+        lines[2] = lines[2].rsplit(maxsplit=1)[0]
+    elif damage == "no_role":
+        lines = [" ".join(word for index, word in enumerate(line.split()) if index != 2) for line in lines]
+    elif damage == "bad_range":
+        lines[3] = "middle " + lines[3].split(maxsplit=1)[1]
+    elif damage == "empty":
+        lines = lines[:1]
+    path.write_text("\n".join(lines) + "\n")
+    if damage == "missing":
+        path.unlink()
+    result, figures = post("offset", tmp_path)
+    assert_failed(result, figures)
+    if damage != "missing":
+        assert "offset.schedule" in result.stderr
+
+
+def test_plan_given_twice_fails(tmp_path):
+    read_case(tmp_path, "offset", volts=[0.0, 1e-3, 1e-3, 1e-3, 1e-3], **OFFSET)
+    path = tmp_path / "offset.params"
+    path.write_text(path.read_text() + "read_role = 0 1 1 1 1\n")
+    result, figures = post("offset", tmp_path)
+    assert_failed(result, figures)
+    assert "read_role" in result.stderr
 
 
 @pytest.mark.parametrize("long_d", [CYCLES["D"], CYCLES["D"] - 2])
