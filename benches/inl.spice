@@ -3,8 +3,9 @@ wisp-colamp inl: six charges across the low range
 .include $ROOT/benches/channel.spice
 
 * INTEGRATION METHOD
-* The black-sun detector's edges need Gear's method at reltol 1e-4.
-.options method=gear reltol=1e-4
+* The black-sun detector's edges need Gear's method at reltol 1e-4 and trtol 1 (Design failures,
+* Timestep too small with the detector in the channel).
+.options method=gear reltol=1e-4 trtol=1
 
 * READS
 VOFFPD offpd 0 0

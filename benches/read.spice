@@ -3,8 +3,9 @@ wisp-colamp read: one pixel in each range against 2Q/C, then over-exposed pixels
 .include $ROOT/benches/live.spice
 
 * INTEGRATION METHOD
-* The black-sun detector's edges need Gear's method at reltol 1e-4.
-.options method=gear reltol=1e-4
+* The black-sun detector's edges need Gear's method at reltol 1e-4 and trtol 1 (Design failures,
+* Timestep too small with the detector in the channel).
+.options method=gear reltol=1e-4 trtol=1
 
 * READS
 * The sequencer runs live in Icarus here, and the schedule's recording runs beside it on its own

@@ -1,4 +1,5 @@
 import argparse
+import re
 import subprocess
 import sys
 import tempfile
@@ -46,6 +47,9 @@ def record(schedule, rtl=SEQUENCER, added=None, work=None):
     """
     cycles = read_cycles(rtl)
     if added:
+        unknown = sorted(set(added) - set(cycles))
+        if unknown:
+            raise PhaseError(f"a build names {', '.join(unknown)}, which {Path(rtl).name} does not declare")
         cycles = read_cycles(rtl, {name: cycles[name] + extra for name, extra in added.items()})
     with tempfile.TemporaryDirectory(dir=work) as folder:
         folder = Path(folder)
@@ -57,7 +61,7 @@ def record(schedule, rtl=SEQUENCER, added=None, work=None):
             raise PhaseError(f"iverilog failed on {rtl}:\n{compiled.stdout}{compiled.stderr}")
         ran = subprocess.run(["vvp", "-n", str(image), f"+schedule={stimulus}", f"+log={log}"],
                              capture_output=True, text=True, timeout=120)
-        if ran.returncode != 0 or "error" in ran.stdout or not log.exists():
+        if ran.returncode != 0 or re.search(r"(?m)^error:", ran.stdout) or not log.exists():
             raise PhaseError(f"the recording of {schedule.path} failed:\n{ran.stdout}{ran.stderr}")
         text = log.read_text()
     return parse_log(text, len(schedule.reads)), cycles
@@ -68,10 +72,11 @@ def parse_log(text, reads):
     finished = None
     for number, line in enumerate(text.splitlines(), start=1):
         words = line.split()
-        if len(words) == 2 and words[0] == "reads":
+        if len(words) == 2 and words[0] == "reads" and words[1].isdigit():
             finished = int(words[1])
             continue
-        if len(words) != 4 or words[0] not in ("edge", "input") or words[2] not in changes:
+        if (len(words) != 4 or words[0] not in ("edge", "input") or words[2] not in changes
+                or not re.fullmatch(r"-?\d+", words[1])):
             raise PhaseError(f"recording line {number}: cannot read '{line}'")
         if words[3] not in ("0", "1"):
             raise PhaseError(f"recording line {number}: {words[2]} is {words[3]}, not 0 or 1")
@@ -133,11 +138,11 @@ def edge_difference(plot, clock_s):
 # SPICE SOURCES
 
 def edge_time(edge):
-    return f"{{{edge + 0.5:g}*tclk+{EDGE_DELAY_NS:.3f}n}}"
+    return f"{{{edge}.5*tclk+{EDGE_DELAY_NS:.3f}n}}"
 
 
 def edge_end(edge):
-    return f"{{{edge + 0.5:g}*tclk+{EDGE_DELAY_NS + OUTPUT_EDGE_NS:.3f}n}}"
+    return f"{{{edge}.5*tclk+{EDGE_DELAY_NS + OUTPUT_EDGE_NS:.3f}n}}"
 
 
 def _level(bit):

@@ -61,6 +61,8 @@ def read_schedule(path):
                 match = BUILD.match(word)
                 if not match:
                     raise ScheduleError(f"{where}: cannot read '{word}', expected PARAM+CYCLES")
+                if match.group(1) in added:
+                    raise ScheduleError(f"{where}: {match.group(1)} given twice in one build")
                 added[match.group(1)] = int(match.group(2))
             if words[1] in builds:
                 raise ScheduleError(f"{where}: build {words[1]} given twice")
