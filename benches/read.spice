@@ -3,8 +3,8 @@ wisp-colamp read: one pixel in each range against 2Q/C, then over-exposed pixels
 .include $ROOT/benches/live.spice
 
 * INTEGRATION METHOD
-* The black-sun detector's edges need Gear's method at reltol 1e-4 and trtol 1 (Design failures,
-* Timestep too small with the detector in the channel).
+* The black-sun detector's edges need Gear's method at reltol 1e-4 (Design failures, Timestep too
+* small with the detector in the channel). ngspice runs a deck with XSPICE devices at trtol 1.
 .options method=gear reltol=1e-4 trtol=1
 
 * READS

@@ -3,9 +3,9 @@ wisp-colamp settle: full-scale high-range reads with the signal window D and D +
 .include $ROOT/benches/channel.spice
 
 * INTEGRATION METHOD
-* The black-sun detector's edges need Gear's method at reltol 1e-4 and trtol 1 (Design failures,
+* The black-sun detector's edges need Gear's method at reltol 1e-4 and trtol 3 (Design failures,
 * Timestep too small with the detector in the channel).
-.options method=gear reltol=1e-4 trtol=1
+.options method=gear reltol=1e-4 trtol=3
 
 * SECOND CHANNEL
 * The same channel behind the longer build of colamp_seq, on its own bias current, bus and pixel.

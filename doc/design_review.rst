@@ -145,3 +145,33 @@ Review of the first cut and of the leakage-cancelling read
      - medium
      - SHS opens at RESET_START - 1, one cycle before the reset's S0 closes, in both modes. The drift fit ends there.
      - settle bench's track_drift_mv_per_us; the self-checking bench's track group.
+
+Review of the highlights work
+-----------------------------
+
+The highlights work (pixel reset, black-sun detector, trimmed MIM units, lag and sun benches) was read and its clean-clone sign-off run repeated, and trial decks replayed the sequencer's phases as sources to measure what the long decks cost and where they stop. The rows below are those that the recorded phases answer. The detector's own findings from the same reading (its tolerances, the bus current it serves, its block bench) and the two-pass pixel reset are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - 24
+     - d_cosim with Icarus cannot take a step back. When ngspice rejected a step after Icarus had advanced, the run printed "time reversal in Icarus Shim VPI" and stopped: the sun bench and the crossing ff_slowpass stopped at fast at 282.4 us, and where it struck moved with any small change of a circuit.
+     - high
+     - The channel benches replay phases recorded from rtl/colamp_seq.sv over each bench's schedule (README, Testbenches). Only the read bench keeps the live sequencer. With the phases replayed and trtol 1, the sun bench runs at every corner.
+     - sun and sun_darker rows at every corner (SUNFIG); the read bench's edge row.
+   * - 25
+     - The sign-off run took 69 to 77 minutes. Every channel deck carried the 4 MHz clock's breakpoints and the co-simulation, the 60 mismatch runs took 61% of the ngspice time, and a fault reran the sun bench at four corners.
+     - high
+     - Recorded phases and no clock in every channel deck but read. The mismatch benches read six and five times, two and one of them flushes. Each fault is aimed at the shortest bench that catches it.
+     - CI time of the clean-clone run, with its split and the ngspice time of each bench (README, Results). CIFIG
+   * - 30
+     - With recorded phases alone, no run would have the logic acting in the whole circuit at any corner, which the specification asks for.
+     - medium
+     - The read bench runs the sequencer live at every corner, beside the recording of its own schedule, and compares every edge.
+     - read_tt and read rows; own row edges, EDGEFIG.
+   * - 31
+     - At the default reltol a 10 fC read after ten times the full well once read 0.78 mV high where reltol 1e-4 read 0.01 mV, a simulator artifact close to the lag row's 1 mV.
+     - medium
+     - The lag bench reads its reference twice, each after a dark read, and prints their difference as lag_floor_mv. The channel decks keep reltol 1e-4.
+     - own row lag_floor within 0.1 mV at every corner (FLOORFIG).

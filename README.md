@@ -78,6 +78,26 @@ The trip levels follow the string's sheet resistance, high with wcs resistors an
 
 In a scratch copy of the read bench with continuous light on the read pixel (extracted core, gear integration and reltol=1e-4), each level read twice and the second read taken, the high range reads 1.69 V at 1 nA (1.76 V at slow) and the forced 2.58 V at tt (2.29 V at slow) from 3 nA to 1 uA. The low range reads the forced level from 3 nA to 1 uA. Its first read at 3 nA after a dark read is not forced (1.34 V at tt, 1.21 V at slow), because the photodiode starts from its reset level. With the detector in, the channel rows at tt read as before (`signoff sim`, extracted core): read -0.50% and -0.26%, offset -1.17 mV at worst (-0.47 mV at slow), settle -0.007 mV and supply 60.8 uA. The offset bench at fast devices, 3.0 V and 85 C reads -0.89 mV at worst, so the 404 pA of leakage there does not trip the detector.
 
+## Testbenches
+
+Every channel bench keeps its reads as a schedule beside its deck (benches/BENCH.schedule): the range, track and role of each read, and the charge, light or off-pixel state that the deck applies and the measurement expects. `make build` runs rtl/colamp_seq.sv in Icarus over each schedule (`python3 -m colamp.phases`, with benches/colamp_seq_record_tb.sv) and writes build/phases/BENCH.spice. That file holds every phase as a source at vddd with the edges of the live path, the schedule's values as .param lines, and the range and track inputs that the live sequencer needs. The deck replays the phases through the same sg13g2_buf_2 output buffers and route into the level shifters and the row driver (benches/phasebuf.spice). The settle schedule also names its second build, D longer by 16 cycles, which is recorded from its own build of the RTL. No bench or script types an instant of the read.
+
+The channel benches replay recorded phases for two reasons. d_cosim with Icarus cannot take a step back, so a step that ngspice rejects after Icarus has advanced ends the run ("time reversal in Icarus Shim VPI"), and where that strikes moves with any small change of a circuit. The 4 MHz clock as an analog source also put a breakpoint at each of its edges, 16 a microsecond, into every run.
+
+The read bench still runs the sequencer live through d_cosim at every corner, so one run of the whole channel has its logic acting at each corner. The recording of its own schedule runs beside it on separate nodes, and the measurement compares all 90 phase edges of its five reads at half of vddd. The largest difference is the figure edge_diff_ns, held to 1 ns by the own row edges. The recorder adds the live path's delays: the clock's threshold crossing as ngspice takes it (0.7 ns, the first time point after the crossing), the input bridge (1 ns), the start-up gate (1 ps) and the clock-to-output delay (0.3 ns), with the output bridge's 0.2 ns edge.
+
+| Decks | Integration |
+|---|---|
+| ratio, offset, settle, lag, sun, inl, supply, model_channel | Gear's method, reltol 1e-4, trtol 3 |
+| read (live sequencer) | Gear's method, reltol 1e-4, and trtol 1, which ngspice sets for a deck with an XSPICE device |
+| model_int, model_back, noise, stab | ngspice's defaults |
+| buffer, sundet | Gear's method, reltol 1e-4 |
+| core (colamp_integrator alone) | Gear's method |
+
+The channel decks keep Gear's method at reltol 1e-4 because the black-sun detector's edges stop runs at the default tolerances (Design failures, Timestep too small with the detector in the channel, and Timestep too small with the phases replayed). A co-simulated deck ran at trtol 1, which ngspice sets for any deck with an XSPICE device. At trtol 7 the replayed decks stopped in the detector's edges (sun at tt, lag at fast). trtol 3 runs them and takes 0.815 times as long as trtol 1 on the offset bench, so the replayed decks set trtol 3 themselves (Design failures, Timestep too small with the phases replayed).
+
+The lag row's 1 mV is close to what the simulator resolves. The lag bench therefore reads its 10 fC reference twice, each time after a dark read, and prints their difference as lag_floor_mv, which the own row lag_floor holds within 0.1 mV.
+
 ## Results
 
 Every figure below comes from the clean-clone run of `.ci/run` on revision 6146a44 (signoff 1.6c, `signoff run signoff/colamp.toml` and `signoff run signoff/colamp_integrator.toml`, empty HOME, CI=true), which took 4602 s on 8 cores. The channel benches simulate the extracted netlist of the drawn integrator core (OTA1, C1/C2, S0 and the range switches, capacitance extracted by Magic) and every other block from its schematic with estimated wire loads, so a figure marked "extracted core" is of that mix. signoff labels these rows "on the schematic" because the other blocks are schematics. The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, 85 C, wcs passives), fast (ff, 3.6 V, -20 C, bcs passives) and slow_cold (ss, 3.0 V, -20 C, wcs passives). The mismatch rows use 30 fixed-seed samples at tt.
@@ -140,7 +160,7 @@ The first channel run in the sign-off lost ten runs to "Timestep too small" once
 ## Use
 
 ```
-make build      # sequencer images for d_cosim and the timing .param files for the benches
+make build      # sequencer image for d_cosim, the timing .param file and every schedule's recorded phases
 make layout     # the drawn integrator core, build/gds/colamp_integrator.gds
 make layout-png # doc/colamp_integrator_layout.png from that GDS
 make typ        # the whole channel at typical, both ranges, CDS output against 2Q/C
@@ -174,8 +194,8 @@ make plots      # read waveform and noise spectrum from signoff sim runs at tt, 
 | model/ | the real-number model of the channel, and its parameters at tt (generated by `make model-params`) |
 | layout/ | the KLayout scripts that place the integrator core from the kit's PCells and draw its PNG |
 | flow/ | configuration, constraints and script for the stock OpenROAD flow of the sequencer |
-| benches/ | ngspice benches, the bench pixel and bus, the model bench's block decks, the d_cosim wrappers of the sequencer and of its pair of builds, and the Icarus benches of the sequencer and the model |
-| colamp/ | raw-file reader, sequencer timing, CDS, sampled-noise integral, netlist capacitance and linearity fit (`python3 -m colamp.post BENCH`), the model bench (`python3 -m colamp.model`), the model's records, the datasheet generator and the plots |
+| benches/ | ngspice benches with the schedules of their reads, the bench pixel and bus, the model bench's block decks, the d_cosim wrapper of the sequencer, the output buffers that carry live or recorded phases, and the Icarus benches of the sequencer (reset test, self-checking bench, phase recorder) and the model |
+| colamp/ | raw-file reader, sequencer timing, schedules and the phase recorder (`python3 -m colamp.phases`), CDS, sampled-noise integral, netlist capacitance and linearity fit (`python3 -m colamp.post BENCH`), the model bench (`python3 -m colamp.model`), the model's records, the datasheet generator and the plots |
 | tests/ | pytest cases, the RC deck whose ngspice raw files the reader tests make at run time, the planted sequencer bugs of the self-checking bench, and the planted faults (a C3 unit left out, the park pins crossed at the channel top, the mc reset left out, a C2 unit's bottom plate left open in the layout) |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | the datasheet and its template, design review cases, design failures, the crossing runs, the model's records and the plots |

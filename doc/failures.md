@@ -39,7 +39,7 @@ The first leakage-cancelling build read -7.3 mV of dark offset at tt (schematic)
 A dark high-range read that follows a low-range read came out 3.5 mV below one that follows a high-range read at tt (schematic). The access transistor leaves the photodiode at a slightly different level in each range, because the bus's virtual ground recovers at a different speed when S1 falls. The first read after a range change takes that difference back. The offset bench now reads each range after a flush read in the same range. The effect is a one-read lag after a range change and is stated in the datasheet.
 
 ## Two sequencer images in one simulation
-The settle bench first ran two copies of colamp_seq, each through its own d_cosim instance. ivlng runs one Icarus image a simulation, and the second instance came up with no ports. Both builds now sit in one image (colamp_seq_pair), compiled with the longer D as a parameter.
+The settle bench first ran two copies of colamp_seq, each through its own d_cosim instance. ivlng runs one Icarus image a simulation, and the second instance came up with no ports. Both builds now sit in one image (colamp_seq_pair), compiled with the longer D as a parameter. The settle bench now replays both builds' recorded phases and runs no sequencer, so the pair is gone.
 
 ## Light pulses placed inside the previous read
 The first timing placed the photodiode's light for read k after S1 of read k-1, but before SHS held. A 100 fC over-exposure then drained into the bus while the previous read was still sampling and moved its result by +2.9%. The light now starts two cycles after SHS holds and ends while S0 is still closed in the next read.
@@ -108,4 +108,11 @@ With colamp_sun in the channel the read and sun benches stopped at 4.46 us at tt
 The stab bench lost its operating point at tt in the same run, with "Timestep too small" in ngspice's pseudo-transient fallback, after the integrator's units were trimmed. Each integrating phase now starts from a point with the supplies at zero, as the noise bench already did, and stab reads 81.4 to 98.6 degrees at tt.
 
 ## Sun bench stops at fast
-In the clean-clone sign-off run the sun bench at fast stopped at 282.4 us with "Timestep too small", after an Icarus co-simulation time reversal at 256.1 us, at the transfer of the dark flush read that follows the 1 uA point of the high range. The crossing ff_slowpass (ff, 3.6 V, -20 C) stops at the same instant. At that transfer the photodiode sits deep below 0 V and S1 pulls it back to 1.0 V. Two attempts are recorded. Gear's method at reltol 1e-4, which cured the other stops of the detector, did not cure this one. Ending the 1 uA light one cycle before that read's pixel reset, so that the reset and not the low-range flush takes the photodiode back, stopped at the same instant in a scratch run at fast, so the light through the reset is not the trigger; the bench was left as it was. It is not fixed, and the sun rows at fast stand open in signoff/pending.
+In the clean-clone sign-off run the sun bench at fast stopped at 282.4 us with "Timestep too small", after an Icarus co-simulation time reversal at 256.1 us, at the transfer of the dark flush read that follows the 1 uA point of the high range. The crossing ff_slowpass (ff, 3.6 V, -20 C) stops at the same instant. At that transfer the photodiode sits deep below 0 V and S1 pulls it back to 1.0 V. Two attempts are recorded. Gear's method at reltol 1e-4, which cured the other stops of the detector, did not cure this one. Ending the 1 uA light one cycle before that read's pixel reset, so that the reset and not the low-range flush takes the photodiode back, stopped at the same instant in a scratch run at fast, so the light through the reset is not the trigger; the bench was left as it was. It was not fixed in the co-simulated bench. With the phases replayed and trtol 1 the sun bench runs at every corner (Timestep too small with the phases replayed), and the sun rows are met at fast.
+
+## Timestep too small with the phases replayed
+The first channel decks with recorded phases kept Gear's method at reltol 1e-4 and left trtol at ngspice's default of 7. They stopped where the co-simulated decks had run: sun at tt at 410.4 us with "Timestep too small" on vdd, in the pre-window of the low-range 3 nA read where the detector's comparator trips, and lag at fast at 0.345 us, in the supply ramp, where the level shifters resolve while the rail detector's railb and the comparator's trip node slew on their starved currents. supply at fast at the default method and tolerances stopped the same way at 0.317 us. A deck that holds an XSPICE device runs at trtol 1 ("Reducing trtol to 1 for xspice 'A' devices" in every co-simulated log), so the co-simulated decks had always run at trtol 1.
+
+- trtol 1 with Gear's method at reltol 1e-4 ran every channel bench at every corner and every mismatch sample in a full sign-off run, and the sun bench at fast, which the co-simulated run had stopped at 282.4 us.
+- trtol 7 with vddd ramped before vdd, vref and the bias passed the power-up at fast, but the lag bench there read -0.49 mV where trtol 3 read -0.01 mV, with the two references 0.003 mV apart. The over-exposed transfers, which the floor does not see, were resolved too coarsely, so trtol 7 was dropped and the supplies ramp together as before.
+- trtol 3 ran sun at tt and fast and lag at fast, with sun within 1 mV of trtol 1 and the offset at tt within 0.15 mV (-1.09 against -1.24 mV). Side by side, the offset bench at tt took 0.815 times as long as at trtol 1 (104 s against 127 s). The channel decks run at trtol 3.
