@@ -86,6 +86,8 @@ The specification table is copied from the run as signoff wrote it.
 
 The read figure is taken against the design's capacitors, C1 = 25 fF and C1+C2 = 100 fF at tt, scaled at each corner by the MIM area density against tt (1.35 fF/um2 at fast, 1.65 fF/um2 at slow and slow_cold, against 1.5 fF/um2). The same read against C1 and C1+C2 as the simulated netlist has them (MIM units at the corner's density plus the coupling that extraction adds across their plates) is listed beside it, and separates the channel's own gain error from the drawn capacitors' distance to the design values.
 
+The read bench runs colamp_seq live in Icarus at every corner. Every other channel bench replays the sequencer's phases recorded from the RTL over its own schedule of reads, and the read bench compares its live phase edges with the recording of its schedule: the largest difference is {{fig read tt edge_diff_ns %.2f}} ns at tt, {{fig read slow edge_diff_ns %.2f}} ns at slow, {{fig read fast edge_diff_ns %.2f}} ns at fast and {{fig read slow_cold edge_diff_ns %.2f}} ns at slow_cold, against 1 ns.
+
 | Figure | Unit | tt | slow | fast | slow_cold | Bench | Source |
 |---|---|---|---|---|---|---|---|
 | conversion gain, high range, small signal at 10 kHz | uV/e- | {{fig noise tt gain_uv_per_e %.2f}} | {{fig noise slow gain_uv_per_e %.2f}} | {{fig noise fast gain_uv_per_e %.2f}} | {{fig noise slow_cold gain_uv_per_e %.2f}} | noise | {{source noise}} |
@@ -176,13 +178,14 @@ The over-exposed pixel's light ends while S0 is still closed at the start of its
 
 ## Pixel reset and lag
 
-Every read ends by resetting its pixel in the transfer's own state (Read timing), so a read that rails OTA1 leaves no charge behind in its photodiode. The lag bench reads 10 fC in the high range after a dark read and after reads at 2 and 10 times the full well (100 and 500 fC, light collected before the read), and prints the difference.
+Every read ends by resetting its pixel in the transfer's own state (Read timing), so a read that rails OTA1 leaves no charge behind in its photodiode. The lag bench reads 10 fC in the high range after a dark read and after reads at 2 and 10 times the full well (100 and 500 fC, light collected before the read), and prints the difference. The reference is read twice, each time after a dark read, and the difference of the two is the run's numerical floor.
 
 | Figure | Unit | tt | slow | fast | slow_cold | Bench | Source |
 |---|---|---|---|---|---|---|---|
 | lag after twice the full well | mV | {{fig lag tt lag_mv#1/2 %+.3f}} | {{fig lag slow lag_mv#1/2 %+.3f}} | {{fig lag fast lag_mv#1/2 %+.3f}} | {{fig lag slow_cold lag_mv#1/2 %+.3f}} | lag | {{source lag}} |
 | lag after ten times the full well | mV | {{fig lag tt lag_mv#2/2 %+.3f}} | {{fig lag slow lag_mv#2/2 %+.3f}} | {{fig lag fast lag_mv#2/2 %+.3f}} | {{fig lag slow_cold lag_mv#2/2 %+.3f}} | lag | {{source lag}} |
-| the 10 fC reference read | V | {{fig lag tt lag_reference_v %.4f}} | {{fig lag slow lag_reference_v %.4f}} | {{fig lag fast lag_reference_v %.4f}} | {{fig lag slow_cold lag_reference_v %.4f}} | lag | {{source lag}} |
+| the 10 fC reference read, mean of two | V | {{fig lag tt lag_reference_v %.4f}} | {{fig lag slow lag_reference_v %.4f}} | {{fig lag fast lag_reference_v %.4f}} | {{fig lag slow_cold lag_reference_v %.4f}} | lag | {{source lag}} |
+| numerical floor, second reference less the first | mV | {{fig lag tt lag_floor_mv %+.3f}} | {{fig lag slow lag_floor_mv %+.3f}} | {{fig lag fast lag_floor_mv %+.3f}} | {{fig lag slow_cold lag_floor_mv %+.3f}} | lag | {{source lag}} |
 
 ## Bright light
 
@@ -192,13 +195,11 @@ The sun bench lights the read pixel continuously at 0.1, 1, 3, 10 and 100 nA and
 
 | Figure | Unit | tt | slow | fast | slow_cold | Bench | Source |
 |---|---|---|---|---|---|---|---|
-| lowest output past full scale, high range | V | {{fig sun tt sun_v#1/2 %.3f}} | {{fig sun slow sun_v#1/2 %.3f}} | no value | {{fig sun slow_cold sun_v#1/2 %.3f}} | sun | {{source sun}} |
-| lowest output past full scale, low range | V | {{fig sun tt sun_v#2/2 %.3f}} | {{fig sun slow sun_v#2/2 %.3f}} | no value | {{fig sun slow_cold sun_v#2/2 %.3f}} | sun | {{source sun}} |
-| points darker than one with less light, high range | | {{fig sun tt darker_points#1/2 %.0f}} | {{fig sun slow darker_points#1/2 %.0f}} | no value | {{fig sun slow_cold darker_points#1/2 %.0f}} | sun | {{source sun}} |
-| points darker than one with less light, low range | | {{fig sun tt darker_points#2/2 %.0f}} | {{fig sun slow darker_points#2/2 %.0f}} | no value | {{fig sun slow_cold darker_points#2/2 %.0f}} | sun | {{source sun}} |
-| output at 1 uA, high range (forced) | V | {{fig sun tt sun_high_out_v#6/6 %.3f}} | {{fig sun slow sun_high_out_v#6/6 %.3f}} | no value | {{fig sun slow_cold sun_high_out_v#6/6 %.3f}} | sun | {{source sun}} |
-
-At fast the sun bench gives no value: ngspice stops at 282.4 us with too small a timestep, after a time reversal in the Icarus co-simulation at 256.1 us, at the transfer of the dark flush read that follows 1 uA in the high range. The row stands open in signoff/pending.
+| lowest output past full scale, high range | V | {{fig sun tt sun_v#1/2 %.3f}} | {{fig sun slow sun_v#1/2 %.3f}} | {{fig sun fast sun_v#1/2 %.3f}} | {{fig sun slow_cold sun_v#1/2 %.3f}} | sun | {{source sun}} |
+| lowest output past full scale, low range | V | {{fig sun tt sun_v#2/2 %.3f}} | {{fig sun slow sun_v#2/2 %.3f}} | {{fig sun fast sun_v#2/2 %.3f}} | {{fig sun slow_cold sun_v#2/2 %.3f}} | sun | {{source sun}} |
+| points darker than one with less light, high range | | {{fig sun tt darker_points#1/2 %.0f}} | {{fig sun slow darker_points#1/2 %.0f}} | {{fig sun fast darker_points#1/2 %.0f}} | {{fig sun slow_cold darker_points#1/2 %.0f}} | sun | {{source sun}} |
+| points darker than one with less light, low range | | {{fig sun tt darker_points#2/2 %.0f}} | {{fig sun slow darker_points#2/2 %.0f}} | {{fig sun fast darker_points#2/2 %.0f}} | {{fig sun slow_cold darker_points#2/2 %.0f}} | sun | {{source sun}} |
+| output at 1 uA, high range (forced) | V | {{fig sun tt sun_high_out_v#6/6 %.3f}} | {{fig sun slow sun_high_out_v#6/6 %.3f}} | {{fig sun fast sun_high_out_v#6/6 %.3f}} | {{fig sun slow_cold sun_high_out_v#6/6 %.3f}} | sun | {{source sun}} |
 
 The trip levels above vref, from runs of the block bench sundet (`signoff sim signoff/colamp.toml sundet`, schematic, not part of the sign-off run) made before the rail detector was added, are 0.527 V (high range) and 0.181 V (low range) at tt, 0.583 and 0.200 V at slow, 0.475 and 0.164 V at fast and 0.567 and 0.195 V at slow_cold. They follow the sheet resistance of the vref2 string. The trip level also bounds the bus current that the leakage cancellation serves. Over the 22.5 us from the opening of S0 to the second zero it corresponds to about 0.58 nA in the high range and 0.78 nA in the low range at tt (the trip level times the design's C1 or C1 + C2, over 22.5 us). The largest leakage of the off pixels, 404 pA at fast devices, 3.0 V and 85 C, stays below it in both ranges (Crossing runs). A column whose bus draws more, from its own off pixels or from a pixel of another row under strong light, reads forced past full scale.
 
