@@ -162,31 +162,31 @@ def _pwl(points):
     return "\n".join(lines)
 
 
+def _source(name, initial, moves, times):
+    """A source from a level and its changes; times gives the start and end of a change's edge."""
+    points = [_level(initial)]
+    level = initial
+    for edge, new in moves:
+        start, end = times(edge)
+        points += [start, _level(level), end, _level(new)]
+        level = new
+    return f"V{name} {name} vss {_pwl(points)}"
+
+
 def phase_sources(levels, subcircuit):
     lines = [f".subckt {subcircuit} {' '.join(PHASES)} vss"]
-    for name in PHASES:
-        initial, moves = levels[name]
-        points = [_level(initial)]
-        level = initial
-        for edge, new in moves:
-            points += [edge_time(edge), _level(level), edge_end(edge), _level(new)]
-            level = new
-        lines.append(f"V{name} {name} vss {_pwl(points)}")
+    lines += [_source(name, *levels[name], lambda edge: (edge_time(edge), edge_end(edge))) for name in PHASES]
     lines.append(f".ends {subcircuit}")
     return "\n".join(lines)
 
 
 def input_sources(levels):
+    # An input changes at the falling edge after rising edge k, at (k + 1) tclk.
+    def times(edge):
+        return f"{{{edge + 1}*tclk}}", f"{{{edge + 1}*tclk+{INPUT_EDGE_NS:g}n}}"
+
     lines = [f".subckt colamp_inputs {' '.join(INPUTS)} vss"]
-    for name in INPUTS:
-        initial, moves = levels[name]
-        points = [_level(initial)]
-        level = initial
-        for edge, new in moves:
-            # the falling edge after rising edge k, at (k + 1) tclk
-            points += [f"{{{edge + 1}*tclk}}", _level(level), f"{{{edge + 1}*tclk+{INPUT_EDGE_NS:g}n}}", _level(new)]
-            level = new
-        lines.append(f"V{name} {name} vss {_pwl(points)}")
+    lines += [_source(name, *levels[name], times) for name in INPUTS]
     lines.append(".ends colamp_inputs")
     return "\n".join(lines)
 

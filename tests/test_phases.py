@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from rawwrite import PHASE_EDGE, ROOT, TCLK, phase_vectors, write_raw
+from test_timing import replace_declaration, sequencer_copy
 from colamp import ColampError
 from colamp import phases
 from colamp.phases import (EDGE_DELAY_NS, INPUT_EDGE_NS, OUTPUT_EDGE_NS, PHASES, PhaseError, crossings,
@@ -35,19 +36,6 @@ def write_schedule(tmp_path, text, name="bench.schedule"):
     path = tmp_path / name
     path.write_text(text, encoding="ascii")
     return path
-
-
-def sequencer_copy(tmp_path, text):
-    path = tmp_path / "colamp_seq.sv"
-    path.write_text(text, encoding="ascii")
-    return path
-
-
-def replace_declaration(name, expression):
-    pattern = re.compile(rf"(localparam\s+int\s+unsigned\s+{name}\s*=\s*)[^;]+;")
-    text, count = pattern.subn(rf"\g<1>{expression};", REAL)
-    assert count == 1, name
-    return text
 
 
 # SEQUENCER MODEL
