@@ -120,10 +120,21 @@ on the revision of the clean-clone run in the README results, and the logs are k
 | settle, full_scale_v / full_scale_long_v (V) | 1.0969 / 2.3931 | 1.0969 / 1.0970 | 0.9099 / 0.9099 |
 | settle, track_drift_mv_per_us (mV/us) | 35.4 | 1.18 | 0.022 |
 
-The 404 pA of leakage at fast_hot_low trips no read of the offset and read benches there, and every point of the sun bench past full scale reads the forced level. Two figures are missed:
+The 404 pA of leakage at fast_hot_low trips no read of the offset and read benches there, and every point of the sun bench past full scale reads the forced level. Two figures were missed in those runs:
 
 - settle at fast_hot_low. The settle bench's second build has D longer by 16 cycles, so its pre-window is 16 us longer, and 404 pA ramps C1 past the detector's high-range trip level in it. Its full-scale read is forced to 2.393 V, and the difference reads -1296 mV. The build with D = 20, which the product uses, reads 1.097 V unforced. The bench cannot measure settling there with the detector in, and the case stands in signoff/pending under crossings.
-- sun at ff_slowpass stops at 282.4 us with too small a timestep, at the same instant and in the same way as the sign-off run at fast (signoff/pending).
+- sun at ff_slowpass stopped at 282.4 us with too small a timestep, at the same instant and in the same way as the sign-off run at fast.
+
+With the channel benches replaying the recorded phases at Gear's method, reltol 1e-4 and trtol 3 (README, Testbenches), we ran sun at ff_slowpass and settle at fast_hot_low once more, from build/scratch_cross/cross.toml (signoff/colamp.toml with the three corners, configuration name colamp_cross):
+
+| Bench, figure | fast_hot_low | ff_slowpass |
+|---|---|---|
+| sun, sun_v, high / low range (V) | not run | 1.756 / 1.277 |
+| sun, darker_points, high / low range | not run | 0 / 0 |
+| settle, err_mv (mV) | -1296.6 | not run |
+| settle, full_scale_v / full_scale_long_v (V) | 1.0965 / 2.3931 | not run |
+
+sun now runs at ff_slowpass and is met. settle at fast_hot_low is still forced in the longer build, which is the detector's trip level and not the co-simulation, so it stays in signoff/pending under crossings.
 
 ## What failed on the way
 
