@@ -81,6 +81,15 @@ module colamp_seq_record_tb #(
     #1 run = 1'b1;
   end
 
+  // WATCHDOG
+  // A read runs well under 1024 cycles, so a sequencer that stops starting reads ends the run.
+  always @(posedge clk) begin
+    if (edge_count() > (started + 1) * 1024) begin
+      $display("error: no read started within 1024 cycles of read %0d", started);
+      $finish;
+    end
+  end
+
   // Inputs for the next read change at the falling edge after a read starts, never on a start edge.
   always @(posedge clk) begin
     if (dut.start) begin

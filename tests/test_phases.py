@@ -612,23 +612,14 @@ def test_main_keeps_an_old_deck_on_failure(tmp_path):
     assert sorted(path.name for path in tmp_path.iterdir()) == ["bench.schedule", "bench.spice"]
 
 
-def test_main_gives_up_on_an_rtl_that_never_starts(tmp_path, monkeypatch, capsys):
-    # The recorder waits for a read start with no time limit, so vvp is stopped by the
-    # subprocess timeout. It is cut to 2 s here to keep the test short.
-    run = subprocess.run
-
-    def short_run(*args, **kwargs):
-        kwargs["timeout"] = min(kwargs.get("timeout", 2), 2)
-        return run(*args, **kwargs)
-
+def test_main_gives_up_on_an_rtl_that_never_starts(tmp_path, capsys):
     text, count = re.subn(r"assign\s+start\s*=\s*run\b", "assign start = 1'b0", REAL)
     assert count == 1
     copy = sequencer_copy(tmp_path, text)
-    monkeypatch.setattr(subprocess, "run", short_run)
     out = tmp_path / "bench.spice"
     assert main([str(write_schedule(tmp_path, MIXED)), "--rtl", str(copy), "--out", str(out)]) != 0
     assert not out.exists()
-    assert "colamp.phases: " in capsys.readouterr().err
+    assert "no read started" in capsys.readouterr().err
 
 
 # LIVE AGAINST RECORDED
