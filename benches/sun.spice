@@ -3,9 +3,10 @@ wisp-colamp sun: continuous light on the read pixel from 0.1 nA to 1 uA in both 
 .include $ROOT/benches/channel.spice
 
 * INTEGRATION METHOD
-* The black-sun detector's edges need Gear's method at reltol 1e-4 and trtol 3 (Design failures,
-* Timestep too small with the detector in the channel).
-.options method=gear reltol=1e-4 trtol=3
+* The black-sun detector's edges need Gear's method at reltol 1e-4 (Design failures, Timestep too
+* small with the detector in the channel). The planted fault with the detector on vref stopped at
+* slow in the supply ramp at trtol 3, so this bench keeps trtol 1.
+.options method=gear reltol=1e-4 trtol=1
 
 * READS
 * Each read takes its light from just after the pixel reset of the read before to just after its own,

@@ -88,13 +88,14 @@ The read bench still runs the sequencer live through d_cosim at every corner, so
 
 | Decks | Integration |
 |---|---|
-| ratio, offset, settle, lag, sun, inl, supply, model_channel | Gear's method, reltol 1e-4, trtol 3 |
+| ratio, offset, settle, lag, inl, supply, model_channel | Gear's method, reltol 1e-4, trtol 3 |
+| sun | Gear's method, reltol 1e-4, trtol 1 |
 | read (live sequencer) | Gear's method, reltol 1e-4, and trtol 1, which ngspice sets for a deck with an XSPICE device |
 | model_int, model_back, noise, stab | ngspice's defaults |
 | buffer, sundet | Gear's method, reltol 1e-4 |
 | core (colamp_integrator alone) | Gear's method |
 
-The channel decks keep Gear's method at reltol 1e-4 because the black-sun detector's edges stop runs at the default tolerances (Design failures, Timestep too small with the detector in the channel, and Timestep too small with the phases replayed). A co-simulated deck ran at trtol 1, which ngspice sets for any deck with an XSPICE device. At trtol 7 the replayed decks stopped in the detector's edges (sun at tt, lag at fast). trtol 3 runs them and takes 0.815 times as long as trtol 1 on the offset bench, so the replayed decks set trtol 3 themselves (Design failures, Timestep too small with the phases replayed).
+The channel decks keep Gear's method at reltol 1e-4 because the black-sun detector's edges stop runs at the default tolerances (Design failures, Timestep too small with the detector in the channel, and Timestep too small with the phases replayed). A co-simulated deck ran at trtol 1, which ngspice sets for any deck with an XSPICE device. At trtol 7 the replayed decks stopped in the detector's edges (sun at tt, lag at fast). trtol 3 runs them and takes 0.815 times as long as trtol 1 on the offset bench, so the replayed decks set trtol 3 themselves. The sun bench keeps trtol 1, because the planted fault that puts the detector's input on vref stopped it at slow in the supply ramp at trtol 3 (Design failures, Timestep too small with the phases replayed).
 
 The lag row's 1 mV is close to what the simulator resolves. The lag bench therefore reads its 10 fC reference twice, each time after a dark read, and prints their difference as lag_floor_mv, which the own row lag_floor holds within 0.1 mV.
 

@@ -116,3 +116,4 @@ The first channel decks with recorded phases kept Gear's method at reltol 1e-4 a
 - trtol 1 with Gear's method at reltol 1e-4 ran every channel bench at every corner and every mismatch sample in a full sign-off run, and the sun bench at fast, which the co-simulated run had stopped at 282.4 us.
 - trtol 7 with vddd ramped before vdd, vref and the bias passed the power-up at fast, but the lag bench there read -0.49 mV where trtol 3 read -0.01 mV, with the two references 0.003 mV apart. The over-exposed transfers, which the floor does not see, were resolved too coarsely, so trtol 7 was dropped and the supplies ramp together as before.
 - trtol 3 ran sun at tt and fast and lag at fast, with sun within 1 mV of trtol 1 and the offset at tt within 0.15 mV (-1.09 against -1.24 mV). Side by side, the offset bench at tt took 0.815 times as long as at trtol 1 (104 s against 127 s). The channel decks run at trtol 3.
+- In the first clean-clone run at trtol 3 every row was met, but the planted fault sun_detector_on_vref (the detector's input on vref) stopped the sun bench at slow at 0.696 us, in the supply ramp, so the fault could not be judged. At trtol 1 that fault had run and been caught at all four corners, so the sun bench alone went back to trtol 1.
