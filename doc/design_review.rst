@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the channel was reviewed once before design work, from the requirements and the plan alone, by working concrete cases through it. A second set of cases came later from a reading of the plan and the specification, a third from a reading of the first cut and of the leakage-cancelling read, and a fourth from runs of the signed-off channel on the scenes a sensor sees (highlights, continuous strong light, lag) and a reading of the fixes planned for them (rows 16 to 23). Each case below is kept with the fix and the run that now covers it. Figures come from the full run ``signoff run signoff/colamp.toml`` named in the README results table, with the integrator core extracted and every other block from the schematic, unless the row says otherwise.
+The plan of the channel was reviewed once before design work, from the requirements and the plan alone, by working concrete cases through it. A second set of cases came later from a reading of the plan and the specification, a third from a reading of the first cut and of the leakage-cancelling read, and a fourth from runs of the signed-off channel on the scenes a sensor sees (highlights, continuous strong light, lag) and a reading of the fixes planned for them (rows 16 to 23), and a fifth from the review of the highlights work (rows 24, 25, 30 and 31). Each case below is kept with the fix and the run that now covers it. Figures come from the full run ``signoff run signoff/colamp.toml`` named in the README results table, with the integrator core extracted and every other block from the schematic, unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -159,19 +159,19 @@ The highlights work (pixel reset, black-sun detector, trimmed MIM units, lag and
      - d_cosim with Icarus cannot take a step back. When ngspice rejected a step after Icarus had advanced, the run printed "time reversal in Icarus Shim VPI" and stopped: the sun bench and the crossing ff_slowpass stopped at fast at 282.4 us, and where it struck moved with any small change of a circuit.
      - high
      - The channel benches replay phases recorded from rtl/colamp_seq.sv over each bench's schedule (README, Testbenches). Only the read bench keeps the live sequencer. With the phases replayed and trtol 1, the sun bench runs at every corner.
-     - sun and sun_darker rows at every corner (SUNFIG); the read bench's edge row.
+     - sun and sun_darker rows at every corner (lowest output past full scale 1.255 V at slow, 1.619 and 1.528 V at fast, no darker point); sun at the crossing ff_slowpass (1.277 V); the read bench's edge row.
    * - 25
      - The sign-off run took 69 to 77 minutes. Every channel deck carried the 4 MHz clock's breakpoints and the co-simulation, the 60 mismatch runs took 61% of the ngspice time, and a fault reran the sun bench at four corners.
      - high
-     - Recorded phases and no clock in every channel deck but read. The mismatch benches read six and five times, two and one of them flushes. Each fault is aimed at the shortest bench that catches it.
-     - CI time of the clean-clone run, with its split and the ngspice time of each bench (README, Results). CIFIG
+     - Recorded phases and no clock in every channel deck but read. The channel decks run at trtol 3, the sun bench at trtol 1. The mismatch benches read six and five times, two and one of them flushes. Each fault is aimed at the shortest bench that catches it.
+     - CI time of the clean-clone run, with its split and the ngspice time of each bench (README, CI time): 2489 s against 4602 s, spec 1729 s and faults 698 s, 12471 s of ngspice in the spec against 21500 s. The 30 minute aim is still missed and stands in signoff/pending.
    * - 30
      - With recorded phases alone, no run would have the logic acting in the whole circuit at any corner, which the specification asks for.
      - medium
      - The read bench runs the sequencer live at every corner, beside the recording of its own schedule, and compares every edge.
-     - read_tt and read rows; own row edges, EDGEFIG.
+     - read_tt and read rows; own row edges, 0.10 ns at every corner over 90 edges.
    * - 31
      - At the default reltol a 10 fC read after ten times the full well once read 0.78 mV high where reltol 1e-4 read 0.01 mV, a simulator artifact close to the lag row's 1 mV.
      - medium
      - The lag bench reads its reference twice, each after a dark read, and prints their difference as lag_floor_mv. The channel decks keep reltol 1e-4.
-     - own row lag_floor within 0.1 mV at every corner (FLOORFIG).
+     - own row lag_floor within 0.1 mV at every corner (-0.002 to +0.004 mV). The over-exposed transfers still move by up to 0.3 mV with the simulator's settings, which the floor does not see (README, Results).

@@ -101,62 +101,92 @@ The lag row's 1 mV is close to what the simulator resolves. The lag bench theref
 
 ## Results
 
-Every figure below comes from the clean-clone run of `.ci/run` on revision 6146a44 (signoff 1.6c, `signoff run signoff/colamp.toml` and `signoff run signoff/colamp_integrator.toml`, empty HOME, CI=true), which took 4602 s on 8 cores. The channel benches simulate the extracted netlist of the drawn integrator core (OTA1, C1/C2, S0 and the range switches, capacitance extracted by Magic) and every other block from its schematic with estimated wire loads, so a figure marked "extracted core" is of that mix. signoff labels these rows "on the schematic" because the other blocks are schematics. The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, 85 C, wcs passives), fast (ff, 3.6 V, -20 C, bcs passives) and slow_cold (ss, 3.0 V, -20 C, wcs passives). The mismatch rows use 30 fixed-seed samples at tt.
+Every figure below comes from the clean-clone run of `.ci/run` on revision 1e6e9a5 (signoff 1.6c, `signoff run signoff/colamp.toml` and `signoff run signoff/colamp_integrator.toml`, empty HOME, CI=true), which took 2489 s on 8 cores and exited 0. The channel benches simulate the extracted netlist of the drawn integrator core (OTA1, C1/C2, S0 and the range switches, capacitance extracted by Magic) and every other block from its schematic with estimated wire loads, so a figure marked "extracted core" is of that mix. signoff labels these rows "on the schematic" because the other blocks are schematics. The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, 85 C, wcs passives), fast (ff, 3.6 V, -20 C, bcs passives) and slow_cold (ss, 3.0 V, -20 C, wcs passives). The mismatch rows use 30 fixed-seed samples at tt.
 
-colamp_integrator ends in SIGNOFF PASS. colamp ended in SIGNOFF FAIL in that run, because the sun bench gave no value at fast and the planted fault aimed at the sun row could not be judged without it. Both now stand in signoff/pending, with the settle crossing, the detector's block bench and the CI time, so the configuration closes SIGNOFF OPEN until they are met. Every other row is met.
+Both configurations end in SIGNOFF PASS, and every row is met at every corner. signoff/pending still holds three rows of the project's own: the settle bench at the fast, hot, low-supply crossing, where its longer build trips the detector; the detector's block bench, which no row uses; and the CI time, which is above the 30 minute aim.
 
 | Row | Limit | Result | Corner | Source | Status |
 |---|---|---|---|---|---|
 | read_tt, CDS output against 2Q/C on the design's capacitors | within 2% | -0.53% and -0.54% (high, low range) | tt | extracted core | met |
 | read | within 2% | -1.27% to +0.13% | all four | extracted core | met |
+| edges (own row), live against recorded phase edges | at most 1 ns | 0.10 ns | all four | extracted core, RTL in Icarus | met |
 | overexposed (own row), twice the full well | at least 1 V | 1.063 V (low range) | slow | extracted core | met |
-| lag (own row), 10 fC after 2 and 10 times the full well | within 1 mV | +0.122 mV worst | slow | extracted core | met |
-| sun (own row), lowest output past full scale | at least 1 V | 1.255 V (low range) at slow; no value at fast | tt, slow, slow_cold | extracted core | open at fast |
-| sun_darker (own row), points darker than one with less light | at most 0 | 0; no value at fast | tt, slow, slow_cold | extracted core | open at fast |
-| ratio, range ratio error | within 1.5% | +0.39% worst | fast | extracted core | met |
-| ratio_mismatch, mean and 3 sigma | within 1.5% | -0.30% to +0.87% | tt | extracted core | met |
-| offset, both ranges, both off-pixel states | within 5 mV | -1.80 mV worst | fast | extracted core | met |
-| offset_mismatch, sigma | at most 2 mV | 1.09 mV | tt | extracted core | met |
-| settle, D against D + 4 us | within 1 mV | -0.054 mV worst | tt | extracted core | met |
+| lag (own row), 10 fC after 2 and 10 times the full well | within 1 mV | +0.305 mV worst | tt | extracted core | met |
+| lag_floor (own row), two references after dark reads | within 0.1 mV | +0.004 mV worst | tt | extracted core | met |
+| sun (own row), lowest output past full scale | at least 1 V | 1.255 V (low range) | slow | extracted core | met |
+| sun_darker (own row), points darker than one with less light | at most 0 | 0 | all four | extracted core | met |
+| ratio, range ratio error | within 1.5% | +0.35% worst | fast | extracted core | met |
+| ratio_mismatch, mean and 3 sigma | within 1.5% | -0.33% to +0.94% | tt | extracted core | met |
+| offset, both ranges, both off-pixel states | within 5 mV | -1.38 mV worst | fast | extracted core | met |
+| offset_mismatch, sigma | at most 2 mV | 1.11 mV | tt | extracted core | met |
+| settle, D against D + 4 us | within 1 mV | +0.139 mV worst | fast | extracted core | met |
 | noise, high range | at most 200 e- | 120.8 e- | slow | extracted core | met |
 | supply | at most 80 uA | 61.0 uA | tt | extracted core | met |
 | stability, six loops a corner | at least 55 deg | 79.4 deg (OTA2 in autozero) | slow | extracted core | met |
 | noise_stretch | at most 100 e- | 120.8 e- (tt 106.8, fast 96.3, slow_cold 97.6) | slow | extracted core | stretch, missed |
-| inl_stretch, low range | at most 0.3% | 0.018% | tt | extracted core | stretch, met |
-| core_ratio, integrator alone | within 1.5% | 0.08% to 0.18% | all four | extracted | met |
+| inl_stretch, low range | at most 0.3% | 0.015% | tt | extracted core | stretch, met |
+| core_ratio, integrator alone | within 1.5% | 0.07% to 0.18% | all four | extracted | met |
 | DRC, LVS of colamp_integrator | clean, matched | 0 errors, matched | | layout | met |
-| model_gain, model against transistors, high-range gain | within 1% | -0.096, -0.117, -0.051, -0.150% | tt, slow, fast, slow_cold | model | met |
+| model_gain, model against transistors, high-range gain | within 1% | -0.092, -0.135, -0.081, -0.164% | tt, slow, fast, slow_cold | model | met |
 | seq_reset, unknown outputs after reset in Icarus | 0 | 0 | logic | RTL | met |
 | seq_bench, failed checks of the self-checking bench | 0 | 0 | logic | RTL and model | met |
 | flow_slack, 5% derate | at least 0 ns | 0.126 ns | slow and fast Liberty | routed | met |
 | flow_violations, routing and antenna | 0 | 0 | | routed | met |
 
-The read is held to 2Q/C on the design's C1 = 25 fF and C1 + C2 = 100 fF, scaled by the corner's MIM density. The drawn units are 2.795 um, and the extracted C1 and C1 + C2 are 25.01 and 100.28 fF at tt (22.67 and 90.90 fF at fast, 27.35 and 109.65 fF at slow and slow_cold). Against the netlist's own capacitance the same reads are -0.24% to -0.54% (gain_err_netlist_pct). doc/failures.md (Conversion gain of the extracted core) gives the trim and the plate coupling behind it.
+The four planted faults of the channel are caught in the same run: c3_unit_missing by read_tt, mc_reset_missing by seq_reset, park_crossed by model_gain and sun_detector_on_vref by sun. c2_plate_open is caught by the LVS of colamp_integrator.
+
+The read is held to 2Q/C on the design's C1 = 25 fF and C1 + C2 = 100 fF, scaled by the corner's MIM density. The drawn units are 2.795 um, and the extracted C1 and C1 + C2 are 25.01 and 100.28 fF at tt (22.67 and 90.90 fF at fast, 27.35 and 109.65 fF at slow and slow_cold). Against the netlist's own capacitance the same reads are -0.25% to -0.54% (gain_err_netlist_pct). doc/failures.md (Conversion gain of the extracted core) gives the trim and the plate coupling behind it.
 
 Figures per corner from the same run.
 
 | Figure | tt | slow | fast | slow_cold | Bench |
 |---|---|---|---|---|---|
 | read against 2Q/C, high / low range (%) | -0.53 / -0.54 | +0.03 / +0.03 | -1.27 / -1.27 | +0.13 / +0.07 | read |
-| offset, high range, off photodiodes at 0 V / 1.0 V (mV) | -1.16 / -1.13 | -0.42 / -0.37 | -1.80 / -1.77 | -0.49 / -0.46 | offset |
-| offset, low range, off photodiodes at 0 V / 1.0 V (mV) | -0.97 / -0.97 | -0.37 / -0.37 | -1.47 / -1.47 | -0.41 / -0.41 | offset |
-| lag after 2 / 10 times the full well (mV) | -0.010 / -0.093 | +0.033 / +0.122 | -0.020 / -0.033 | -0.005 / +0.008 | lag |
-| sun, lowest output past full scale, high / low range (V) | 1.687 / 1.397 | 1.756 / 1.255 | no value | 1.743 / 1.397 | sun |
-| sun, forced output (V) | 2.575 | 2.287 | no value | 2.176 | sun |
-| settle error (mV) | -0.054 | -0.028 | -0.046 | -0.036 | settle |
-| tracking-mode drift (mV/us) | 0.106 | 0.983 | 0.025 | 0.009 | settle |
+| live against recorded phase edges, 90 edges (ns) | 0.10 | 0.10 | 0.10 | 0.10 | read |
+| offset, high range, off photodiodes at 0 V / 1.0 V (mV) | -1.09 / -1.07 | -0.43 / -0.38 | -1.19 / -1.12 | -0.54 / -0.54 | offset |
+| offset, low range, off photodiodes at 0 V / 1.0 V (mV) | -0.95 / -0.95 | -0.36 / -0.36 | -1.38 / -1.38 | -0.45 / -0.45 | offset |
+| lag after 2 / 10 times the full well (mV) | +0.298 / +0.305 | +0.033 / +0.032 | -0.011 / -0.010 | +0.089 / +0.088 | lag |
+| lag's numerical floor (mV) | +0.004 | +0.001 | +0.001 | -0.002 | lag |
+| sun, lowest output past full scale, high / low range (V) | 1.687 / 1.397 | 1.756 / 1.255 | 1.619 / 1.528 | 1.743 / 1.397 | sun |
+| sun, forced output at 1 uA, high range (V) | 2.575 | 2.287 | 2.884 | 2.176 | sun |
+| settle error (mV) | -0.000 | -0.030 | +0.139 | -0.102 | settle |
+| tracking-mode drift (mV/us) | 0.105 | 0.982 | 0.025 | 0.009 | settle |
 | read noise (e-) | 106.8 | 120.8 | 96.3 | 97.6 | noise |
 | of which OTA1 and the rest of the spectrum, OTA2, both zeros' kT/C (e-) | 91.5, 29.0, 46.2 | 103.6, 32.6, 52.0 | 83.1, 25.5, 41.0 | 82.7, 26.8, 43.7 | noise |
 | conversion gain, high range (uV/e-) | 12.77 | 11.68 | 14.09 | 11.68 | noise |
-| ratio error (%) | 0.32 | 0.20 | 0.39 | 0.26 | ratio |
-| phase margin, OTA1 reset, high, low range (deg) | 94.5, 96.4, 98.6 | 95.4, 96.3, 98.2 | 90.7, 96.6, 98.6 | 95.9, 97.5, 101.7 | stab |
+| ratio error (%) | 0.32 | 0.20 | 0.35 | 0.23 | ratio |
+| phase margin, OTA1 reset, high, low range (deg) | 94.5, 96.4, 98.6 | 95.4, 96.2, 98.2 | 90.7, 96.6, 98.6 | 95.9, 97.5, 101.7 | stab |
 | phase margin, OTA2 autozero, pre-window, amplification (deg) | 81.4, 85.9, 86.1 | 79.4, 85.9, 85.6 | 80.6, 85.7, 85.9 | 85.8, 87.2, 87.5 | stab |
 | OTA2 closed-loop time constant tau2 (us) | 0.116 | 0.147 | 0.092 | 0.107 | stab |
 | bus leakage of the 63 off pixels (pA) | 1.26 | 13.4 | 0.24 | 0.067 | stab |
-| access transistor charge at S1's rise (fC, negative into the bus) | -1.82 | -1.32 | -2.35 | -1.41 | offset |
-| model against transistors, high-range gain (%) | -0.096 | -0.117 | -0.051 | -0.150 | model |
+| access transistor charge at S1's rise (fC, negative into the bus) | -1.84 | -1.33 | -2.35 | -1.42 | offset |
+| model against transistors, high-range gain (%) | -0.092 | -0.135 | -0.081 | -0.164 | model |
 
-The first channel run in the sign-off lost ten runs to "Timestep too small" once the detector was in, and 41 minutes of wall time. The channel benches now integrate with Gear's method at reltol 1e-4, which makes the run take 77 minutes, above the 30 minute aim (doc/failures.md, Timestep too small with the detector in the channel). Runs at the crossings of the corners are in doc/crossings.md, and the drawn core is shown in doc/colamp_integrator_layout.png (5295 um2).
+The offset, settle and lag figures move by up to about 0.3 mV with the simulator's settings. Lag at tt reads +0.30 mV here and read +0.13 mV in a full run with the channel decks at trtol 1, and the offset at tt moved by 0.15 mV between the two. The lag floor does not see this, because it compares two reads after dark reads and not the over-exposed transfers.
+
+## CI time
+
+The clean-clone run took 2489 s, against 4602 s before the phases were replayed and the 30 minute aim, which it still misses. signoff spent 1729 s on the channel's spec rows and 698 s on its faults, and the remaining 62 s went to the build, the layout, the tests and the drawn core's configuration. The ngspice time of each bench is the span of the file times in its run folders (build/signoff/colamp/spec/BENCH/RUN). The column Before holds the figures that the review of the highlights work measured in the same way on the clean-clone run of revision 8aa31c7:
+
+| Bench | Runs | ngspice time (s) | Before (s) | Tolerances |
+|---|---|---|---|---|
+| offset | 34 (30 mismatch samples) | 3948, 96 to 102 a run | 229 a sample | Gear, reltol 1e-4, trtol 3 |
+| ratio | 34 (30 mismatch samples) | 2946, 95 to 97 a run | 209 a sample | Gear, reltol 1e-4, trtol 3 |
+| sun | 4 | 1807, 426 to 467 a run | 509 a corner | Gear, reltol 1e-4, trtol 1 |
+| settle | 4 | 948 | 341 a corner | Gear, reltol 1e-4, trtol 3 |
+| lag | 4 | 870 (nine reads) | 271 a corner (seven reads) | Gear, reltol 1e-4, trtol 3 |
+| read (live sequencer) | 4 | 763 | | Gear, reltol 1e-4, trtol 1 |
+| model | 4 | 511 | | as its decks |
+| stab, noise | 8 | 363 | | ngspice's defaults |
+| inl, supply | 2 | 230 | | Gear, reltol 1e-4, trtol 3 |
+| flow, seq | 2 | 85 | | |
+| spec, all | 133 | 12471 | 21500 (136 runs) | |
+
+Faults: c3_unit_missing reruns read at tt (225 s), park_crossed the model bench at four corners (98 to 116 s each), sun_detector_on_vref the sun bench at four corners (335 to 349 s each), and mc_reset_missing the reset test (1 s).
+
+Two ratios were measured side by side, one run of each in turn, with one or two other simulations on the machine. The offset bench at tt took 0.639 times as long with the phases replayed at trtol 1 as the co-simulated bench before (136 s against 212 s), and 0.815 times as long at trtol 3 as at trtol 1 (104 s against 127 s). What is left is mostly the phase edges. In the offset bench at tt at trtol 1 a read has about 18 of them, each takes 160 to 250 time points, and they hold about 80% of the read's 3600 time points. The black-sun detector's redesign for ngspice's default tolerances is what the channel decks now wait for. A trial of the offset bench at tt with the phases replayed at the default tolerances took 43 s, against 173 s with the co-simulation, in the review of the highlights work.
+
+Runs at the crossings of the corners are in doc/crossings.md, and the drawn core is shown in doc/colamp_integrator_layout.png (5295 um2).
 
 ## Use
 
