@@ -156,8 +156,8 @@ def lag_figures(reads):
     """Each lag read against the reference, in mV, and the run's numerical floor.
 
     A measured read after a dark read is a reference. A measured read after an over-exposed read of
-    the same pixel is a lag read, and its difference from the mean of the
-    references is lag. Two references that differ show what the simulation itself resolves.
+    the same pixel is a lag read, and its difference from the mean of the references is lag. Two
+    references that differ show what the simulation itself resolves.
     """
     measured = _measured(reads)
     references, lagged = [], []
@@ -173,7 +173,7 @@ def lag_figures(reads):
     if not references or not lagged:
         raise MeasureError("lag needs a reference read and at least one read after an over-exposed read")
     first = references[0]
-    for read in measured[1:]:
+    for read in measured:
         if read.charge_c != first.charge_c or read.range_code != first.range_code:
             raise MeasureError(f"read {read.index}: a lag read must have the reference read's charge and range")
     reference = float(np.mean([read.cds_v for read in references]))

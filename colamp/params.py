@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from colamp import ColampError
+from colamp import ColampError, read_ascii
 
 
 class ParamError(ColampError):
@@ -50,12 +50,7 @@ class Params:
 
 def read_params(path):
     path = Path(path)
-    try:
-        text = path.read_text(encoding="ascii")
-    except OSError as error:
-        raise ParamError(f"{path}: cannot read parameter file ({error.strerror})") from None
-    except UnicodeDecodeError:
-        raise ParamError(f"{path}: parameter file is not plain text") from None
+    text = read_ascii(path, "parameter file", ParamError)
 
     values = {}
     for number, raw_line in enumerate(text.splitlines(), start=1):

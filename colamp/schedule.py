@@ -3,7 +3,7 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from colamp import ColampError
+from colamp import ColampError, read_ascii
 from colamp.params import read_params
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -38,12 +38,7 @@ def read_schedule(path):
     the columns, then one read a line. range is high or low, track 0 or 1, role flush, measured or
     overexposed, and every other column a number."""
     path = Path(path)
-    try:
-        text = path.read_text(encoding="ascii")
-    except OSError as error:
-        raise ScheduleError(f"{path}: cannot read the schedule ({error.strerror})") from None
-    except UnicodeDecodeError:
-        raise ScheduleError(f"{path}: the schedule is not plain text") from None
+    text = read_ascii(path, "the schedule", ScheduleError)
 
     columns, reads, builds = None, [], {}
     for number, raw_line in enumerate(text.splitlines(), start=1):
