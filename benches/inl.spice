@@ -2,11 +2,6 @@ wisp-colamp inl: six charges across the low range
 .include $ROOT/build/phases/inl.spice
 .include $ROOT/benches/channel.spice
 
-* INTEGRATION METHOD
-* The black-sun detector's edges need Gear's method at reltol 1e-4 and trtol 3 (Design failures,
-* Timestep too small with the detector in the channel).
-.options method=gear reltol=1e-4 trtol=3
-
 * READS
 VOFFPD offpd 0 0
 IPH pd 0 pwl(0 0

@@ -2,11 +2,6 @@ wisp-colamp lag: a small high-range read after over-exposed reads of the same pi
 .include $ROOT/build/phases/lag.spice
 .include $ROOT/benches/channel.spice
 
-* INTEGRATION METHOD
-* The black-sun detector's edges need Gear's method at reltol 1e-4 and trtol 3 (Design failures,
-* Timestep too small with the detector in the channel).
-.options method=gear reltol=1e-4 trtol=3
-
 * READS
 * The reads after an over-exposed read must match the references, which follow dark reads.
 VOFFPD offpd 0 0

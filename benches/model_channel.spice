@@ -2,11 +2,6 @@ wisp-colamp model_channel: high-range gain of the whole channel for the model's 
 .include $ROOT/build/phases/model_channel.spice
 .include $ROOT/benches/channel.spice
 
-* INTEGRATION METHOD
-* The black-sun detector's edges need Gear's method at reltol 1e-4 and trtol 3 (Design failures,
-* Timestep too small with the detector in the channel).
-.options method=gear reltol=1e-4 trtol=3
-
 * READS
 * The off photodiodes sit at 0 V, the state with the most leakage.
 VOFFPD offpd 0 0

@@ -2,11 +2,6 @@ wisp-colamp offset: dark reads in each range and both states of the off pixels
 .include $ROOT/build/phases/offset.spice
 .include $ROOT/benches/channel.spice
 
-* INTEGRATION METHOD
-* The black-sun detector's edges need Gear's method at reltol 1e-4 and trtol 3 (Design failures,
-* Timestep too small with the detector in the channel).
-.options method=gear reltol=1e-4 trtol=3
-
 * READS
 * The off photodiodes take the state of the read in the schedule after SHS holds in the read before,
 * and S0 clears their kick.

@@ -2,11 +2,6 @@ wisp-colamp read: one pixel in each range against 2Q/C, then over-exposed pixels
 .include $ROOT/build/phases/read.spice
 .include $ROOT/benches/live.spice
 
-* INTEGRATION METHOD
-* The black-sun detector's edges need Gear's method at reltol 1e-4 (Design failures, Timestep too
-* small with the detector in the channel). ngspice runs a deck with XSPICE devices at trtol 1.
-.options method=gear reltol=1e-4 trtol=1
-
 * READS
 * The sequencer runs live in Icarus here, and the schedule's recording runs beside it on its own
 * nodes, so that the edges of the other channel benches can be held to the live ones.

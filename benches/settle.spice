@@ -2,11 +2,6 @@ wisp-colamp settle: full-scale high-range reads with the signal window D and D +
 .include $ROOT/build/phases/settle.spice
 .include $ROOT/benches/channel.spice
 
-* INTEGRATION METHOD
-* The black-sun detector's edges need Gear's method at reltol 1e-4 and trtol 3 (Design failures,
-* Timestep too small with the detector in the channel).
-.options method=gear reltol=1e-4 trtol=3
-
 * SECOND CHANNEL
 * The same channel behind the longer build of colamp_seq, on its own bias current, bus and pixel.
 XPHL s0l_q s01l_q s1l_q shrl_q shsl_q mcl_q parkl_q 0 colamp_phases_long

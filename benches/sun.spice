@@ -2,12 +2,6 @@ wisp-colamp sun: continuous light on the read pixel from 0.1 nA to 1 uA in both 
 .include $ROOT/build/phases/sun.spice
 .include $ROOT/benches/channel.spice
 
-* INTEGRATION METHOD
-* The black-sun detector's edges need Gear's method at reltol 1e-4 (Design failures, Timestep too
-* small with the detector in the channel). The planted fault with the detector on vref stopped at
-* slow in the supply ramp at trtol 3, so this bench keeps trtol 1.
-.options method=gear reltol=1e-4 trtol=1
-
 * READS
 * Each read takes its light from just after the pixel reset of the read before to just after its own,
 * so the light is on through the whole read, its pixel reset included.
@@ -25,7 +19,12 @@ IPH pd 0 pwl(0 0
 + {lighton(10)} {sched_light_a_9} {lighton(10)+10n} {sched_light_a_10}
 + {lighton(11)} {sched_light_a_10} {lighton(11)+10n} {sched_light_a_11}
 + {lighton(12)} {sched_light_a_11} {lighton(12)+10n} {sched_light_a_12}
-+ {lighton(13)} {sched_light_a_12} {lighton(13)+10n} {sched_light_a_13} {lighton(14)} {sched_light_a_13} {lighton(14)+10n} 0)
++ {lighton(13)} {sched_light_a_12} {lighton(13)+10n} {sched_light_a_13}
++ {lighton(14)} {sched_light_a_13} {lighton(14)+10n} {sched_light_a_14}
++ {lighton(15)} {sched_light_a_14} {lighton(15)+10n} {sched_light_a_15}
++ {lighton(16)} {sched_light_a_15} {lighton(16)+10n} {sched_light_a_16}
++ {lighton(17)} {sched_light_a_16} {lighton(17)+10n} {sched_light_a_17}
++ {lighton(18)} {sched_light_a_17} {lighton(18)+10n} 0)
 
 .csparam c1f={c1design}
 .csparam c2f={c2design}
@@ -49,7 +48,11 @@ meas tran fall11 when v(s0)=0.5 fall=21
 meas tran fall12 when v(s0)=0.5 fall=23
 meas tran fall13 when v(s0)=0.5 fall=25
 meas tran fall14 when v(s0)=0.5 fall=27
-echo "s0_fall_s = $&fall1 $&fall2 $&fall3 $&fall4 $&fall5 $&fall6 $&fall7 $&fall8 $&fall9 $&fall10 $&fall11 $&fall12 $&fall13 $&fall14" > sun.params
+meas tran fall15 when v(s0)=0.5 fall=29
+meas tran fall16 when v(s0)=0.5 fall=31
+meas tran fall17 when v(s0)=0.5 fall=33
+meas tran fall18 when v(s0)=0.5 fall=35
+echo "s0_fall_s = $&fall1 $&fall2 $&fall3 $&fall4 $&fall5 $&fall6 $&fall7 $&fall8 $&fall9 $&fall10 $&fall11 $&fall12 $&fall13 $&fall14 $&fall15 $&fall16 $&fall17 $&fall18" > sun.params
 echo "tclk_s = $&tclks" >> sun.params
 echo "c1_f = $&c1f" >> sun.params
 echo "c2_f = $&c2f" >> sun.params

@@ -1,7 +1,4 @@
 colamp_sun trip levels, forced holds, clear, supply current and off leakage
-* The comparator's edges fall between breakpoints, and at the default tolerances ngspice either stops
-* there with too small a timestep or settles the flag wrongly.
-.options method=gear reltol=1e-4
 .include $ROOT/benches/clock.spice
 .include $ROOT/build/seq/timing.spice
 
@@ -79,23 +76,25 @@ CMC mc 0 5f
 CMCB mcb 0 5f
 
 * INTEGRATOR OUTPUT
-* Reads 1 and 2 ramp 0.2 V across the trip level, about 10 mV/us, and rail once park has fallen. Reads 3
-* and 4 carry the ramp of 404 pA over the pre-window (0.39 V and 0.10 V) and then a full-scale step.
-.param vlowh = 0.42
-.param vlowl = 0.075
-.param vleakh = 0.39
-.param vleakl = 0.10
+* Reads 1 and 2 ramp 0.35 V across the trip level, about 18 mV/us, and rail once park has fallen. Reads 3
+* and 4 are dark reads under 0.8 nA from another row, which ramps C1 and C1 + C2 at the fast corner's
+* density by 0.79 V and 0.198 V over the pre-window and goes on through the signal window.
+.param vlowh = 0.75
+.param vlowl = 0.2
+.param vspan = 0.35
+.param vleakh = 0.79
+.param vleakl = 0.198
 .param tramp0 = {seq_s0_end*tclk+2u}
 .param tramp1 = {seq_park_end*tclk-1u}
-.param tstep = {(seq_s1_start+2)*tclk}
+.param trampend = {seq_shs_end*tclk}
+.param rampend = {(seq_shs_end-seq_s0_end)/(seq_park_end-seq_s0_end)}
 VIN insrc 0 pwl(0 1.0
-+ {tk(t1,seq_s0_end)} 1.0 {t1+tramp0} {1.0+vlowh} {t1+tramp1} {1.2+vlowh}
++ {tk(t1,seq_s0_end)} 1.0 {t1+tramp0} {1.0+vlowh} {t1+tramp1} {1.0+vlowh+vspan}
 + {tk(t1,seq_park_end)+1u} 2.8 {t1+tread} 2.8 {t1+tread+0.5u} 1.0
-+ {tk(t2,seq_s0_end)} 1.0 {t2+tramp0} {1.0+vlowl} {t2+tramp1} {1.2+vlowl}
++ {tk(t2,seq_s0_end)} 1.0 {t2+tramp0} {1.0+vlowl} {t2+tramp1} {1.0+vlowl+vspan}
 + {tk(t2,seq_park_end)+1u} 2.8 {t2+tread} 2.8 {t2+tread+0.5u} 1.0
-+ {tk(t3,seq_s0_end)} 1.0 {tk(t3,seq_park_end)} {1.0+vleakh} {t3+tstep} {1.0+vleakh} {t3+tstep+1u} {1.5+vleakh}
-+ {t3+tread} {1.5+vleakh} {t3+tread+0.5u} 1.0
-+ {tk(t4,seq_s0_end)} 1.0 {tk(t4,seq_park_end)} {1.0+vleakl} {t4+tstep} {1.0+vleakl} {t4+tstep+1u} {1.5+vleakl})
++ {tk(t3,seq_s0_end)} 1.0 {t3+trampend} {1.0+vleakh*rampend} {t3+tread} {1.0+vleakh*rampend} {t3+tread+0.5u} 1.0
++ {tk(t4,seq_s0_end)} 1.0 {t4+trampend} {1.0+vleakl*rampend})
 RIN insrc in 1k
 CIN in 0 5f
 
@@ -134,7 +133,7 @@ XLEAK vref vtriph vtripl offl offh offh offh offl leakr leaks vbpf vddleak 0 col
 
 .control
 set noaskquit
-save v(in) v(vref) v(holdr) v(holds) v(xsun.trip) v(xsun.flag) i(vddsun) i(vleakr) i(vleaks) i(vddleak)
+save v(in) v(vref) v(holdr) v(holds) v(xsun.cmp) v(xsun.flag) i(vddsun) i(vleakr) i(vleaks) i(vddleak)
 tran 10n $&tstops 0 20n
 
 * TRIP LEVELS ABOVE VREF
@@ -144,8 +143,8 @@ let w1 = t1s + s0end*tclks
 let w1e = t1s + parkend*tclks
 let w2 = t2s + s0end*tclks
 let w2e = t2s + parkend*tclks
-meas tran trip_high_v find vin_above_ref when v(xsun.trip)=$&half rise=1 from=$&w1 to=$&w1e
-meas tran trip_low_v find vin_above_ref when v(xsun.trip)=$&half rise=1 from=$&w2 to=$&w2e
+meas tran trip_high_v find vin_above_ref when v(xsun.cmp)=$&half fall=1 from=$&w1 to=$&w1e
+meas tran trip_low_v find vin_above_ref when v(xsun.cmp)=$&half fall=1 from=$&w2 to=$&w2e
 
 * FORCED HOLDS AT THE VALID OUTPUT
 let v1 = t1s + valid*tclks
@@ -163,7 +162,7 @@ let c2 = t2s + s0end*tclks - 0.1u
 meas tran flag_s0_alone_v find v(xsun.flag) at=$&g
 meas tran flag_s0_park_v find v(xsun.flag) at=$&c2
 
-* UNFORCED READS, LEAKAGE RAMP AND A FULL-SCALE STEP
+* UNFORCED DARK READS UNDER 0.8 NA FROM ANOTHER ROW
 let v3 = t3s + valid*tclks
 let v4 = t4s + valid*tclks
 meas tran unforced_holdr_v find v(holdr) at=$&v3

@@ -2,11 +2,6 @@ wisp-colamp supply: mean supply current over a read in continuous reads
 .include $ROOT/build/phases/supply.spice
 .include $ROOT/benches/channel.spice
 
-* INTEGRATION METHOD
-* The black-sun detector's edges need Gear's method at reltol 1e-4 and trtol 3 (Design failures,
-* Timestep too small with the detector in the channel).
-.options method=gear reltol=1e-4 trtol=3
-
 VOFFPD offpd 0 0
 IPH pd 0 pwl(0 0 {lighton(1)} 0 {lighton(1)+10n} {sched_charge_c_1/tpulse} {lightoff(1)} {sched_charge_c_1/tpulse} {lightoff(1)+10n} 0)
 

@@ -12,12 +12,16 @@ XMP2 vbp2 vbp2 vdd vdd sg13_hv_pmos w=9.5u l=2u as=2.85p ad=2.85p ps=19.6u pd=19
 XMPF vbpf vbpf vdd vdd sg13_hv_pmos w=4u l=2u as=1.2p ad=1.2p ps=8.6u pd=8.6u ; half a follower finger, 8 uA per buffer
 XCF vbpf vdd cap_cmim w=25.8u l=25.8u mm_ok=1 ; 1 pF, keeps one follower's steps out of the other's current
 
-* VREF2
-XMPR vref2 vbpf vdd vdd sg13_hv_pmos w=8u l=2u as=2.4p ad=2.4p ps=16.6u pd=16.6u ; 1 uA
-XR1 vref2 vtriph vss rppd w=0.5u l=336u ; 700 kohm in four legs for 0.7 V, room for full scale and 400 pA of ramp below vref2
-XR2 vtriph r2 vss rppd w=0.5u l=336u ; taps at vref + 0.525 V and vref + 0.175 V give the black-sun trip levels
-XR3 r2 vtripl vss rppd w=0.5u l=336u
-XR4 vtripl vref vss rppd w=0.5u l=336u
+* VREF2 AND TRIP LEVELS
+* vtriph sits on its own resistor above vref2, at vref + 0.935 V. At fast (bcs, -10%) that is 0.84 V, 50 mV
+* above the ramp of 0.8 nA drawn by another row on C1 over the 22.5 us pre-window, and at slow it stays
+* near 2.04 V, below where a dark read's signal window would reach the rail detector at 3.0 V.
+XMPR vtriph vbpf vdd vdd sg13_hv_pmos w=8u l=2u as=2.4p ad=2.4p ps=16.6u pd=16.6u ; 1 uA
+XR0 vtriph vref2 vss rppd w=0.5u l=452u ; 235 kohm
+XR1 vref2 r1 vss rppd w=0.5u l=336u ; 700 kohm in four legs for 0.7 V
+XR2 r1 vtripl vss rppd w=0.5u l=336u ; the middle tap, vref + 0.35 V, is the low-range trip level
+XR3 vtripl r3 vss rppd w=0.5u l=336u
+XR4 r3 vref vss rppd w=0.5u l=336u
 XCR vref2 vss cap_cmim w=51.6u l=51.6u mm_ok=1 ; 4 pF
 
 * ROW DRIVER BIAS
