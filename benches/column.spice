@@ -6,15 +6,17 @@
 .include $ROOT/cells/colamp_channel.spice
 
 * SUPPLIES AND REFERENCE
-* The run starts from power-up: every supply ramps in 1 us and the transient uses uic, because
-* at time zero the hold nodes float and the operating point fails at the fast corner.
-VDD vddsrc 0 pwl(0 0 1u {vdd})
+* The run starts from power-up and the transient uses uic, because at time zero the hold nodes float
+* and the operating point fails at the fast corner. vddd ramps first, so the level shifters' inputs
+* are defined before vdd, vref and the bias ramp in the next microsecond (Design failures, Power-up
+* with both supplies ramping).
+VDD vddsrc 0 pwl(0 0 0.5u 0 1.5u {vdd})
 RDD vddsrc vdd 10
-VDDD vdddsrc 0 pwl(0 0 1u {vddd})
+VDDD vdddsrc 0 pwl(0 0 0.5u {vddd})
 RDDD vdddsrc vddd 10
-VREF vrefsrc 0 pwl(0 0 1u 1.0)
+VREF vrefsrc 0 pwl(0 0 0.5u 0 1.5u 1.0)
 RREF vrefsrc vref 100
-IBIAS vdd ibias pwl(0 0 1u 2u)
+IBIAS vdd ibias pwl(0 0 0.5u 0 1.5u 2u)
 RBIAS vdd ibias 1G
 
 * CHANNEL UNDER TEST

@@ -2,6 +2,11 @@ wisp-colamp settle: full-scale high-range reads with the signal window D and D +
 .include $ROOT/build/phases/settle.spice
 .include $ROOT/benches/channel.spice
 
+* TOLERANCE
+* At the fast, hot, low-supply crossing the default reltol reads the settling error 0.5 mV high
+* (Design failures, Settle at the default tolerances).
+.options reltol=1e-4
+
 * SECOND CHANNEL
 * The same channel behind the longer build of colamp_seq, on its own bias current, bus and pixel.
 XPHL s0l_q s01l_q s1l_q shrl_q shsl_q mcl_q parkl_q 0 colamp_phases_long

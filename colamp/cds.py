@@ -234,6 +234,81 @@ def sun_figures(reads, lights, exposure_s):
     return figures
 
 
+BUS_DARK_MV = 5.0      # dark read against the dark read without bus current
+BUS_FULL_PCT = 2.0     # full-scale read against 2Q/C
+FULL_SCALE_SPREAD = 0.2
+
+
+def bus_figures(reads, currents):
+    """Dark and full-scale reads with another row drawing current from the bus, in each range.
+
+    currents holds each read's bus current (A), and every current of a range has one dark read and
+    one full-scale read. For each current the dark read's difference from the dark read without bus
+    current is given in mV and the full-scale read's error against 2Q/C in %. A read forced past full
+    scale sits more than 1 V above it and fails the 2% bound. Then, for each kind of read and range,
+    the highest current up to which every current meets its bound, in nA.
+    """
+    if len(currents) != len(reads):
+        raise MeasureError("read_bus_a and the reads differ in length")
+
+    figures, served = [], {}
+    for range_code, name in ((HIGH_RANGE, "high"), (LOW_RANGE, "low")):
+        dark, full = {}, {}
+        for read in reads:
+            if read.range_code != range_code or read.role == FLUSH:
+                continue
+            if read.role != MEASURED:
+                raise MeasureError(f"read {read.index}: a bus read is a flush or a measured read")
+            current = float(currents[read.index])
+            if not np.isfinite(current) or current < 0:
+                raise MeasureError(f"read {read.index}: the bus current must be zero or positive, is {current:g} A")
+            kind, label = (dark, "dark") if read.charge_c == 0 else (full, "full-scale")
+            if current in kind:
+                raise MeasureError(f"{name} range: two {label} reads at {current * 1e9:g} nA")
+            kind[current] = read
+
+        # sweep checks
+        if set(dark) != set(full):
+            raise MeasureError(f"{name} range: every bus current needs one dark and one full-scale read")
+        if 0.0 not in dark or len(dark) < 2:
+            raise MeasureError(f"{name} range needs reads without bus current and at one other current at least")
+        if len({read.charge_c for read in full.values()}) != 1:
+            raise MeasureError(f"{name} range: the full-scale reads must all have one charge")
+
+        # The corner's MIM density moves 2Q/C on the design capacitance by about 10% from 1 V, so
+        # only a charge meant for the other range is refused here.
+        ideal = full[0.0].ideal_v
+        if abs(ideal / FULL_SCALE_V - 1.0) > FULL_SCALE_SPREAD:
+            raise MeasureError(f"{name} range: the full-scale charge gives 2Q/C = {ideal:.3g} V, "
+                               f"not about {FULL_SCALE_V:g} V")
+
+        reference = dark[0.0].cds_v
+        dark_limit = full_limit = None
+        dark_held = full_held = True
+        for current in sorted(dark):
+            difference_mv = (dark[current].cds_v - reference) * 1e3
+            error_pct = (full[current].cds_v / full[current].ideal_v - 1.0) * 100.0
+            figures += [(f"bus_{name}_current_na", current * 1e9), (f"bus_{name}_dark_mv", difference_mv),
+                        (f"bus_{name}_full_pct", error_pct)]
+            dark_held = dark_held and abs(difference_mv) <= BUS_DARK_MV
+            full_held = full_held and abs(error_pct) <= BUS_FULL_PCT
+            if dark_held:
+                dark_limit = current
+            if full_held:
+                full_limit = current
+
+        # A channel that misses 2Q/C without bus current serves none, and no figure can say so.
+        if full_limit is None:
+            error_pct = (full[0.0].cds_v / ideal - 1.0) * 100.0
+            raise MeasureError(f"{name} range: the full-scale read is {error_pct:+.2f}% off 2Q/C "
+                               "without bus current")
+        served[f"bus_dark_{name}_na"] = dark_limit * 1e9
+        served[f"bus_full_{name}_na"] = full_limit * 1e9
+
+    order = ("bus_dark_high_na", "bus_dark_low_na", "bus_full_high_na", "bus_full_low_na")
+    return figures + [(name, served[name]) for name in order]
+
+
 def range_gain(reads, range_code):
     """Slope of CDS output against charge over one range's measured reads (V/C)."""
     chosen = [read for read in _measured(reads) if read.range_code == range_code]

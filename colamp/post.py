@@ -5,8 +5,8 @@ import sys
 from pathlib import Path
 
 from colamp import ColampError
-from colamp.cds import (exposure_s, lag_figures, load_reads, offset_figures, ratio_figures, read_figures,
-                        settle_figures, sun_figures)
+from colamp.cds import (bus_figures, exposure_s, lag_figures, load_reads, offset_figures, ratio_figures,
+                        read_figures, settle_figures, sun_figures)
 from colamp.linearity import inl_figures
 from colamp.noise import noise_figures
 from colamp.params import read_params
@@ -64,11 +64,18 @@ def _sun(plots, params, raw_path):
     return sun_figures(reads, params.values("read_light_a").tolist(), exposure_s(cycles, params.positive("tclk_s")))
 
 
+def _bus(plots, params, raw_path):
+    plot = find_plot(plots, TRANSIENT, raw_path)
+    reads = load_reads(plot, params, read_cycles())
+    return bus_figures(reads, params.values("read_bus_a").tolist())
+
+
 MEASURES = {
     "read": _read,
     "ratio": _reads(ratio_figures),
     "lag": _reads(lag_figures),
     "sun": _sun,
+    "bus": _bus,
     "offset": _offset,
     "inl": _inl,
     "settle": _settle,
@@ -77,7 +84,7 @@ MEASURES = {
 
 
 # Benches whose reads come from a schedule beside the deck
-SCHEDULED = ("read", "ratio", "lag", "sun", "offset", "inl")
+SCHEDULED = ("read", "ratio", "lag", "sun", "bus", "offset", "inl")
 
 
 def figures_for(bench, folder, schedule=None):

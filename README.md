@@ -39,7 +39,7 @@ D is 20 cycles (5 us at 4 MHz) and a read takes 146 cycles. Every bench and the 
 
 ## Pixel reset
 
-In the high range OTA1 swings about 2 V, 50 fC on C1. A pixel with more charge rails OTA1 during its transfer, the bus leaves vref, and S1 would close on a photodiode short of its reset level, which the next read of that pixel would carry as lag. Every read therefore ends by resetting its pixel in the transfer's own state. After SHS holds, S0 closes for two cycles to bring OTA1 off its rail and opens again, and S1 then pulses with the transfer's own length and slow fall in the latched range. The photodiode is left by the same loop as after a transfer, because a level left under S0 differs by 3.5 mV or more (doc/failures.md, First read after a range change). Both holds stay open, so the output stays valid through the reset, and what the reset couples into them counts in the offset row. A frame's exposure starts at the reset's S1 fall, and the benches start their light two cycles later.
+In the high range OTA1 swings about 2 V, 50 fC on C1. A pixel with more charge rails OTA1 during its transfer, the bus leaves vref, and S1 would close on a photodiode short of its reset level, which the next read of that pixel would carry as lag. Every read therefore ends by resetting its pixel in the transfer's own state. After SHS holds, S0 closes for two cycles to bring OTA1 off its rail and opens again, and S1 then pulses with the transfer's own length and slow fall in the latched range. The photodiode is left by the same loop as after a transfer, because a level left under S0 differs by 3.5 mV or more (Design failures, First read after a range change). Both holds stay open, so the output stays valid through the reset, and what the reset couples into them counts in the offset row. A frame's exposure starts at the reset's S1 fall, and the benches start their light two cycles later.
 
 ## Black-sun detector
 
@@ -52,31 +52,46 @@ While the flag is set and neither park nor SHS is high, from the second zero unt
 
 | Part | Design |
 |---|---|
-| Trip levels | taps of the vref2 string, vtriph = vref + 0.525 V (high range) and vtripl = vref + 0.175 V (low range), chosen by mc |
-| Comparator | PMOS pair on 0.25 uA from vbpf, a 0.25 uA gain stage that draws nothing below the trip level, an inverter |
-| Rail detector | a PMOS from vdd with its gate on the integrator output against a 15 nA sink, and an inverter |
-| Flag | set while (park and the comparator) or (shs and the rail detector) are high, cleared while S0 and park are high (cycles PARK_START to S0_END - 1), held on 20 fF by a 7.5 nA keeper |
-| Force | flag and not park and not shs |
+| Trip levels | vtriph = vref + 0.935 V on its own 235 kohm above vref2 (high range), vtripl = vref + 0.35 V at the middle of the vref2 string (low range), both in the 1 uA leg of colamp_bias, chosen by mc through a transmission gate each |
+| Comparator | NMOS pair on 0.25 uA from a local NMOS diode fed from vbpf, PMOS mirror, a PMOS gain stage into a 0.25 uA sink. A PMOS holds its output at vdd while park is low |
+| Rail detector | a PMOS from vdd with its gate on the integrator output against a 15 nA sink. A PMOS holds its output at vdd while SHS is low |
+| Flag | a 20 fF node with no keeper. Each detector output drives its own PMOS set device, and an NMOS clears it while S0 and park are high (cycles PARK_START to S0_END - 1) |
+| Force | flag and not park and not SHS, through transmission gates with a pull-down on each output |
 
-S0 alone does not clear the flag, so the pixel reset's S0 phase, with park low, leaves a forced read forced. A full-scale transfer crosses the trip levels only after park has fallen, and sets nothing.
+No node sits between series devices and nothing regenerates, so the detector simulates at ngspice's default method and tolerances (Design failures, Detector at the default tolerances). The flag is dynamic. It is rewritten in every read, and its off devices move it by a few millivolts over a read (flag after S0 alone in the table below, against vdd). S0 alone does not clear the flag, so the pixel reset's S0 phase, with park low, leaves a forced read forced. A full-scale transfer crosses the trip levels only after park has fallen, and sets nothing.
 
-The trip levels sit above the ramp that the largest leakage served by the cancellation draws over the 22.5 us window (404 pA at fast devices, 3.0 V and 85 C, which is 0.39 V on C1 and 0.10 V on C1 + C2) and well below the point where OTA1 runs out of room. In the low range that point is set by the NMOS range switch, whose gate sits at vdd. At 3.0 V the bottom plate of C2 stops following the integrator output at 2.06 V (slow_cold), 2.13 V (slow), 2.16 V (tt) and 2.20 V (fast), taken where the two part by 10 mV in a scratch run of the integrator schematic with 4 nA drawn from the bus. A full-scale low-range transfer that starts at the trip level ends near 1.7 V. The highest bus current that the cancellation still serves is the trip level's ramp: in the high range 0.525 V on 25 fF over 22.5 us, 0.58 nA at tt, and in the low range 0.175 V on 100 fF, 0.78 nA at tt. A pixel of another row that draws more than that from the bus forces the reads of the column past full scale.
+### Trip levels
 
-The block bench sundet drives colamp_sun, colamp_bias and colamp_cds (schematics) through 1 kohm phase sources and ramps the integrator output through each trip level. Figures from `signoff sim signoff/colamp.toml sundet --corner C` before the rail detector was added (it adds 15 nA of idle current and does not touch the trip levels), and from a scratch configuration for the crossing of fast devices, 3.0 V and 85 C:
+A pixel of another row under strong light draws its current from the bus, and every read of the column sees it as leakage. The trip levels sit as high as the read allows, so that the cancellation serves that current. Dark reads must stay within 5 mV of dark up to at least 0.8 nA drawn from the bus by another row, at every corner and in both ranges. The trip follows the rppd sheet resistance while C1 follows the MIM density, so the fast corner (bcs resistors, the lowest MIM density) binds: 0.8 nA ramps C1 there by 0.80 V over the 22.5 us from the opening of S0 to the second zero, and vtriph sits 0.85 V up. A tap of the vref2 string cannot reach that, because its top is vref2 itself (vref + 0.63 V at fast), so vtriph has its own resistor above vref2. Near 2 V at slow and slow_cold the high-range level passes a transmission gate (an NMOS alone stops passing about 2.06 V at 3.0 V), and the comparator is an NMOS pair, because a PMOS tail would have about 0.2 V left there.
+
+The room above the high-range trip ends where a dark read's signal window would reach the rail detector. The integrator ramps on for 23 cycles after the second zero, so a dark read that ramps up to the trip in the pre-window ends SHS 1.256 times the trip level above vref. The rail detector sits at 2.67 V (tt), 2.38 V (slow) and 2.27 V (slow_cold), from a DC sweep of the detector's schematic with its bias, which leaves room for trips of 1.33, 1.10 and 1.01 V, so at slow_cold the trip sits at the edge of that room. The SC amplifier's pre-window output stays above 1.2 V. A full-scale read under the largest bus currents reaches the rail detector and is forced past full scale, which the datasheet's bus-current table states per corner. In the low range the NMOS range switch sets the room: at 3.0 V the bottom plate of C2 stops following the integrator output at 2.06 V (slow_cold), 2.13 V (slow), 2.16 V (tt) and 2.20 V (fast), taken where the two part by 10 mV in a scratch run of the integrator schematic with 4 nA drawn from the bus. A full-scale low-range transfer that starts at the low-range trip ends near 2.0 V at slow and slow_cold, with the signal window's ramp, below that point.
+
+| Corner | high-range trip above vref (V) | ramp of 0.8 nA on C1 (V) | margin (mV) | bus current at the trip (nA) | low-range trip above vref (V) | ramp of 0.8 nA on C1 + C2 (V) | margin (mV) | bus current at the trip (nA) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.940 | 0.720 | 220 | 1.04 | 0.365 | 0.180 | 185 | 1.62 |
+| slow | 1.037 | 0.655 | 382 | 1.27 | 0.402 | 0.164 | 238 | 1.97 |
+| fast | 0.849 | 0.800 | 49 | 0.85 | 0.330 | 0.200 | 130 | 1.32 |
+| slow_cold | 1.009 | 0.655 | 354 | 1.23 | 0.389 | 0.164 | 225 | 1.90 |
+| ff, 3.0 V, 85 C | 0.856 | 0.800 | 56 | 0.86 | 0.335 | 0.200 | 135 | 1.34 |
+
+The trip levels come from sundet, and the ramps from the design's C1 = 25 fF and C1 + C2 = 100 fF scaled by the corner's MIM density (22.5 and 90 fF at fast, 27.5 and 110 fF at slow). The bus current at the trip is the current whose ramp reaches the trip level at the second zero.
+
+### Block bench
+
+The block bench sundet drives colamp_sun, colamp_bias and colamp_cds (schematics) through 1 kohm phase sources at ngspice's default tolerances. It ramps the integrator output through each trip level, rails it once park has fallen, and reads two dark reads under the ramp of 0.8 nA from another row at the fast corner's MIM density. Figures from `signoff sim signoff/colamp.toml sundet --corner C`, and from a scratch configuration for the crossing of fast devices, 3.0 V and 85 C:
 
 | Figure | tt | slow | fast | slow_cold | ff, 3.0 V, 85 C |
 |---|---|---|---|---|---|
-| trip level above vref, high range (V) | 0.527 | 0.583 | 0.475 | 0.567 | 0.479 |
-| trip level above vref, low range (V) | 0.181 | 0.200 | 0.164 | 0.195 | 0.165 |
+| trip level above vref, high range (V) | 0.940 | 1.037 | 0.849 | 1.009 | 0.856 |
+| trip level above vref, low range (V) | 0.365 | 0.402 | 0.330 | 0.389 | 0.335 |
 | forced reset hold (V) | 3.30 | 3.00 | 3.60 | 3.00 | 3.00 |
-| forced signal hold at the valid output, from 1.8 V at SHS (uV) | 0.02 | 0.10 | 0.14 | 0.00 | 1.2 |
-| flag after S0 alone / after S0 and park (V) | 3.30 / 0.00 | 3.00 / 0.00 | 3.60 / 0.00 | 3.00 / 0.00 | 3.00 / 0.00 |
-| supply current, idle / tripped (uA) | 0.27 / 0.54 | 0.27 / 0.53 | 0.28 / 0.55 | 0.27 / 0.53 | 0.27 / 0.53 |
+| forced signal hold at the valid output, from 1.8 V at SHS (uV) | -0.05 | 0.12 | 0.11 | -0.23 | 1.1 |
+| flag after S0 alone / after S0 and park (V) | 3.34 / 0.00 | 3.06 / 0.00 | 3.67 / 0.00 | 3.08 / 0.00 | 3.00 / 0.00 |
+| holds of the two dark reads under 0.8 nA (V) | 1.800 | 1.800 | 1.800 | 1.800 | 1.800 |
+| supply current, idle / tripped (uA) | 0.83 / 0.55 | 0.81 / 0.54 | 0.86 / 0.56 | 0.82 / 0.54 | 0.82 / 0.54 |
 | droop of a 1 pF hold over 10 us through the off switches, reset / signal (uV) | +0.35 / -0.03 | +1.2 / -0.43 | +4.8 / -0.02 | +0.03 / -0.02 | +11.4 / -2.5 |
 
-The trip levels follow the string's sheet resistance, high with wcs resistors and low with bcs. At the crossing they leave 89 mV (high range) and 65 mV (low range) above the leakage ramp.
-
-In a scratch copy of the read bench with continuous light on the read pixel (extracted core, gear integration and reltol=1e-4), each level read twice and the second read taken, the high range reads 1.69 V at 1 nA (1.76 V at slow) and the forced 2.58 V at tt (2.29 V at slow) from 3 nA to 1 uA. The low range reads the forced level from 3 nA to 1 uA. Its first read at 3 nA after a dark read is not forced (1.34 V at tt, 1.21 V at slow), because the photodiode starts from its reset level. With the detector in, the channel rows at tt read as before (`signoff sim`, extracted core): read -0.50% and -0.26%, offset -1.17 mV at worst (-0.47 mV at slow), settle -0.007 mV and supply 60.8 uA. The offset bench at fast devices, 3.0 V and 85 C reads -0.89 mV at worst, so the 404 pA of leakage there does not trip the detector.
+The flag after S0 alone sits above vdd by up to 70 mV, where the edges of S0 and park have coupled into it. The holds of the two dark reads are those of the bench's source, so neither read was forced.
 
 ## Testbenches
 
@@ -88,14 +103,13 @@ The read bench still runs the sequencer live through d_cosim at every corner, so
 
 | Decks | Integration |
 |---|---|
-| ratio, offset, settle, lag, inl, supply, model_channel | Gear's method, reltol 1e-4, trtol 3 |
-| sun | Gear's method, reltol 1e-4, trtol 1 |
-| read (live sequencer) | Gear's method, reltol 1e-4, and trtol 1, which ngspice sets for a deck with an XSPICE device |
-| model_int, model_back, noise, stab | ngspice's defaults |
-| buffer, sundet | Gear's method, reltol 1e-4 |
+| ratio, offset, lag, inl, supply, sun, model_channel, model_int, model_back, noise, stab, sundet | ngspice's defaults |
+| read (live sequencer) | ngspice's defaults but trtol 1, which ngspice sets for a deck with an XSPICE device |
+| settle | reltol 1e-4 |
+| buffer | Gear's method, reltol 1e-4 |
 | core (colamp_integrator alone) | Gear's method |
 
-The channel decks keep Gear's method at reltol 1e-4 because the black-sun detector's edges stop runs at the default tolerances (Design failures, Timestep too small with the detector in the channel, and Timestep too small with the phases replayed). A co-simulated deck ran at trtol 1, which ngspice sets for any deck with an XSPICE device. At trtol 7 the replayed decks stopped in the detector's edges (sun at tt, lag at fast). trtol 3 runs them and takes 0.815 times as long as trtol 1 on the offset bench, so the replayed decks set trtol 3 themselves. The sun bench keeps trtol 1, because the planted fault that puts the detector's input on vref stopped it at slow in the supply ramp at trtol 3 (Design failures, Timestep too small with the phases replayed).
+The channel decks run at ngspice's default method and tolerances, as a chip-level simulation of the column would. The black-sun detector once needed Gear's method at reltol 1e-4 in every channel deck, and its redesign removed that need (Design failures, Detector at the default tolerances). The settle bench keeps reltol 1e-4, because at the fast, hot, low-supply crossing the default reltol reads its settling error 0.5 mV high (Design failures, Settle at the default tolerances).
 
 The lag row's 1 mV is close to what the simulator resolves. The lag bench therefore reads its 10 fC reference twice, each time after a dark read, and prints their difference as lag_floor_mv, which the own row lag_floor holds within 0.1 mV.
 

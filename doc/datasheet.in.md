@@ -189,9 +189,9 @@ Every read ends by resetting its pixel in the transfer's own state (Read timing)
 
 ## Bright light
 
-A read pixel under continuous strong light draws current from the bus through its own access transistor once its photodiode sits below 0 V, which the leakage cancellation would subtract at four times the weight. The detector colamp_sun forces such a read past full scale. It sets its flag when the integrator output passes vref + 0.525 V (high range) or vref + 0.175 V (low range) while park is high, before the second zero, or when OTA1 sits within about 0.7 V of vdd while SHS tracks. While the flag is set and neither park nor SHS is high, the reset hold is pulled to vdd and the signal hold to vss, so outr - outs sits at vdd less a follower's VGS. The flag is cleared at the start of every read, while S0 and park are both high.
+A read pixel under continuous strong light draws current from the bus through its own access transistor once its photodiode sits below 0 V, which the leakage cancellation would subtract at four times the weight. The detector colamp_sun forces such a read past full scale. It sets its flag when the integrator output passes its trip level (about vref + 0.935 V in the high range and vref + 0.35 V in the low range) while park is high, before the second zero, or when OTA1 sits within about 0.7 V of vdd while SHS tracks. While the flag is set and neither park nor SHS is high, the reset hold is pulled to vdd and the signal hold to vss, so outr - outs sits at vdd less a follower's VGS. The flag is cleared at the start of every read, while S0 and park are both high.
 
-The sun bench lights the read pixel continuously at 0.1, 1, 3, 10 and 100 nA and 1 uA in each range, one read a point with the light stepped just after the pixel reset of the read before. A point's charge per read is its light times 29 us, the time from that pixel reset to the transfer's S1 fall. Every point whose charge passes the range's full scale must read at or above 1 V, and no point may read more than 1 mV darker than a point with less light.
+The sun bench lights the read pixel continuously at 0.1, 1, 2, 3, 5, 10 and 100 nA and 1 uA in each range, one read a point with the light stepped just after the pixel reset of the read before. A point's charge per read is its light times 29 us, the time from that pixel reset to the transfer's S1 fall. Every point whose charge passes the range's full scale must read at or above 1 V, and no point may read more than 1 mV darker than a point with less light.
 
 | Figure | Unit | tt | slow | fast | slow_cold | Bench | Source |
 |---|---|---|---|---|---|---|---|
@@ -199,9 +199,32 @@ The sun bench lights the read pixel continuously at 0.1, 1, 3, 10 and 100 nA and
 | lowest output past full scale, low range | V | {{fig sun tt sun_v#2/2 %.3f}} | {{fig sun slow sun_v#2/2 %.3f}} | {{fig sun fast sun_v#2/2 %.3f}} | {{fig sun slow_cold sun_v#2/2 %.3f}} | sun | {{source sun}} |
 | points darker than one with less light, high range | | {{fig sun tt darker_points#1/2 %.0f}} | {{fig sun slow darker_points#1/2 %.0f}} | {{fig sun fast darker_points#1/2 %.0f}} | {{fig sun slow_cold darker_points#1/2 %.0f}} | sun | {{source sun}} |
 | points darker than one with less light, low range | | {{fig sun tt darker_points#2/2 %.0f}} | {{fig sun slow darker_points#2/2 %.0f}} | {{fig sun fast darker_points#2/2 %.0f}} | {{fig sun slow_cold darker_points#2/2 %.0f}} | sun | {{source sun}} |
-| output at 1 uA, high range (forced) | V | {{fig sun tt sun_high_out_v#6/6 %.3f}} | {{fig sun slow sun_high_out_v#6/6 %.3f}} | {{fig sun fast sun_high_out_v#6/6 %.3f}} | {{fig sun slow_cold sun_high_out_v#6/6 %.3f}} | sun | {{source sun}} |
+| output at 1 uA, high range (forced) | V | {{fig sun tt sun_high_out_v#8/8 %.3f}} | {{fig sun slow sun_high_out_v#8/8 %.3f}} | {{fig sun fast sun_high_out_v#8/8 %.3f}} | {{fig sun slow_cold sun_high_out_v#8/8 %.3f}} | sun | {{source sun}} |
 
-The trip levels above vref, from runs of the block bench sundet (`signoff sim signoff/colamp.toml sundet`, schematic, not part of the sign-off run) made before the rail detector was added, are 0.527 V (high range) and 0.181 V (low range) at tt, 0.583 and 0.200 V at slow, 0.475 and 0.164 V at fast and 0.567 and 0.195 V at slow_cold. They follow the sheet resistance of the vref2 string. The trip level also bounds the bus current that the leakage cancellation serves. Over the 22.5 us from the opening of S0 to the second zero it corresponds to about 0.58 nA in the high range and 0.78 nA in the low range at tt (the trip level times the design's C1 or C1 + C2, over 22.5 us). The largest leakage of the off pixels, 404 pA at fast devices, 3.0 V and 85 C, stays below it in both ranges (Crossing runs). A column whose bus draws more, from its own off pixels or from a pixel of another row under strong light, reads forced past full scale.
+The trip levels follow the sheet resistance of the 1 uA leg in colamp_bias, and they must sit above the ramp of 0.8 nA drawn by another row over the 22.5 us from the opening of S0 to the second zero, which is largest at the fast corner's MIM density (0.80 V on C1 and 0.20 V on C1 + C2). The block bench sundet ramps the integrator output through each level.
+
+| Figure | Unit | tt | slow | fast | slow_cold | Bench | Source |
+|---|---|---|---|---|---|---|---|
+| trip level above vref, high range | V | {{fig sundet tt trip_high_v %.3f}} | {{fig sundet slow trip_high_v %.3f}} | {{fig sundet fast trip_high_v %.3f}} | {{fig sundet slow_cold trip_high_v %.3f}} | sundet | {{source sundet}} |
+| trip level above vref, low range | V | {{fig sundet tt trip_low_v %.3f}} | {{fig sundet slow trip_low_v %.3f}} | {{fig sundet fast trip_low_v %.3f}} | {{fig sundet slow_cold trip_low_v %.3f}} | sundet | {{source sundet}} |
+| detector supply current, idle | uA | {{fig sundet tt sun_idd_ua %.2f}} | {{fig sundet slow sun_idd_ua %.2f}} | {{fig sundet fast sun_idd_ua %.2f}} | {{fig sundet slow_cold sun_idd_ua %.2f}} | sundet | {{source sundet}} |
+
+A column whose bus draws more than the trip level allows, from its own off pixels or from a pixel of another row under strong light, reads forced past full scale.
+
+## Bus current from another row
+
+A pixel of another row under strong light draws current from the column bus, and every read of the column sees it as leakage. The read cancels a constant bus current by measuring its ramp before the transfer, as it does for the off pixels (Leakage tolerance), until the ramp trips colamp_sun or takes OTA1 or the SC amplifier out of range.
+
+The bus bench draws 0, 0.2, 0.4, 0.6, 0.8, 1.0, 1.2 and 1.5 nA from the bus with an ideal current source in each range. Each current is set just after the pixel reset of the read before and stays constant through a full-scale read (12.5 fC in the high range, 50 fC in the low range) and the dark read after it. A current is served when the dark read stays within 5 mV of the dark read without bus current and the full-scale read stays within 2% of 2Q/C on the design's capacitance. A forced read misses both bounds by far. The table gives the highest current up to which every current of the sweep is served. The limit lies between it and the next current of the sweep, and 1.5 nA means that the whole sweep is served.
+
+The figures come from the bus bench on the {{source @colamp_bus bus}}, run by hand with `signoff sim signoff/colamp.toml bus` outside the sign-off run, at the four corners into {{run @colamp_bus}} and at fast_hot_low (ff, 3.0 V, 85 C, bcs passives) from a scratch copy of the configuration with that corner added into {{run @colamp_bus_cross}} ({{source @colamp_bus_cross bus}}).
+
+| Highest bus current served (nA) | tt | slow | fast | slow_cold | fast_hot_low |
+|---|---|---|---|---|---|
+| high range, dark read | {{fig @colamp_bus bus tt bus_dark_high_na %.1f}} | {{fig @colamp_bus bus slow bus_dark_high_na %.1f}} | {{fig @colamp_bus bus fast bus_dark_high_na %.1f}} | {{fig @colamp_bus bus slow_cold bus_dark_high_na %.1f}} | {{fig @colamp_bus_cross bus fast_hot_low bus_dark_high_na %.1f}} |
+| high range, full-scale read | {{fig @colamp_bus bus tt bus_full_high_na %.1f}} | {{fig @colamp_bus bus slow bus_full_high_na %.1f}} | {{fig @colamp_bus bus fast bus_full_high_na %.1f}} | {{fig @colamp_bus bus slow_cold bus_full_high_na %.1f}} | {{fig @colamp_bus_cross bus fast_hot_low bus_full_high_na %.1f}} |
+| low range, dark read | {{fig @colamp_bus bus tt bus_dark_low_na %.1f}} | {{fig @colamp_bus bus slow bus_dark_low_na %.1f}} | {{fig @colamp_bus bus fast bus_dark_low_na %.1f}} | {{fig @colamp_bus bus slow_cold bus_dark_low_na %.1f}} | {{fig @colamp_bus_cross bus fast_hot_low bus_dark_low_na %.1f}} |
+| low range, full-scale read | {{fig @colamp_bus bus tt bus_full_low_na %.1f}} | {{fig @colamp_bus bus slow bus_full_low_na %.1f}} | {{fig @colamp_bus bus fast bus_full_low_na %.1f}} | {{fig @colamp_bus bus slow_cold bus_full_low_na %.1f}} | {{fig @colamp_bus_cross bus fast_hot_low bus_full_low_na %.1f}} |
 
 ## Tracking mode
 

@@ -117,3 +117,20 @@ The first channel decks with recorded phases kept Gear's method at reltol 1e-4 a
 - trtol 7 with vddd ramped before vdd, vref and the bias passed the power-up at fast, but the lag bench there read -0.49 mV where trtol 3 read -0.01 mV, with the two references 0.003 mV apart. The over-exposed transfers, which the floor does not see, were resolved too coarsely, so trtol 7 was dropped and the supplies ramp together as before.
 - trtol 3 ran sun at tt and fast and lag at fast, with sun within 1 mV of trtol 1 and the offset at tt within 0.15 mV (-1.09 against -1.24 mV). Side by side, the offset bench at tt took 0.815 times as long as at trtol 1 (104 s against 127 s). The channel decks run at trtol 3.
 - In the first clean-clone run at trtol 3 every row was met, but the planted fault sun_detector_on_vref (the detector's input on vref) stopped the sun bench at slow at 0.696 us, in the supply ramp, so the fault could not be judged. At trtol 1 that fault had run and been caught at all four corners, so the sun bench alone went back to trtol 1.
+
+## Detector at the default tolerances
+At ngspice's default method and tolerances, with the phases replayed, the sun and offset benches stopped at fast at 0.317 us, in the supply ramp, with too small a timestep on vdd. In copies of the sun deck at fast with parts of colamp_sun taken out, the run passed the power-up without the starved keeper, and without the rail detector it stopped later, at 3.95 us, where the comparator trips on the rising taps. Without the keeper the whole run went on to 355.5 us, the transfer of the low-range 3 nA read, and stopped as the comparator's output fell. At that instant the node between the park and trip devices of the set stack stood at 4.76 V, above vdd, and the flag at -0.23 V. Both floated, pumped by the gate edges around them, and the keeper's own stack nodes floated the same way whenever its switches were off.
+
+colamp_sun was redrawn with no node between series devices and no feedback:
+
+- park and SHS hold the comparator's output and the rail detector's output at vdd through one PMOS each outside their windows, and each output drives its own PMOS set device on the flag.
+- The flag is a 20 fF node with no keeper, set and cleared in every read. A bistable keeper turned the flag over within one time step (Black-sun flag lost in the simulator), and a starved one left floating nodes.
+- The clear (S0 and park) and the force (flag and not park and not SHS) are transmission gates with a pull-down on each output.
+
+With it the sun bench runs at every corner at the default tolerances in 106 s at fast and tt, and sundet at every corner and at the fast, hot, low-supply crossing, where it had lost its operating point at tt. Every channel deck dropped Gear's method and reltol 1e-4 but settle (Settle at the default tolerances).
+
+## Settle at the default tolerances
+With the detector redrawn, settle at the fast, hot, low-supply crossing (ff, 3.0 V, 85 C, bcs) read 1.02 mV at the default tolerances, against the settle row's 1 mV. The same deck read 0.57 mV at reltol 1e-4, 0.39 mV with Gear's method at reltol 1e-4 and trtol 3, and 0.49 mV at reltol 1e-5, so half a millivolt of the first figure was the simulator's. At the four corners the default tolerances read -0.02 (tt), -0.21 (slow), +0.01 (fast) and -0.03 mV (slow_cold). The settle bench keeps reltol 1e-4, which took 107 s at the crossing against 72 s at the default tolerances.
+
+## Power-up with both supplies ramping
+With every channel deck at the default tolerances, mismatch sample 7 of both the offset and the ratio bench at tt stopped at 0.178 us with too small a timestep on vdd, and without colamp_sun in the deck the same sample stopped at 0.378 us. vdd and vddd ramped together over the first microsecond, and at that point the level shifters' outputs sat between 0.1 and 0.5 V with vdd at 1.25 V, their cross-coupled pairs resolving while their inputs were still rising. The same deck ran on when stopped at 2 us instead of the read's end, so where it stopped followed the step sizes. The benches now ramp vddd in the first 0.5 us and vdd, vref and the bias current over the next microsecond, so each shifter's input is settled before its latch gets supply. The first read of every bench is a flush and starts its S0 at 0.375 us, so no measured read moved.
