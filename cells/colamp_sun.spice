@@ -21,6 +21,10 @@ XMLB db da vdd vdd sg13_hv_pmos w=1u l=4u as=0.3p ad=0.3p ps=2.6u pd=2.6u ; same
 XMGAIN cmp db vdd vdd sg13_hv_pmos w=2u l=4u as=0.6p ad=0.6p ps=4.6u pd=4.6u ; twice a mirror device, balances its load at the mirror's gate level
 XMLOAD cmp nbias vss vss sg13_hv_nmos w=1u l=4u as=0.3p ad=0.3p ps=2.6u pd=2.6u ; 0.25 uA, pulls cmp down past the trip level
 XMPARK cmp park vdd vdd sg13_hv_pmos w=0.5u l=0.4u as=0.15p ad=0.15p ps=1.6u pd=1.6u ; holds cmp high outside the pre-window
+* The two high-gain nodes carry capacitors, so that neither moves more than about 5 V/us. A comparator
+* that turned over within one time step stopped the sun bench at fast and at ff_slowpass.
+XCDB db vss cap_cmim w=5.7u l=5.7u mm_ok=1 ; 50 fF, 0.25 uA of mirror current at most
+XCCMP cmp vss cap_cmim w=8.1u l=8.1u mm_ok=1 ; 100 fF, the 0.25 uA sink
 
 * OTA1 AT ITS RAIL
 * A pixel that saturates before its transfer rails OTA1 while SHS tracks. With OTA1 railed the SC amplifier
@@ -29,38 +33,41 @@ XMPARK cmp park vdd vdd sg13_hv_pmos w=0.5u l=0.4u as=0.15p ad=0.15p ps=1.6u pd=
 XMRLP railb in vdd vdd sg13_hv_pmos w=0.5u l=2u as=0.15p ad=0.15p ps=1.6u pd=1.6u ; below 15 nA only within about 0.7 V of vdd
 XMRLN railb nbias vss vss sg13_hv_nmos w=0.3u l=20u as=0.09p ad=0.09p ps=1.2u pd=1.2u ; 0.06 of the diode, 15 nA
 XMSHS railb shs vdd vdd sg13_hv_pmos w=0.5u l=0.4u as=0.15p ad=0.15p ps=1.6u pd=1.6u ; holds railb high while SHS is open
+XCRAILB railb vss cap_cmim w=2.5u l=2.5u mm_ok=1 ; 10 fF, 1.5 V/us on the sink
 
 * FLAG
-* A 20 fF node that two PMOS set and one NMOS clears, with no feedback. A bistable keeper turned over
+* A 100 fF node that two PMOS set and one NMOS clears, with no feedback. A bistable keeper turned over
 * within one simulator step at ngspice's default tolerances. The flag is rewritten in every read, and its
 * off devices move it by a few mV over a read.
-XMSETT flag cmp vdd vdd sg13_hv_pmos w=1u l=0.4u as=0.3p ad=0.3p ps=2.6u pd=2.6u ; trip in the pre-window
-XMSETR flag railb vdd vdd sg13_hv_pmos w=1u l=0.4u as=0.3p ad=0.3p ps=2.6u pd=2.6u ; OTA1 at its rail while SHS tracks
-XMCLR flag clear vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.15p ad=0.15p ps=1.6u pd=1.6u ; S0 and park, at the start of a read only
-XCFLAG flag vss cap_cmim w=3.6u l=3.6u mm_ok=1 ; 20 fF
-XMFLBN flagb flag vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.15p ad=0.15p ps=1.6u pd=1.6u ; logic size
-XMFLBP flagb flag vdd vdd sg13_hv_pmos w=1u l=0.4u as=0.3p ad=0.3p ps=2.6u pd=2.6u ; twice the NMOS
-XMFLN flagq flagb vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XMFLP flagq flagb vdd vdd sg13_hv_pmos w=1u l=0.4u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XMSETT flag cmp vdd vdd sg13_hv_pmos w=0.3u l=10u as=0.09p ad=0.09p ps=1.2u pd=1.2u ; trip in the pre-window, about 1 uA at most
+XMSETR flag railb vdd vdd sg13_hv_pmos w=0.3u l=10u as=0.09p ad=0.09p ps=1.2u pd=1.2u ; OTA1 at its rail while SHS tracks
+XMCLR flag clear vss vss sg13_hv_nmos w=0.3u l=2u as=0.09p ad=0.09p ps=1.2u pd=1.2u ; S0 and park, at the start of a read only
+XCFLAG flag vss cap_cmim w=8.1u l=8.1u mm_ok=1 ; 100 fF, about 10 V/us from one set device
+XMFLBN flagb flag vss vss sg13_hv_nmos w=0.3u l=2u as=0.09p ad=0.09p ps=1.2u pd=1.2u ; weak, as every logic device here
+XMFLBP flagb flag vdd vdd sg13_hv_pmos w=0.5u l=2u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XMFLN flagq flagb vss vss sg13_hv_nmos w=0.3u l=2u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XMFLP flagq flagb vdd vdd sg13_hv_pmos w=0.5u l=2u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 
 * GATING
 * Each AND is a transmission gate with a pull-down on its output, so no node is left floating between
-* series devices.
-XMPBN parkb park vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XMPBP parkb park vdd vdd sg13_hv_pmos w=1u l=0.4u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-XMSBN shsb shs vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XMSBP shsb shs vdd vdd sg13_hv_pmos w=1u l=0.4u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-XMCGN s0 park clear vss sg13_hv_nmos w=0.5u l=0.45u as=0.15p ad=0.15p ps=1.6u pd=1.6u ; clear = S0 while park
-XMCGP s0 parkb clear vdd sg13_hv_pmos w=1u l=0.4u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-XMCGD clear parkb vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XMAGN flagq parkb aft vss sg13_hv_nmos w=0.5u l=0.45u as=0.15p ad=0.15p ps=1.6u pd=1.6u ; flag after park
-XMAGP flagq park aft vdd sg13_hv_pmos w=1u l=0.4u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-XMAGD aft park vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XMFGN aft shsb force vss sg13_hv_nmos w=0.5u l=0.45u as=0.15p ad=0.15p ps=1.6u pd=1.6u ; and outside SHS
-XMFGP aft shs force vdd sg13_hv_pmos w=1u l=0.4u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-XMFGD force shs vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XMFBN forceb force vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XMFBP forceb force vdd vdd sg13_hv_pmos w=1u l=0.4u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+* series devices. Every logic device is long and narrow. A half-switched gate then draws a few uA at
+* most, where minimum devices drew hundreds through the supply's resistance in the simulator's
+* iterations and stopped the run.
+XMPBN parkb park vss vss sg13_hv_nmos w=0.3u l=2u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XMPBP parkb park vdd vdd sg13_hv_pmos w=0.5u l=2u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XMSBN shsb shs vss vss sg13_hv_nmos w=0.3u l=2u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XMSBP shsb shs vdd vdd sg13_hv_pmos w=0.5u l=2u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XMCGN s0 park clear vss sg13_hv_nmos w=0.3u l=2u as=0.09p ad=0.09p ps=1.2u pd=1.2u ; clear = S0 while park
+XMCGP s0 parkb clear vdd sg13_hv_pmos w=0.5u l=2u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XMCGD clear parkb vss vss sg13_hv_nmos w=0.3u l=2u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XMAGN flagq parkb aft vss sg13_hv_nmos w=0.3u l=2u as=0.09p ad=0.09p ps=1.2u pd=1.2u ; flag after park
+XMAGP flagq park aft vdd sg13_hv_pmos w=0.5u l=2u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XMAGD aft park vss vss sg13_hv_nmos w=0.3u l=2u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XMFGN aft shsb force vss sg13_hv_nmos w=0.3u l=2u as=0.09p ad=0.09p ps=1.2u pd=1.2u ; and outside SHS
+XMFGP aft shs force vdd sg13_hv_pmos w=0.5u l=2u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XMFGD force shs vss vss sg13_hv_nmos w=0.3u l=2u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XMFBN forceb force vss vss sg13_hv_nmos w=0.3u l=2u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XMFBP forceb force vdd vdd sg13_hv_pmos w=0.5u l=2u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 
 * FORCE SWITCHES
 * Long and narrow for their off leakage, which droops a 1 pF hold in every read. The signal hold has only
