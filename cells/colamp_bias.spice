@@ -23,6 +23,7 @@ XR2 r1 vtripl vss rppd w=0.5u l=336u ; the middle tap, vref + 0.35 V, is the low
 XR3 vtripl r3 vss rppd w=0.5u l=336u
 XR4 r3 vref vss rppd w=0.5u l=336u
 XCR vref2 vss cap_cmim w=51.6u l=51.6u mm_ok=1 ; 4 pF
+XCT vtriph vss cap_cmim w=18.2u l=18.2u mm_ok=1 ; 0.5 pF, keeps the select gates' kicks off the high-range level, which has no other load
 
 * ROW DRIVER BIAS
 XRN ibias vbn vss rppd w=0.5u l=40u ; 20 kohm, no DC current

@@ -37,12 +37,13 @@ XCRAILB railb vss cap_cmim w=2.5u l=2.5u mm_ok=1 ; 10 fF, 1.5 V/us on the sink
 
 * FLAG
 * A 100 fF node that two PMOS set and one NMOS clears, with no feedback. A bistable keeper turned over
-* within one simulator step at ngspice's default tolerances. The flag is rewritten in every read, and its
-* off devices move it by a few mV over a read.
+* within one simulator step at ngspice's default tolerances. A 7.5 nA sink gives the node a DC path and
+* lets a set flag fall by about 0.55 V over the 29 cycles from park's fall to the valid output.
 XMSETT flag cmp vdd vdd sg13_hv_pmos w=0.3u l=10u as=0.09p ad=0.09p ps=1.2u pd=1.2u ; trip in the pre-window, about 1 uA at most
 XMSETR flag railb vdd vdd sg13_hv_pmos w=0.3u l=10u as=0.09p ad=0.09p ps=1.2u pd=1.2u ; OTA1 at its rail while SHS tracks
 XMCLR flag clear vss vss sg13_hv_nmos w=0.3u l=2u as=0.09p ad=0.09p ps=1.2u pd=1.2u ; S0 and park, at the start of a read only
 XCFLAG flag vss cap_cmim w=8.1u l=8.1u mm_ok=1 ; 100 fF, about 10 V/us from one set device
+XMFLK flag nbias vss vss sg13_hv_nmos w=0.3u l=40u as=0.09p ad=0.09p ps=1.2u pd=1.2u ; 0.03 of the diode, 7.5 nA
 XMFLBN flagb flag vss vss sg13_hv_nmos w=0.3u l=2u as=0.09p ad=0.09p ps=1.2u pd=1.2u ; weak, as every logic device here
 XMFLBP flagb flag vdd vdd sg13_hv_pmos w=0.5u l=2u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XMFLN flagq flagb vss vss sg13_hv_nmos w=0.3u l=2u as=0.09p ad=0.09p ps=1.2u pd=1.2u

@@ -136,6 +136,31 @@ With the channel benches replaying the recorded phases at Gear's method, reltol 
 
 sun now runs at ff_slowpass and is met. settle at fast_hot_low is still forced in the longer build, which is the detector's trip level and not the co-simulation, so it stays in signoff/pending under crossings.
 
+## Detector for the default tolerances
+
+With colamp_sun redrawn for ngspice's default tolerances, its trips raised (vtriph on its own resistor at about vref + 0.935 V, vtripl at vref + 0.35 V) and every channel deck but settle at the default tolerances (README, Testbenches), we ran read, offset, sun and settle once more at the three crossings, and sundet at fast_hot_low, from build/scratch_cross/cross.toml (signoff/colamp.toml with the three corners, configuration name colamp_cross), by
+
+    signoff sim build/scratch_cross/cross.toml BENCH --corner CORNER --samples 0
+
+on the detector of the clean-clone run in the README results. The extracted core and every other block from its schematic, as in the sign-off.
+
+| Bench, figure | fast_hot_low | ss_fastpass | ff_slowpass |
+|---|---|---|---|
+| read, gain_err_pct, high / low range (%) | -1.23 / -1.25 | -1.27 / -1.31 | +0.06 / +0.09 |
+| read, overexposed_v, low / high range (V) | 1.159 / 2.394 | 1.281 / 2.287 | 1.104 / 2.883 |
+| read, edge_diff_ns (ns) | 0.10 | 0.10 | 0.10 |
+| offset, high range, off photodiodes at 0 V / 1.0 V (mV) | -0.51 / -0.15 | -0.96 / -0.97 | -1.63 / -1.68 |
+| offset, low range, off photodiodes at 0 V / 1.0 V (mV) | -0.71 / -0.92 | -0.69 / -0.70 | -1.36 / -1.36 |
+| sun, sun_v, high / low range (V) | 2.394 / 1.264 | 1.616 / 1.265 | 1.756 / 1.052 |
+| sun, darker_points, high / low range | 0 / 0 | 0 / 0 | 0 / 0 |
+| settle, err_mv (mV) | +0.64 | -0.04 | -0.08 |
+| settle, full_scale_v / full_scale_long_v (V) | 1.0969 / 1.0962 | 1.0966 / 1.0966 | 0.9099 / 0.9099 |
+| sundet, trip level above vref, high / low range (V) | 0.876 / 0.356 | not run | not run |
+
+Every row that these benches judge is met at every crossing. settle at fast_hot_low reads unforced in its longer build now, because the high-range trip sits above the ramp of the 404 pA of leakage over the longer pre-window, so its row in signoff/pending is gone. Its figure is close to what the simulator resolves there. The same deck read 1.02 mV at the default tolerances, 0.57 mV at reltol 1e-4, 0.39 mV with Gear's method and 0.49 mV at reltol 1e-5 before vddd was ramped first, and 0.01 mV at reltol 1e-4 with vddd first and the detector's first redesign (Design failures, Settle at the default tolerances). sun at ff_slowpass, which had stopped in the detector's edges, runs to the end.
+
+The bus-current sweep (Datasheet, Bus current from another row) also ran at fast_hot_low. There the off pixels already draw 404 pA, so the high range serves 0.4 nA from another row on top of them, where the specification's corners serve 0.8 nA or more. The low range serves 1.0 nA there.
+
 ## What failed on the way
 
 - settle at fast_hot_low first read 5.61 mV against the settle row (-1 to 1 mV). The signal sample took the SC amplifier's output down to 0.076 V in the bench's longer read, where OTA2's output device leaves saturation. vref2 was raised from vref + 0.5 V to vref + 0.7 V, and the figure is now 0.29 mV (Design failures, SC amplifier swing at the fast, hot, low-supply crossing).

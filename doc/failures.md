@@ -130,7 +130,7 @@ colamp_sun was redrawn with no node between series devices and no feedback:
 With it the sun bench ran at the four corners at the default tolerances, in 106 s at fast and tt, and sundet at every corner and at the fast, hot, low-supply crossing, where it had lost its operating point at tt. The crossing ff_slowpass (ff, 3.6 V, -20 C) still stopped, at 259.6 us in the sun bench, as the comparator began to trip on the 100 nA read, with the level-shifter outputs and S0's gates ringing by 20 to 30 mV from one time point to the next. Copies with either detector path taken out stopped too (the rail path alone at 173.3 us, where the flag rose 0.54 V within one 43 ns step), and a copy with no detector ran on. The detector's logic had minimum devices, and a half-switched gate among them drew hundreds of microamperes, through the bench's 10 ohm supply resistance, at the iterates that ngspice tried. Every logic device of the detector is now 2 um long and 0.3 or 0.5 um wide, so that it draws a few microamperes at most, and the set devices are as weak. The sun bench then ran at ff_slowpass. Every channel deck dropped Gear's method and reltol 1e-4 but settle (Settle at the default tolerances).
 
 ## Settle at the default tolerances
-With the detector redrawn, settle at the fast, hot, low-supply crossing (ff, 3.0 V, 85 C, bcs) read 1.02 mV at the default tolerances, against the settle row's 1 mV. The same deck read 0.57 mV at reltol 1e-4, 0.39 mV with Gear's method at reltol 1e-4 and trtol 3, and 0.49 mV at reltol 1e-5, so half a millivolt of the first figure was the simulator's. At the four corners the default tolerances read -0.02 (tt), -0.21 (slow), +0.01 (fast) and -0.03 mV (slow_cold). The settle bench keeps reltol 1e-4, which took 107 s at the crossing against 72 s at the default tolerances.
+With the detector redrawn, settle at the fast, hot, low-supply crossing (ff, 3.0 V, 85 C, bcs) read 1.02 mV at the default tolerances, against the settle row's 1 mV. The same deck read 0.57 mV at reltol 1e-4, 0.39 mV with Gear's method at reltol 1e-4 and trtol 3, and 0.49 mV at reltol 1e-5, so half a millivolt of the first figure was the simulator's. At the four corners the default tolerances read -0.02 (tt), -0.21 (slow), +0.01 (fast) and -0.03 mV (slow_cold). The settle bench keeps reltol 1e-4, which took 107 s at the crossing against 72 s at the default tolerances. At reltol 1e-4 the crossing then read 0.01 mV with vddd ramped first (Power-up with both supplies ramping) and 0.64 mV once the detector's comparator nodes carried their capacitors, so the figure there moves by more than half a millivolt with changes that do not touch the signal path, and stays within the row.
 
 ## Power-up with both supplies ramping
 With every channel deck at the default tolerances, mismatch sample 7 of both the offset and the ratio bench at tt stopped at 0.178 us with too small a timestep on vdd, and without colamp_sun in the deck the same sample stopped at 0.378 us. vdd and vddd ramped together over the first microsecond, and at that point the level shifters' outputs sat between 0.1 and 0.5 V with vdd at 1.25 V, their cross-coupled pairs resolving while their inputs were still rising. The same deck ran on when stopped at 2 us instead of the read's end, so where it stopped followed the step sizes. The benches now ramp vddd in the first 0.5 us and vdd, vref and the bias current over the next microsecond, so each shifter's input is settled before its latch gets supply. The first read of every bench is a flush and starts its S0 at 0.375 us, so no measured read moved.
