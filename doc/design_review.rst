@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the channel was reviewed once before design work, from the requirements and the plan alone, by working concrete cases through it. A second set of cases came later from a reading of the plan and the specification, a third from a reading of the first cut and of the leakage-cancelling read, and a fourth from runs of the signed-off channel on the scenes a sensor sees (highlights, continuous strong light, lag) and a reading of the fixes planned for them (rows 16 to 23), and a fifth from the review of the highlights work (rows 24, 25, 30 and 31). Each case below is kept with the fix and the run that now covers it. Figures come from the full run ``signoff run signoff/colamp.toml`` named in the README results table, with the integrator core extracted and every other block from the schematic, unless the row says otherwise.
+The plan of the channel was reviewed once before design work, from the requirements and the plan alone, by working concrete cases through it. A second set of cases came later from a reading of the plan and the specification, a third from a reading of the first cut and of the leakage-cancelling read, and a fourth from runs of the signed-off channel on the scenes a sensor sees (highlights, continuous strong light, lag) and a reading of the fixes planned for them (rows 16 to 23), a fifth from the review of the highlights work (rows 24, 25, 30 and 31), and a sixth from the same review's reading of the black-sun detector (rows 27, 28, 29 and 32). Each case below is kept with the fix and the run that now covers it. Figures come from the full run ``signoff run signoff/colamp.toml`` named in the README results table, with the integrator core extracted and every other block from the schematic, unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -114,7 +114,7 @@ Review of the first cut and of the leakage-cancelling read
      - A read pixel under continuous light draws current from the bus through its own access transistor once its photodiode sits below 0 V. The pre-window takes it for leakage and the cancellation subtracts it at four times the weight, so 10 nA read -0.74 V (high range) and -1.04 V (low range) at tt. The sun read black.
      - high
      - colamp_sun forces the read past full scale when OTA1 leaves its range before the second zero. A comparator on the integrator output trips at vref + 0.525 V in the high range and vref + 0.175 V in the low range, taken from taps of the vref2 string and selected by mc, while park is high. The flag is cleared while S0 and park are both high, at the start of every read, and while it is set and neither park nor SHS is high, the reset hold is pulled to vdd and the signal hold to vss.
-     - fixed. Own rows sun (sun.sun_v at least 1 V) and sun_darker (sun.darker_points at most 0) at every corner, 0.1 nA to 1 uA in both ranges (tt 1.687 and 1.397 V, slow 1.756 and 1.255 V, slow_cold 1.743 and 1.397 V, no darker point; the fast run stopped with too small a timestep and stands open in signoff/pending). Planted fault sun_detector_on_vref is caught by spec:sun.
+     - fixed. Own rows sun (sun.sun_v at least 1 V) and sun_darker (sun.darker_points at most 0) at every corner, 0.1 nA to 1 uA in both ranges (high and low range: tt 1.686 and 1.149 V, slow 1.755 and 1.049 V, fast 1.619 and 1.268 V, slow_cold 1.742 and 1.049 V, no darker point). Planted fault sun_detector_on_vref is caught by spec:sun. The trips moved later (row 27).
    * - 18
      - The read rows took C from the simulated netlist, the MIM units plus the 0.34 fF a unit that extraction adds across their plates, which held the circuit to itself. Against the design's 25 and 100 fF the extracted channel read -2.81 to -3.45%.
      - high
@@ -149,7 +149,7 @@ Review of the first cut and of the leakage-cancelling read
 Review of the highlights work
 -----------------------------
 
-The highlights work (pixel reset, black-sun detector, trimmed MIM units, lag and sun benches) was read and its clean-clone sign-off run repeated, and trial decks replayed the sequencer's phases as sources to measure what the long decks cost and where they stop. The rows below are those that the recorded phases answer. The detector's own findings from the same reading (its tolerances, the bus current it serves, its block bench) and the two-pass pixel reset are not built yet.
+The highlights work (pixel reset, black-sun detector, trimmed MIM units, lag and sun benches) was read and its clean-clone sign-off run repeated, and trial decks replayed the sequencer's phases as sources to measure what the long decks cost and where they stop. The rows below are those that the recorded phases and the detector's redesign answer. The two-pass pixel reset (row 26) is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -159,12 +159,27 @@ The highlights work (pixel reset, black-sun detector, trimmed MIM units, lag and
      - d_cosim with Icarus cannot take a step back. When ngspice rejected a step after Icarus had advanced, the run printed "time reversal in Icarus Shim VPI" and stopped: the sun bench and the crossing ff_slowpass stopped at fast at 282.4 us, and where it struck moved with any small change of a circuit.
      - high
      - The channel benches replay phases recorded from rtl/colamp_seq.sv over each bench's schedule (README, Testbenches). Only the read bench keeps the live sequencer. With the phases replayed and trtol 1, the sun bench runs at every corner.
-     - sun and sun_darker rows at every corner (lowest output past full scale 1.255 V at slow, 1.619 and 1.528 V at fast, no darker point); sun at the crossing ff_slowpass (1.277 V); the read bench's edge row.
+     - sun and sun_darker rows at every corner, at the default tolerances since the detector's redesign (lowest output past full scale 1.049 V at slow, 1.619 and 1.268 V at fast, no darker point); sun at the three crossings (Crossing runs); the read bench's edge row.
    * - 25
-     - The sign-off run took 69 to 77 minutes. Every channel deck carried the 4 MHz clock's breakpoints and the co-simulation, the 60 mismatch runs took 61% of the ngspice time, and a fault reran the sun bench at four corners.
+     - The sign-off run took 69 to 77 minutes. Every channel deck carried the 4 MHz clock's breakpoints and the co-simulation, the detector needed Gear's method at reltol 1e-4 in every channel deck, the 60 mismatch runs took 61% of the ngspice time, and a fault reran the sun bench at four corners.
      - high
-     - Recorded phases and no clock in every channel deck but read. The channel decks run at trtol 3, the sun bench at trtol 1. The mismatch benches read six and five times, two and one of them flushes. Each fault is aimed at the shortest bench that catches it.
-     - CI time of the clean-clone run, with its split and the ngspice time of each bench (README, CI time): 2489 s against 4602 s, spec 1729 s and faults 698 s, 12471 s of ngspice in the spec against 21500 s. The 30 minute aim is still missed and stands in signoff/pending.
+     - Recorded phases and no clock in every channel deck but read. colamp_sun redrawn so that it simulates at ngspice's default method and tolerances (rows 28 and 29), and every channel deck but settle runs at them. The mismatch benches read six and five times, two and one of them flushes. Each fault is aimed at the shortest bench that catches it.
+     - CI time of the clean-clone run, with its split and the ngspice time of each bench (README, CI time): 1251 s against 4602 s, spec 860 s and faults 310 s, 6375 s of ngspice in the spec against 21500 s.
+   * - 27
+     - The detector's high-range trip at vref + 0.525 V took the bus current that the cancellation serves from beyond 1 nA down to about 0.58 nA at tt. 1 nA drawn by another row forced every high-range read of the column past full scale at every corner, and the settle bench's longer build tripped at fast_hot_low.
+     - medium
+     - Both trips sit as high as the read allows: vtriph at about vref + 0.935 V on its own resistor above vref2, vtripl at vref + 0.35 V in the middle of the vref2 string (README, Black-sun detector). Dark reads must stay within 5 mV up to at least 0.8 nA from another row at every corner in both ranges.
+     - own rows sun_trip_high and sun_trip_low on sundet at every corner (high range 0.870 to 1.060 V, low range 0.353 to 0.428 V); the bus-current sweep outside CI (Datasheet, Bus current from another row), dark reads within 5 mV up to 0.8 nA at fast and 1.2 nA at tt, slow and slow_cold in the high range, and up to 1.2 nA at fast and the whole sweep of 1.5 nA at the other corners in the low range (0.4 and 1.0 nA at the fast, hot, low-supply crossing, where the off pixels already draw 404 pA); settle at the crossings unforced (Crossing runs).
+   * - 28
+     - sundet lost its operating point at tt once the rail detector was added, and the detector's figures in the README came from before it. The detector itself stopped channel decks at the default tolerances (at fast at 0.317 us in the supply ramp, and in the sun bench's trips).
+     - low
+     - colamp_sun redrawn with no node between series devices and no feedback, weak long logic devices, capacitors on its high-gain nodes and a 7.5 nA sink on the flag (Design failures, Detector at the default tolerances). sundet and every channel deck but settle run at the default tolerances.
+     - sundet at four corners in the sign-off run (the trip rows) and at fast_hot_low (Crossing runs); the README's detector tables come from them. The sun bench ran at every corner and at the three crossings at the default tolerances.
+   * - 29
+     - The raised trips cannot come from the vref2 string. Its top is vref2 itself, 0.70 V above vref at tt and 0.63 V at fast, and 0.8 nA ramps C1 by 0.72 V at tt and 0.80 V at fast over the comparator's 22.5 us window. Near 2 V at slow_cold the NMOS tap switch stops passing and the PMOS pair's tail has about 0.2 V left.
+     - high
+     - vtriph has its own 235 kohm above vref2 in the 1 uA leg, with 0.5 pF on it. Each trip level reaches the comparator through a transmission gate, and the comparator is an NMOS pair.
+     - own row sun_trip_high at every corner (0.870 to 1.060 V, lowest at fast against the 0.80 V ramp); sun rows at every corner.
    * - 30
      - With recorded phases alone, no run would have the logic acting in the whole circuit at any corner, which the specification asks for.
      - medium
@@ -173,5 +188,10 @@ The highlights work (pixel reset, black-sun detector, trimmed MIM units, lag and
    * - 31
      - At the default reltol a 10 fC read after ten times the full well once read 0.78 mV high where reltol 1e-4 read 0.01 mV, a simulator artifact close to the lag row's 1 mV.
      - medium
-     - The lag bench reads its reference twice, each after a dark read, and prints their difference as lag_floor_mv. The channel decks keep reltol 1e-4.
-     - own row lag_floor within 0.1 mV at every corner (-0.002 to +0.004 mV). The over-exposed transfers still move by up to 0.3 mV with the simulator's settings, which the floor does not see (README, Results).
+     - The lag bench reads its reference twice, each after a dark read, and prints their difference as lag_floor_mv. With the detector redrawn the lag bench runs at the default tolerances, because its floor stays far inside 0.1 mV there.
+     - own row lag_floor within 0.1 mV at every corner (-0.000 to +0.001 mV). The over-exposed transfers still move by up to 0.5 mV with the simulator's settings, which the floor does not see (README, Results).
+   * - 32
+     - With a raised low-range trip, an unforced low-range pixel that saturates inside the pre-window reads lower with more light, by estimate from 1.25 V at 2.5 nA to 1.12 V at 4.3 nA at slow. Points a decade apart (1, 3, 10 nA) miss it.
+     - low
+     - The sun bench samples 0.1, 1, 2, 3, 5, 10 and 100 nA and 1 uA in both ranges, and no point may read more than 1 mV darker than one with less light.
+     - own rows sun (lowest 1.049 V, low range at 2 nA, slow) and sun_darker (no darker point at any corner, and none at the three crossings).

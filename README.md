@@ -55,43 +55,43 @@ While the flag is set and neither park nor SHS is high, from the second zero unt
 | Trip levels | vtriph = vref + 0.935 V on its own 235 kohm above vref2 (high range), vtripl = vref + 0.35 V at the middle of the vref2 string (low range), both in the 1 uA leg of colamp_bias, chosen by mc through a transmission gate each |
 | Comparator | NMOS pair on 0.25 uA from a local NMOS diode fed from vbpf, PMOS mirror, a PMOS gain stage into a 0.25 uA sink. A PMOS holds its output at vdd while park is low |
 | Rail detector | a PMOS from vdd with its gate on the integrator output against a 15 nA sink. A PMOS holds its output at vdd while SHS is low |
-| Flag | a 20 fF node with no keeper. Each detector output drives its own PMOS set device, and an NMOS clears it while S0 and park are high (cycles PARK_START to S0_END - 1) |
+| Flag | a 100 fF node with no keeper and a 7.5 nA sink. Each detector output drives its own weak PMOS set device, and an NMOS clears it while S0 and park are high (cycles PARK_START to S0_END - 1) |
 | Force | flag and not park and not SHS, through transmission gates with a pull-down on each output |
 
-No node sits between series devices and nothing regenerates, so the detector simulates at ngspice's default method and tolerances (Design failures, Detector at the default tolerances). The flag is dynamic. It is rewritten in every read, and its off devices move it by a few millivolts over a read (flag after S0 alone in the table below, against vdd). S0 alone does not clear the flag, so the pixel reset's S0 phase, with park low, leaves a forced read forced. A full-scale transfer crosses the trip levels only after park has fallen, and sets nothing.
+No node sits between series devices and nothing regenerates, every logic device is 2 um long, and the comparator's two high-gain nodes, the rail detector's output and the flag carry capacitors, so no node of the detector moves faster than about 10 V/us. The detector then simulates at ngspice's default method and tolerances (Design failures, Detector at the default tolerances). The flag is rewritten in every read, and its sink lets a set flag fall by about 0.55 V over the 29 cycles from park's fall to the valid output. S0 alone does not clear the flag, so the pixel reset's S0 phase, with park low, leaves a forced read forced. A full-scale transfer crosses the trip levels only after park has fallen, and sets nothing.
 
 ### Trip levels
 
 A pixel of another row under strong light draws its current from the bus, and every read of the column sees it as leakage. The trip levels sit as high as the read allows, so that the cancellation serves that current. Dark reads must stay within 5 mV of dark up to at least 0.8 nA drawn from the bus by another row, at every corner and in both ranges. The trip follows the rppd sheet resistance while C1 follows the MIM density, so the fast corner (bcs resistors, the lowest MIM density) binds: 0.8 nA ramps C1 there by 0.80 V over the 22.5 us from the opening of S0 to the second zero, and vtriph sits 0.85 V up. A tap of the vref2 string cannot reach that, because its top is vref2 itself (vref + 0.63 V at fast), so vtriph has its own resistor above vref2. Near 2 V at slow and slow_cold the high-range level passes a transmission gate (an NMOS alone stops passing about 2.06 V at 3.0 V), and the comparator is an NMOS pair, because a PMOS tail would have about 0.2 V left there.
 
-The room above the high-range trip ends where a dark read's signal window would reach the rail detector. The integrator ramps on for 23 cycles after the second zero, so a dark read that ramps up to the trip in the pre-window ends SHS 1.256 times the trip level above vref. The rail detector sits at 2.67 V (tt), 2.38 V (slow) and 2.27 V (slow_cold), from a DC sweep of the detector's schematic with its bias, which leaves room for trips of 1.33, 1.10 and 1.01 V, so at slow_cold the trip sits at the edge of that room. The SC amplifier's pre-window output stays above 1.2 V. A full-scale read under the largest bus currents reaches the rail detector and is forced past full scale, which the datasheet's bus-current table states per corner. In the low range the NMOS range switch sets the room: at 3.0 V the bottom plate of C2 stops following the integrator output at 2.06 V (slow_cold), 2.13 V (slow), 2.16 V (tt) and 2.20 V (fast), taken where the two part by 10 mV in a scratch run of the integrator schematic with 4 nA drawn from the bus. A full-scale low-range transfer that starts at the low-range trip ends near 2.0 V at slow and slow_cold, with the signal window's ramp, below that point.
+The room above the high-range trip ends where a dark read's signal window would reach the rail detector. The integrator ramps on for 23 cycles after the second zero, so a dark read that ramps up to the trip in the pre-window ends SHS 1.256 times the trip level above vref. The rail detector sits at 2.67 V (tt), 2.38 V (slow) and 2.27 V (slow_cold), from a scratch DC sweep of the detector's schematic with its bias (not part of any bench), which leaves room for trips of 1.33, 1.10 and 1.01 V. At slow_cold the trip sits 20 mV above that room, so there a dark read under the largest bus currents is forced by the rail detector a little before the comparator would force it, which reads the same. The SC amplifier's pre-window output stays above 1.2 V. A full-scale read under the largest bus currents reaches the rail detector and is forced past full scale, which the datasheet's bus-current table states per corner. In the low range the NMOS range switch sets the room: at 3.0 V the bottom plate of C2 stops following the integrator output at 2.06 V (slow_cold), 2.13 V (slow), 2.16 V (tt) and 2.20 V (fast), taken where the two part by 10 mV in a scratch run of the integrator schematic with 4 nA drawn from the bus. A full-scale low-range transfer that starts at the low-range trip ends near 2.0 V at slow and slow_cold, with the signal window's ramp, below that point.
 
 | Corner | high-range trip above vref (V) | ramp of 0.8 nA on C1 (V) | margin (mV) | bus current at the trip (nA) | low-range trip above vref (V) | ramp of 0.8 nA on C1 + C2 (V) | margin (mV) | bus current at the trip (nA) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.940 | 0.720 | 220 | 1.04 | 0.365 | 0.180 | 185 | 1.62 |
-| slow | 1.037 | 0.655 | 382 | 1.27 | 0.402 | 0.164 | 238 | 1.97 |
-| fast | 0.849 | 0.800 | 49 | 0.85 | 0.330 | 0.200 | 130 | 1.32 |
-| slow_cold | 1.009 | 0.655 | 354 | 1.23 | 0.389 | 0.164 | 225 | 1.90 |
-| ff, 3.0 V, 85 C | 0.856 | 0.800 | 56 | 0.86 | 0.335 | 0.200 | 135 | 1.34 |
+| tt | 0.962 | 0.720 | 242 | 1.07 | 0.390 | 0.180 | 210 | 1.73 |
+| slow | 1.060 | 0.655 | 405 | 1.30 | 0.428 | 0.164 | 264 | 2.09 |
+| fast | 0.870 | 0.800 | 70 | 0.87 | 0.353 | 0.200 | 153 | 1.41 |
+| slow_cold | 1.030 | 0.655 | 375 | 1.26 | 0.413 | 0.164 | 249 | 2.02 |
+| ff, 3.0 V, 85 C | 0.876 | 0.800 | 76 | 0.88 | 0.356 | 0.200 | 156 | 1.42 |
 
-The trip levels come from sundet, and the ramps from the design's C1 = 25 fF and C1 + C2 = 100 fF scaled by the corner's MIM density (22.5 and 90 fF at fast, 27.5 and 110 fF at slow). The bus current at the trip is the current whose ramp reaches the trip level at the second zero.
+The trip levels come from sundet in the clean-clone run of the Results section and, for the crossing, from a scratch configuration, and the ramps from the design's C1 = 25 fF and C1 + C2 = 100 fF scaled by the corner's MIM density (22.5 and 90 fF at fast, 27.5 and 110 fF at slow). The bus current at the trip is the current whose ramp reaches the trip level at the second zero. It counts the off pixels' own leakage too, which is 404 pA at the fast, hot, low-supply crossing, so another row may draw about 0.4 nA there (Datasheet, Bus current from another row).
 
 ### Block bench
 
-The block bench sundet drives colamp_sun, colamp_bias and colamp_cds (schematics) through 1 kohm phase sources at ngspice's default tolerances. It ramps the integrator output through each trip level, rails it once park has fallen, and reads two dark reads under the ramp of 0.8 nA from another row at the fast corner's MIM density. Figures from `signoff sim signoff/colamp.toml sundet --corner C`, and from a scratch configuration for the crossing of fast devices, 3.0 V and 85 C:
+The block bench sundet drives colamp_sun, colamp_bias and colamp_cds (schematics) through 1 kohm phase sources at ngspice's default tolerances. It ramps the integrator output through each trip level, rails it once park has fallen, and reads two dark reads under the ramp of 0.8 nA from another row at the fast corner's MIM density. Figures from the clean-clone run of the Results section, and from a scratch configuration for the crossing of fast devices, 3.0 V and 85 C:
 
 | Figure | tt | slow | fast | slow_cold | ff, 3.0 V, 85 C |
 |---|---|---|---|---|---|
-| trip level above vref, high range (V) | 0.940 | 1.037 | 0.849 | 1.009 | 0.856 |
-| trip level above vref, low range (V) | 0.365 | 0.402 | 0.330 | 0.389 | 0.335 |
+| trip level above vref, high range (V) | 0.962 | 1.060 | 0.870 | 1.030 | 0.876 |
+| trip level above vref, low range (V) | 0.390 | 0.428 | 0.353 | 0.413 | 0.356 |
 | forced reset hold (V) | 3.30 | 3.00 | 3.60 | 3.00 | 3.00 |
-| forced signal hold at the valid output, from 1.8 V at SHS (uV) | -0.05 | 0.12 | 0.11 | -0.23 | 1.1 |
-| flag after S0 alone / after S0 and park (V) | 3.34 / 0.00 | 3.06 / 0.00 | 3.67 / 0.00 | 3.08 / 0.00 | 3.00 / 0.00 |
+| forced signal hold at the valid output, from 1.8 V at SHS (uV) | 0.48 | 0.35 | -0.29 | 0.06 | 1.1 |
+| flag after S0 alone / after S0 and park (V) | 2.54 / 0.00 | 2.18 / 0.00 | 2.67 / 0.00 | 2.41 / 0.00 | 2.05 / 0.00 |
 | holds of the two dark reads under 0.8 nA (V) | 1.800 | 1.800 | 1.800 | 1.800 | 1.800 |
-| supply current, idle / tripped (uA) | 0.83 / 0.55 | 0.81 / 0.54 | 0.86 / 0.56 | 0.82 / 0.54 | 0.82 / 0.54 |
+| supply current, idle / tripped (uA) | 0.83 / 0.55 | 0.81 / 0.54 | 0.86 / 0.56 | 0.82 / 0.54 | 0.82 / 0.55 |
 | droop of a 1 pF hold over 10 us through the off switches, reset / signal (uV) | +0.35 / -0.03 | +1.2 / -0.43 | +4.8 / -0.02 | +0.03 / -0.02 | +11.4 / -2.5 |
 
-The flag after S0 alone sits above vdd by up to 70 mV, where the edges of S0 and park have coupled into it. The holds of the two dark reads are those of the bench's source, so neither read was forced.
+The flag after S0 alone is read 21 us after park fell in the first read, with the 7.5 nA sink pulling it down all that time, and it still sits well above the inverter's threshold. The holds of the two dark reads are those of the bench's source, so neither read was forced. The trip levels read about 20 mV above the design's levels, because the bench's ramp of 18 mV/us runs on while the comparator's 100 fF output node slews.
 
 ## Testbenches
 
@@ -115,33 +115,35 @@ The lag row's 1 mV is close to what the simulator resolves. The lag bench theref
 
 ## Results
 
-Every figure below comes from the clean-clone run of `.ci/run` on revision 1e6e9a5 (signoff 1.6c, `signoff run signoff/colamp.toml` and `signoff run signoff/colamp_integrator.toml`, empty HOME, CI=true), which took 2489 s on 8 cores and exited 0. The channel benches simulate the extracted netlist of the drawn integrator core (OTA1, C1/C2, S0 and the range switches, capacitance extracted by Magic) and every other block from its schematic with estimated wire loads, so a figure marked "extracted core" is of that mix. signoff labels these rows "on the schematic" because the other blocks are schematics. The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, 85 C, wcs passives), fast (ff, 3.6 V, -20 C, bcs passives) and slow_cold (ss, 3.0 V, -20 C, wcs passives). The mismatch rows use 30 fixed-seed samples at tt.
+Every figure below comes from the clean-clone run of `.ci/run` on revision caad3ae (signoff 1.6c, `signoff run signoff/colamp.toml` and `signoff run signoff/colamp_integrator.toml`, empty HOME, CI=true), which took 1251 s on 8 cores and exited 0. The channel benches simulate the extracted netlist of the drawn integrator core (OTA1, C1/C2, S0 and the range switches, capacitance extracted by Magic) and every other block from its schematic with estimated wire loads, so a figure marked "extracted core" is of that mix. signoff labels these rows "on the schematic" because the other blocks are schematics. The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, 85 C, wcs passives), fast (ff, 3.6 V, -20 C, bcs passives) and slow_cold (ss, 3.0 V, -20 C, wcs passives). The mismatch rows use 30 fixed-seed samples at tt.
 
-Both configurations end in SIGNOFF PASS, and every row is met at every corner. signoff/pending still holds three rows of the project's own: the settle bench at the fast, hot, low-supply crossing, where its longer build trips the detector; the detector's block bench, which no row uses; and the CI time, which is above the 30 minute aim.
+Both configurations end in SIGNOFF PASS, and every row is met at every corner. signoff/pending is empty: the CI time now meets the 30 minute aim, and settle at the fast, hot, low-supply crossing reads unforced (Crossing runs).
 
 | Row | Limit | Result | Corner | Source | Status |
 |---|---|---|---|---|---|
-| read_tt, CDS output against 2Q/C on the design's capacitors | within 2% | -0.53% and -0.54% (high, low range) | tt | extracted core | met |
-| read | within 2% | -1.27% to +0.13% | all four | extracted core | met |
+| read_tt, CDS output against 2Q/C on the design's capacitors | within 2% | -0.52% and -0.53% (high, low range) | tt | extracted core | met |
+| read | within 2% | -1.26% to +0.14% | all four | extracted core | met |
 | edges (own row), live against recorded phase edges | at most 1 ns | 0.10 ns | all four | extracted core, RTL in Icarus | met |
 | overexposed (own row), twice the full well | at least 1 V | 1.063 V (low range) | slow | extracted core | met |
-| lag (own row), 10 fC after 2 and 10 times the full well | within 1 mV | +0.305 mV worst | tt | extracted core | met |
-| lag_floor (own row), two references after dark reads | within 0.1 mV | +0.004 mV worst | tt | extracted core | met |
-| sun (own row), lowest output past full scale | at least 1 V | 1.255 V (low range) | slow | extracted core | met |
+| lag (own row), 10 fC after 2 and 10 times the full well | within 1 mV | -0.498 mV worst | fast | extracted core | met |
+| lag_floor (own row), two references after dark reads | within 0.1 mV | +0.001 mV worst | fast | extracted core | met |
+| sun (own row), lowest output past full scale | at least 1 V | 1.049 V (low range, 2 nA) | slow | extracted core | met |
 | sun_darker (own row), points darker than one with less light | at most 0 | 0 | all four | extracted core | met |
-| ratio, range ratio error | within 1.5% | +0.35% worst | fast | extracted core | met |
-| ratio_mismatch, mean and 3 sigma | within 1.5% | -0.33% to +0.94% | tt | extracted core | met |
-| offset, both ranges, both off-pixel states | within 5 mV | -1.38 mV worst | fast | extracted core | met |
-| offset_mismatch, sigma | at most 2 mV | 1.11 mV | tt | extracted core | met |
-| settle, D against D + 4 us | within 1 mV | +0.139 mV worst | fast | extracted core | met |
+| sun_trip_high (own row), high-range trip above vref | at least 0.80 V | 0.870 V | fast | schematic | met |
+| sun_trip_low (own row), low-range trip above vref | at least 0.20 V | 0.353 V | fast | schematic | met |
+| ratio, range ratio error | within 1.5% | +0.39% worst | fast | extracted core | met |
+| ratio_mismatch, mean and 3 sigma | within 1.5% | -0.41% to +1.04% | tt | extracted core | met |
+| offset, both ranges, both off-pixel states | within 5 mV | -2.00 mV worst | fast | extracted core | met |
+| offset_mismatch, sigma | at most 2 mV | 1.51 mV | tt | extracted core | met |
+| settle, D against D + 4 us | within 1 mV | -0.070 mV worst | tt | extracted core | met |
 | noise, high range | at most 200 e- | 120.8 e- | slow | extracted core | met |
-| supply | at most 80 uA | 61.0 uA | tt | extracted core | met |
-| stability, six loops a corner | at least 55 deg | 79.4 deg (OTA2 in autozero) | slow | extracted core | met |
+| supply | at most 80 uA | 62.7 uA | tt | extracted core | met |
+| stability, six loops a corner | at least 55 deg | 78.8 deg (OTA2 in autozero) | slow | extracted core | met |
 | noise_stretch | at most 100 e- | 120.8 e- (tt 106.8, fast 96.3, slow_cold 97.6) | slow | extracted core | stretch, missed |
-| inl_stretch, low range | at most 0.3% | 0.015% | tt | extracted core | stretch, met |
+| inl_stretch, low range | at most 0.3% | 0.019% | tt | extracted core | stretch, met |
 | core_ratio, integrator alone | within 1.5% | 0.07% to 0.18% | all four | extracted | met |
 | DRC, LVS of colamp_integrator | clean, matched | 0 errors, matched | | layout | met |
-| model_gain, model against transistors, high-range gain | within 1% | -0.092, -0.135, -0.081, -0.164% | tt, slow, fast, slow_cold | model | met |
+| model_gain, model against transistors, high-range gain | within 1% | -0.162, -0.169, -0.085, -0.225% | tt, slow, fast, slow_cold | model | met |
 | seq_reset, unknown outputs after reset in Icarus | 0 | 0 | logic | RTL | met |
 | seq_bench, failed checks of the self-checking bench | 0 | 0 | logic | RTL and model | met |
 | flow_slack, 5% derate | at least 0 ns | 0.126 ns | slow and fast Liberty | routed | met |
@@ -155,52 +157,54 @@ Figures per corner from the same run.
 
 | Figure | tt | slow | fast | slow_cold | Bench |
 |---|---|---|---|---|---|
-| read against 2Q/C, high / low range (%) | -0.53 / -0.54 | +0.03 / +0.03 | -1.27 / -1.27 | +0.13 / +0.07 | read |
+| read against 2Q/C, high / low range (%) | -0.52 / -0.53 | +0.04 / +0.03 | -1.25 / -1.26 | +0.14 / +0.08 | read |
 | live against recorded phase edges, 90 edges (ns) | 0.10 | 0.10 | 0.10 | 0.10 | read |
-| offset, high range, off photodiodes at 0 V / 1.0 V (mV) | -1.09 / -1.07 | -0.43 / -0.38 | -1.19 / -1.12 | -0.54 / -0.54 | offset |
-| offset, low range, off photodiodes at 0 V / 1.0 V (mV) | -0.95 / -0.95 | -0.36 / -0.36 | -1.38 / -1.38 | -0.45 / -0.45 | offset |
-| lag after 2 / 10 times the full well (mV) | +0.298 / +0.305 | +0.033 / +0.032 | -0.011 / -0.010 | +0.089 / +0.088 | lag |
-| lag's numerical floor (mV) | +0.004 | +0.001 | +0.001 | -0.002 | lag |
-| sun, lowest output past full scale, high / low range (V) | 1.687 / 1.397 | 1.756 / 1.255 | 1.619 / 1.528 | 1.743 / 1.397 | sun |
+| offset, high range, off photodiodes at 0 V / 1.0 V (mV) | -1.25 / -1.29 | -0.50 / -0.66 | -1.98 / -2.00 | -0.54 / -0.50 | offset |
+| offset, low range, off photodiodes at 0 V / 1.0 V (mV) | -1.12 / -1.12 | -0.45 / -0.45 | -1.64 / -1.64 | -0.43 / -0.43 | offset |
+| lag after 2 / 10 times the full well (mV) | -0.066 / -0.067 | -0.225 / -0.223 | -0.498 / -0.498 | +0.107 / +0.107 | lag |
+| lag's numerical floor (mV) | +0.001 | -0.000 | +0.001 | +0.001 | lag |
+| sun, lowest output past full scale, high / low range (V) | 1.686 / 1.149 | 1.755 / 1.049 | 1.619 / 1.268 | 1.742 / 1.049 | sun |
 | sun, forced output at 1 uA, high range (V) | 2.575 | 2.287 | 2.884 | 2.176 | sun |
-| settle error (mV) | -0.000 | -0.030 | +0.139 | -0.102 | settle |
-| tracking-mode drift (mV/us) | 0.105 | 0.982 | 0.025 | 0.009 | settle |
+| detector trip above vref, high / low range (V) | 0.962 / 0.390 | 1.060 / 0.428 | 0.870 / 0.353 | 1.030 / 0.413 | sundet |
+| settle error (mV) | -0.070 | -0.069 | +0.017 | -0.061 | settle |
+| tracking-mode drift (mV/us) | 0.105 | 0.981 | 0.024 | 0.010 | settle |
 | read noise (e-) | 106.8 | 120.8 | 96.3 | 97.6 | noise |
 | of which OTA1 and the rest of the spectrum, OTA2, both zeros' kT/C (e-) | 91.5, 29.0, 46.2 | 103.6, 32.6, 52.0 | 83.1, 25.5, 41.0 | 82.7, 26.8, 43.7 | noise |
 | conversion gain, high range (uV/e-) | 12.77 | 11.68 | 14.09 | 11.68 | noise |
-| ratio error (%) | 0.32 | 0.20 | 0.35 | 0.23 | ratio |
-| phase margin, OTA1 reset, high, low range (deg) | 94.5, 96.4, 98.6 | 95.4, 96.2, 98.2 | 90.7, 96.6, 98.6 | 95.9, 97.5, 101.7 | stab |
-| phase margin, OTA2 autozero, pre-window, amplification (deg) | 81.4, 85.9, 86.1 | 79.4, 85.9, 85.6 | 80.6, 85.7, 85.9 | 85.8, 87.2, 87.5 | stab |
+| ratio error (%) | 0.31 | 0.21 | 0.39 | 0.27 | ratio |
+| phase margin, OTA1 reset, high, low range (deg) | 94.5, 96.4, 98.6 | 95.4, 96.2, 98.2 | 90.7, 96.6, 98.6 | 95.9, 97.5, 101.6 | stab |
+| phase margin, OTA2 autozero, pre-window, amplification (deg) | 81.4, 85.9, 86.1 | 78.8, 85.8, 86.2 | 80.6, 85.7, 85.9 | 85.8, 87.2, 87.5 | stab |
 | OTA2 closed-loop time constant tau2 (us) | 0.116 | 0.147 | 0.092 | 0.107 | stab |
 | bus leakage of the 63 off pixels (pA) | 1.26 | 13.4 | 0.24 | 0.067 | stab |
-| access transistor charge at S1's rise (fC, negative into the bus) | -1.84 | -1.33 | -2.35 | -1.42 | offset |
-| model against transistors, high-range gain (%) | -0.092 | -0.135 | -0.081 | -0.164 | model |
+| access transistor charge at S1's rise (fC, negative into the bus) | -1.83 | -1.33 | -2.34 | -1.42 | offset |
+| model against transistors, high-range gain (%) | -0.162 | -0.169 | -0.085 | -0.225 | model |
 
-The offset, settle and lag figures move by up to about 0.3 mV with the simulator's settings. Lag at tt reads +0.30 mV here and read +0.13 mV in a full run with the channel decks at trtol 1, and the offset at tt moved by 0.15 mV between the two. The lag floor does not see this, because it compares two reads after dark reads and not the over-exposed transfers.
+The offset, settle and lag figures move by up to about 0.5 mV with the simulator's settings. With the channel decks at ngspice's default tolerances instead of Gear's method at reltol 1e-4, the offset at fast moved from -1.38 to -2.00 mV, lag at fast from -0.01 to -0.50 mV and lag at tt from +0.30 to -0.07 mV. The lag floor does not see this, because it compares two reads after dark reads and not the over-exposed transfers. offset_mismatch rose from 1.11 to 1.51 mV with the detector's redesign. The same 30 samples read 1.49 mV at reltol 1e-4, so the rise is not the simulator's. The samples are drawn anew whenever the netlist gains or loses a device: with the bias block of 1e6e9a5 in the otherwise same channel the bench read 1.17 mV, and the two runs' samples differ by 1.9 mV rms one by one. For 30 samples the sigma itself is uncertain by about 13%, so the rise is within what a new draw gives.
+
+The supply current rose from 61.0 to 62.7 uA. The detector draws 0.82 uA of it in the channel, measured through its own supply pin in a copy of the supply bench at tt, against about 0.27 uA before its redesign. The rest of the rise, about 1.2 uA, appeared between the detector's first and final redesign while the detector's own current stayed at 0.82 uA, and was not traced to a block.
 
 ## CI time
 
-The clean-clone run took 2489 s, against 4602 s before the phases were replayed and the 30 minute aim, which it still misses. signoff spent 1729 s on the channel's spec rows and 698 s on its faults, and the remaining 62 s went to the build, the layout, the tests and the drawn core's configuration. The ngspice time of each bench is the span of the file times in its run folders (build/signoff/colamp/spec/BENCH/RUN). The column Before holds the figures that the review of the highlights work measured in the same way on the clean-clone run of revision 8aa31c7:
+The clean-clone run took 1251 s, under the 30 minute aim, against 2489 s with the detector at Gear's method and 4602 s before the phases were replayed. signoff spent 860 s on the channel's spec rows and 310 s on its faults, and the remaining 81 s went to the build, the layout, the tests and the drawn core's configuration. The ngspice time of each bench is the span of the file times in its run folders (build/signoff/colamp/spec/BENCH/RUN). The column Before holds the same figures from the clean-clone run of 1e6e9a5:
 
 | Bench | Runs | ngspice time (s) | Before (s) | Tolerances |
 |---|---|---|---|---|
-| offset | 34 (30 mismatch samples) | 3948, 96 to 102 a run | 229 a sample | Gear, reltol 1e-4, trtol 3 |
-| ratio | 34 (30 mismatch samples) | 2946, 95 to 97 a run | 209 a sample | Gear, reltol 1e-4, trtol 3 |
-| sun | 4 | 1807, 426 to 467 a run | 509 a corner | Gear, reltol 1e-4, trtol 1 |
-| settle | 4 | 948 | 341 a corner | Gear, reltol 1e-4, trtol 3 |
-| lag | 4 | 870 (nine reads) | 271 a corner (seven reads) | Gear, reltol 1e-4, trtol 3 |
-| read (live sequencer) | 4 | 763 | | Gear, reltol 1e-4, trtol 1 |
-| model | 4 | 511 | | as its decks |
-| stab, noise | 8 | 363 | | ngspice's defaults |
-| inl, supply | 2 | 230 | | Gear, reltol 1e-4, trtol 3 |
-| flow, seq | 2 | 85 | | |
-| spec, all | 133 | 12471 | 21500 (136 runs) | |
+| offset | 34 (30 mismatch samples) | 1792, 49 to 58 a corner | 3948 | defaults |
+| ratio | 34 (30 mismatch samples) | 1540, 50 to 68 a corner | 2946 | defaults |
+| sun | 4 | 606, 149 to 154 a run (18 reads) | 1807 (14 reads) | defaults |
+| read (live sequencer) | 4 | 602 | 763 | defaults, trtol 1 |
+| settle | 4 | 578 | 948 | reltol 1e-4 |
+| lag | 4 | 305 | 870 | defaults |
+| model | 4 | 312 | 511 | as its decks |
+| stab, noise | 8 | 432 | 363 | defaults |
+| inl, supply | 2 | 82 | 230 | defaults |
+| sundet | 4 | 49 | not in CI | defaults |
+| flow, seq | 2 | 78 | 85 | |
+| spec, all | 137 | 6375 | 12471 | |
 
-Faults: c3_unit_missing reruns read at tt (225 s), park_crossed the model bench at four corners (98 to 116 s each), sun_detector_on_vref the sun bench at four corners (335 to 349 s each), and mc_reset_missing the reset test (1 s).
+Faults: c3_unit_missing reruns read at tt (155 s), park_crossed the model bench at four corners (78 to 98 s each), sun_detector_on_vref the sun bench at four corners (147 to 159 s each), and mc_reset_missing the reset test (1 s).
 
-Two ratios were measured side by side, one run of each in turn, with one or two other simulations on the machine. The offset bench at tt took 0.639 times as long with the phases replayed at trtol 1 as the co-simulated bench before (136 s against 212 s), and 0.815 times as long at trtol 3 as at trtol 1 (104 s against 127 s). What is left is mostly the phase edges. In the offset bench at tt at trtol 1 a read has about 18 of them, each takes 160 to 250 time points, and they hold about 80% of the read's 3600 time points. The black-sun detector's redesign for ngspice's default tolerances is what the channel decks now wait for. A trial of the offset bench at tt with the phases replayed at the default tolerances took 43 s, against 173 s with the co-simulation, in the review of the highlights work.
-
-Runs at the crossings of the corners are in doc/crossings.md, and the drawn core is shown in doc/colamp_integrator_layout.png (5295 um2).
+One ratio was measured side by side with farm-bench, three pairs of runs in turn on an otherwise idle machine: the offset bench's ngspice run at tt as built here (redrawn detector, default tolerances) took 0.427 times as long as the same bench of 9858813 (the detector before its redesign, Gear's method at reltol 1e-4 and trtol 3), 41.1 s against 101.1 s, medians of three. Runs at the crossings of the corners are in doc/crossings.md, and the drawn core is shown in doc/colamp_integrator_layout.png (5295 um2).
 
 ## Use
 

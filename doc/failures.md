@@ -127,7 +127,9 @@ colamp_sun was redrawn with no node between series devices and no feedback:
 - The flag is a 20 fF node with no keeper, set and cleared in every read. A bistable keeper turned the flag over within one time step (Black-sun flag lost in the simulator), and a starved one left floating nodes.
 - The clear (S0 and park) and the force (flag and not park and not SHS) are transmission gates with a pull-down on each output.
 
-With it the sun bench ran at the four corners at the default tolerances, in 106 s at fast and tt, and sundet at every corner and at the fast, hot, low-supply crossing, where it had lost its operating point at tt. The crossing ff_slowpass (ff, 3.6 V, -20 C) still stopped, at 259.6 us in the sun bench, as the comparator began to trip on the 100 nA read, with the level-shifter outputs and S0's gates ringing by 20 to 30 mV from one time point to the next. Copies with either detector path taken out stopped too (the rail path alone at 173.3 us, where the flag rose 0.54 V within one 43 ns step), and a copy with no detector ran on. The detector's logic had minimum devices, and a half-switched gate among them drew hundreds of microamperes, through the bench's 10 ohm supply resistance, at the iterates that ngspice tried. Every logic device of the detector is now 2 um long and 0.3 or 0.5 um wide, so that it draws a few microamperes at most, and the set devices are as weak. The sun bench then ran at ff_slowpass. Every channel deck dropped Gear's method and reltol 1e-4 but settle (Settle at the default tolerances).
+With it the sun bench ran at the four corners at the default tolerances, in 106 s at fast and tt, and sundet at every corner and at the fast, hot, low-supply crossing, where it had lost its operating point at tt. The crossing ff_slowpass (ff, 3.6 V, -20 C) still stopped, at 259.6 us in the sun bench, as the comparator began to trip on the 100 nA read, with the level-shifter outputs and S0's gates ringing by 20 to 30 mV from one time point to the next. Copies with either detector path taken out stopped too (the rail path alone at 173.3 us, where the flag rose 0.54 V within one 43 ns step), and a copy with no detector ran on. The detector's logic had minimum devices, and a half-switched gate among them drew hundreds of microamperes, through the bench's 10 ohm supply resistance, at the iterates that ngspice tried. Every logic device of the detector is now 2 um long and 0.3 or 0.5 um wide, so that it draws a few microamperes at most, and the set devices are as weak. The sun bench then ran at ff_slowpass but stopped at fast at 259.6 us, where the comparator's output fell by 1.4 V and the flag rose by 1.7 V within one 37 ns step. The comparator's two high-gain nodes now carry 50 and 100 fF, the rail detector's output 10 fF and the flag 100 fF, so no node of the detector moves faster than about 10 V/us, and the sun bench ran at the four corners and at the three crossings.
+
+The first sign-off run of that detector lost the stab bench at fast: its operating point failed in the low-range phase, with the singular-matrix warning on vtripl. The stab bench holds colamp_bias but no detector, so vtriph, the top of the 1 uA leg, had no load but its resistor, and the pseudo-transient fallback stopped with too small a timestep. vtriph got 0.5 pF, and the bench then ran at every corner (80.6 to 98.6 degrees at fast). The flag, which had no DC path but its off devices, also got a 7.5 nA sink, so that an operating point of a chip that holds the detector finds it at 0 V. Every channel deck dropped Gear's method and reltol 1e-4 but settle (Settle at the default tolerances).
 
 ## Settle at the default tolerances
 With the detector redrawn, settle at the fast, hot, low-supply crossing (ff, 3.0 V, 85 C, bcs) read 1.02 mV at the default tolerances, against the settle row's 1 mV. The same deck read 0.57 mV at reltol 1e-4, 0.39 mV with Gear's method at reltol 1e-4 and trtol 3, and 0.49 mV at reltol 1e-5, so half a millivolt of the first figure was the simulator's. At the four corners the default tolerances read -0.02 (tt), -0.21 (slow), +0.01 (fast) and -0.03 mV (slow_cold). The settle bench keeps reltol 1e-4, which took 107 s at the crossing against 72 s at the default tolerances. At reltol 1e-4 the crossing then read 0.01 mV with vddd ramped first (Power-up with both supplies ramping) and 0.64 mV once the detector's comparator nodes carried their capacitors, so the figure there moves by more than half a millivolt with changes that do not touch the signal path, and stays within the row.
