@@ -205,8 +205,8 @@ The trip levels follow the sheet resistance of the 1 uA leg in colamp_bias, and 
 
 | Figure | Unit | tt | slow | fast | slow_cold | Bench | Source |
 |---|---|---|---|---|---|---|---|
-| trip level above vref, high range | V | {{fig sundet tt trip_high_v %.3f}} | {{fig sundet slow trip_high_v %.3f}} | {{fig sundet fast trip_high_v %.3f}} | {{fig sundet slow_cold trip_high_v %.3f}} | sundet | {{source sundet}} |
-| trip level above vref, low range | V | {{fig sundet tt trip_low_v %.3f}} | {{fig sundet slow trip_low_v %.3f}} | {{fig sundet fast trip_low_v %.3f}} | {{fig sundet slow_cold trip_low_v %.3f}} | sundet | {{source sundet}} |
+| trip level above vref, high range | V | {{value sun_trip_high tt %.3f}} | {{value sun_trip_high slow %.3f}} | {{value sun_trip_high fast %.3f}} | {{value sun_trip_high slow_cold %.3f}} | sundet | {{source sundet}} |
+| trip level above vref, low range | V | {{value sun_trip_low tt %.3f}} | {{value sun_trip_low slow %.3f}} | {{value sun_trip_low fast %.3f}} | {{value sun_trip_low slow_cold %.3f}} | sundet | {{source sundet}} |
 | detector supply current, idle | uA | {{fig sundet tt sun_idd_ua %.2f}} | {{fig sundet slow sun_idd_ua %.2f}} | {{fig sundet fast sun_idd_ua %.2f}} | {{fig sundet slow_cold sun_idd_ua %.2f}} | sundet | {{source sundet}} |
 
 A column whose bus draws more than the trip level allows, from its own off pixels or from a pixel of another row under strong light, reads forced past full scale.
@@ -217,7 +217,7 @@ A pixel of another row under strong light draws current from the column bus, and
 
 The bus bench draws 0, 0.2, 0.4, 0.6, 0.8, 1.0, 1.2 and 1.5 nA from the bus with an ideal current source in each range. Each current is set just after the pixel reset of the read before and stays constant through a full-scale read (12.5 fC in the high range, 50 fC in the low range) and the dark read after it. A current is served when the dark read stays within 5 mV of the dark read without bus current and the full-scale read stays within 2% of 2Q/C on the design's capacitance. A forced read misses both bounds by far. The table gives the highest current up to which every current of the sweep is served. The limit lies between it and the next current of the sweep, and 1.5 nA means that the whole sweep is served.
 
-The figures come from the bus bench on the {{source @colamp_bus bus}}, run by hand with `signoff sim signoff/colamp.toml bus` outside the sign-off run, at the four corners into {{run @colamp_bus}} and at fast_hot_low (ff, 3.0 V, 85 C, bcs passives) from a scratch copy of the configuration with that corner added into {{run @colamp_bus_cross}} ({{source @colamp_bus_cross bus}}).
+The figures come from the bus bench on the {{source @colamp_bus bus}}, run by hand with `signoff sim signoff/colamp.toml bus` outside the sign-off run, at the four corners into {{run @colamp_bus}} and at fast_hot_low (ff, 3.0 V, 85 C, bcs passives) from a scratch copy of the configuration with that corner added into {{run @colamp_bus_cross}} ({{source @colamp_bus_cross bus}}), on the circuits of revision caad3ae.
 
 | Highest bus current served (nA) | tt | slow | fast | slow_cold | fast_hot_low |
 |---|---|---|---|---|---|

@@ -104,29 +104,31 @@ The specification table is copied from the run as signoff wrote it.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
-| Whole channel at typical: CDS output against 2Q/C, C the design's 25 fF (C1) or 100 fF (C1+C2), both ranges | at least -2, at most 2 | -0.53707 | % | tt | -0.53707 | -0.52946 | met on the schematic | extracted core |
-| Whole channel: CDS output against 2Q/C, C the design's 25 fF or 100 fF scaled by the corner's MIM area density, both ranges | at least -2, at most 2 | -1.2676 | % | fast | -1.2676 | 0.12755 | met on the schematic | extracted core |
-| Range ratio error, high over low range against 4 | at least -1.5, at most 1.5 | 0.35175 | % | fast | 0.20392 | 0.35175 | met on the schematic | extracted core |
-| Range ratio error, mean and 3 sigma of the fixed-seed mismatch run at typical | at least -1.5, at most 1.5 | 0.93558 | % | tt, 3sigma of 30 samples | -0.33368 | 0.93558 | met on the schematic | extracted core |
-| Output offset after autozero and CDS, untrimmed, both ranges | at least -5, at most 5 | -1.3808 | mV | fast | -1.3808 | -0.42996 | met on the schematic | extracted core |
-| Output offset mismatch sigma at typical (column fixed-pattern noise) | at most 2 | 1.1099 | mV | tt, sigma of 30 samples | 1.1099 | 1.1099 | met on the schematic | extracted core |
-| High-range output 10 us after a full-scale transfer starts, against its final value | at least -1, at most 1 | 0.13855 | mV | fast | -0.10197 | 0.13855 | met on the schematic | extracted core |
-| Input-referred read noise, high range, .noise estimate with sampled kT/C terms | at most 200 | 120.79 | e- | slow | 96.345 | 120.79 | met on the schematic | extracted core |
-| Total supply current over a read cycle at nominal supplies | at most 80 | 60.955 | uA | tt | 60.955 | 60.955 | met on the schematic | extracted core |
-| Phase margin of every OTA loop, both ranges | at least 55 | 79.443 | deg | slow | 79.443 | 101.72 | met on the schematic | extracted core |
-| Stretch: input-referred read noise, high range | at most 100 | 120.79 | e- | slow | 96.345 | 120.79 | missed on the schematic (stretch) | extracted core |
-| Stretch: low-range integral nonlinearity, share of 1 V full scale | at most 0.3 | 0.014652 | % | tt | 0.014652 | 0.014652 | met on the schematic (stretch) | extracted core |
-| Model against transistors: high-range conversion gain at the same corner | at least -1, at most 1 | -0.16378 | % | slow_cold | -0.16378 | -0.081316 | met on the schematic | model |
+| Whole channel at typical: CDS output against 2Q/C, C the design's 25 fF (C1) or 100 fF (C1+C2), both ranges | at least -2, at most 2 | -0.53009 | % | tt | -0.53009 | -0.51847 | met on the schematic | extracted core |
+| Whole channel: CDS output against 2Q/C, C the design's 25 fF or 100 fF scaled by the corner's MIM area density, both ranges | at least -2, at most 2 | -1.2598 | % | fast | -1.2598 | 0.13862 | met on the schematic | extracted core |
+| Range ratio error, high over low range against 4 | at least -1.5, at most 1.5 | 0.38636 | % | fast | 0.20522 | 0.38636 | met on the schematic | extracted core |
+| Range ratio error, mean and 3 sigma of the fixed-seed mismatch run at typical | at least -1.5, at most 1.5 | 1.0405 | % | tt, 3sigma of 30 samples | -0.41492 | 1.0405 | met on the schematic | extracted core |
+| Output offset after autozero and CDS, untrimmed, both ranges | at least -5, at most 5 | -1.9957 | mV | fast | -1.9957 | -0.54218 | met on the schematic | extracted core |
+| Output offset mismatch sigma at typical (column fixed-pattern noise) | at most 2 | 1.5089 | mV | tt, sigma of 30 samples | 1.5089 | 1.5089 | met on the schematic | extracted core |
+| High-range output 10 us after a full-scale transfer starts, against its final value | at least -1, at most 1 | -0.069651 | mV | tt | -0.069651 | 0.016883 | met on the schematic | extracted core |
+| Input-referred read noise, high range, .noise estimate with sampled kT/C terms | at most 200 | 120.79 | e- | slow | 96.346 | 120.79 | met on the schematic | extracted core |
+| Total supply current over a read cycle at nominal supplies | at most 80 | 62.719 | uA | tt | 62.719 | 62.719 | met on the schematic | extracted core |
+| Phase margin of every OTA loop, both ranges | at least 55 | 78.792 | deg | slow | 78.792 | 101.6 | met on the schematic | extracted core |
+| Stretch: input-referred read noise, high range | at most 100 | 120.79 | e- | slow | 96.346 | 120.79 | missed on the schematic (stretch) | extracted core |
+| Stretch: low-range integral nonlinearity, share of 1 V full scale | at most 0.3 | 0.018617 | % | tt | 0.018617 | 0.018617 | met on the schematic (stretch) | extracted core |
+| Model against transistors: high-range conversion gain at the same corner | at least -1, at most 1 | -0.22463 | % | slow_cold | -0.22463 | -0.085127 | met on the schematic | model |
 | Sequencer: failures of its self-checking bench around the channel model | at most 0 | 0 |  | tt | 0 | 0 | met | RTL in Icarus |
 | Sequencer: unknown outputs after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met | RTL in Icarus |
 | Sequencer: setup and hold slack at the slow and fast corners, 5% derate | at least 0 | 0.1264 | ns | tt | 0.1264 | 0.1264 | met | routed layout |
 | Sequencer: routing and antenna violations after the stock flow | at most 0 | 0 |  | tt | 0 | 0 | met | routed layout |
 | Over-exposed pixel, twice the full well before its read, both ranges: output at or above full scale | at least 1 | 1.0625 | V | slow | 1.0625 | 2.8835 | met on the schematic | extracted core |
-| A 10 fC high-range read after over-exposed reads of the same pixel (2 and 10 times the full well), against the same read after a dark read | at least -1, at most 1 | 0.30526 | mV | tt | -0.011404 | 0.30526 | met on the schematic | extracted core |
-| Two identical 10 fC high-range reads after dark reads in the lag bench: their difference, the run's numerical floor | at least -0.1, at most 0.1 | 0.0042793 | mV | tt | -0.0022807 | 0.0042793 | met on the schematic | extracted core |
+| A 10 fC high-range read after over-exposed reads of the same pixel (2 and 10 times the full well), against the same read after a dark read | at least -1, at most 1 | -0.49843 | mV | fast | -0.49843 | 0.10714 | met on the schematic | extracted core |
+| Two identical 10 fC high-range reads after dark reads in the lag bench: their difference, the run's numerical floor | at least -0.1, at most 0.1 | 0.0011939 | mV | fast | -0.00028985 | 0.0011939 | met on the schematic | extracted core |
 | Read bench: largest time between a live phase edge of the co-simulated sequencer and the same edge recorded from its schedule | at most 1 | 0.0997 | ns | tt | 0.0997 | 0.0997 | met on the schematic | extracted core |
-| Continuous light on the read pixel, 0.1 nA to 1 uA, both ranges: lowest output of the points whose charge per read passes full scale | at least 1 | 1.2547 | V | slow | 1.2547 | 1.7556 | met on the schematic | extracted core |
+| Continuous light on the read pixel, 0.1 nA to 1 uA, both ranges: lowest output of the points whose charge per read passes full scale | at least 1 | 1.049 | V | slow | 1.049 | 1.7545 | met on the schematic | extracted core |
 | Continuous light on the read pixel, both ranges: points that read more than 1 mV darker than a point with less light | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | extracted core |
+| Black-sun detector's high-range trip above vref: above the ramp of 0.8 nA from another row on C1 over the pre-window at the fast corner's MIM density | at least 0.8 | 0.86999 | V | fast | 0.86999 | 1.0603 | met on the schematic | schematic |
+| Black-sun detector's low-range trip above vref: above the ramp of 0.8 nA from another row on C1 + C2 over the pre-window at the fast corner's MIM density | at least 0.2 | 0.35294 | V | fast | 0.35294 | 0.42847 | met on the schematic | schematic |
 
 ### Gain and offset
 
@@ -137,32 +139,32 @@ The read bench runs colamp_seq live in Icarus at every corner. Every other chann
 | Figure | Unit | tt | slow | fast | slow_cold | Bench | Source |
 |---|---|---|---|---|---|---|---|
 | conversion gain, high range, small signal at 10 kHz | uV/e- | 12.77 | 11.68 | 14.09 | 11.68 | noise | extracted core |
-| conversion gain, high range, from reads | uV/e- | 12.77 | 11.67 | 14.08 | 11.67 | ratio | extracted core |
-| conversion gain, low range, from reads | uV/e- | 3.182 | 2.910 | 3.508 | 2.912 | ratio | extracted core |
-| CDS output against 2Q/C, high range, 10 fC | % | -0.53 | +0.03 | -1.27 | +0.13 | read | extracted core |
-| CDS output against 2Q/C, low range, 40 fC | % | -0.54 | +0.03 | -1.27 | +0.07 | read | extracted core |
-| the same against the netlist's capacitance, high range | % | -0.50 | -0.51 | -0.54 | -0.41 | read | extracted core |
-| the same against the netlist's capacitance, low range | % | -0.26 | -0.29 | -0.28 | -0.25 | read | extracted core |
+| conversion gain, high range, from reads | uV/e- | 12.77 | 11.66 | 14.08 | 11.68 | ratio | extracted core |
+| conversion gain, low range, from reads | uV/e- | 3.183 | 2.910 | 3.506 | 2.912 | ratio | extracted core |
+| CDS output against 2Q/C, high range, 10 fC | % | -0.52 | +0.04 | -1.25 | +0.14 | read | extracted core |
+| CDS output against 2Q/C, low range, 40 fC | % | -0.53 | +0.03 | -1.26 | +0.08 | read | extracted core |
+| the same against the netlist's capacitance, high range | % | -0.48 | -0.50 | -0.53 | -0.40 | read | extracted core |
+| the same against the netlist's capacitance, low range | % | -0.26 | -0.29 | -0.27 | -0.24 | read | extracted core |
 | C1 in the extracted netlist, units and plate coupling | fF | 25.01 | 27.35 | 22.67 | 27.35 | read | extracted core |
 | C2 in the extracted netlist, units and plate coupling | fF | 75.27 | 82.30 | 68.24 | 82.30 | read | extracted core |
-| range ratio error, high over low range against 4 | % | +0.32 | +0.20 | +0.35 | +0.23 | ratio | extracted core |
-| offset, high range, off photodiodes at 0 V | mV | -1.09 | -0.43 | -1.19 | -0.54 | offset | extracted core |
-| offset, high range, off photodiodes at 1.0 V | mV | -1.07 | -0.38 | -1.12 | -0.54 | offset | extracted core |
-| offset, low range, off photodiodes at 0 V | mV | -0.95 | -0.36 | -1.38 | -0.45 | offset | extracted core |
-| offset, low range, off photodiodes at 1.0 V | mV | -0.95 | -0.36 | -1.38 | -0.45 | offset | extracted core |
-| access transistor charge at S1's rise, negative into the bus | fC | -1.84 | -1.33 | -2.35 | -1.42 | offset | extracted core |
-| settle error, D against D + 4 us, full scale | mV | -0.000 | -0.030 | +0.139 | -0.102 | settle | extracted core |
-| full-scale output, high range, 12.5 fC | V | 0.9949 | 0.9095 | 1.0975 | 0.9104 | settle | extracted core |
+| range ratio error, high over low range against 4 | % | +0.31 | +0.21 | +0.39 | +0.26 | ratio | extracted core |
+| offset, high range, off photodiodes at 0 V | mV | -1.25 | -0.50 | -1.98 | -0.54 | offset | extracted core |
+| offset, high range, off photodiodes at 1.0 V | mV | -1.29 | -0.66 | -2.00 | -0.50 | offset | extracted core |
+| offset, low range, off photodiodes at 0 V | mV | -1.12 | -0.45 | -1.64 | -0.43 | offset | extracted core |
+| offset, low range, off photodiodes at 1.0 V | mV | -1.12 | -0.45 | -1.64 | -0.43 | offset | extracted core |
+| access transistor charge at S1's rise, negative into the bus | fC | -1.83 | -1.33 | -2.34 | -1.42 | offset | extracted core |
+| settle error, D against D + 4 us, full scale | mV | -0.070 | -0.069 | +0.017 | -0.061 | settle | extracted core |
+| full-scale output, high range, 12.5 fC | V | 0.9949 | 0.9094 | 1.0974 | 0.9104 | settle | extracted core |
 
 Figures at tt alone:
 
 | Figure | Unit | tt | Bench | Source |
 |---|---|---|---|---|
-| output offset mismatch, sigma of 30 samples | mV | 1.11 | offset | extracted core |
-| range ratio error, mean minus and plus 3 sigma of 30 samples | % | -0.33 and +0.94 | ratio | extracted core |
-| integral nonlinearity, low range, share of 1 V full scale | % | 0.015 | inl | extracted core |
+| output offset mismatch, sigma of 30 samples | mV | 1.51 | offset | extracted core |
+| range ratio error, mean minus and plus 3 sigma of 30 samples | % | -0.41 and +1.04 | ratio | extracted core |
+| integral nonlinearity, low range, share of 1 V full scale | % | 0.019 | inl | extracted core |
 | points in the linearity fit | | 6 | inl | extracted core |
-| supply current over a read cycle, vdd and vddd | uA | 61.0 | supply | extracted core |
+| supply current over a read cycle, vdd and vddd | uA | 62.7 | supply | extracted core |
 
 ### Read noise
 
@@ -176,7 +178,7 @@ The noise bench linearises the integrating phase with S0, S01 and the open hold 
 | kT/C of both zeros | 46.2 | 52.0 | 41.0 | 43.7 | noise | extracted core |
 | kT/C of both hold capacitors | 7.13 | 8.52 | 5.93 | 7.16 | noise | extracted core |
 | both followers, kT/C of their load | 3.19 | 3.81 | 2.65 | 3.20 | noise | extracted core |
-| S0 residue | 0.0033 | 0.0368 | 0.0003 | 0.0014 | noise | extracted core |
+| S0 residue | 0.0031 | 0.0363 | 0.0002 | 0.0017 | noise | extracted core |
 | vref2 droop | 0.0128 | 0.0153 | 0.0107 | 0.0129 | noise | extracted core |
 
 ### Loops and leakage
@@ -187,20 +189,20 @@ OTA1's phase margins come from the return ratio of the closed loop, because its 
 |---|---|---|---|---|---|---|---|
 | phase margin, OTA1 in reset | deg | 94.5 | 95.4 | 90.7 | 95.9 | stab | extracted core |
 | phase margin, OTA1 in the high range | deg | 96.4 | 96.2 | 96.6 | 97.5 | stab | extracted core |
-| phase margin, OTA1 in the low range | deg | 98.6 | 98.2 | 98.6 | 101.7 | stab | extracted core |
-| phase margin, OTA2 in autozero | deg | 81.4 | 79.4 | 80.6 | 85.8 | stab | extracted core |
-| phase margin, OTA2 in the pre-window | deg | 85.9 | 85.9 | 85.7 | 87.2 | stab | extracted core |
-| phase margin, OTA2 in amplification | deg | 86.1 | 85.6 | 85.9 | 87.5 | stab | extracted core |
+| phase margin, OTA1 in the low range | deg | 98.6 | 98.2 | 98.6 | 101.6 | stab | extracted core |
+| phase margin, OTA2 in autozero | deg | 81.4 | 78.8 | 80.6 | 85.8 | stab | extracted core |
+| phase margin, OTA2 in the pre-window | deg | 85.9 | 85.8 | 85.7 | 87.2 | stab | extracted core |
+| phase margin, OTA2 in amplification | deg | 86.1 | 86.2 | 85.9 | 87.5 | stab | extracted core |
 | crossover, OTA1 in reset | MHz | 18.60 | 13.32 | 24.30 | 26.15 | stab | extracted core |
-| crossover, OTA1 in the high range | MHz | 0.591 | 0.489 | 0.704 | 0.660 | stab | extracted core |
-| crossover, OTA1 in the low range | MHz | 2.073 | 1.692 | 2.493 | 2.320 | stab | extracted core |
-| crossover, OTA2 in autozero | MHz | 6.62 | 4.86 | 8.77 | 7.09 | stab | extracted core |
-| crossover, OTA2 in the pre-window | MHz | 1.377 | 1.086 | 1.722 | 1.483 | stab | extracted core |
-| crossover, OTA2 in amplification | MHz | 1.375 | 1.080 | 1.720 | 1.481 | stab | extracted core |
-| high-range loop time constant, from the crossover | us | 0.269 | 0.326 | 0.226 | 0.241 | stab | extracted core |
-| high-range loop time constant, closed-loop corner | us | 0.249 | 0.324 | 0.201 | 0.232 | noise | extracted core |
+| crossover, OTA1 in the high range | MHz | 0.591 | 0.486 | 0.704 | 0.660 | stab | extracted core |
+| crossover, OTA1 in the low range | MHz | 2.073 | 1.691 | 2.493 | 2.304 | stab | extracted core |
+| crossover, OTA2 in autozero | MHz | 6.62 | 5.09 | 8.77 | 7.09 | stab | extracted core |
+| crossover, OTA2 in the pre-window | MHz | 1.377 | 1.081 | 1.722 | 1.483 | stab | extracted core |
+| crossover, OTA2 in amplification | MHz | 1.375 | 1.093 | 1.720 | 1.481 | stab | extracted core |
+| high-range loop time constant, from the crossover | us | 0.269 | 0.328 | 0.226 | 0.241 | stab | extracted core |
+| high-range loop time constant, closed-loop corner | us | 0.248 | 0.324 | 0.200 | 0.236 | noise | extracted core |
 | OTA2 closed-loop time constant, pre-window | us | 0.116 | 0.147 | 0.092 | 0.107 | stab | extracted core |
-| OTA2 closed-loop time constant, amplification | us | 0.116 | 0.147 | 0.093 | 0.107 | stab | extracted core |
+| OTA2 closed-loop time constant, amplification | us | 0.116 | 0.146 | 0.093 | 0.107 | stab | extracted core |
 | bus leakage of the 63 off pixels | pA | 1.26 | 13.4 | 0.242 | 0.0667 | stab | extracted core |
 
 ## Leakage tolerance
@@ -217,8 +219,8 @@ A pixel past full well must never read darker than full scale, which is 1 V at t
 
 | Figure | Unit | tt | slow | fast | slow_cold | Bench | Source |
 |---|---|---|---|---|---|---|---|
-| output at twice the full well, low range | V | 1.197 | 1.063 | 1.331 | 1.207 | read | extracted core |
-| output at twice the full well, high range | V | 2.575 | 2.287 | 2.884 | 2.175 | read | extracted core |
+| output at twice the full well, low range | V | 1.197 | 1.063 | 1.331 | 1.208 | read | extracted core |
+| output at twice the full well, high range | V | 2.575 | 2.287 | 2.883 | 2.175 | read | extracted core |
 
 The over-exposed pixel's light ends while S0 is still closed at the start of its read, so its excess drains into the bus under the autozero. A high-range read past about 45 fC rails OTA1 during its transfer and is then forced past full scale (Bright light).
 
@@ -228,26 +230,49 @@ Every read ends by resetting its pixel in the transfer's own state (Read timing)
 
 | Figure | Unit | tt | slow | fast | slow_cold | Bench | Source |
 |---|---|---|---|---|---|---|---|
-| lag after twice the full well | mV | +0.298 | +0.033 | -0.011 | +0.089 | lag | extracted core |
-| lag after ten times the full well | mV | +0.305 | +0.032 | -0.010 | +0.088 | lag | extracted core |
-| the 10 fC reference read, mean of two | V | 0.7959 | 0.7275 | 0.8781 | 0.7282 | lag | extracted core |
-| numerical floor, second reference less the first | mV | +0.004 | +0.001 | +0.001 | -0.002 | lag | extracted core |
+| lag after twice the full well | mV | -0.066 | -0.225 | -0.498 | +0.106 | lag | extracted core |
+| lag after ten times the full well | mV | -0.067 | -0.223 | -0.498 | +0.107 | lag | extracted core |
+| the 10 fC reference read, mean of two | V | 0.7960 | 0.7273 | 0.8772 | 0.7282 | lag | extracted core |
+| numerical floor, second reference less the first | mV | +0.001 | -0.000 | +0.001 | +0.001 | lag | extracted core |
 
 ## Bright light
 
-A read pixel under continuous strong light draws current from the bus through its own access transistor once its photodiode sits below 0 V, which the leakage cancellation would subtract at four times the weight. The detector colamp_sun forces such a read past full scale. It sets its flag when the integrator output passes vref + 0.525 V (high range) or vref + 0.175 V (low range) while park is high, before the second zero, or when OTA1 sits within about 0.7 V of vdd while SHS tracks. While the flag is set and neither park nor SHS is high, the reset hold is pulled to vdd and the signal hold to vss, so outr - outs sits at vdd less a follower's VGS. The flag is cleared at the start of every read, while S0 and park are both high.
+A read pixel under continuous strong light draws current from the bus through its own access transistor once its photodiode sits below 0 V, which the leakage cancellation would subtract at four times the weight. The detector colamp_sun forces such a read past full scale. It sets its flag when the integrator output passes its trip level (about vref + 0.935 V in the high range and vref + 0.35 V in the low range) while park is high, before the second zero, or when OTA1 sits within about 0.7 V of vdd while SHS tracks. While the flag is set and neither park nor SHS is high, the reset hold is pulled to vdd and the signal hold to vss, so outr - outs sits at vdd less a follower's VGS. The flag is cleared at the start of every read, while S0 and park are both high.
 
-The sun bench lights the read pixel continuously at 0.1, 1, 3, 10 and 100 nA and 1 uA in each range, one read a point with the light stepped just after the pixel reset of the read before. A point's charge per read is its light times 29 us, the time from that pixel reset to the transfer's S1 fall. Every point whose charge passes the range's full scale must read at or above 1 V, and no point may read more than 1 mV darker than a point with less light.
+The sun bench lights the read pixel continuously at 0.1, 1, 2, 3, 5, 10 and 100 nA and 1 uA in each range, one read a point with the light stepped just after the pixel reset of the read before. A point's charge per read is its light times 29 us, the time from that pixel reset to the transfer's S1 fall. Every point whose charge passes the range's full scale must read at or above 1 V, and no point may read more than 1 mV darker than a point with less light.
 
 | Figure | Unit | tt | slow | fast | slow_cold | Bench | Source |
 |---|---|---|---|---|---|---|---|
-| lowest output past full scale, high range | V | 1.687 | 1.756 | 1.619 | 1.743 | sun | extracted core |
-| lowest output past full scale, low range | V | 1.397 | 1.255 | 1.528 | 1.397 | sun | extracted core |
+| lowest output past full scale, high range | V | 1.686 | 1.755 | 1.619 | 1.742 | sun | extracted core |
+| lowest output past full scale, low range | V | 1.149 | 1.049 | 1.268 | 1.049 | sun | extracted core |
 | points darker than one with less light, high range | | 0 | 0 | 0 | 0 | sun | extracted core |
 | points darker than one with less light, low range | | 0 | 0 | 0 | 0 | sun | extracted core |
 | output at 1 uA, high range (forced) | V | 2.575 | 2.287 | 2.884 | 2.176 | sun | extracted core |
 
-The trip levels above vref, from runs of the block bench sundet (`signoff sim signoff/colamp.toml sundet`, schematic, not part of the sign-off run) made before the rail detector was added, are 0.527 V (high range) and 0.181 V (low range) at tt, 0.583 and 0.200 V at slow, 0.475 and 0.164 V at fast and 0.567 and 0.195 V at slow_cold. They follow the sheet resistance of the vref2 string. The trip level also bounds the bus current that the leakage cancellation serves. Over the 22.5 us from the opening of S0 to the second zero it corresponds to about 0.58 nA in the high range and 0.78 nA in the low range at tt (the trip level times the design's C1 or C1 + C2, over 22.5 us). The largest leakage of the off pixels, 404 pA at fast devices, 3.0 V and 85 C, stays below it in both ranges (Crossing runs). A column whose bus draws more, from its own off pixels or from a pixel of another row under strong light, reads forced past full scale.
+The trip levels follow the sheet resistance of the 1 uA leg in colamp_bias, and they must sit above the ramp of 0.8 nA drawn by another row over the 22.5 us from the opening of S0 to the second zero, which is largest at the fast corner's MIM density (0.80 V on C1 and 0.20 V on C1 + C2). The block bench sundet ramps the integrator output through each level.
+
+| Figure | Unit | tt | slow | fast | slow_cold | Bench | Source |
+|---|---|---|---|---|---|---|---|
+| trip level above vref, high range | V | 0.962 | 1.060 | 0.870 | 1.030 | sundet | schematic |
+| trip level above vref, low range | V | 0.390 | 0.428 | 0.353 | 0.413 | sundet | schematic |
+| detector supply current, idle | uA | 0.83 | 0.81 | 0.86 | 0.82 | sundet | schematic |
+
+A column whose bus draws more than the trip level allows, from its own off pixels or from a pixel of another row under strong light, reads forced past full scale.
+
+## Bus current from another row
+
+A pixel of another row under strong light draws current from the column bus, and every read of the column sees it as leakage. The read cancels a constant bus current by measuring its ramp before the transfer, as it does for the off pixels (Leakage tolerance), until the ramp trips colamp_sun or takes OTA1 or the SC amplifier out of range.
+
+The bus bench draws 0, 0.2, 0.4, 0.6, 0.8, 1.0, 1.2 and 1.5 nA from the bus with an ideal current source in each range. Each current is set just after the pixel reset of the read before and stays constant through a full-scale read (12.5 fC in the high range, 50 fC in the low range) and the dark read after it. A current is served when the dark read stays within 5 mV of the dark read without bus current and the full-scale read stays within 2% of 2Q/C on the design's capacitance. A forced read misses both bounds by far. The table gives the highest current up to which every current of the sweep is served. The limit lies between it and the next current of the sweep, and 1.5 nA means that the whole sweep is served.
+
+The figures come from the bus bench on the extracted core, run by hand with `signoff sim signoff/colamp.toml bus` outside the sign-off run, at the four corners into build/signoff/colamp_bus and at fast_hot_low (ff, 3.0 V, 85 C, bcs passives) from a scratch copy of the configuration with that corner added into build/signoff/colamp_bus_cross (extracted core), on the circuits of revision caad3ae.
+
+| Highest bus current served (nA) | tt | slow | fast | slow_cold | fast_hot_low |
+|---|---|---|---|---|---|
+| high range, dark read | 1.2 | 1.2 | 0.8 | 1.2 | 0.4 |
+| high range, full-scale read | 1.2 | 1.0 | 0.8 | 0.8 | 0.4 |
+| low range, dark read | 1.5 | 1.5 | 1.2 | 1.5 | 1.0 |
+| low range, full-scale read | 1.5 | 1.5 | 1.2 | 1.5 | 1.0 |
 
 ## Tracking mode
 
@@ -255,7 +280,7 @@ With track high at the start of a read, the sequencer keeps SHS closed until RES
 
 | Figure | Unit | tt | slow | fast | slow_cold | Bench | Source |
 |---|---|---|---|---|---|---|---|
-| output drift in tracking mode, dark | mV/us | 0.105 | 0.982 | 0.025 | 0.009 | settle | extracted core |
+| output drift in tracking mode, dark | mV/us | 0.105 | 0.981 | 0.024 | 0.010 | settle | extracted core |
 
 ## Layout
 
@@ -303,17 +328,17 @@ The model bench (`python3 -m colamp.model`, a command bench of the sign-off run)
 
 | Figure | Unit | tt | slow | fast | slow_cold |
 |---|---|---|---|---|---|
-| model against transistors, high-range conversion gain (model_gain) | % | -0.092 | -0.135 | -0.081 | -0.164 |
-| conversion gain, model | uV/e- | 12.758 | 11.647 | 14.078 | 11.656 |
-| conversion gain, transistors | uV/e- | 12.770 | 11.663 | 14.090 | 11.675 |
-| dark output, model | mV | +0.22 | +0.35 | +0.11 | +0.38 |
-| dark output, transistors | mV | -1.16 | -0.44 | -1.36 | -0.54 |
-| integrator charge gain as capacitance, high / low range | fF | 25.06 / 100.3 | 27.44 / 109.7 | 22.70 / 90.9 | 27.41 / 109.7 |
+| model against transistors, high-range conversion gain (model_gain) | % | -0.162 | -0.169 | -0.085 | -0.225 |
+| conversion gain, model | uV/e- | 12.752 | 11.641 | 14.075 | 11.650 |
+| conversion gain, transistors | uV/e- | 12.773 | 11.661 | 14.086 | 11.676 |
+| dark output, model | mV | +0.34 | +0.49 | +0.18 | +0.52 |
+| dark output, transistors | mV | -1.25 | -0.51 | -1.99 | -0.55 |
+| integrator charge gain as capacitance, high / low range | fF | 25.07 / 100.3 | 27.45 / 109.7 | 22.70 / 90.9 | 27.42 / 109.7 |
 | loop time constant, high / low range | us | 0.275 / 0.078 | 0.333 / 0.097 | 0.230 / 0.063 | 0.252 / 0.075 |
-| SC gain, joined / parked | | 1.9967 / 0.4990 | 1.9971 / 0.4991 | 1.9950 / 0.4989 | 1.9972 / 0.4991 |
+| SC gain, joined / parked | | 1.9967 / 0.4990 | 1.9971 / 0.4991 | 1.9950 / 0.4989 | 1.9973 / 0.4991 |
 | OTA2 time constant, joined / parked | us | 0.106 / 0.104 | 0.134 / 0.132 | 0.084 / 0.082 | 0.101 / 0.099 |
 | hold and follower gain | | 0.9997 | 0.9988 | 0.9997 | 0.9990 |
-| column leakage measured by model_int | pA | 1.31 | 13.6 | 0.259 | 0.0971 |
+| column leakage measured by model_int | pA | 1.31 | 13.6 | 0.258 | 0.0955 |
 | read noise sigma at the output, high range | mV | 1.364 | 1.411 | 1.358 | 1.140 |
 
 The block simulations use the same netlists as the channel benches (extracted core), and every figure in this table is from the model bench of the run in build/signoff/colamp. The gain agrees within 0.2% at every corner. The dark output does not: the model's offset comes from model_back, whose 100 ohm source holds the SC amplifier's input still while S01 switches, and this misses 0.8 to 1.9 mV of the offset that the transistors read. In a probe run at tt with a 10 kohm source in place of the 100 ohm one, model_back's dark output moved from -0.02 mV to -2.3 mV, which points at S01's charge reaching OTA1's output through C3 at the two zeros. The offset is therefore given from the offset bench, not from the model.
