@@ -117,7 +117,7 @@ The lag row's 1 mV is close to what the simulator resolves. The lag bench theref
 
 Every figure below comes from the clean-clone run of `.ci/run` on revision caad3ae (signoff 1.6c, `signoff run signoff/colamp.toml` and `signoff run signoff/colamp_integrator.toml`, empty HOME, CI=true), which took 1251 s on 8 cores and exited 0. The channel benches simulate the extracted netlist of the drawn integrator core (OTA1, C1/C2, S0 and the range switches, capacitance extracted by Magic) and every other block from its schematic with estimated wire loads, so a figure marked "extracted core" is of that mix. signoff labels these rows "on the schematic" because the other blocks are schematics. The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, 85 C, wcs passives), fast (ff, 3.6 V, -20 C, bcs passives) and slow_cold (ss, 3.0 V, -20 C, wcs passives). The mismatch rows use 30 fixed-seed samples at tt.
 
-Both configurations end in SIGNOFF PASS, and every row is met at every corner. signoff/pending is empty: the CI time now meets the 30 minute aim, and settle at the fast, hot, low-supply crossing reads unforced (Crossing runs).
+Both configurations end in SIGNOFF PASS, and every row is met at every corner. signoff/pending holds one row of the project's own, the time of signoff's spec phase, which is at or above 12 minutes in two of three runs. settle at the fast, hot, low-supply crossing now reads unforced (Crossing runs).
 
 | Row | Limit | Result | Corner | Source | Status |
 |---|---|---|---|---|---|
@@ -185,7 +185,7 @@ The supply current rose from 61.0 to 62.7 uA. The detector draws 0.82 uA of it i
 
 ## CI time
 
-The clean-clone run took 1251 s, under the 30 minute aim, against 2489 s with the detector at Gear's method and 4602 s before the phases were replayed. signoff spent 860 s on the channel's spec rows and 310 s on its faults, and the remaining 81 s went to the build, the layout, the tests and the drawn core's configuration. The ngspice time of each bench is the span of the file times in its run folders (build/signoff/colamp/spec/BENCH/RUN). The column Before holds the same figures from the clean-clone run of 1e6e9a5:
+The clean-clone run took 1251 s, under the 30 minute aim, against 2489 s with the detector at Gear's method and 4602 s before the phases were replayed. signoff spent 860 s on the channel's spec rows and 310 s on its faults, and the remaining 81 s went to the build, the layout, the tests and the drawn core's configuration. Two later clean-clone runs of the same circuits, with nothing else on the machine, took 1045 s (spec 717 s, faults 269 s, revision 8b2aac6) and 1080 s (spec 766 s, faults 255 s, revision 24e9234), so the spec phase sits at about the 12 minutes aimed at for it and stands in signoff/pending. The ngspice time of each bench is the span of the file times in its run folders (build/signoff/colamp/spec/BENCH/RUN). The column Before holds the same figures from the clean-clone run of 1e6e9a5:
 
 | Bench | Runs | ngspice time (s) | Before (s) | Tolerances |
 |---|---|---|---|---|
