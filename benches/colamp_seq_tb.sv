@@ -9,6 +9,7 @@ module colamp_seq_tb;
   localparam real FULL_SCALE_HIGH = 12.5e-15;  // C
   localparam real FULL_SCALE_LOW = 50.0e-15;   // C
   localparam real GAIN_LIMIT = 0.02;           // the specification's limit for the whole read
+  localparam int ROW_FALL_CYCLES = 2;          // the row driver's slow fall, about 0.5 us
 
   logic clk = 1'b0;
   logic rst_n = 1'b0;
@@ -252,7 +253,8 @@ module colamp_seq_tb;
     int last;
     int s0_fall, zero1_end, zero2_start, zero2_end, s1_rise, s1_fall, shr_rise, shr_fall;
     int shs_fall, mc_at;
-    int reset_s0_rise, reset_s0_fall, reset_s1_rise, reset_s1_fall, quiet_at;
+    int reset_s0_rise, reset_s0_fall, bulk_s1_rise, bulk_s1_fall, reset_s1_rise, reset_s1_fall;
+    int quiet_at, both_at;
     last = seq.LAST;
     judged++;
     for (int at = 0; at <= last + 1; at++) marked[at] = '0;
@@ -270,6 +272,8 @@ module colamp_seq_tb;
     expect_edge(PHASE_PARK, 1'b0, seq.PARK_END);
     expect_edge(PHASE_S1, 1'b1, seq.S1_START);
     expect_edge(PHASE_S1, 1'b0, seq.S1_END);
+    expect_edge(PHASE_S1, 1'b1, seq.BULK_S1_START);
+    expect_edge(PHASE_S1, 1'b0, seq.BULK_S1_END);
     expect_edge(PHASE_S1, 1'b1, seq.RESET_S1_START);
     expect_edge(PHASE_S1, 1'b0, seq.RESET_S1_END);
     expect_edge(PHASE_SHR, 1'b1, seq.SHR_START);
@@ -290,8 +294,10 @@ module colamp_seq_tb;
     shs_fall = nth_edge(PHASE_SHS, 1'b0, 0);
     reset_s0_rise = nth_edge(PHASE_S0, 1'b1, 0);
     reset_s0_fall = nth_edge(PHASE_S0, 1'b0, 1);
-    reset_s1_rise = nth_edge(PHASE_S1, 1'b1, 1);
-    reset_s1_fall = nth_edge(PHASE_S1, 1'b0, 1);
+    bulk_s1_rise = nth_edge(PHASE_S1, 1'b1, 1);
+    bulk_s1_fall = nth_edge(PHASE_S1, 1'b0, 1);
+    reset_s1_rise = nth_edge(PHASE_S1, 1'b1, 2);
+    reset_s1_fall = nth_edge(PHASE_S1, 1'b0, 2);
 
     check(CHECK_RELATION, zero1_end >= 0 && shr_fall - zero1_end == 4 * seq.D - seq.LAG_TRIM,
           record_read, shr_fall,
@@ -306,7 +312,6 @@ module colamp_seq_tb;
     expect_before(CHECK_RELATION, shr_fall, zero2_start, "SHR holds after the second zero starts");
     expect_before(CHECK_RELATION, zero2_end, s1_rise, "S1 rises before the second zero ends");
     expect_before(CHECK_RELATION, s1_fall, shs_fall, "SHS holds before S1 opens");
-    expect_never(7'b0000101, 7'b0000101, "s0 and s1 high together");
     expect_never(7'b0000110, 7'b0000110, "s1 high while s01 is closed");
     expect_never(7'b0011000, 7'b0011000, "shr and shs high together");
     expect_never(7'b0001001, 7'b0001001, "shr high while s0 is closed");
@@ -315,20 +320,36 @@ module colamp_seq_tb;
     expect_never(7'b0010010, 7'b0010010, "shs high while s01 is closed");
 
     // PIXEL RESET
-    // The reset follows the held samples and leaves the photodiode through the transfer's own
-    // loop, so its S1 pulse must match the transfer's and come after S0 has opened again.
+    // The reset follows the held samples in two passes. The bulk pass pulses S1 inside the S0
+    // pulse, at least as long as the transfer, and S0 opens only after the row's slow fall. The
+    // fine pass leaves the photodiode through the transfer's own loop, so its S1 pulse must match
+    // the transfer's and come after S0 has opened again.
     expect_before(CHECK_PIXEL, shs_fall, reset_s0_rise,
                   "S0 closes for the pixel reset before SHS holds");
     expect_before(CHECK_PIXEL, reset_s0_rise, reset_s0_fall, "no S0 pulse in the pixel reset");
+    expect_before(CHECK_PIXEL, reset_s0_rise, bulk_s1_rise,
+                  "the bulk pass's S1 rises before S0 closes");
+    expect_before(CHECK_PIXEL, bulk_s1_rise, bulk_s1_fall, "no S1 pulse in the bulk pass");
+    expect_before(CHECK_PIXEL, bulk_s1_fall + ROW_FALL_CYCLES - 1, reset_s0_fall,
+                  "S0 opens before the bulk pass's row has fallen");
+    check(CHECK_PIXEL, bulk_s1_rise >= 0 && s1_rise >= 0
+          && bulk_s1_fall - bulk_s1_rise >= s1_fall - s1_rise, record_read, bulk_s1_fall,
+          $sformatf("the bulk pass's S1 pulse lasts %0d cycles, shorter than the transfer's %0d",
+                    bulk_s1_fall - bulk_s1_rise, s1_fall - s1_rise));
     expect_before(CHECK_PIXEL, reset_s0_fall, reset_s1_rise,
-                  "the reset's S1 rises before S0 opens");
-    expect_before(CHECK_PIXEL, reset_s1_rise, reset_s1_fall, "no S1 pulse in the pixel reset");
+                  "the fine pass's S1 rises before S0 opens");
+    expect_before(CHECK_PIXEL, reset_s1_rise, reset_s1_fall, "no S1 pulse in the fine pass");
     expect_before(CHECK_PIXEL, reset_s1_fall, last + 1,
-                  "the reset's S1 falls after the read ends");
+                  "the fine pass's S1 falls after the read ends");
     check(CHECK_PIXEL, reset_s1_rise >= 0 && s1_rise >= 0
           && reset_s1_fall - reset_s1_rise == s1_fall - s1_rise, record_read, reset_s1_fall,
-          $sformatf("the reset's S1 pulse lasts %0d cycles, the transfer's %0d",
+          $sformatf("the fine pass's S1 pulse lasts %0d cycles, the transfer's %0d",
                     reset_s1_fall - reset_s1_rise, s1_fall - s1_rise));
+    both_at = -1;
+    for (int at = last + 1; at >= 0; at--)
+      if (wave[at][PHASE_S0] === 1'b1 && wave[at][PHASE_S1] === 1'b1
+          && !(at > bulk_s1_rise - 1 && at < bulk_s1_fall && bulk_s1_rise >= 0)) both_at = at;
+    check(CHECK_PIXEL, both_at < 0, record_read, both_at, "s0 and s1 high together outside the bulk pass");
     quiet_at = -1;
     for (int at = last; at >= seq.RESET_START - 1; at--)
       if ((wave[at] & 7'b0111010) !== 7'b0000000
@@ -403,6 +424,8 @@ module colamp_seq_tb;
       sum += outr - outs;
       samples++;
       if (flip_range && cycle == seq.RESET_START) range = low;
+      if (flip_range && cycle == seq.BULK_S1_START) range = !low;
+      if (flip_range && cycle == seq.RESET_S0_END) range = low;
       if (flip_range && cycle == seq.RESET_S1_START) range = !low;
     end
     level = sum / samples;

@@ -82,8 +82,10 @@ meas tran shs_rise when v(shs)=$&half rise=1 td=$&from_start
 meas tran shs_fall when v(shs)=$&half fall=1 td=$&from_start
 meas tran reset_s0_rise when v(s0)=$&half rise=1 td=$&from_start
 meas tran reset_s0_fall when v(s0)=$&half fall=2 td=$&from_start
-meas tran reset_s1_rise when v(s1)=$&half rise=2 td=$&from_start
-meas tran reset_s1_fall when v(s1)=$&half fall=2 td=$&from_start
+meas tran bulk_s1_rise when v(s1)=$&half rise=2 td=$&from_start
+meas tran bulk_s1_fall when v(s1)=$&half fall=2 td=$&from_start
+meas tran reset_s1_rise when v(s1)=$&half rise=3 td=$&from_start
+meas tran reset_s1_fall when v(s1)=$&half fall=3 td=$&from_start
 let s0_fall_us = 1e6*(s0_fall - tstart)
 let s01_fall_us = 1e6*(s01_fall - tstart)
 let s01_rise_us = 1e6*(s01_rise - tstart)
@@ -97,6 +99,8 @@ let shs_rise_us = 1e6*(shs_rise - tstart)
 let shs_fall_us = 1e6*(shs_fall - tstart)
 let reset_s0_rise_us = 1e6*(reset_s0_rise - tstart)
 let reset_s0_fall_us = 1e6*(reset_s0_fall - tstart)
+let bulk_s1_rise_us = 1e6*(bulk_s1_rise - tstart)
+let bulk_s1_fall_us = 1e6*(bulk_s1_fall - tstart)
 let reset_s1_rise_us = 1e6*(reset_s1_rise - tstart)
 let reset_s1_fall_us = 1e6*(reset_s1_fall - tstart)
 echo "s0_fall_us = $&s0_fall_us"
@@ -112,6 +116,8 @@ echo "shs_rise_us = $&shs_rise_us"
 echo "shs_fall_us = $&shs_fall_us"
 echo "reset_s0_rise_us = $&reset_s0_rise_us"
 echo "reset_s0_fall_us = $&reset_s0_fall_us"
+echo "bulk_s1_rise_us = $&bulk_s1_rise_us"
+echo "bulk_s1_fall_us = $&bulk_s1_fall_us"
 echo "reset_s1_rise_us = $&reset_s1_rise_us"
 echo "reset_s1_fall_us = $&reset_s1_fall_us"
 

@@ -172,7 +172,8 @@ def timing_plot(source, out, command):
         ("s01", [(0, cycles["ZERO1_END"]), (cycles["ZERO2_START"], cycles["ZERO2_END"])]),
         ("park", [(cycles["PARK_START"], cycles["PARK_END"])]),
         ("shr", [(cycles["SHR_START"], cycles["SHR_END"])]),
-        ("s1", [(cycles["S1_START"], cycles["S1_END"]), (cycles["RESET_S1_START"], cycles["RESET_S1_END"])]),
+        ("s1", [(cycles["S1_START"], cycles["S1_END"]), (cycles["BULK_S1_START"], cycles["BULK_S1_END"]),
+                (cycles["RESET_S1_START"], cycles["RESET_S1_END"])]),
         ("shs", [(cycles["SHS_START"], cycles["SHS_END"])]),
         ("shs, track", [(cycles["SHS_START"], cycles["RESET_START"] - 1)]),
         ("valid", [(cycles["VALID_START"], last + 1)]),  # to the end of cycle LAST

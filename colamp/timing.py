@@ -69,7 +69,7 @@ def read_cycles(path=SEQUENCER, overrides=None):
     if overrides:
         raise TimingError(f"no parameter named {', '.join(sorted(overrides))} in {path}")
     for needed in ("D", "S0_END", "ZERO1_END", "SHR_END", "ZERO2_END", "SHS_END", "VALID_START", "RESET_START",
-                   "RESET_S0_END", "RESET_S1_START", "RESET_S1_END", "LAST"):
+                   "BULK_S1_START", "BULK_S1_END", "RESET_S0_END", "RESET_S1_START", "RESET_S1_END", "LAST"):
         if needed not in cycles:
             raise TimingError(f"{path}: {needed} is not declared")
     return cycles

@@ -23,6 +23,9 @@ module colamp_seq #(
   // Each name marks the cycle at which its phase changes. The pre-window runs 4D less LAG_TRIM.
   // OTA2 lags the bus leakage ramp by its closed-loop time constant at both gains, which loses
   // 2 - 0.5 = 1.5 ramp times that lag from the signal sample, and the shorter pre-window gives it back.
+  // The pixel reset takes two S1 pulses. The bulk pass runs under S0, so OTA1 supplies whatever a
+  // photodiode left below 0 V needs, and S0 opens only after the row's slow fall. The fine pass then
+  // leaves the photodiode through the transfer's own open loop.
   localparam int unsigned LAG_TRIM = 2;
   localparam int unsigned PARK_START = 1;
   localparam int unsigned S0_END = 12;
@@ -38,7 +41,9 @@ module colamp_seq #(
   localparam int unsigned SHS_END = ZERO2_END + D;
   localparam int unsigned VALID_START = SHS_END + 6;
   localparam int unsigned RESET_START = VALID_START + 2;
-  localparam int unsigned RESET_S0_END = RESET_START + 2;
+  localparam int unsigned BULK_S1_START = RESET_START + 1;
+  localparam int unsigned BULK_S1_END = BULK_S1_START + S1_END - S1_START;
+  localparam int unsigned RESET_S0_END = BULK_S1_END + 3;
   localparam int unsigned RESET_S1_START = RESET_S0_END + 1;
   localparam int unsigned RESET_S1_END = RESET_S1_START + S1_END - S1_START;
   localparam int unsigned LAST = RESET_S1_END + 3;
@@ -86,6 +91,7 @@ module colamp_seq #(
               || (cycle_next >= WIDTH'(ZERO2_START) && cycle_next < WIDTH'(ZERO2_END));
       park <= busy_next && cycle_next >= WIDTH'(PARK_START) && cycle_next < WIDTH'(PARK_END);
       s1   <= busy_next && ((cycle_next >= WIDTH'(S1_START) && cycle_next < WIDTH'(S1_END))
+              || (cycle_next >= WIDTH'(BULK_S1_START) && cycle_next < WIDTH'(BULK_S1_END))
               || (cycle_next >= WIDTH'(RESET_S1_START) && cycle_next < WIDTH'(RESET_S1_END)));
       shr  <= busy_next && cycle_next >= WIDTH'(SHR_START) && cycle_next < WIDTH'(SHR_END);
       shs  <= busy_next && cycle_next >= WIDTH'(SHS_START)

@@ -63,6 +63,8 @@ def expected_moves(cycles, ranges, tracks):
             ("s1", cycles["S1_END"], 0),
             ("shs", cycles["RESET_START"] - 1 if tracking else cycles["SHS_END"], 0),
             ("s0", cycles["RESET_START"], 1),
+            ("s1", cycles["BULK_S1_START"], 1),
+            ("s1", cycles["BULK_S1_END"], 0),
             ("s0", cycles["RESET_S0_END"], 0),
             ("s1", cycles["RESET_S1_START"], 1),
             ("s1", cycles["RESET_S1_END"], 0),
@@ -216,6 +218,8 @@ def test_recorded_edges_of_each_read(tmp_path):
         assert (start + CYCLES["S1_START"], 1) in levels["s1"][1]
         assert (start + CYCLES["SHS_START"], 1) in levels["shs"][1]
         assert (start + CYCLES["PARK_END"], 0) in levels["park"][1]
+        assert (start + CYCLES["BULK_S1_START"], 1) in levels["s1"][1]
+        assert (start + CYCLES["BULK_S1_END"], 0) in levels["s1"][1]
         assert (start + CYCLES["RESET_S1_END"], 0) in levels["s1"][1]
 
     # shs holds to the pixel reset in the tracking reads only

@@ -42,7 +42,8 @@ def test_real_instants_cancel_the_ramp():
 def test_real_order_of_events():
     cycles = read_cycles()
     order = ["S0_END", "ZERO1_END", "SHR_END", "ZERO2_START", "PARK_END", "ZERO2_END", "SHS_END",
-             "VALID_START", "RESET_START", "RESET_S0_END", "RESET_S1_START", "RESET_S1_END", "LAST"]
+             "VALID_START", "RESET_START", "BULK_S1_START", "BULK_S1_END", "RESET_S0_END", "RESET_S1_START",
+             "RESET_S1_END", "LAST"]
     assert [cycles[name] for name in order] == sorted(cycles[name] for name in order)
     assert len({cycles[name] for name in order}) == len(order)
     assert cycles["ZERO2_START"] < cycles["PARK_END"] < cycles["ZERO2_END"]
@@ -50,8 +51,11 @@ def test_real_order_of_events():
 
 def test_real_pixel_reset():
     cycles = read_cycles()
-    assert cycles["RESET_S1_END"] - cycles["RESET_S1_START"] == cycles["S1_END"] - cycles["S1_START"]
-    assert cycles["VALID_START"] < cycles["RESET_START"] < cycles["RESET_S0_END"] < cycles["RESET_S1_START"]
+    transfer = cycles["S1_END"] - cycles["S1_START"]
+    assert cycles["RESET_S1_END"] - cycles["RESET_S1_START"] == transfer
+    assert cycles["BULK_S1_END"] - cycles["BULK_S1_START"] >= transfer
+    assert cycles["VALID_START"] < cycles["RESET_START"] < cycles["BULK_S1_START"]
+    assert cycles["BULK_S1_END"] + 2 <= cycles["RESET_S0_END"] < cycles["RESET_S1_START"]
     assert cycles["RESET_S1_END"] < cycles["LAST"]
 
 
@@ -111,7 +115,8 @@ def test_missing_localparam_fails(tmp_path, name):
         read_cycles(path)
 
 
-@pytest.mark.parametrize("name", ["RESET_START", "RESET_S0_END", "RESET_S1_START", "RESET_S1_END"])
+@pytest.mark.parametrize("name", ["RESET_START", "BULK_S1_START", "BULK_S1_END", "RESET_S0_END", "RESET_S1_START",
+                                  "RESET_S1_END"])
 def test_renamed_reset_instant_is_missing(tmp_path, name):
     text = re.sub(rf"\b{name}\b", "PIXEL_" + name, REAL)
     path = sequencer_copy(tmp_path, text)
