@@ -3,8 +3,10 @@ wisp-colamp settle: full-scale high-range reads with the signal window D and D +
 .include $ROOT/benches/channel.spice
 
 * TOLERANCE
-* At the fast, hot, low-supply crossing the default reltol reads the settling error 0.5 mV high
-* (Design failures, Settle at the default tolerances).
+* The settling error is the difference of two transfers' ends. With 50 ns steps the row's fall past
+* the access transistor's threshold took two or three time points, and where they landed moved the
+* figure by up to 0.8 mV, so the transient steps 20 ns at most (Design failures, Settle at the
+* default tolerances).
 .options reltol=1e-4
 
 * SECOND CHANNEL
@@ -35,7 +37,7 @@ IPHL pdl 0 pwl(0 0 {tfirst+tlightl} 0 {tfirst+tlightl+10n} {sched_charge_c_1/tpu
 
 .control
 save v(outr) v(outs) v(outrl) v(outsl) v(s0) v(s0l)
-tran 50n $&tstop uic
+tran 20n $&tstop uic
 meas tran fall1 when v(s0)=0.5 fall=1
 meas tran fall2 when v(s0)=0.5 fall=3
 meas tran fall3 when v(s0)=0.5 fall=5

@@ -32,14 +32,15 @@ Correlated double sampling keeps the ramp that the bus leakage of the 63 off pix
 | S1 on (S1_START to S1_END), SHS tracks | 106 to 112 | 26.5 to 28.0 |
 | SHS holds (SHS_END = ZERO2_END + D) | 125 | 31.25 |
 | output valid (VALID_START to LAST) | 131 to 145 | 32.75 to 36.25 |
-| pixel reset: S0 closes (RESET_START), opens (RESET_S0_END) | 133, 135 | 33.25, 33.75 |
-| pixel reset: S1 on (RESET_S1_START to RESET_S1_END) | 136 to 142 | 34.0 to 35.5 |
+| pixel reset: S0 closes (RESET_START), opens (RESET_S0_END) | 133, 143 | 33.25, 35.75 |
+| bulk pass: S1 on under S0 (BULK_S1_START to BULK_S1_END) | 134 to 140 | 33.5 to 35.0 |
+| fine pass: S1 on (RESET_S1_START to RESET_S1_END) | 144 to 150 | 36.0 to 37.5 |
 
-D is 20 cycles (5 us at 4 MHz) and a read takes 146 cycles. Every bench and the Python take these instants from rtl/colamp_seq.sv (`python3 -m colamp.timing`), and none types them again.
+D is 20 cycles (5 us at 4 MHz) and a read takes 154 cycles. Every bench and the Python take these instants from rtl/colamp_seq.sv (`python3 -m colamp.timing`), and none types them again.
 
 ## Pixel reset
 
-In the high range OTA1 swings about 2 V, 50 fC on C1. A pixel with more charge rails OTA1 during its transfer, the bus leaves vref, and S1 would close on a photodiode short of its reset level, which the next read of that pixel would carry as lag. Every read therefore ends by resetting its pixel in the transfer's own state. After SHS holds, S0 closes for two cycles to bring OTA1 off its rail and opens again, and S1 then pulses with the transfer's own length and slow fall in the latched range. The photodiode is left by the same loop as after a transfer, because a level left under S0 differs by 3.5 mV or more (Design failures, First read after a range change). Both holds stay open, so the output stays valid through the reset, and what the reset couples into them counts in the offset row. A frame's exposure starts at the reset's S1 fall, and the benches start their light two cycles later.
+In the high range OTA1 swings about 2 V, 50 fC on C1. A pixel with more charge rails OTA1 during its transfer, the bus leaves vref, and S1 would close on a photodiode short of its reset level, which the next read of that pixel would carry as lag. Every read therefore ends by resetting its pixel, in two passes. A pixel under strong light through its transfer sits below 0 V again when its reset begins, about 90 fC short, which is more than OTA1 can take on C1 with S0 open. In the bulk pass S0 closes after SHS holds and S1 pulses while S0 stays closed, as long as the transfer, so OTA1 in unity feedback supplies whatever the photodiode needs. S0 opens three cycles after that S1 pulse, once the row has fallen. In the fine pass S1 pulses again with the transfer's own length and slow fall in the latched range. The photodiode is left by the same loop as after a transfer, because a level left under S0 differs by 3.5 mV or more (Design failures, First read after a range change). The fine pass moves only the fraction of a femtocoulomb between the two loops' levels. Both holds stay open, so the output stays valid through the reset, and what the reset couples into them counts in the offset row. A frame's exposure starts at the fine pass's S1 fall, and the benches start their light two cycles later (Design failures, The sun leaves a pixel).
 
 ## Black-sun detector
 
@@ -105,11 +106,11 @@ The read bench still runs the sequencer live through d_cosim at every corner, so
 |---|---|
 | ratio, offset, lag, inl, supply, sun, model_channel, model_int, model_back, noise, stab, sundet | ngspice's defaults |
 | read (live sequencer) | ngspice's defaults but trtol 1, which ngspice sets for a deck with an XSPICE device |
-| settle | reltol 1e-4 |
+| settle | reltol 1e-4, 20 ns largest step |
 | buffer | Gear's method, reltol 1e-4 |
 | core (colamp_integrator alone) | Gear's method |
 
-The channel decks run at ngspice's default method and tolerances, as a chip-level simulation of the column would. The black-sun detector once needed Gear's method at reltol 1e-4 in every channel deck, and its redesign removed that need (Design failures, Detector at the default tolerances). The settle bench keeps reltol 1e-4, because at the fast, hot, low-supply crossing the default reltol reads its settling error 0.5 mV high (Design failures, Settle at the default tolerances).
+The channel decks run at ngspice's default method and tolerances, as a chip-level simulation of the column would. The black-sun detector once needed Gear's method at reltol 1e-4 in every channel deck, and its redesign removed that need (Design failures, Detector at the default tolerances). The settle bench keeps reltol 1e-4, because at the fast, hot, low-supply crossing the default reltol reads its settling error 0.5 mV high, and steps 20 ns at most, because with 50 ns steps the row's fall through the access transistor's turn-off moved the figure by up to 0.8 mV (Design failures, Settle at the default tolerances).
 
 The lag row's 1 mV is close to what the simulator resolves. The lag bench therefore reads its 10 fC reference twice, each time after a dark read, and prints their difference as lag_floor_mv, which the own row lag_floor holds within 0.1 mV.
 

@@ -63,7 +63,7 @@ Every phase changes at a localparam of colamp_seq, in this order:
 - S01 closes at ZERO2_START, park falls at PARK_END, and the second zero ends at ZERO2_END.
 - S1 is on from S1_START to S1_END and transfers the pixel charge. SHS tracks from SHS_START and holds at SHS_END, D after ZERO2_END.
 - The output is valid from VALID_START to LAST, the last cycle of the read.
-- The read ends by resetting its pixel in the transfer's own state. S0 closes at RESET_START for two cycles, which brings OTA1 off its rail after an over-exposed read. S1 then pulses from RESET_S1_START to RESET_S1_END, as long as the transfer and with the same slow fall, in the latched range. The holds stay open, so the output stays valid through the reset. A frame's exposure starts at the reset's S1 fall.
+- The read ends by resetting its pixel in two passes. In the bulk pass S0 closes at RESET_START and S1 pulses from BULK_S1_START to BULK_S1_END while S0 stays closed, so OTA1 in unity feedback supplies whatever the photodiode needs, even when strong light has left it below 0 V. S0 opens at RESET_S0_END, after the row's slow fall. In the fine pass S1 pulses from RESET_S1_START to RESET_S1_END, as long as the transfer and with the same slow fall, in the latched range, so the photodiode is left by the same loop as after a transfer. The holds stay open, so the output stays valid through the reset. A frame's exposure starts at the fine pass's S1 fall.
 - In tracking mode SHS stays closed until RESET_START - 1, one cycle before the reset's S0 closes.
 
 D is {{cycle D}} cycles and a read runs from cycle 0 to cycle {{cycle LAST}}. The table lists every integer parameter and localparam of the sequencer. The time column uses the clock period of the read bench in {{run}} at tt.
@@ -178,12 +178,13 @@ The over-exposed pixel's light ends while S0 is still closed at the start of its
 
 ## Pixel reset and lag
 
-Every read ends by resetting its pixel in the transfer's own state (Read timing), so a read that rails OTA1 leaves no charge behind in its photodiode. The lag bench reads 10 fC in the high range after a dark read and after reads at 2 and 10 times the full well (100 and 500 fC, light collected before the read), and prints the difference. The reference is read twice, each time after a dark read, and the difference of the two is the run's numerical floor.
+Every read ends by resetting its pixel in two passes (Read timing), so a read that rails OTA1 leaves no charge behind in its photodiode. The bulk pass also takes back a photodiode that light has driven below 0 V after the transfer, which a single pass with S0 open cannot do, because OTA1 has only about 50 fC of room on C1. The lag bench reads 10 fC in the high range after a dark read, after reads at 2 and 10 times the full well (100 and 500 fC, light collected before the read), and after a read whose light stays on through its transfer until its pixel reset begins (1 pC over 33.75 us, about 30 nA, which holds the photodiode below 0 V at the reset). It prints each difference from the reference. The reference is read twice, each time after a dark read, and the difference of the two is the run's numerical floor.
 
 | Figure | Unit | tt | slow | fast | slow_cold | Bench | Source |
 |---|---|---|---|---|---|---|---|
-| lag after twice the full well | mV | {{fig lag tt lag_mv#1/2 %+.3f}} | {{fig lag slow lag_mv#1/2 %+.3f}} | {{fig lag fast lag_mv#1/2 %+.3f}} | {{fig lag slow_cold lag_mv#1/2 %+.3f}} | lag | {{source lag}} |
-| lag after ten times the full well | mV | {{fig lag tt lag_mv#2/2 %+.3f}} | {{fig lag slow lag_mv#2/2 %+.3f}} | {{fig lag fast lag_mv#2/2 %+.3f}} | {{fig lag slow_cold lag_mv#2/2 %+.3f}} | lag | {{source lag}} |
+| lag after twice the full well | mV | {{fig lag tt lag_mv#1/3 %+.3f}} | {{fig lag slow lag_mv#1/3 %+.3f}} | {{fig lag fast lag_mv#1/3 %+.3f}} | {{fig lag slow_cold lag_mv#1/3 %+.3f}} | lag | {{source lag}} |
+| lag after ten times the full well | mV | {{fig lag tt lag_mv#2/3 %+.3f}} | {{fig lag slow lag_mv#2/3 %+.3f}} | {{fig lag fast lag_mv#2/3 %+.3f}} | {{fig lag slow_cold lag_mv#2/3 %+.3f}} | lag | {{source lag}} |
+| lag after light on until the pixel reset | mV | {{fig lag tt lag_mv#3/3 %+.3f}} | {{fig lag slow lag_mv#3/3 %+.3f}} | {{fig lag fast lag_mv#3/3 %+.3f}} | {{fig lag slow_cold lag_mv#3/3 %+.3f}} | lag | {{source lag}} |
 | the 10 fC reference read, mean of two | V | {{fig lag tt lag_reference_v %.4f}} | {{fig lag slow lag_reference_v %.4f}} | {{fig lag fast lag_reference_v %.4f}} | {{fig lag slow_cold lag_reference_v %.4f}} | lag | {{source lag}} |
 | numerical floor, second reference less the first | mV | {{fig lag tt lag_floor_mv %+.3f}} | {{fig lag slow lag_floor_mv %+.3f}} | {{fig lag fast lag_floor_mv %+.3f}} | {{fig lag slow_cold lag_floor_mv %+.3f}} | lag | {{source lag}} |
 

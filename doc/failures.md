@@ -99,6 +99,11 @@ A 200 fC read rails OTA1 in the high range during its transfer, the bus leaves v
 
 With Gear's method at the default reltol the 10 fC read after ten times the full well read 0.78 mV high at tt, against under 0.25 mV at the other corners. Its photodiode started the transfer at the same level as the reference read, and the difference arose in the transfer's S1 fall, where the row line's fall landed a few nanoseconds apart from read to read. At reltol 1e-4, which the channel benches now use (Timestep too small with the detector in the channel), the same read is 0.01 mV from the reference, so the 0.78 mV was the simulator's.
 
+## The sun leaves a pixel
+A pixel whose light stays on through its transfer goes on discharging after S1 falls, and with enough light it sits below 0 V again when its pixel reset begins, about 90 fC short of its level. The single reset pulse ran with S0 open, and OTA1 has about 50 fC of room on C1, so it railed and left the photodiode short, and the next read of that pixel carried the rest. In the lag bench, a 10 fC high-range read after a read lit with 1 pC over 33.75 us (about 30 nA, on until its reset began) read +34.3 mV at tt, +51.2 mV at slow, +19.3 mV at fast and +75.4 mV at slow_cold above the same read after a dark read (lag bench with the single-pass sequencer of 34028d7, scratch runs, extracted core). A sun that moves across the scene would leave a trail.
+
+The pixel reset now takes two passes. In the bulk pass S1 pulses, as long as the transfer, while S0 is closed, so OTA1 in unity feedback supplies whatever the photodiode needs, and S0 opens three cycles after that pulse, once the row has fallen. The fine pass is the former reset pulse, with S0 open and the transfer's own length and fall. The read grew from 146 to 154 cycles. The same 10 fC read then sat at -0.055, -0.253, -0.458 and +0.211 mV from the reference (lag bench at 5b494dd, scratch runs, extracted core).
+
 ## Black sun
 With continuous light on the read pixel the signed-off channel read 10 nA as -0.74 V (high range) and -1.04 V (low range) at tt, and the sun bench read 100 nA and 1 uA as 0 V in both ranges, because OTA1 railed before the first zero ended. colamp_sun now forces the read past full scale when the integrator output passes a trip level while park is high. With that alone the sun bench read 1.504 V at 3 nA against 1.687 V at 1 nA in the high range at tt, one point darker than a point with less light. At 3 nA the pixel saturates late in the pre-window and draws 9 fC there, below the trip level, and the reset sample falls with it while the clipped SC amplifier holds the signal sample at its floor. A pixel that saturates before its transfer always rails OTA1 in the high range, so the flag is now also set when OTA1 sits within about 0.7 V of vdd while SHS tracks. The 3 nA point then reads 2.575 V, forced, and no point reads darker (sun bench, tt, extracted core).
 
@@ -133,6 +138,8 @@ The first sign-off run of that detector lost the stab bench at fast: its operati
 
 ## Settle at the default tolerances
 With the detector redrawn, settle at the fast, hot, low-supply crossing (ff, 3.0 V, 85 C, bcs) read 1.02 mV at the default tolerances, against the settle row's 1 mV. The same deck read 0.57 mV at reltol 1e-4, 0.39 mV with Gear's method at reltol 1e-4 and trtol 3, and 0.49 mV at reltol 1e-5, so half a millivolt of the first figure was the simulator's. At the four corners the default tolerances read -0.02 (tt), -0.21 (slow), +0.01 (fast) and -0.03 mV (slow_cold). The settle bench keeps reltol 1e-4, which took 107 s at the crossing against 72 s at the default tolerances. At reltol 1e-4 the crossing then read 0.01 mV with vddd ramped first (Power-up with both supplies ramping) and 0.64 mV once the detector's comparator nodes carried their capacitors, so the figure there moves by more than half a millivolt with changes that do not touch the signal path, and stays within the row.
+
+With the two-pass pixel reset the settle bench read -0.80 mV at tt, +0.25 mV at slow, -0.78 mV at fast and +0.60 mV at slow_cold at reltol 1e-4 (scratch runs at 5b494dd, extracted core), where it had read within 0.07 mV. The settling error is the difference of the two channels' transfers, and both photodiodes followed each other within 0.01 mV until the row's slow fall crossed the access transistor's threshold. There the transient took 50 ns steps, the default for a 50 ns print step, so the fall through turn-off took two or three time points, and the short channel's photodiode landed 0.21 mV below the long one's at tt. Where those points landed followed the step sequence of the whole run, which the reset's new edges had moved. Other settings scattered the same way at tt and fast: reltol 3e-5 read +0.03 and -0.47 mV at tt and slow and stopped at fast with too small a timestep in the row driver, reltol 1e-5 read +0.11 and +0.66 mV at tt and fast, chgtol 1e-16 read +0.70 and +0.23 mV, and Gear's method +0.40 mV at tt. A 20 ns largest step at reltol 1e-4 read +0.04, -0.04, +0.28 and +0.005 mV at tt, slow, fast and slow_cold, in 155 to 171 s against 131 s. The settle bench now steps 20 ns at most.
 
 ## Power-up with both supplies ramping
 With every channel deck at the default tolerances, mismatch sample 7 of both the offset and the ratio bench at tt stopped at 0.178 us with too small a timestep on vdd, and without colamp_sun in the deck the same sample stopped at 0.378 us. vdd and vddd ramped together over the first microsecond, and at that point the level shifters' outputs sat between 0.1 and 0.5 V with vdd at 1.25 V, their cross-coupled pairs resolving while their inputs were still rising. The same deck ran on when stopped at 2 us instead of the read's end, so where it stopped followed the step sizes. The benches now ramp vddd in the first 0.5 us and vdd, vref and the bias current over the next microsecond, so each shifter's input is settled before its latch gets supply. The first read of every bench is a flush and starts its S0 at 0.375 us, so no measured read moved.
