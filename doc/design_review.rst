@@ -149,7 +149,7 @@ Review of the first cut and of the leakage-cancelling read
 Review of the highlights work
 -----------------------------
 
-The highlights work (pixel reset, black-sun detector, trimmed MIM units, lag and sun benches) was read and its clean-clone sign-off run repeated, and trial decks replayed the sequencer's phases as sources to measure what the long decks cost and where they stop. The rows below are those that the recorded phases and the detector's redesign answer. The two-pass pixel reset (row 26) is not built yet.
+The highlights work (pixel reset, black-sun detector, trimmed MIM units, lag and sun benches) was read and its clean-clone sign-off run repeated, and trial decks replayed the sequencer's phases as sources to measure what the long decks cost and where they stop. The rows below are those that the recorded phases and the detector's redesign answer. Row 26, the two-pass pixel reset, came after them.
 
 .. list-table::
    :header-rows: 1
@@ -165,6 +165,11 @@ The highlights work (pixel reset, black-sun detector, trimmed MIM units, lag and
      - high
      - Recorded phases and no clock in every channel deck but read. colamp_sun redrawn so that it simulates at ngspice's default method and tolerances (rows 28 and 29), and every channel deck but settle runs at them. The mismatch benches read six and five times, two and one of them flushes. Each fault is aimed at the shortest bench that catches it.
      - CI time of the clean-clone run, with its split and the ngspice time of each bench (README, CI time): 1251 s against 4602 s, spec 860 s and faults 310 s, 6375 s of ngspice in the spec against 21500 s.
+   * - 26
+     - The sun leaves a pixel. A pixel lit through its transfer until its pixel reset sits below 0 V when the reset begins, about 90 fC short, and a single reset pulse with S0 open rails OTA1 on C1. With the single-pass reset the lag bench's 10 fC read after a read lit with 1 pC until its reset read +34.3, +51.2, +19.3 and +75.4 mV at tt, slow, fast and slow_cold (Design failures, The sun leaves a pixel).
+     - high
+     - The pixel reset takes two passes: S1 pulses under S0 (BULK_S1_START to BULK_S1_END), S0 opens three cycles later, and the fine pass pulses S1 with S0 open as before. The read grows to 154 cycles.
+     - own row lag on the lag bench's added read at every corner (-0.055, -0.253, -0.458 and +0.211 mV at tt, slow, fast and slow_cold) and at the three crossings (Crossing runs); offset in both off-pixel states; the sequencer's self-checking bench checks both passes, and its planted case bulk_pass_left_out fails it.
    * - 27
      - The detector's high-range trip at vref + 0.525 V took the bus current that the cancellation serves from beyond 1 nA down to about 0.58 nA at tt. 1 nA drawn by another row forced every high-range read of the column past full scale at every corner, and the settle bench's longer build tripped at fast_hot_low.
      - medium

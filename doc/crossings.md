@@ -161,6 +161,23 @@ Every row that these benches judge is met at every crossing. settle at fast_hot_
 
 The bus-current sweep (Datasheet, Bus current from another row) also ran at fast_hot_low. There the off pixels already draw 404 pA, so the high range serves 0.4 nA from another row on top of them, where the specification's corners serve 0.8 nA or more. The low range serves 1.0 nA there.
 
+## Two-pass pixel reset
+
+With the pixel reset in two passes (a bulk S1 pulse under S0, then the fine pass with S0 open) and the lag bench's added read after a read lit until its reset, we ran lag, offset, read and settle once more at the three crossings with the same command, at 08ef8c2 for settle and 5b494dd for the others (the same circuits and sequencer, settle's 20 ns step added in between). The extracted core and every other block from its schematic, as in the sign-off.
+
+| Bench, figure | fast_hot_low | ss_fastpass | ff_slowpass |
+|---|---|---|---|
+| lag, after 2 / 10 times the full well (mV) | -0.057 / -0.056 | -0.340 / -0.340 | -0.490 / -0.488 |
+| lag, after light on until the pixel reset (mV) | -0.030 | -0.321 | -0.433 |
+| lag, numerical floor (mV) | -0.000 | -0.000 | -0.000 |
+| read, gain_err_pct, high / low range (%) | -1.23 / -1.25 | -1.27 / -1.31 | +0.07 / +0.09 |
+| read, overexposed_v, low / high range (V) | 1.159 / 2.394 | 1.281 / 2.287 | 1.104 / 2.883 |
+| offset, high range, off photodiodes at 0 V / 1.0 V (mV) | -0.52 / -0.16 | -0.99 / -0.98 | -1.63 / -1.68 |
+| offset, low range, off photodiodes at 0 V / 1.0 V (mV) | -0.71 / -0.92 | -0.69 / -0.70 | -1.36 / -1.36 |
+| settle, err_mv (mV) | +0.54 | +0.03 | +0.11 |
+
+Every row that these benches judge is met at every crossing, and the read and offset figures stay within 0.03 mV and 0.01% of the single-pass reset's.
+
 ## What failed on the way
 
 - settle at fast_hot_low first read 5.61 mV against the settle row (-1 to 1 mV). The signal sample took the SC amplifier's output down to 0.076 V in the bench's longer read, where OTA2's output device leaves saturation. vref2 was raised from vref + 0.5 V to vref + 0.7 V, and the figure is now 0.29 mV (Design failures, SC amplifier swing at the fast, hot, low-supply crossing).
