@@ -31,7 +31,7 @@ Correlated double sampling keeps the ramp that the bus leakage of the 63 off pix
 | second zero ends (ZERO2_END) | 105 | 26.25 |
 | S1 on (S1_START to S1_END), SHS tracks | 106 to 112 | 26.5 to 28.0 |
 | SHS holds (SHS_END = ZERO2_END + D) | 125 | 31.25 |
-| output valid (VALID_START to LAST) | 131 to 145 | 32.75 to 36.25 |
+| output valid (VALID_START to LAST) | 131 to 153 | 32.75 to 38.25 |
 | pixel reset: S0 closes (RESET_START), opens (RESET_S0_END) | 133, 143 | 33.25, 35.75 |
 | bulk pass: S1 on under S0 (BULK_S1_START to BULK_S1_END) | 134 to 140 | 33.5 to 35.0 |
 | fine pass: S1 on (RESET_S1_START to RESET_S1_END) | 144 to 150 | 36.0 to 37.5 |
