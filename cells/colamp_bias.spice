@@ -2,12 +2,12 @@
 
 * NMOS REFERENCE
 XMN0 ibias ibias vss vss sg13_hv_nmos w=8u l=4u ng=2 as=2.4p ad=1.2p ps=17.2u pd=8.6u ; bench 2 uA, 1 uA per 4u finger
-XMN1 vbp1 ibias vss vss sg13_hv_nmos w=4u l=4u as=1.2p ad=1.2p ps=8.6u pd=8.6u ; 1 uA
+XMN1 vbp1 ibias vss vss sg13_hv_nmos w=16u l=4u ng=4 as=3.6p ad=2.4p ps=25.8u pd=17.2u ; 4 uA, twice XMP1's fingers at twice the density of OTA2's
 XMN2 vbp2 ibias vss vss sg13_hv_nmos w=2u l=4u as=0.6p ad=0.6p ps=4.6u pd=4.6u ; 0.5 uA
 XMN3 vbpf ibias vss vss sg13_hv_nmos w=2u l=4u as=0.6p ad=0.6p ps=4.6u pd=4.6u ; 0.5 uA
 
 * PMOS DIODES
-XMP1 vbp1 vbp1 vdd vdd sg13_hv_pmos w=8.3u l=2u as=2.49p ad=2.49p ps=17.2u pd=17.2u ; an OTA finger plus 4% for the load drain voltage, 28 uA in OTA1
+XMP1 vbp1 vbp1 vdd vdd sg13_hv_pmos w=16.6u l=2u ng=2 as=4.98p ad=2.49p ps=34.4u pd=17.2u ; two OTA1 fingers plus 4% for the load drain voltage, 2 uA a finger, 38 uA in OTA1
 XMP2 vbp2 vbp2 vdd vdd sg13_hv_pmos w=9.5u l=2u as=2.85p ad=2.85p ps=19.6u pd=19.6u ; 0.43 uA per OTA finger, 12 uA in OTA2
 XMPF vbpf vbpf vdd vdd sg13_hv_pmos w=4u l=2u as=1.2p ad=1.2p ps=8.6u pd=8.6u ; half a follower finger, 8 uA per buffer
 XCF vbpf vdd cap_cmim w=25.8u l=25.8u mm_ok=1 ; 1 pF, keeps one follower's steps out of the other's current

@@ -1,7 +1,7 @@
 .subckt colamp_integrator bus vref out mc mcb s0 s0b vbp vdd vss
 
 * OTA1 TAIL
-XMT tail vbp vdd vdd sg13_hv_pmos w=88u l=2u ng=11 as=14.4p ad=14.4p ps=99.6u pd=99.6u ; 11 of the 28 bias fingers, 11 uA
+XMT tail vbp vdd vdd sg13_hv_pmos w=88u l=2u ng=11 as=14.4p ad=14.4p ps=99.6u pd=99.6u ; 11 bias fingers at 2 uA, twice the gm for twice the Miller capacitor
 
 * OTA1 INPUT PAIR
 * Non-inverting input on vref, inverting input on the bus.
@@ -16,11 +16,11 @@ XM4 o1 d1 vss vss sg13_hv_nmos w=3u l=4u as=0.9p ad=0.9p ps=6.6u pd=6.6u
 
 * OTA1 SECOND STAGE
 XM6 out o1 vss vss sg13_hv_nmos w=20u l=1u ng=2 as=6p ad=3p ps=41.2u pd=20.6u ; 200 uS for the second pole, 50 fF on o1
-XM7 out vbp vdd vdd sg13_hv_pmos w=136u l=2u ng=17 as=21.6p ad=21.6p ps=149.4u pd=149.4u ; 17 of the 28 bias fingers
+XM7 out vbp vdd vdd sg13_hv_pmos w=68u l=2u ng=17 as=10.8p ad=10.8p ps=77.4u pd=77.4u ; 17 half fingers, 16 uA as before
 
 * OTA1 COMPENSATION
 XRZ o1 z vss rppd w=1u l=50u ; 13 kohm, over twice 1/gm of XM6
-XCC z out cap_cmim w=29u l=29u mm_ok=1 ; 1.27 pF, GBW 11 MHz at slow for a 0.46 us high-range loop
+XCC z out cap_cmim w=29u l=58u mm_ok=1 ; 2.53 pF, halves OTA1's integrated white noise power at the same loop speed
 
 * C1, two units, top plate on the bus
 XC1A bus out cap_cmim w=2.795u l=2.795u mm_ok=1 ; 12.17 fF, 25 fF with its twin and their extracted plate coupling, 12.8 uV/e-

@@ -1,7 +1,7 @@
 .subckt colamp_ota inp inn out vbp vdd vss
 
 * TAIL
-XMT tail vbp vdd vdd sg13_hv_pmos w=88u l=2u ng=11 as=14.4p ad=14.4p ps=99.6u pd=99.6u ; 11 of the 28 bias fingers, 11 uA in OTA1
+XMT tail vbp vdd vdd sg13_hv_pmos w=88u l=2u ng=11 as=14.4p ad=14.4p ps=99.6u pd=99.6u ; 11 bias fingers, about 5 uA in OTA2
 
 * INPUT PAIR
 XM1A d1 inn tail tail sg13_hv_pmos w=50u l=0.5u ng=5 as=9p ad=9p ps=61.8u pd=61.8u ; 50 um2 per side for flicker, 92 fF gate, gm/Id 21
@@ -19,7 +19,7 @@ XM7 out vbp vdd vdd sg13_hv_pmos w=136u l=2u ng=17 as=21.6p ad=21.6p ps=149.4u p
 
 * COMPENSATION
 XRZ o1 z vss rppd w=1u l=50u ; 13 kohm, over twice 1/gm of XM6, so the zero adds phase at OTA2's crossover
-XCC z out cap_cmim w=29u l=29u mm_ok=1 ; 1.27 pF, GBW 11 MHz at slow for a 0.46 us high-range loop
+XCC z out cap_cmim w=29u l=58u mm_ok=1 ; 2.53 pF, the slower loop band-limits the noise passed to the holds, and tau2 of 0.16 to 0.26 us keeps LAG_TRIM at two cycles
 
 * WIRING
 Cwt tail vss 5f ; pair sources

@@ -1,32 +1,32 @@
 .subckt colamp_sccaps in vref vref2 inn inp out s01 s01b park parkb s0 s0b vdd vss
 
-* C3, SIXTEEN 12.5 fF UNITS
-XC3A in inn cap_cmim w=2.835u l=2.835u mm_ok=1 ; same unit as C4, gain set by the count
-XC3B in inn cap_cmim w=2.835u l=2.835u mm_ok=1
-XC3C in inn cap_cmim w=2.835u l=2.835u mm_ok=1
-XC3D in inn cap_cmim w=2.835u l=2.835u mm_ok=1
-XC3E join inn cap_cmim w=2.835u l=2.835u mm_ok=1 ; twelve units parked during the pre-window, gain -0.5 there
-XC3F join inn cap_cmim w=2.835u l=2.835u mm_ok=1
-XC3G join inn cap_cmim w=2.835u l=2.835u mm_ok=1
-XC3H join inn cap_cmim w=2.835u l=2.835u mm_ok=1
-XC3I join inn cap_cmim w=2.835u l=2.835u mm_ok=1
-XC3J join inn cap_cmim w=2.835u l=2.835u mm_ok=1
-XC3K join inn cap_cmim w=2.835u l=2.835u mm_ok=1
-XC3L join inn cap_cmim w=2.835u l=2.835u mm_ok=1
-XC3M join inn cap_cmim w=2.835u l=2.835u mm_ok=1
-XC3N join inn cap_cmim w=2.835u l=2.835u mm_ok=1
-XC3O join inn cap_cmim w=2.835u l=2.835u mm_ok=1
-XC3P join inn cap_cmim w=2.835u l=2.835u mm_ok=1
+* C3, SIXTEEN 25 fF UNITS
+XC3A in inn cap_cmim w=4.03u l=4.03u mm_ok=1 ; same unit as C4, gain set by the count, 25 fF so the two zeros freeze half the kT/C noise of 12.5 fF units
+XC3B in inn cap_cmim w=4.03u l=4.03u mm_ok=1
+XC3C in inn cap_cmim w=4.03u l=4.03u mm_ok=1
+XC3D in inn cap_cmim w=4.03u l=4.03u mm_ok=1
+XC3E join inn cap_cmim w=4.03u l=4.03u mm_ok=1 ; twelve units parked during the pre-window, gain -0.5 there
+XC3F join inn cap_cmim w=4.03u l=4.03u mm_ok=1
+XC3G join inn cap_cmim w=4.03u l=4.03u mm_ok=1
+XC3H join inn cap_cmim w=4.03u l=4.03u mm_ok=1
+XC3I join inn cap_cmim w=4.03u l=4.03u mm_ok=1
+XC3J join inn cap_cmim w=4.03u l=4.03u mm_ok=1
+XC3K join inn cap_cmim w=4.03u l=4.03u mm_ok=1
+XC3L join inn cap_cmim w=4.03u l=4.03u mm_ok=1
+XC3M join inn cap_cmim w=4.03u l=4.03u mm_ok=1
+XC3N join inn cap_cmim w=4.03u l=4.03u mm_ok=1
+XC3O join inn cap_cmim w=4.03u l=4.03u mm_ok=1
+XC3P join inn cap_cmim w=4.03u l=4.03u mm_ok=1
 
 * C4, eight units
-XC4A inn out cap_cmim w=2.835u l=2.835u mm_ok=1 ; 100 fF for a gain of -2
-XC4B inn out cap_cmim w=2.835u l=2.835u mm_ok=1
-XC4C inn out cap_cmim w=2.835u l=2.835u mm_ok=1
-XC4D inn out cap_cmim w=2.835u l=2.835u mm_ok=1
-XC4E inn out cap_cmim w=2.835u l=2.835u mm_ok=1
-XC4F inn out cap_cmim w=2.835u l=2.835u mm_ok=1
-XC4G inn out cap_cmim w=2.835u l=2.835u mm_ok=1
-XC4H inn out cap_cmim w=2.835u l=2.835u mm_ok=1
+XC4A inn out cap_cmim w=4.03u l=4.03u mm_ok=1 ; 200 fF for a gain of -2
+XC4B inn out cap_cmim w=4.03u l=4.03u mm_ok=1
+XC4C inn out cap_cmim w=4.03u l=4.03u mm_ok=1
+XC4D inn out cap_cmim w=4.03u l=4.03u mm_ok=1
+XC4E inn out cap_cmim w=4.03u l=4.03u mm_ok=1
+XC4F inn out cap_cmim w=4.03u l=4.03u mm_ok=1
+XC4G inn out cap_cmim w=4.03u l=4.03u mm_ok=1
+XC4H inn out cap_cmim w=4.03u l=4.03u mm_ok=1
 
 * S01 ACROSS C4
 * Small on purpose: each zero stores S01's injection, and the second zero sees sixteen C3 units on the
@@ -38,8 +38,8 @@ XMAZDP inn s01 inn vdd sg13_hv_pmos w=0.5u l=0.4u as=0.15p ad=0.15p ps=1.6u pd=1
 
 * PARK AND JOIN
 * Both switch only while S01 is closed, so their charge goes into the zero and they need no dummies.
-XMPARK join park vref vss sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u ; 150 fF to vref in ns
-XMJOINN join parkb in vss sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u ; in series with 150 fF, a few kohm is plenty
+XMPARK join park vref vss sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u ; 300 fF to vref in ns
+XMJOINN join parkb in vss sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u ; in series with 300 fF, a few kohm is plenty
 XMJOINP join park in vdd sg13_hv_pmos w=2u l=0.4u as=0.6p ad=0.6p ps=4.6u pd=4.6u ; keeps the join on with the integrator near 2 V at 85 C
 
 * VREF2 SAMPLE

@@ -170,8 +170,8 @@ line("m3", columns[1] + centre, c2t_y, switch_x, c2t_y)
 line("m3", columns[1] + centre, c2b_y, switch_x, c2b_y)
 
 # MILLER CAPACITOR
-cc_x, cc_y, cc_side = 8.0, -37.5, 29.0
-place(pcell("cmim", w=f"{cc_side}u", l=f"{cc_side}u"), cc_x, cc_y)
+cc_x, cc_y, cc_width, cc_height = 8.0, -66.5, 29.0, 58.0
+place(pcell("cmim", w=f"{cc_width}u", l=f"{cc_height}u"), cc_x, cc_y)
 z_y = -24.86
 rect("tm1", 5.84, z_y - 0.82, cc_x + 0.5, z_y + 0.82)
 rect("tv1", 6.26, z_y - 0.21, 6.68, z_y + 0.21)
@@ -209,7 +209,7 @@ xmt = Mos("pmosHV", 88, 2, 11, 5.9, pair_y + 14.1, up=False)
 xmt.strap(1, list(range(0, 12, 2)), reach=(1.8, 4.5))
 xmt.strap(2, list(range(1, 12, 2)), reach=(0, 1.4))
 rect("m2", xmt.x, tail_y, pair[3].x + 6.2, xmt.to_y(xmt.w + 1.6))
-xm7 = Mos("pmosHV", 136, 2, 17, 5.9, xmt.y + 10.0)
+xm7 = Mos("pmosHV", 68, 2, 17, 5.9, xmt.y + 10.0)
 out_top_y = xm7.strap(1, list(range(1, 18, 2)), reach=(0, 8.4))
 vdd_top_y = xm7.strap(2, list(range(0, 18, 2)), reach=(1.8, 0))
 rect("m1", xmt.gate_left, xmt.gate_y - 0.15, xmt.gate_right, xm7.gate_y + 0.15)
@@ -246,8 +246,8 @@ for name, width in (("xmdv", 0.5), ("xmtop", 1), ("xmpt", 0.5), ("tap", 1), ("xm
 # WELLS, TAPS AND OXIDE
 rect("nwell", 8.8, pair_y - 0.62, 34.82, pair_y + 10.62)
 rect("psd", pair[0].x - 0.18, pair_y - 0.4, pair[3].x + pair_width + 0.18, pair_y + 10.4)
-rect("nwell", 3.0, xmt.y - 0.62, 47.28, xm7.y + 8.62)
-rect("tgo", 3.0, 13.0, 50.8, xm7.y + 10.5)
+rect("nwell", 3.0, xmt.y - 0.62, 47.28, xm7.y + xm7.w + 0.62)
+rect("tgo", 3.0, 13.0, 50.8, xm7.y + xm7.w + 2.5)
 rect("tgo", 48.2, top_edge - 0.5, 50.8, 13.0)
 place(pcell("ntap1", w="1u", l="1u"), 9.5, 18.0)
 place(pcell("ntap1", w="1u", l="1u"), 3.8, 40.0)
@@ -375,7 +375,7 @@ pin("m4", 40.0, bus_y, "bus")
 pin("m3", 40.0, vref_y, "vref")
 pin("m3", out_x, 30.0, "out")
 pin("m2", 0.5, xmt.gate_y, "vbp")
-pin("m3", 4.3, 45.0, "vdd")
+pin("m3", 4.3, vdd_top_y, "vdd")
 pin("m3", vss_x, 22.0, "vss")
 
 os.makedirs("build/gds", exist_ok=True)
