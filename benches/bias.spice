@@ -8,7 +8,8 @@ Xbias ibias vref vref2 vbp1 vbp2 vbpf vbn vtriph vtripl vddb 0 colamp_bias
 
 * LOADS AT THEIR LEVELS
 Vdd1 vdd1 0 {vdd}
-Xota1 vref out1 out1 vbp1 vdd1 0 colamp_ota
+* OTA1 in reset, S0 closed
+Xint1 out1 vref out1 0 vdd1 vdd1 0 vbp1 vdd1 0 colamp_integrator
 Vdd2 vdd2 0 {vdd}
 Vcm2 inp2 0 1.7
 Xota2 inp2 out2 out2 vbp2 vdd2 0 colamp_ota
