@@ -143,3 +143,13 @@ With the two-pass pixel reset the settle bench read -0.80 mV at tt, +0.25 mV at 
 
 ## Power-up with both supplies ramping
 With every channel deck at the default tolerances, mismatch sample 7 of both the offset and the ratio bench at tt stopped at 0.178 us with too small a timestep on vdd, and without colamp_sun in the deck the same sample stopped at 0.378 us. vdd and vddd ramped together over the first microsecond, and at that point the level shifters' outputs sat between 0.1 and 0.5 V with vdd at 1.25 V, their cross-coupled pairs resolving while their inputs were still rising. The same deck ran on when stopped at 2 us instead of the read's end, so where it stopped followed the step sizes. The benches now ramp vddd in the first 0.5 us and vdd, vref and the bias current over the next microsecond, so each shifter's input is settled before its latch gets supply. The first read of every bench is a flush and starts its S0 at 0.375 us, so no measured read moved.
+
+## Read noise over the stretch limit
+The signed-off channel read 120.8 e- at slow (106.8 at tt) against the stretch row's 100 e-. The noise bench at slow on the schematic read 123.5 e-: the integrator and the rest of the spectrum 107.6, OTA2 31.8 and the two zeros' kT/C 50.7. Each step below is the noise bench at slow with every block on its schematic (`signoff sim signoff/colamp.toml noise --corner slow --schematic`), and the split inside the spectrum comes from the .noise contribution of each device, weighted by the read's samples in a scratch copy of the deck.
+
+- OTA1's Miller capacitor went from 1.27 to 2.53 pF and its tail from 11 to 21 uA, by running vbp1 at 2 uA a finger, with the second stage kept at 16 uA on fingers of half the width. C3 and C4 went to 25 fF units. This read 99.0 e- (spectrum 87.5, OTA2 30.7, zeros 33.4), and the loop time constant at slow went from 0.33 to 0.38 us.
+- The spectrum's split then showed the input pair at 63 e-, mostly flicker noise up to about 50 kHz, the vbp1 bias chain at 42 e-, the mirror at 35 e-, the column (bus leakage and access transistor) at 22 e- and the tail device at 7 e-. The bias noise reaches the bus through the tail current. With OTA1's tail gate filtered in a scratch copy it vanished, and with the second stage's gate filtered it did not move. The pair's two drains sit at different levels (the mirror's VGS on d1, XM6's VGS on o1), so a tail current step does not split evenly, and a mirror with a higher VGS (3u/8u) raised the bias share to 64 e-.
+- colamp_bias now runs vbp1 from 4 uA into two diode fingers instead of 1 uA into one. The density, and so every OTA1 current, stays the same, and the noise voltage on vbp1 falls by the square root of 2.
+- OTA2's Miller capacitor went from 1.27 to 2.53 pF. OTA2's own share fell from 30.7 to 24.5 e-, and the rest of the spectrum from 81.2 to 78.3 e-, because the slower SC loop band-limits OTA1's noise before the holds. tau2 is now 0.16 to 0.26 us over the four corners, and LAG_TRIM stays at two cycles.
+
+With these the noise bench read 89.0 e- at slow on the schematic. Tried and not kept: a pair with 1 um gates (108 e-, its gate capacitance raises the noise gain and the tail coupling), a mirror of 6u/8u (2.5 e- less, but it does not fit beside the pair in the drawn core), and 37.5 fF C3 and C4 units (1.9 e- less for half as much more load on OTA1). The supply rose from 62.7 to 77.1 uA at tt (supply bench, extracted core).
