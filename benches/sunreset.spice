@@ -1,0 +1,68 @@
+wisp-colamp sunreset: dark reads after light on the read pixel that ends inside its pixel reset
+.include $ROOT/build/phases/sunreset.spice
+.include $ROOT/benches/channel.spice
+
+* READS
+* The light of a lit read runs from its usual start through the read and its pixel reset, and goes
+* off as the fine pass's S1 rises (ends 1) or as it falls (ends 2). The measurement is the lag
+* bench's, so the deck writes its files under that bench's names.
+.func lightend(k, ends) {ends > 1.5 ? tfirst + k*tread + seq_reset_s1_end*tclk : (ends > 0.5 ? tfirst + k*tread + seq_reset_s1_start*tclk : lightoff(k))}
+.func lightlevel(k, charge, ends) {charge/(lightend(k, ends) - lighton(k))}
+VOFFPD offpd 0 0
+IPH pd 0 pwl(0 0
++ {lighton(1)} 0 {lighton(1)+10n} {lightlevel(1, sched_charge_c_1, sched_ends_1)} {lightend(1, sched_ends_1)} {lightlevel(1, sched_charge_c_1, sched_ends_1)} {lightend(1, sched_ends_1)+10n} 0
++ {lighton(2)} 0 {lighton(2)+10n} {lightlevel(2, sched_charge_c_2, sched_ends_2)} {lightend(2, sched_ends_2)} {lightlevel(2, sched_charge_c_2, sched_ends_2)} {lightend(2, sched_ends_2)+10n} 0
++ {lighton(3)} 0 {lighton(3)+10n} {lightlevel(3, sched_charge_c_3, sched_ends_3)} {lightend(3, sched_ends_3)} {lightlevel(3, sched_charge_c_3, sched_ends_3)} {lightend(3, sched_ends_3)+10n} 0
++ {lighton(4)} 0 {lighton(4)+10n} {lightlevel(4, sched_charge_c_4, sched_ends_4)} {lightend(4, sched_ends_4)} {lightlevel(4, sched_charge_c_4, sched_ends_4)} {lightend(4, sched_ends_4)+10n} 0
++ {lighton(5)} 0 {lighton(5)+10n} {lightlevel(5, sched_charge_c_5, sched_ends_5)} {lightend(5, sched_ends_5)} {lightlevel(5, sched_charge_c_5, sched_ends_5)} {lightend(5, sched_ends_5)+10n} 0
++ {lighton(6)} 0 {lighton(6)+10n} {lightlevel(6, sched_charge_c_6, sched_ends_6)} {lightend(6, sched_ends_6)} {lightlevel(6, sched_charge_c_6, sched_ends_6)} {lightend(6, sched_ends_6)+10n} 0
++ {lighton(7)} 0 {lighton(7)+10n} {lightlevel(7, sched_charge_c_7, sched_ends_7)} {lightend(7, sched_ends_7)} {lightlevel(7, sched_charge_c_7, sched_ends_7)} {lightend(7, sched_ends_7)+10n} 0
++ {lighton(8)} 0 {lighton(8)+10n} {lightlevel(8, sched_charge_c_8, sched_ends_8)} {lightend(8, sched_ends_8)} {lightlevel(8, sched_charge_c_8, sched_ends_8)} {lightend(8, sched_ends_8)+10n} 0
++ {lighton(9)} 0 {lighton(9)+10n} {lightlevel(9, sched_charge_c_9, sched_ends_9)} {lightend(9, sched_ends_9)} {lightlevel(9, sched_charge_c_9, sched_ends_9)} {lightend(9, sched_ends_9)+10n} 0
++ {lighton(10)} 0 {lighton(10)+10n} {lightlevel(10, sched_charge_c_10, sched_ends_10)} {lightend(10, sched_ends_10)} {lightlevel(10, sched_charge_c_10, sched_ends_10)} {lightend(10, sched_ends_10)+10n} 0
++ {lighton(11)} 0 {lighton(11)+10n} {lightlevel(11, sched_charge_c_11, sched_ends_11)} {lightend(11, sched_ends_11)} {lightlevel(11, sched_charge_c_11, sched_ends_11)} {lightend(11, sched_ends_11)+10n} 0
++ {lighton(12)} 0 {lighton(12)+10n} {lightlevel(12, sched_charge_c_12, sched_ends_12)} {lightend(12, sched_ends_12)} {lightlevel(12, sched_charge_c_12, sched_ends_12)} {lightend(12, sched_ends_12)+10n} 0
++ {lighton(13)} 0 {lighton(13)+10n} {lightlevel(13, sched_charge_c_13, sched_ends_13)} {lightend(13, sched_ends_13)} {lightlevel(13, sched_charge_c_13, sched_ends_13)} {lightend(13, sched_ends_13)+10n} 0
++ {lighton(14)} 0 {lighton(14)+10n} {lightlevel(14, sched_charge_c_14, sched_ends_14)} {lightend(14, sched_ends_14)} {lightlevel(14, sched_charge_c_14, sched_ends_14)} {lightend(14, sched_ends_14)+10n} 0
++ {lighton(15)} 0 {lighton(15)+10n} {lightlevel(15, sched_charge_c_15, sched_ends_15)} {lightend(15, sched_ends_15)} {lightlevel(15, sched_charge_c_15, sched_ends_15)} {lightend(15, sched_ends_15)+10n} 0
++ {lighton(16)} 0 {lighton(16)+10n} {lightlevel(16, sched_charge_c_16, sched_ends_16)} {lightend(16, sched_ends_16)} {lightlevel(16, sched_charge_c_16, sched_ends_16)} {lightend(16, sched_ends_16)+10n} 0)
+
+.csparam c1f={c1design}
+.csparam c2f={c2design}
+.csparam tclks={tclk}
+.csparam tstop={tfirst+sched_reads*tread}
+.csparam light3={lightlevel(3, sched_charge_c_3, sched_ends_3)}
+.csparam light5={lightlevel(5, sched_charge_c_5, sched_ends_5)}
+.csparam light7={lightlevel(7, sched_charge_c_7, sched_ends_7)}
+.csparam light9={lightlevel(9, sched_charge_c_9, sched_ends_9)}
+.csparam light11={lightlevel(11, sched_charge_c_11, sched_ends_11)}
+.csparam light13={lightlevel(13, sched_charge_c_13, sched_ends_13)}
+
+.control
+save v(outr) v(outs) v(s0)
+tran 50n $&tstop uic
+meas tran fall1 when v(s0)=0.5 fall=1
+meas tran fall2 when v(s0)=0.5 fall=3
+meas tran fall3 when v(s0)=0.5 fall=5
+meas tran fall4 when v(s0)=0.5 fall=7
+meas tran fall5 when v(s0)=0.5 fall=9
+meas tran fall6 when v(s0)=0.5 fall=11
+meas tran fall7 when v(s0)=0.5 fall=13
+meas tran fall8 when v(s0)=0.5 fall=15
+meas tran fall9 when v(s0)=0.5 fall=17
+meas tran fall10 when v(s0)=0.5 fall=19
+meas tran fall11 when v(s0)=0.5 fall=21
+meas tran fall12 when v(s0)=0.5 fall=23
+meas tran fall13 when v(s0)=0.5 fall=25
+meas tran fall14 when v(s0)=0.5 fall=27
+meas tran fall15 when v(s0)=0.5 fall=29
+meas tran fall16 when v(s0)=0.5 fall=31
+meas tran fall17 when v(s0)=0.5 fall=33
+echo "s0_fall_s = $&fall1 $&fall2 $&fall3 $&fall4 $&fall5 $&fall6 $&fall7 $&fall8 $&fall9 $&fall10 $&fall11 $&fall12 $&fall13 $&fall14 $&fall15 $&fall16 $&fall17" > lag.params
+echo "tclk_s = $&tclks" >> lag.params
+echo "c1_f = $&c1f" >> lag.params
+echo "c2_f = $&c2f" >> lag.params
+echo "light levels of the lit reads (A): $&light3 $&light5 $&light7 $&light9 $&light11 $&light13"
+write lag.raw v(outr) v(outs)
+.endc
+.end
