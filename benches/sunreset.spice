@@ -25,7 +25,13 @@ IPH pd 0 pwl(0 0
 + {lighton(13)} 0 {lighton(13)+10n} {lightlevel(13, sched_charge_c_13, sched_ends_13)} {lightend(13, sched_ends_13)} {lightlevel(13, sched_charge_c_13, sched_ends_13)} {lightend(13, sched_ends_13)+10n} 0
 + {lighton(14)} 0 {lighton(14)+10n} {lightlevel(14, sched_charge_c_14, sched_ends_14)} {lightend(14, sched_ends_14)} {lightlevel(14, sched_charge_c_14, sched_ends_14)} {lightend(14, sched_ends_14)+10n} 0
 + {lighton(15)} 0 {lighton(15)+10n} {lightlevel(15, sched_charge_c_15, sched_ends_15)} {lightend(15, sched_ends_15)} {lightlevel(15, sched_charge_c_15, sched_ends_15)} {lightend(15, sched_ends_15)+10n} 0
-+ {lighton(16)} 0 {lighton(16)+10n} {lightlevel(16, sched_charge_c_16, sched_ends_16)} {lightend(16, sched_ends_16)} {lightlevel(16, sched_charge_c_16, sched_ends_16)} {lightend(16, sched_ends_16)+10n} 0)
++ {lighton(16)} 0 {lighton(16)+10n} {lightlevel(16, sched_charge_c_16, sched_ends_16)} {lightend(16, sched_ends_16)} {lightlevel(16, sched_charge_c_16, sched_ends_16)} {lightend(16, sched_ends_16)+10n} 0
++ {lighton(17)} 0 {lighton(17)+10n} {lightlevel(17, sched_charge_c_17, sched_ends_17)} {lightend(17, sched_ends_17)} {lightlevel(17, sched_charge_c_17, sched_ends_17)} {lightend(17, sched_ends_17)+10n} 0
++ {lighton(18)} 0 {lighton(18)+10n} {lightlevel(18, sched_charge_c_18, sched_ends_18)} {lightend(18, sched_ends_18)} {lightlevel(18, sched_charge_c_18, sched_ends_18)} {lightend(18, sched_ends_18)+10n} 0
++ {lighton(19)} 0 {lighton(19)+10n} {lightlevel(19, sched_charge_c_19, sched_ends_19)} {lightend(19, sched_ends_19)} {lightlevel(19, sched_charge_c_19, sched_ends_19)} {lightend(19, sched_ends_19)+10n} 0
++ {lighton(20)} 0 {lighton(20)+10n} {lightlevel(20, sched_charge_c_20, sched_ends_20)} {lightend(20, sched_ends_20)} {lightlevel(20, sched_charge_c_20, sched_ends_20)} {lightend(20, sched_ends_20)+10n} 0
++ {lighton(21)} 0 {lighton(21)+10n} {lightlevel(21, sched_charge_c_21, sched_ends_21)} {lightend(21, sched_ends_21)} {lightlevel(21, sched_charge_c_21, sched_ends_21)} {lightend(21, sched_ends_21)+10n} 0
++ {lighton(22)} 0 {lighton(22)+10n} {lightlevel(22, sched_charge_c_22, sched_ends_22)} {lightend(22, sched_ends_22)} {lightlevel(22, sched_charge_c_22, sched_ends_22)} {lightend(22, sched_ends_22)+10n} 0)
 
 .csparam c1f={c1design}
 .csparam c2f={c2design}
@@ -37,6 +43,9 @@ IPH pd 0 pwl(0 0
 .csparam light9={lightlevel(9, sched_charge_c_9, sched_ends_9)}
 .csparam light11={lightlevel(11, sched_charge_c_11, sched_ends_11)}
 .csparam light13={lightlevel(13, sched_charge_c_13, sched_ends_13)}
+.csparam light15={lightlevel(15, sched_charge_c_15, sched_ends_15)}
+.csparam light17={lightlevel(17, sched_charge_c_17, sched_ends_17)}
+.csparam light19={lightlevel(19, sched_charge_c_19, sched_ends_19)}
 
 .control
 save v(outr) v(outs) v(s0)
@@ -58,11 +67,17 @@ meas tran fall14 when v(s0)=0.5 fall=27
 meas tran fall15 when v(s0)=0.5 fall=29
 meas tran fall16 when v(s0)=0.5 fall=31
 meas tran fall17 when v(s0)=0.5 fall=33
-echo "s0_fall_s = $&fall1 $&fall2 $&fall3 $&fall4 $&fall5 $&fall6 $&fall7 $&fall8 $&fall9 $&fall10 $&fall11 $&fall12 $&fall13 $&fall14 $&fall15 $&fall16 $&fall17" > lag.params
+meas tran fall18 when v(s0)=0.5 fall=35
+meas tran fall19 when v(s0)=0.5 fall=37
+meas tran fall20 when v(s0)=0.5 fall=39
+meas tran fall21 when v(s0)=0.5 fall=41
+meas tran fall22 when v(s0)=0.5 fall=43
+meas tran fall23 when v(s0)=0.5 fall=45
+echo "s0_fall_s = $&fall1 $&fall2 $&fall3 $&fall4 $&fall5 $&fall6 $&fall7 $&fall8 $&fall9 $&fall10 $&fall11 $&fall12 $&fall13 $&fall14 $&fall15 $&fall16 $&fall17 $&fall18 $&fall19 $&fall20 $&fall21 $&fall22 $&fall23" > lag.params
 echo "tclk_s = $&tclks" >> lag.params
 echo "c1_f = $&c1f" >> lag.params
 echo "c2_f = $&c2f" >> lag.params
-echo "light levels of the lit reads (A): $&light3 $&light5 $&light7 $&light9 $&light11 $&light13"
+echo "light levels of the lit reads (A): $&light3 $&light5 $&light7 $&light9 $&light11 $&light13 $&light15 $&light17 $&light19"
 write lag.raw v(outr) v(outs)
 .endc
 .end
