@@ -2,6 +2,11 @@ wisp-colamp sunreset: dark reads after light on the read pixel that ends inside 
 .include $ROOT/build/phases/sunreset.spice
 .include $ROOT/benches/channel.spice
 
+* TOLERANCE
+* At fast the default reltol stopped the run with "Timestep too small" on vdd as S0 closed on a bus
+* that the lit pixel held at -0.3 V (Design failures, Light ending in the pixel reset).
+.options reltol=1e-4
+
 * READS
 * The light of a lit read runs from its usual start through the read and its pixel reset, and goes
 * off as the fine pass's S1 rises (ends 1) or as it falls (ends 2). The measurement is the lag
@@ -31,7 +36,11 @@ IPH pd 0 pwl(0 0
 + {lighton(19)} 0 {lighton(19)+10n} {lightlevel(19, sched_charge_c_19, sched_ends_19)} {lightend(19, sched_ends_19)} {lightlevel(19, sched_charge_c_19, sched_ends_19)} {lightend(19, sched_ends_19)+10n} 0
 + {lighton(20)} 0 {lighton(20)+10n} {lightlevel(20, sched_charge_c_20, sched_ends_20)} {lightend(20, sched_ends_20)} {lightlevel(20, sched_charge_c_20, sched_ends_20)} {lightend(20, sched_ends_20)+10n} 0
 + {lighton(21)} 0 {lighton(21)+10n} {lightlevel(21, sched_charge_c_21, sched_ends_21)} {lightend(21, sched_ends_21)} {lightlevel(21, sched_charge_c_21, sched_ends_21)} {lightend(21, sched_ends_21)+10n} 0
-+ {lighton(22)} 0 {lighton(22)+10n} {lightlevel(22, sched_charge_c_22, sched_ends_22)} {lightend(22, sched_ends_22)} {lightlevel(22, sched_charge_c_22, sched_ends_22)} {lightend(22, sched_ends_22)+10n} 0)
++ {lighton(22)} 0 {lighton(22)+10n} {lightlevel(22, sched_charge_c_22, sched_ends_22)} {lightend(22, sched_ends_22)} {lightlevel(22, sched_charge_c_22, sched_ends_22)} {lightend(22, sched_ends_22)+10n} 0
++ {lighton(23)} 0 {lighton(23)+10n} {lightlevel(23, sched_charge_c_23, sched_ends_23)} {lightend(23, sched_ends_23)} {lightlevel(23, sched_charge_c_23, sched_ends_23)} {lightend(23, sched_ends_23)+10n} 0
++ {lighton(24)} 0 {lighton(24)+10n} {lightlevel(24, sched_charge_c_24, sched_ends_24)} {lightend(24, sched_ends_24)} {lightlevel(24, sched_charge_c_24, sched_ends_24)} {lightend(24, sched_ends_24)+10n} 0
++ {lighton(25)} 0 {lighton(25)+10n} {lightlevel(25, sched_charge_c_25, sched_ends_25)} {lightend(25, sched_ends_25)} {lightlevel(25, sched_charge_c_25, sched_ends_25)} {lightend(25, sched_ends_25)+10n} 0
++ {lighton(26)} 0 {lighton(26)+10n} {lightlevel(26, sched_charge_c_26, sched_ends_26)} {lightend(26, sched_ends_26)} {lightlevel(26, sched_charge_c_26, sched_ends_26)} {lightend(26, sched_ends_26)+10n} 0)
 
 .csparam c1f={c1design}
 .csparam c2f={c2design}
@@ -46,6 +55,8 @@ IPH pd 0 pwl(0 0
 .csparam light15={lightlevel(15, sched_charge_c_15, sched_ends_15)}
 .csparam light17={lightlevel(17, sched_charge_c_17, sched_ends_17)}
 .csparam light19={lightlevel(19, sched_charge_c_19, sched_ends_19)}
+.csparam light21={lightlevel(21, sched_charge_c_21, sched_ends_21)}
+.csparam light23={lightlevel(23, sched_charge_c_23, sched_ends_23)}
 
 .control
 save v(outr) v(outs) v(s0)
@@ -73,11 +84,15 @@ meas tran fall20 when v(s0)=0.5 fall=39
 meas tran fall21 when v(s0)=0.5 fall=41
 meas tran fall22 when v(s0)=0.5 fall=43
 meas tran fall23 when v(s0)=0.5 fall=45
-echo "s0_fall_s = $&fall1 $&fall2 $&fall3 $&fall4 $&fall5 $&fall6 $&fall7 $&fall8 $&fall9 $&fall10 $&fall11 $&fall12 $&fall13 $&fall14 $&fall15 $&fall16 $&fall17 $&fall18 $&fall19 $&fall20 $&fall21 $&fall22 $&fall23" > lag.params
+meas tran fall24 when v(s0)=0.5 fall=47
+meas tran fall25 when v(s0)=0.5 fall=49
+meas tran fall26 when v(s0)=0.5 fall=51
+meas tran fall27 when v(s0)=0.5 fall=53
+echo "s0_fall_s = $&fall1 $&fall2 $&fall3 $&fall4 $&fall5 $&fall6 $&fall7 $&fall8 $&fall9 $&fall10 $&fall11 $&fall12 $&fall13 $&fall14 $&fall15 $&fall16 $&fall17 $&fall18 $&fall19 $&fall20 $&fall21 $&fall22 $&fall23 $&fall24 $&fall25 $&fall26 $&fall27" > lag.params
 echo "tclk_s = $&tclks" >> lag.params
 echo "c1_f = $&c1f" >> lag.params
 echo "c2_f = $&c2f" >> lag.params
-echo "light levels of the lit reads (A): $&light3 $&light5 $&light7 $&light9 $&light11 $&light13 $&light15 $&light17 $&light19"
+echo "light levels of the lit reads (A): $&light3 $&light5 $&light7 $&light9 $&light11 $&light13 $&light15 $&light17 $&light19 $&light21 $&light23"
 write lag.raw v(outr) v(outs)
 .endc
 .end
