@@ -1,6 +1,14 @@
 BUILD := build
-PYTHON ?= python3
 CONFIG := signoff/colamp.toml
+GDS := $(BUILD)/gds/colamp_integrator.gds
+
+# PYTHON
+# Every recipe and every bench's post script that signoff starts finds python3 in the venv first,
+# because the machine's own python3 may lack scipy and pytest.
+VENV := .venv
+HOST_PYTHON := $(or $(shell command -v python3),python3)
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+PYTHON := $(VENV)/bin/python
 TIMING := $(PYTHON) -m colamp.timing
 
 # Runs that the datasheet and its plots are drawn from
@@ -12,7 +20,14 @@ NOISE_RUN := $(BUILD)/signoff/colamp.sim.noise
 SCHEDULES := $(wildcard benches/*.schedule)
 PHASES := $(patsubst benches/%.schedule,$(BUILD)/phases/%.spice,$(SCHEDULES))
 
-.PHONY: build typ test signoff seq-reset flow layout layout-png datasheet plots clean
+.PHONY: venv build typ test signoff seq-reset flow layout layout-png datasheet plots clean
+
+venv: $(VENV)/stamp
+
+$(VENV)/stamp: requirements.txt
+	$(HOST_PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
+	touch $@
 
 build: $(BUILD)/seq/colamp_seq.vvp $(BUILD)/seq/timing.spice $(PHASES)
 
@@ -22,11 +37,11 @@ $(BUILD)/seq/colamp_seq.vvp: rtl/colamp_seq.sv
 	iverilog -g2012 -Wall -o $@ $<
 
 # Cycle counts as .param lines for the benches
-$(BUILD)/seq/timing.spice: rtl/colamp_seq.sv colamp/timing.py
+$(BUILD)/seq/timing.spice: rtl/colamp_seq.sv colamp/timing.py | $(VENV)/stamp
 	mkdir -p $(@D)
 	$(TIMING) --prefix seq_ >$@.tmp && mv $@.tmp $@
 
-$(BUILD)/phases/%.spice: benches/%.schedule rtl/colamp_seq.sv benches/colamp_seq_record_tb.sv colamp/phases.py colamp/schedule.py colamp/timing.py
+$(BUILD)/phases/%.spice: benches/%.schedule rtl/colamp_seq.sv benches/colamp_seq_record_tb.sv colamp/phases.py colamp/schedule.py colamp/timing.py | $(VENV)/stamp
 	$(PYTHON) -m colamp.phases $< --out $@
 
 $(BUILD)/seq/colamp_seq_reset_tb.vvp: benches/colamp_seq_reset_tb.sv rtl/colamp_seq.sv
@@ -49,37 +64,40 @@ seq: $(BUILD)/seq/colamp_seq_reset_tb.vvp $(BUILD)/seq/colamp_seq_tb.vvp
 flow:
 	bash flow/run.sh
 
-layout:
+layout: $(GDS)
+
+$(GDS): layout/colamp_integrator.py
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/colamp_integrator.py
 
 layout-png: layout
 	klayout -zz -r layout/colamp_integrator_png.py
 
-typ: build
+# The whole channel at typical with the drawn core, from a fresh clone
+typ: build $(GDS) $(VENV)/stamp
 	signoff sim $(CONFIG) read --corner tt
 
-test:
+test: $(VENV)/stamp
 	$(PYTHON) -m pytest -q tests
 
-signoff: build
+signoff: build $(GDS) $(VENV)/stamp
 	signoff run $(CONFIG)
 
 # Model parameters at tt from the model bench, and the model's long records from them
 MODEL_RUN := $(BUILD)/signoff/colamp.sim.model/spec/model/tt
 .PHONY: model-params records
-model-params: build
+model-params: build $(GDS) $(VENV)/stamp
 	signoff sim $(CONFIG) model --corner tt
 	{ echo "// Copied by make model-params from $(MODEL_RUN)/model_params.svh"; cat $(MODEL_RUN)/model_params.svh; } >model/colamp_channel_tt.svh
 
-records:
+records: $(VENV)/stamp
 	$(PYTHON) -m colamp.records model/colamp_channel_tt.svh --work $(BUILD)/records --doc doc
 
 # After a sign-off run
-datasheet:
+datasheet: $(VENV)/stamp
 	$(PYTHON) -m colamp.datasheet --run $(SIGNOFF_RUN) --template doc/datasheet.in.md --out doc/datasheet.md
 
 # After signoff sim of the read and noise benches at tt
-plots:
+plots: $(VENV)/stamp
 	$(PYTHON) -m colamp.plots read $(READ_RUN) doc/read_waveform.png
 	$(PYTHON) -m colamp.plots noise $(NOISE_RUN) doc/noise_spectrum.png
 	$(PYTHON) -m colamp.plots timing rtl/colamp_seq.sv doc/read_timing.png
