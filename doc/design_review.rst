@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the channel was reviewed once before design work, from the requirements and the plan alone, by working concrete cases through it. A second set of cases came later from a reading of the plan and the specification, a third from a reading of the first cut and of the leakage-cancelling read, and a fourth from runs of the signed-off channel on the scenes a sensor sees (highlights, continuous strong light, lag) and a reading of the fixes planned for them (rows 16 to 23), a fifth from the review of the highlights work (rows 24, 25, 30 and 31), and a sixth from the same review's reading of the black-sun detector (rows 27, 28, 29 and 32). Each case below is kept with the fix and the run that now covers it. Figures come from the full run ``signoff run signoff/colamp.toml`` named in the README results table, with the integrator core extracted and every other block from the schematic, unless the row says otherwise.
+The plan of the channel was reviewed once before design work, from the requirements and the plan alone, by working concrete cases through it. A second set of cases came later from a reading of the plan and the specification, a third from a reading of the first cut and of the leakage-cancelling read, and a fourth from runs of the signed-off channel on the scenes a sensor sees (highlights, continuous strong light, lag) and a reading of the fixes planned for them (rows 16 to 23), a fifth from the review of the highlights work (rows 24, 25, 30 and 31), a sixth from the same review's reading of the black-sun detector (rows 27, 28, 29 and 32), a seventh from the review of the recorded phases, the detector redesign and the two-pass reset (rows 33 to 36), an eighth from a reading of the fixes planned for the next work (rows 39 to 41), and row 42 from trying the project in a fresh clone. Each case below is kept with the fix and the run that now covers it. Figures come from the full run ``signoff run signoff/colamp.toml`` named in the README results table, with the integrator core extracted and every other block from the schematic, unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -200,3 +200,86 @@ The highlights work (pixel reset, black-sun detector, trimmed MIM units, lag and
      - low
      - The sun bench samples 0.1, 1, 2, 3, 5, 10 and 100 nA and 1 uA in both ranges, and no point may read more than 1 mV darker than one with less light.
      - own rows sun (lowest 1.049 V, low range at 2 nA, slow) and sun_darker (no darker point at any corner, and none at the three crossings).
+
+Review of the recorded phases, the detector redesign and the two-pass reset
+---------------------------------------------------------------------------
+
+The recorded phases, the detector at the default tolerances and the two-pass pixel reset were read, the clean-clone sign-off run was repeated with an empty HOME, and the review's own decks ran the scenes of the highlights work again at the four corners on the extracted core. Figures in the failing cases come from those runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 33
+     - The spec phase took 965 s against the 12 minutes aimed at, and the whole run 1392 s. Its 137 runs held 7100 s of ngspice, about 3600 s of it in the 60 mismatch samples of offset and ratio, each of which reads six times, two of them flushes. The next steps (a slower, larger OTA1, the SC amplifier extracted) add to every run.
+     - medium
+     - One bench gives both mismatch rows. The offset bench adds a charged read in each range and prints ratio_err_pct, and the ratio rows take their figure from it, so the ratio bench leaves the sign-off run.
+     - the offset bench with its charged reads in 34 runs (four corners and 30 mismatch samples) and no ratio bench in the sign-off run; the spec phase's time in clean-clone runs, which stands in signoff/pending until it is under 12 minutes.
+   * - 34
+     - The settle figure depends on the transient's largest step. With 50 ns steps it moved by up to 0.8 mV against the row's 1 mV, and with 20 ns it read 0.279 mV at fast where it read 0.017 mV before. Nothing showed that 20 ns had converged, so the row could pass or fail on the simulator.
+     - medium
+     - The time grid is refined until the figure moves by less than 0.1 mV (row 41 gives the grid).
+     - settle on the forced grid at every corner, and its convergence runs at the four corners outside CI.
+   * - 35
+     - The supply current rose by 1.2 uA during the detector's redesign, beyond the detector's own 0.82 uA, and no block was found to carry it. A supply figure that cannot be placed cannot be budgeted, and the noise step spends most of the 17 uA that remain.
+     - low
+     - The supply bench prints each block's current, and the blocks add up to the total within 0.1 uA.
+     - the supply bench's split by block at tt.
+   * - 36
+     - A sun that ends inside a pixel reset. Light on the read pixel through the bulk pass that goes off as the fine pass starts leaves about 100 fC on the photodiode for the fine pass, and OTA1 has about 50 fC of room on C1 there, so it rails and the next dark read carries a ghost. Light that lasts through the fine pass leaves more. Light that lasts any longer saturates the next read anyway (100 nA fills the high range in 0.13 us), so the case needs strong light that ends within the few microseconds of a pixel reset.
+     - low
+     - No change of the circuit. The datasheet states the limit, the light and the window from a run (Datasheet, Pixel reset and lag).
+     - the sunreset bench, the lag bench's measurement on its own schedule, run by hand outside CI at tt and fast: 100, 50 and 25 nA, each ending as the fine pass's S1 rises and as it falls, then a dark read against a dark reference.
+
+Reading of the planned fixes for the next work
+----------------------------------------------
+
+The fixes planned for the next work (the read-noise step, one mismatch run for offset and ratio, the convergence of settle) were read against the specification, the benches and the netlists, with cases worked by hand and nothing simulated. The two findings on drawing the SC amplifier as one cell belong to that step and are not listed here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 39
+     - The noise bench typed C3, C4 and the summing node's capacitance itself, so the kT/C term of the two zeros (52.0 e- at slow) did not follow the circuit. Doubling C3 + C4 would leave it at 52 e-, and the split that chooses each noise step would point away from the lever.
+     - medium
+     - The noise bench takes C3, C4 and the summing node from the simulated netlist, as the read rows take C1 and C2.
+     - a unit test that changes C4's unit count in a netlist and sees the zeros' term move; the noise bench's split at every corner.
+   * - 40
+     - One mismatch run for offset and ratio does not bring the spec phase under 12 minutes. The ratio bench's 1862 s goes, but the offset bench gains two reads in each of its 34 runs (about 650 s), which leaves about 5900 s of ngspice, about 800 s on 8 cores.
+     - medium
+     - The saving is counted as about 1200 s, and the spec phase's time stays in signoff/pending with its figure until a second lever is found.
+     - the spec phase's time in the clean-clone run, and its row in signoff/pending.
+   * - 41
+     - The settle figure depends on where the time points land in the row's slow fall, not smoothly on the step. At 50 ns it read -0.80, +0.25, -0.78 and +0.60 mV at the four corners, and other tolerances scattered as much, so a 20 ns run and a 10 ns run that agree can agree by chance. The offset bench kept 50 ns steps, so every read there carries the same scatter, and a small charged read would widen ratio_mismatch. A slower OTA1 also leaves more real settling, by estimate 0.35 mV at slow for a loop 1.5 times slower.
+     - medium
+     - Time points are forced every 5 to 10 ns across each S1 fall in settle and offset, and convergence is judged over two grid spacings and a shifted grid. The charged reads sit near full scale with the same output swing in both ranges.
+     - settle and offset on the forced grid in the sign-off run; the convergence runs of both benches outside CI.
+
+Trying the project in a fresh clone
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 42
+     - In a fresh clone with an empty HOME, ``make typ`` stopped because build/gds/colamp_integrator.gds did not exist (typ depended on the build but not on the drawn core), and ``make test`` stopped with "No module named pytest", because only the CI script made the venv. The README named no set-up step, so a user's first two commands both failed.
+     - medium
+     - The README opens, after the design, its block diagram and its results, with the two commands that do all the set-up. ``make typ`` builds the venv from requirements.txt, the sequencer, the recorded phases and the drawn core, then runs the read bench at tt. ``make test`` builds the venv and runs the tests. Recipes and the benches' post scripts find python3 in the venv first, and the CI script calls ``make test``.
+     - both commands in a fresh clone with an empty HOME, exactly as the README gives them.
