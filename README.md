@@ -16,6 +16,87 @@ The analog blocks use sg13_hv devices on 3.3 V (3.0 to 3.6 V). A SystemVerilog s
 
 The datasheet, doc/datasheet.md, covers both ranges: pins and levels, read timing, and every figure with the run that made it.
 
+## Results
+
+Every figure below comes from the clean-clone run of `.ci/run` on revision caad3ae (signoff 1.6c, `signoff run signoff/colamp.toml` and `signoff run signoff/colamp_integrator.toml`, empty HOME, CI=true), which took 1251 s on 8 cores and exited 0. The channel benches simulate the extracted netlist of the drawn integrator core (OTA1, C1/C2, S0 and the range switches, capacitance extracted by Magic) and every other block from its schematic with estimated wire loads, so a figure marked "extracted core" is of that mix. signoff labels these rows "on the schematic" because the other blocks are schematics. The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, 85 C, wcs passives), fast (ff, 3.6 V, -20 C, bcs passives) and slow_cold (ss, 3.0 V, -20 C, wcs passives). The mismatch rows use 30 fixed-seed samples at tt.
+
+Both configurations end in SIGNOFF PASS, and every row is met at every corner. signoff/pending holds one row of the project's own, the time of signoff's spec phase, which is at or above 12 minutes in two of three runs. settle at the fast, hot, low-supply crossing now reads unforced (Crossing runs).
+
+| Row | Limit | Result | Corner | Source | Status |
+|---|---|---|---|---|---|
+| read_tt, CDS output against 2Q/C on the design's capacitors | within 2% | -0.52% and -0.53% (high, low range) | tt | extracted core | met |
+| read | within 2% | -1.26% to +0.14% | all four | extracted core | met |
+| edges (own row), live against recorded phase edges | at most 1 ns | 0.10 ns | all four | extracted core, RTL in Icarus | met |
+| overexposed (own row), twice the full well | at least 1 V | 1.063 V (low range) | slow | extracted core | met |
+| lag (own row), 10 fC after 2 and 10 times the full well | within 1 mV | -0.498 mV worst | fast | extracted core | met |
+| lag_floor (own row), two references after dark reads | within 0.1 mV | +0.001 mV worst | fast | extracted core | met |
+| sun (own row), lowest output past full scale | at least 1 V | 1.049 V (low range, 2 nA) | slow | extracted core | met |
+| sun_darker (own row), points darker than one with less light | at most 0 | 0 | all four | extracted core | met |
+| sun_trip_high (own row), high-range trip above vref | at least 0.80 V | 0.870 V | fast | schematic | met |
+| sun_trip_low (own row), low-range trip above vref | at least 0.20 V | 0.353 V | fast | schematic | met |
+| ratio, range ratio error | within 1.5% | +0.39% worst | fast | extracted core | met |
+| ratio_mismatch, mean and 3 sigma | within 1.5% | -0.41% to +1.04% | tt | extracted core | met |
+| offset, both ranges, both off-pixel states | within 5 mV | -2.00 mV worst | fast | extracted core | met |
+| offset_mismatch, sigma | at most 2 mV | 1.51 mV | tt | extracted core | met |
+| settle, D against D + 4 us | within 1 mV | -0.070 mV worst | tt | extracted core | met |
+| noise, high range | at most 200 e- | 120.8 e- | slow | extracted core | met |
+| supply | at most 80 uA | 62.7 uA | tt | extracted core | met |
+| stability, six loops a corner | at least 55 deg | 78.8 deg (OTA2 in autozero) | slow | extracted core | met |
+| noise_stretch | at most 100 e- | 120.8 e- (tt 106.8, fast 96.3, slow_cold 97.6) | slow | extracted core | stretch, missed |
+| inl_stretch, low range | at most 0.3% | 0.019% | tt | extracted core | stretch, met |
+| core_ratio, integrator alone | within 1.5% | 0.07% to 0.18% | all four | extracted | met |
+| DRC, LVS of colamp_integrator | clean, matched | 0 errors, matched | | layout | met |
+| model_gain, model against transistors, high-range gain | within 1% | -0.162, -0.169, -0.085, -0.225% | tt, slow, fast, slow_cold | model | met |
+| seq_reset, unknown outputs after reset in Icarus | 0 | 0 | logic | RTL | met |
+| seq_bench, failed checks of the self-checking bench | 0 | 0 | logic | RTL and model | met |
+| flow_slack, 5% derate | at least 0 ns | 0.126 ns | slow and fast Liberty | routed | met |
+| flow_violations, routing and antenna | 0 | 0 | | routed | met |
+
+The four planted faults of the channel are caught in the same run: c3_unit_missing by read_tt, mc_reset_missing by seq_reset, park_crossed by model_gain and sun_detector_on_vref by sun. c2_plate_open is caught by the LVS of colamp_integrator.
+
+The read is held to 2Q/C on the design's C1 = 25 fF and C1 + C2 = 100 fF, scaled by the corner's MIM density. The drawn units are 2.795 um, and the extracted C1 and C1 + C2 are 25.01 and 100.28 fF at tt (22.67 and 90.90 fF at fast, 27.35 and 109.65 fF at slow and slow_cold). Against the netlist's own capacitance the same reads are -0.25% to -0.54% (gain_err_netlist_pct). doc/failures.md (Conversion gain of the extracted core) gives the trim and the plate coupling behind it.
+
+Figures per corner from the same run.
+
+| Figure | tt | slow | fast | slow_cold | Bench |
+|---|---|---|---|---|---|
+| read against 2Q/C, high / low range (%) | -0.52 / -0.53 | +0.04 / +0.03 | -1.25 / -1.26 | +0.14 / +0.08 | read |
+| live against recorded phase edges, 90 edges (ns) | 0.10 | 0.10 | 0.10 | 0.10 | read |
+| offset, high range, off photodiodes at 0 V / 1.0 V (mV) | -1.25 / -1.29 | -0.50 / -0.66 | -1.98 / -2.00 | -0.54 / -0.50 | offset |
+| offset, low range, off photodiodes at 0 V / 1.0 V (mV) | -1.12 / -1.12 | -0.45 / -0.45 | -1.64 / -1.64 | -0.43 / -0.43 | offset |
+| lag after 2 / 10 times the full well (mV) | -0.066 / -0.067 | -0.225 / -0.223 | -0.498 / -0.498 | +0.107 / +0.107 | lag |
+| lag's numerical floor (mV) | +0.001 | -0.000 | +0.001 | +0.001 | lag |
+| sun, lowest output past full scale, high / low range (V) | 1.686 / 1.149 | 1.755 / 1.049 | 1.619 / 1.268 | 1.742 / 1.049 | sun |
+| sun, forced output at 1 uA, high range (V) | 2.575 | 2.287 | 2.884 | 2.176 | sun |
+| detector trip above vref, high / low range (V) | 0.962 / 0.390 | 1.060 / 0.428 | 0.870 / 0.353 | 1.030 / 0.413 | sundet |
+| settle error (mV) | -0.070 | -0.069 | +0.017 | -0.061 | settle |
+| tracking-mode drift (mV/us) | 0.105 | 0.981 | 0.024 | 0.010 | settle |
+| read noise (e-) | 106.8 | 120.8 | 96.3 | 97.6 | noise |
+| of which OTA1 and the rest of the spectrum, OTA2, both zeros' kT/C (e-) | 91.5, 29.0, 46.2 | 103.6, 32.6, 52.0 | 83.1, 25.5, 41.0 | 82.7, 26.8, 43.7 | noise |
+| conversion gain, high range (uV/e-) | 12.77 | 11.68 | 14.09 | 11.68 | noise |
+| ratio error (%) | 0.31 | 0.21 | 0.39 | 0.27 | ratio |
+| phase margin, OTA1 reset, high, low range (deg) | 94.5, 96.4, 98.6 | 95.4, 96.2, 98.2 | 90.7, 96.6, 98.6 | 95.9, 97.5, 101.6 | stab |
+| phase margin, OTA2 autozero, pre-window, amplification (deg) | 81.4, 85.9, 86.1 | 78.8, 85.8, 86.2 | 80.6, 85.7, 85.9 | 85.8, 87.2, 87.5 | stab |
+| OTA2 closed-loop time constant tau2 (us) | 0.116 | 0.147 | 0.092 | 0.107 | stab |
+| bus leakage of the 63 off pixels (pA) | 1.26 | 13.4 | 0.24 | 0.067 | stab |
+| access transistor charge at S1's rise (fC, negative into the bus) | -1.83 | -1.33 | -2.34 | -1.42 | offset |
+| model against transistors, high-range gain (%) | -0.162 | -0.169 | -0.085 | -0.225 | model |
+
+The offset, settle and lag figures move by up to about 0.5 mV with the simulator's settings. With the channel decks at ngspice's default tolerances instead of Gear's method at reltol 1e-4, the offset at fast moved from -1.38 to -2.00 mV, lag at fast from -0.01 to -0.50 mV and lag at tt from +0.30 to -0.07 mV. The lag floor does not see this, because it compares two reads after dark reads and not the over-exposed transfers. offset_mismatch rose from 1.11 to 1.51 mV with the detector's redesign. The same 30 samples read 1.49 mV at reltol 1e-4, so the rise is not the simulator's. The samples are drawn anew whenever the netlist gains or loses a device: with the bias block of 1e6e9a5 in the otherwise same channel the bench read 1.17 mV, and the two runs' samples differ by 1.9 mV rms one by one. For 30 samples the sigma itself is uncertain by about 13%, so the rise is within what a new draw gives.
+
+The supply current rose from 61.0 to 62.7 uA. The detector draws 0.82 uA of it in the channel, measured through its own supply pin in a copy of the supply bench at tt, against about 0.27 uA before its redesign. The rest of the rise, about 1.2 uA, appeared between the detector's first and final redesign while the detector's own current stayed at 0.82 uA, and was not traced to a block.
+
+## First run
+
+Two commands do all the set-up on a fresh clone:
+
+```
+make typ   # the whole channel at typical with the drawn core, both ranges, CDS output against 2Q/C
+make test  # the pytest cases of the measurement package
+```
+
+`make typ` builds the venv from requirements.txt (.venv), the sequencer image, the timing .param file, every schedule's recorded phases and the drawn integrator core, then runs `signoff sim signoff/colamp.toml read --corner tt`. signoff prints the bench's figures and "Not a sign-off", and they land in build/signoff/colamp.sim.read/spec/read/tt. Only `signoff run` gives a verdict, on its last line, and only SIGNOFF PASS is signed off. `make test` needs only the venv. Recipes and the benches' post scripts find python3 in .venv/bin first, because the machine's own python3 need not have scipy or pytest. Both commands need the tools below (Tools), `signoff` among them, and the IHP SG13G2 kit under $PDK_ROOT.
+
 ## Leakage-cancelling read
 
 Correlated double sampling keeps the ramp that the bus leakage of the 63 off pixels draws on C1 between the two samples, which reaches 13 pA at the slow corner and about 400 pA with fast devices at 85 C. The read therefore measures the column's own ramp before every transfer and cancels it. The SC amplifier is zeroed twice. After the first zero, park holds the input plates of 12 of the 16 C3 units at vref, so the reset branch sees the ramp at a gain of -0.5 over a pre-window of 4D less two clock cycles. The second zero joins the units back while S01 is closed, and the signal branch sees the ramp at -2 over D after the transfer starts. The two contributions cancel in outr - outs for any state of the off pixels. The two cycles taken off the pre-window return the residue of OTA2's lag, 1.5 times the ramp times OTA2's closed-loop time constant (0.09 to 0.17 us). vref2 is sampled while S0 is closed, at the start of a read and again in its pixel reset, so both zeros of a read hold the same sample.
@@ -114,75 +195,7 @@ The channel decks run at ngspice's default method and tolerances, as a chip-leve
 
 The lag row's 1 mV is close to what the simulator resolves. The lag bench therefore reads its 10 fC reference twice, each time after a dark read, and prints their difference as lag_floor_mv, which the own row lag_floor holds within 0.1 mV.
 
-## Results
-
-Every figure below comes from the clean-clone run of `.ci/run` on revision caad3ae (signoff 1.6c, `signoff run signoff/colamp.toml` and `signoff run signoff/colamp_integrator.toml`, empty HOME, CI=true), which took 1251 s on 8 cores and exited 0. The channel benches simulate the extracted netlist of the drawn integrator core (OTA1, C1/C2, S0 and the range switches, capacitance extracted by Magic) and every other block from its schematic with estimated wire loads, so a figure marked "extracted core" is of that mix. signoff labels these rows "on the schematic" because the other blocks are schematics. The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, 85 C, wcs passives), fast (ff, 3.6 V, -20 C, bcs passives) and slow_cold (ss, 3.0 V, -20 C, wcs passives). The mismatch rows use 30 fixed-seed samples at tt.
-
-Both configurations end in SIGNOFF PASS, and every row is met at every corner. signoff/pending holds one row of the project's own, the time of signoff's spec phase, which is at or above 12 minutes in two of three runs. settle at the fast, hot, low-supply crossing now reads unforced (Crossing runs).
-
-| Row | Limit | Result | Corner | Source | Status |
-|---|---|---|---|---|---|
-| read_tt, CDS output against 2Q/C on the design's capacitors | within 2% | -0.52% and -0.53% (high, low range) | tt | extracted core | met |
-| read | within 2% | -1.26% to +0.14% | all four | extracted core | met |
-| edges (own row), live against recorded phase edges | at most 1 ns | 0.10 ns | all four | extracted core, RTL in Icarus | met |
-| overexposed (own row), twice the full well | at least 1 V | 1.063 V (low range) | slow | extracted core | met |
-| lag (own row), 10 fC after 2 and 10 times the full well | within 1 mV | -0.498 mV worst | fast | extracted core | met |
-| lag_floor (own row), two references after dark reads | within 0.1 mV | +0.001 mV worst | fast | extracted core | met |
-| sun (own row), lowest output past full scale | at least 1 V | 1.049 V (low range, 2 nA) | slow | extracted core | met |
-| sun_darker (own row), points darker than one with less light | at most 0 | 0 | all four | extracted core | met |
-| sun_trip_high (own row), high-range trip above vref | at least 0.80 V | 0.870 V | fast | schematic | met |
-| sun_trip_low (own row), low-range trip above vref | at least 0.20 V | 0.353 V | fast | schematic | met |
-| ratio, range ratio error | within 1.5% | +0.39% worst | fast | extracted core | met |
-| ratio_mismatch, mean and 3 sigma | within 1.5% | -0.41% to +1.04% | tt | extracted core | met |
-| offset, both ranges, both off-pixel states | within 5 mV | -2.00 mV worst | fast | extracted core | met |
-| offset_mismatch, sigma | at most 2 mV | 1.51 mV | tt | extracted core | met |
-| settle, D against D + 4 us | within 1 mV | -0.070 mV worst | tt | extracted core | met |
-| noise, high range | at most 200 e- | 120.8 e- | slow | extracted core | met |
-| supply | at most 80 uA | 62.7 uA | tt | extracted core | met |
-| stability, six loops a corner | at least 55 deg | 78.8 deg (OTA2 in autozero) | slow | extracted core | met |
-| noise_stretch | at most 100 e- | 120.8 e- (tt 106.8, fast 96.3, slow_cold 97.6) | slow | extracted core | stretch, missed |
-| inl_stretch, low range | at most 0.3% | 0.019% | tt | extracted core | stretch, met |
-| core_ratio, integrator alone | within 1.5% | 0.07% to 0.18% | all four | extracted | met |
-| DRC, LVS of colamp_integrator | clean, matched | 0 errors, matched | | layout | met |
-| model_gain, model against transistors, high-range gain | within 1% | -0.162, -0.169, -0.085, -0.225% | tt, slow, fast, slow_cold | model | met |
-| seq_reset, unknown outputs after reset in Icarus | 0 | 0 | logic | RTL | met |
-| seq_bench, failed checks of the self-checking bench | 0 | 0 | logic | RTL and model | met |
-| flow_slack, 5% derate | at least 0 ns | 0.126 ns | slow and fast Liberty | routed | met |
-| flow_violations, routing and antenna | 0 | 0 | | routed | met |
-
-The four planted faults of the channel are caught in the same run: c3_unit_missing by read_tt, mc_reset_missing by seq_reset, park_crossed by model_gain and sun_detector_on_vref by sun. c2_plate_open is caught by the LVS of colamp_integrator.
-
-The read is held to 2Q/C on the design's C1 = 25 fF and C1 + C2 = 100 fF, scaled by the corner's MIM density. The drawn units are 2.795 um, and the extracted C1 and C1 + C2 are 25.01 and 100.28 fF at tt (22.67 and 90.90 fF at fast, 27.35 and 109.65 fF at slow and slow_cold). Against the netlist's own capacitance the same reads are -0.25% to -0.54% (gain_err_netlist_pct). doc/failures.md (Conversion gain of the extracted core) gives the trim and the plate coupling behind it.
-
-Figures per corner from the same run.
-
-| Figure | tt | slow | fast | slow_cold | Bench |
-|---|---|---|---|---|---|
-| read against 2Q/C, high / low range (%) | -0.52 / -0.53 | +0.04 / +0.03 | -1.25 / -1.26 | +0.14 / +0.08 | read |
-| live against recorded phase edges, 90 edges (ns) | 0.10 | 0.10 | 0.10 | 0.10 | read |
-| offset, high range, off photodiodes at 0 V / 1.0 V (mV) | -1.25 / -1.29 | -0.50 / -0.66 | -1.98 / -2.00 | -0.54 / -0.50 | offset |
-| offset, low range, off photodiodes at 0 V / 1.0 V (mV) | -1.12 / -1.12 | -0.45 / -0.45 | -1.64 / -1.64 | -0.43 / -0.43 | offset |
-| lag after 2 / 10 times the full well (mV) | -0.066 / -0.067 | -0.225 / -0.223 | -0.498 / -0.498 | +0.107 / +0.107 | lag |
-| lag's numerical floor (mV) | +0.001 | -0.000 | +0.001 | +0.001 | lag |
-| sun, lowest output past full scale, high / low range (V) | 1.686 / 1.149 | 1.755 / 1.049 | 1.619 / 1.268 | 1.742 / 1.049 | sun |
-| sun, forced output at 1 uA, high range (V) | 2.575 | 2.287 | 2.884 | 2.176 | sun |
-| detector trip above vref, high / low range (V) | 0.962 / 0.390 | 1.060 / 0.428 | 0.870 / 0.353 | 1.030 / 0.413 | sundet |
-| settle error (mV) | -0.070 | -0.069 | +0.017 | -0.061 | settle |
-| tracking-mode drift (mV/us) | 0.105 | 0.981 | 0.024 | 0.010 | settle |
-| read noise (e-) | 106.8 | 120.8 | 96.3 | 97.6 | noise |
-| of which OTA1 and the rest of the spectrum, OTA2, both zeros' kT/C (e-) | 91.5, 29.0, 46.2 | 103.6, 32.6, 52.0 | 83.1, 25.5, 41.0 | 82.7, 26.8, 43.7 | noise |
-| conversion gain, high range (uV/e-) | 12.77 | 11.68 | 14.09 | 11.68 | noise |
-| ratio error (%) | 0.31 | 0.21 | 0.39 | 0.27 | ratio |
-| phase margin, OTA1 reset, high, low range (deg) | 94.5, 96.4, 98.6 | 95.4, 96.2, 98.2 | 90.7, 96.6, 98.6 | 95.9, 97.5, 101.6 | stab |
-| phase margin, OTA2 autozero, pre-window, amplification (deg) | 81.4, 85.9, 86.1 | 78.8, 85.8, 86.2 | 80.6, 85.7, 85.9 | 85.8, 87.2, 87.5 | stab |
-| OTA2 closed-loop time constant tau2 (us) | 0.116 | 0.147 | 0.092 | 0.107 | stab |
-| bus leakage of the 63 off pixels (pA) | 1.26 | 13.4 | 0.24 | 0.067 | stab |
-| access transistor charge at S1's rise (fC, negative into the bus) | -1.83 | -1.33 | -2.34 | -1.42 | offset |
-| model against transistors, high-range gain (%) | -0.162 | -0.169 | -0.085 | -0.225 | model |
-
-The offset, settle and lag figures move by up to about 0.5 mV with the simulator's settings. With the channel decks at ngspice's default tolerances instead of Gear's method at reltol 1e-4, the offset at fast moved from -1.38 to -2.00 mV, lag at fast from -0.01 to -0.50 mV and lag at tt from +0.30 to -0.07 mV. The lag floor does not see this, because it compares two reads after dark reads and not the over-exposed transfers. offset_mismatch rose from 1.11 to 1.51 mV with the detector's redesign. The same 30 samples read 1.49 mV at reltol 1e-4, so the rise is not the simulator's. The samples are drawn anew whenever the netlist gains or loses a device: with the bias block of 1e6e9a5 in the otherwise same channel the bench read 1.17 mV, and the two runs' samples differ by 1.9 mV rms one by one. For 30 samples the sigma itself is uncertain by about 13%, so the rise is within what a new draw gives.
-
-The supply current rose from 61.0 to 62.7 uA. The detector draws 0.82 uA of it in the channel, measured through its own supply pin in a copy of the supply bench at tt, against about 0.27 uA before its redesign. The rest of the rise, about 1.2 uA, appeared between the detector's first and final redesign while the detector's own current stayed at 0.82 uA, and was not traced to a block.
+Two channel benches have no row, so the sign-off run leaves them out, and they are run by hand with `signoff sim signoff/colamp.toml BENCH --corner CORNER`. The bus bench draws current from the bus as a pixel of another row would. The sunreset bench lights the read pixel through a read until its pixel reset's fine pass starts or its S1 falls, and reads dark after it with the lag bench's measurement. The datasheet gives both with their runs.
 
 ## CI time
 
@@ -210,10 +223,11 @@ One ratio was measured side by side with farm-bench, three pairs of runs in turn
 ## Use
 
 ```
+make venv       # .venv from requirements.txt, which every target that runs Python builds first
 make build      # sequencer image for d_cosim, the timing .param file and every schedule's recorded phases
 make layout     # the drawn integrator core, build/gds/colamp_integrator.gds
 make layout-png # doc/colamp_integrator_layout.png from that GDS
-make typ        # the whole channel at typical, both ranges, CDS output against 2Q/C
+make typ        # the whole channel at typical with the drawn core, both ranges, CDS output against 2Q/C
 make test       # pytest of the measurement package
 make seq-reset  # reset test of the sequencer in Icarus
 make seq        # reset test and self-checking bench of the sequencer around the channel model
@@ -225,14 +239,14 @@ make datasheet  # doc/datasheet.md from doc/datasheet.in.md and the last sign-of
 make plots      # read waveform and noise spectrum from signoff sim runs at tt, and the read timing diagram
 ```
 
-`.ci/run` installs the Python packages into .venv, then runs `make build`, `make layout`, `make test` and `signoff run` on each configuration in signoff/. signoff/colamp_integrator.toml judges the drawn core alone (DRC, LVS, extraction and its ratio row), and signoff/colamp.toml judges the channel with that core extracted. The channel run covers the read bench of `make typ`, the reset test, the sequencer's self-checking bench, the model bench and the flow.
+`.ci/run` installs make and the venv module from Debian where they are missing, checks the other tools, then runs `make build`, `make layout`, `make test` and `signoff run` on each configuration in signoff/, with .venv/bin first on PATH. signoff/colamp_integrator.toml judges the drawn core alone (DRC, LVS, extraction and its ratio row), and signoff/colamp.toml judges the channel with that core extracted. The channel run covers the read bench of `make typ`, the reset test, the sequencer's self-checking bench, the model bench and the flow.
 
 ## Tools
 
 - `signoff` judges the channel against the locked limits in signoff/colamp.limits.toml and the drawn core against signoff/colamp_integrator.limits.toml. The project needs it, and its last line is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in signoff/pending.
 - ngspice 45 with the kit's OSDI models, and Icarus Verilog 13 with ngspice's ivlng for d_cosim.
 - KLayout with the kit's PCells and DRC deck, Magic and netgen, which signoff runs for extraction and LVS.
-- Python 3.11 with numpy, scipy, matplotlib and pytest (requirements.txt).
+- Python 3.11 with numpy, scipy, matplotlib and pytest (requirements.txt), installed into .venv by the Makefile.
 - The IHP SG13G2 kit under $PDK_ROOT.
 
 ## Files
