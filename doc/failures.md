@@ -143,3 +143,6 @@ With the two-pass pixel reset the settle bench read -0.80 mV at tt, +0.25 mV at 
 
 ## Power-up with both supplies ramping
 With every channel deck at the default tolerances, mismatch sample 7 of both the offset and the ratio bench at tt stopped at 0.178 us with too small a timestep on vdd, and without colamp_sun in the deck the same sample stopped at 0.378 us. vdd and vddd ramped together over the first microsecond, and at that point the level shifters' outputs sat between 0.1 and 0.5 V with vdd at 1.25 V, their cross-coupled pairs resolving while their inputs were still rising. The same deck ran on when stopped at 2 us instead of the read's end, so where it stopped followed the step sizes. The benches now ramp vddd in the first 0.5 us and vdd, vref and the bias current over the next microsecond, so each shifter's input is settled before its latch gets supply. The first read of every bench is a flush and starts its S0 at 0.375 us, so no measured read moved.
+
+## Light ending in the pixel reset
+The sunreset bench at fast stopped at 226.3 us at the default tolerances, with "Timestep too small" on vdd, in the read lit at 75 nA until its fine pass starts. The read had been forced past full scale, its photodiode sat at -0.42 V and pulled the bus to -0.31 V with OTA1 railed at vdd, and S0 had just closed at RESET_START and was bringing the bus back towards vref. A scratch copy of the run stopped at the same instant. Copies with Gear's method, or with reltol 1e-4, ran past it, and the bench now runs at reltol 1e-4. At tt the default tolerances and reltol 1e-4 differ by 3.4 mV on the 47 mV ghost after 100 nA ending as the fine pass starts, by at most 2 mV on every other ghost above 5 mV, and by less than 0.1 mV on the ghosts under 2 mV (sunreset bench at d35b19c and 1a25162, extracted core).
