@@ -282,4 +282,4 @@ Trying the project in a fresh clone
      - In a fresh clone with an empty HOME, ``make typ`` stopped because build/gds/colamp_integrator.gds did not exist (typ depended on the build but not on the drawn core), and ``make test`` stopped with "No module named pytest", because only the CI script made the venv. The README named no set-up step, so a user's first two commands both failed.
      - medium
      - The README opens, after the design, its block diagram and its results, with the two commands that do all the set-up. ``make typ`` builds the venv from requirements.txt, the sequencer, the recorded phases and the drawn core, then runs the read bench at tt. ``make test`` builds the venv and runs the tests. Recipes and the benches' post scripts find python3 in the venv first, and the CI script calls ``make test``.
-     - both commands in a fresh clone with an empty HOME, exactly as the README gives them. At d8b7840 ``make typ`` took 139 s and met read_tt, and ``make test`` took 49 s with 496 tests passed, each with its venv built from PyPI.
+     - both commands in a fresh clone with an empty HOME, exactly as the README gives them. At d8b7840 ``make typ`` took 139 s and met read_tt, and ``make test`` took 49 s with 496 tests passed, each building its own venv.
