@@ -231,7 +231,7 @@ The recorded phases, the detector at the default tolerances and the two-pass pix
      - The supply bench prints each block's current, and the blocks add up to the total within 0.1 uA.
      - the supply bench's split by block at tt.
    * - 36
-     - A sun that ends inside a pixel reset. With 100 nA on the read pixel through the bulk pass, off as the fine pass starts, the next dark read read +43 mV at tt and +2.4 mV at fast, and with the light on through the fine pass until its S1 falls, +983 mV at tt. The fine pass, with S0 open, cannot take what the photodiode collects after the bulk pass. Light that lasts any longer saturates the next read anyway (100 nA fills the high range in 0.13 us), so the case needs strong light that ends within the few microseconds of a pixel reset.
+     - A sun that ends inside a pixel reset. With 100 nA on the read pixel through the bulk pass, off as the fine pass starts, the next dark read gave +43 mV at tt and +2.4 mV at fast, and with the light on through the fine pass until its S1 falls, +983 mV at tt. The fine pass, with S0 open, cannot take what the photodiode collects after the bulk pass. Light that lasts any longer saturates the next read anyway (100 nA fills the high range in 0.13 us), so the case needs strong light that ends within the few microseconds of a pixel reset.
      - low
      - No change of the circuit. The datasheet states the limit, the light and the window from a run (Datasheet, Pixel reset and lag).
      - the sunreset bench, the lag bench's measurement on its own schedule, run by hand outside CI at the four corners: 100 to 25 nA ending as the fine pass starts and 100 to 1 nA ending as its S1 falls, each followed by a dark read against a dark reference (Datasheet, Light that ends inside the pixel reset).
