@@ -153,3 +153,6 @@ The signed-off channel read 120.8 e- at slow (106.8 at tt) against the stretch r
 - OTA2's Miller capacitor went from 1.27 to 2.53 pF. OTA2's own share fell from 30.7 to 24.5 e-, and the rest of the spectrum from 81.2 to 78.3 e-, because the slower SC loop band-limits OTA1's noise before the holds. tau2 is now 0.16 to 0.26 us over the four corners, and LAG_TRIM stays at two cycles.
 
 With these the noise bench read 89.0 e- at slow on the schematic. Tried and not kept: a pair with 1 um gates (108 e-, its gate capacitance raises the noise gain and the tail coupling), a mirror of 6u/8u (2.5 e- less, but it does not fit beside the pair in the drawn core), and 37.5 fF C3 and C4 units (1.9 e- less for half as much more load on OTA1). The supply rose from 62.7 to 77.1 uA at tt (supply bench, extracted core).
+
+## Light ending in the pixel reset
+The sunreset bench at fast stopped at 226.3 us at the default tolerances, with "Timestep too small" on vdd, in the read lit at 75 nA until its fine pass starts. The read had been forced past full scale, its photodiode sat at -0.42 V and pulled the bus to -0.31 V with OTA1 railed at vdd, and S0 had just closed at RESET_START and was bringing the bus back towards vref. A scratch copy of the run stopped at the same instant. Copies with Gear's method, or with reltol 1e-4, ran past it, and the bench now runs at reltol 1e-4. At tt the default tolerances and reltol 1e-4 differ by 3.4 mV on the 47 mV ghost after 100 nA ending as the fine pass starts, by at most 2 mV on every other ghost above 5 mV, and by less than 0.1 mV on the ghosts under 2 mV (sunreset bench at d35b19c and 1a25162, extracted core).
