@@ -2,16 +2,18 @@ wisp-colamp noise: high-range read noise from .noise with the sampled terms
 .include $ROOT/benches/linear.spice
 .csparam vddc={vdd}
 .csparam clockf={tclk}
-.param cunit={cap_carea*2.835*2.835 + 40e-18*4*2.835}
-.csparam c1f={2*cunit}
-.csparam c4f={8*cunit}
+.csparam mimarea={cap_carea}
 
-* OTA2 SUMMING NODE
-* 16 C3 and 8 C4 units, and the gates of OTA2's inverting half. That half is 50 um2 of hv PMOS in weak
-* inversion (a quarter of 233 fF of oxide) with 64 nm of overlap on both edges of 100 um (60 fF),
-* about 120 fF, estimated once from the sizes in colamp_ota.
-.param cgate2 = 120f
-.csparam csumf={24*cunit + cgate2}
+* OTA2 INPUT CAPACITANCE
+* A copy of colamp_ota in unity feedback, as OTA2 sits at a zero, with its input, bias and supply
+* taken from OTA2's through voltage copies, which load nothing. VGATE drives its inverting input
+* from the loop, and the input moves only by what the loop leaves across the pair.
+EGATEP gatep 0 inp 0 1
+EGATEBIAS gatebias 0 vbp2 0 1
+EGATEDD gatedd 0 vdd 0 1
+EGATEFB gatefb 0 gateout 0 1
+VGATE gaten gatefb dc 0 ac 0
+XGATE gatep gaten gateout gatebias gatedd 0 colamp_ota
 
 * temperature readout for the kT/C terms
 BTEMP tempc 0 v=temper
@@ -19,7 +21,6 @@ RTEMP tempc 0 1meg
 
 .control
 set vddv = $&vddc
-set c1v = $&c1f
 
 * OPERATING POINT FALLBACK
 * Held at 100 Gohm and more, some nodes settle over 0.2 s, so the pseudo-transient that ngspice
@@ -107,12 +108,11 @@ alter VREF acmag = 1
 ac dec 50 100 100meg
 let ngain = abs(v(intout))
 let nglow = ngain[10]
+set nglowv = $&nglow
 let ngcut = nglow/sqrt(2)
 meas ac fcut when ngain=ngcut fall=1
 let tau = 1/(2*pi*fcut)
 set tauv = $&tau
-let cin = (nglow - 1)*$c1v
-set cinv = $&cin
 let tauus = tau*1e6
 echo "tau_high_us = $&tauus"
 
@@ -142,15 +142,35 @@ let apartpower = apartpower + onoise_n.xbufr.xmf.nsg13_hv_pmos^2 + onoise_n.xbuf
 let sampled_spectrum = sqrt(apartpower)
 write noise.raw onoise_spectrum ota2_spectrum sampled_spectrum
 
+* OTA2 INPUT CAPACITANCE
+* The summing node's kT/C needs the gate capacitance of OTA2's inverting half, which no netlist line
+* holds. It is the copy's input current over its input voltage, taken at 1 MHz, with 316 kHz and
+* 3.16 MHz beside it to show that it is flat there.
+alter VREF acmag = 0
+alter VGATE acmag = 1
+ac dec 10 100k 10meg
+let cgate = real(imag(-i(VGATE)/v(gaten))/(2*pi*frequency))
+let cgatemid = cgate[10]
+let cgatelow = cgate[5]
+let cgatehigh = cgate[15]
+set cgatev = $&cgatemid
+set cgatelowv = $&cgatelow
+set cgatehighv = $&cgatehigh
+let cgateff = cgatemid*1e15
+echo "ota2_input_cap_ff = $&cgateff"
+
 echo "clock_s = $&clockf" > noise.params
 echo "gain_v_per_e = $gainv" >> noise.params
 echo "temp_c = $tempcv" >> noise.params
 echo "hold_cap_f = 1e-12" >> noise.params
 echo "follower_load_f = 5e-12" >> noise.params
-echo "c_in_f = $cinv" >> noise.params
+echo "noise_gain_low = $nglowv" >> noise.params
 echo "tau_s = $tauv" >> noise.params
-echo "summing_cap_f = $&csumf" >> noise.params
-echo "feedback_cap_f = $&c4f" >> noise.params
+echo "ota2_input_cap_f = $cgatev" >> noise.params
+echo "ota2_input_cap_low_f = $cgatelowv" >> noise.params
+echo "ota2_input_cap_high_f = $cgatehighv" >> noise.params
+echo "mim_area_f_per_um2 = $&mimarea" >> noise.params
+echo "mim_edge_f_per_um = 40e-18" >> noise.params
 echo "vref2_cap_f = 200e-15" >> noise.params
 echo "vref2_gain = 3" >> noise.params
 * 100 Gohm off switch against 200 fF, a floor for the real switch's droop

@@ -11,6 +11,7 @@ CROSS_PERIODS = 1000      # periods of the longest sample spacing resolved befor
 POINTS_PER_PERIOD = 64
 POINTS_PER_DECADE = 400
 TAIL_FRACTION = 0.01      # largest share of the variance left above the last frequency
+GATE_SPREAD = 0.05        # largest change of OTA2's input capacitance over its measured decade
 
 # SAMPLES OF A READ
 # Weights of the SC output samples in units of the signal-window gain. The pre-window runs on
@@ -138,6 +139,17 @@ def check_tail_share(frequency, density, mean_weight, variance):
 
 def ktc_variance(temp_k, capacitance_f):
     return BOLTZMANN * temp_k / capacitance_f
+
+
+def input_capacitance(params):
+    """OTA2's input capacitance at the middle of the decade that the noise bench measures it over."""
+    middle = params.positive("ota2_input_cap_f")
+    for name in ("ota2_input_cap_low_f", "ota2_input_cap_high_f"):
+        value = params.positive(name)
+        if abs(value / middle - 1.0) > GATE_SPREAD:
+            raise NoiseError(f"OTA2's input capacitance is not flat: {name} is {value * 1e15:.1f} fF against "
+                             f"{middle * 1e15:.1f} fF in the middle")
+    return middle
 
 
 def noise_figures(plot, params, sequencer=SEQUENCER):

@@ -8,11 +8,11 @@ from colamp import ColampError
 from colamp.cds import (bus_figures, exposure_s, lag_figures, load_reads, offset_figures, ratio_figures,
                         read_figures, settle_figures, sun_figures)
 from colamp.linearity import inl_figures
-from colamp.noise import noise_figures
+from colamp.noise import input_capacitance, noise_figures
 from colamp.params import read_params
 from colamp.schedule import bench_params
 from colamp.rawfile import find_plot, read_raw
-from colamp.netlist import integration_caps
+from colamp.netlist import integration_caps, summing_caps
 from colamp.phases import edge_difference
 from colamp.timing import read_cycles
 
@@ -38,7 +38,18 @@ def _settle(plots, params, raw_path):
 
 
 def _noise(plots, params, raw_path):
-    return noise_figures(find_plot(plots, ("frequency", "onoise_spectrum"), raw_path), params)
+    # Every capacitance of the sampled terms comes from the simulated netlist at the corner's MIM
+    # density, apart from OTA2's gate, which the deck measures.
+    cells = Path(raw_path).parent / "cells.spice"
+    area, edge = params.positive("mim_area_f_per_um2"), params.scalar("mim_edge_f_per_um")
+    c1, _ = integration_caps(cells, area, edge)
+    feedback, summing = summing_caps(cells, area, edge)
+    summing += input_capacitance(params)
+    caps = {"c_in_f": [(params.positive("noise_gain_low") - 1.0) * c1], "feedback_cap_f": [feedback],
+            "summing_cap_f": [summing]}
+    plot = find_plot(plots, ("frequency", "onoise_spectrum"), raw_path)
+    return noise_figures(plot, params.with_plan(caps, cells)) + [("c4_netlist_ff", feedback * 1e15),
+                                                                 ("summing_cap_ff", summing * 1e15)]
 
 
 def _offset(plots, params, raw_path):

@@ -5,8 +5,8 @@ import pytest
 
 import rawwrite  # noqa: F401  (puts the repository root on the path)
 from colamp import ColampError
-from colamp.noise import (BOLTZMANN, PRE_WINDOW_GAIN, READ_SAMPLES, NoiseError, ktc_variance, noise_figures,
-                          sample_weighting, sampled_variance)
+from colamp.noise import (BOLTZMANN, PRE_WINDOW_GAIN, READ_SAMPLES, NoiseError, input_capacitance, ktc_variance,
+                          noise_figures, sample_weighting, sampled_variance)
 from colamp.params import ParamError, Params
 from colamp.rawfile import Plot, find_plot, read_raw
 from colamp.timing import SEQUENCER, TimingError, read_cycles
@@ -316,3 +316,29 @@ def test_missing_or_garbled_sequencer_fails(tmp_path):
                        encoding="ascii")
     with pytest.raises(TimingError):
         figures(garbled)
+
+
+# OTA2 INPUT CAPACITANCE
+
+def gate_params(low, middle, high):
+    return noise_params({"ota2_input_cap_low_f": low, "ota2_input_cap_f": middle, "ota2_input_cap_high_f": high})
+
+
+def test_input_capacitance_is_the_middle_value():
+    assert input_capacitance(gate_params(94e-15, 95e-15, 97e-15)) == 95e-15
+
+
+@pytest.mark.parametrize("low, high", [(89e-15, 95e-15), (95e-15, 89e-15), (101e-15, 95e-15), (95e-15, 101e-15),
+                                       (47.5e-15, 47.5e-15)])
+def test_input_capacitance_that_is_not_flat_fails(low, high):
+    with pytest.raises(NoiseError, match="not flat"):
+        input_capacitance(gate_params(low, 95e-15, high))
+
+
+@pytest.mark.parametrize("name", ["ota2_input_cap_low_f", "ota2_input_cap_f", "ota2_input_cap_high_f"])
+def test_input_capacitance_missing_or_negative_fails(name):
+    values = {"ota2_input_cap_low_f": 95e-15, "ota2_input_cap_f": 95e-15, "ota2_input_cap_high_f": 95e-15}
+    with pytest.raises(ParamError, match=name):
+        input_capacitance(noise_params({key: value for key, value in values.items() if key != name}))
+    with pytest.raises(ParamError, match=name):
+        input_capacitance(noise_params(dict(values, **{name: -95e-15})))

@@ -238,25 +238,120 @@ def test_settle(tmp_path):
                        ("track_drift_mv_per_us", pytest.approx(-0.3, rel=1e-6))]
 
 
-def test_noise(tmp_path):
+SC_UNIT = "cap_cmim w=2.5u l=2.5u"  # 12.5 fF at 2 fF/um2
+
+
+def sccaps_netlist(folder, c3_units=16, c4_units=8, extra=()):
+    """The integrator's cells.spice with an SC amplifier of 12.5 fF units and 3 fF of wire on inn."""
+    integrator_netlist(folder)
+    lines = [".subckt colamp_sccaps in vref vref2 inn inp out s01 s01b park parkb s0 s0b vdd vss"]
+    lines += [f"XC3{index} in inn {SC_UNIT}" for index in range(c3_units)]
+    lines += [f"XC4{index} inn out {SC_UNIT}" for index in range(c4_units)]
+    lines += ["XMAZN inn s01 out vss sg13_hv_nmos w=0.5u l=0.45u", "Cwinn inn vss 3f", "Cwout out vss 5f",
+              *extra, ".ends colamp_sccaps", ""]
+    with open(folder / "cells.spice", "a") as stream:
+        stream.write("\n".join(lines))
+
+
+def noise_case(folder, **overrides):
     frequency = np.geomspace(1, 1e11, 221)
     density = 1e-6 / np.sqrt(1 + (frequency / 2e6) ** 2)
-    write_raw(tmp_path / "noise.raw", [("Noise Spectral Density Curves",
-                                        {"frequency": frequency, "onoise_spectrum": density,
-                                         "ota2_spectrum": 0.2 * density, "sampled_spectrum": 0.1 * density})])
+    write_raw(folder / "noise.raw", [("Noise Spectral Density Curves",
+                                      {"frequency": frequency, "onoise_spectrum": density,
+                                       "ota2_spectrum": 0.2 * density, "sampled_spectrum": 0.1 * density})])
     params = {"clock_s": TCLK, "gain_v_per_e": 12.8e-6, "temp_c": 85.0, "hold_cap_f": 1e-12,
-              "follower_load_f": 5e-12, "c_in_f": 0.75e-12, "tau_s": 0.45e-6, "summing_cap_f": 0.42e-12,
-              "feedback_cap_f": 0.1e-12, "vref2_cap_f": 200e-15, "vref2_gain": 3.0, "vref2_droop_s": 1e-3,
+              "follower_load_f": 5e-12, "noise_gain_low": 31.0, "tau_s": 0.45e-6, "ota2_input_cap_f": 95e-15,
+              "ota2_input_cap_low_f": 96e-15, "ota2_input_cap_high_f": 94e-15, "mim_area_f_per_um2": 2e-15,
+              "mim_edge_f_per_um": 0.0, "vref2_cap_f": 200e-15, "vref2_gain": 3.0, "vref2_droop_s": 1e-3,
               "op_ok": 1}
-    write_params(tmp_path / "noise.params", params)
+    write_params(folder / "noise.params", dict(params, **overrides))
+
+
+def zeros_e(summing_f, feedback_f, temp_c=85.0, gain=12.8e-6):
+    return math.sqrt(2 * BOLTZMANN * (temp_c + 273.15) * summing_f) / feedback_f / gain
+
+
+def test_noise(tmp_path):
+    noise_case(tmp_path)
+    sccaps_netlist(tmp_path)
     result, figures = post("noise", tmp_path)
     assert result.returncode == 0, result.stderr
     assert [name for name, _ in figures] == ["noise_spectrum_e", "noise_ota2_e", "noise_zeros_e", "noise_hold_e",
-                                             "noise_follower_e", "noise_s0_e", "noise_vref2_e", "read_noise_e"]
+                                             "noise_follower_e", "noise_s0_e", "noise_vref2_e", "read_noise_e",
+                                             "c4_netlist_ff", "summing_cap_ff"]
+    values = dict(figures)
     kt = BOLTZMANN * (85.0 + 273.15)
-    assert dict(figures)["noise_hold_e"] == pytest.approx(math.sqrt(2 * kt / 1e-12) / 12.8e-6, rel=1e-6)
+    assert values["noise_hold_e"] == pytest.approx(math.sqrt(2 * kt / 1e-12) / 12.8e-6, rel=1e-6)
 
-    write_params(tmp_path / "noise.params", dict(params, op_ok=0))
+    # 24 units of 12.5 fF, 3 fF of wire and OTA2's 95 fF on inn, 8 units across inn and out
+    assert values["c4_netlist_ff"] == pytest.approx(100.0, rel=1e-9)
+    assert values["summing_cap_ff"] == pytest.approx(398.0, rel=1e-9)
+    assert values["noise_zeros_e"] == pytest.approx(zeros_e(398e-15, 100e-15), rel=1e-6)
+
+    # C1 is 25 fF in the integrator's netlist, and 30 times that sits at the integrator's input
+    s0_delay = (CYCLES["ZERO1_END"] - CYCLES["S0_END"]) * TCLK
+    s0 = 0.25 * math.sqrt(kt * 30 * 25e-15) * math.exp(-s0_delay / 0.45e-6) / 1.602176634e-19
+    assert values["noise_s0_e"] == pytest.approx(s0, rel=1e-6)
+
+    noise_case(tmp_path, op_ok=0)
+    assert_failed(*post("noise", tmp_path))
+
+
+@pytest.mark.parametrize("c4_units, c3_units", [(16, 16), (4, 16), (8, 32)])
+def test_noise_zeros_follow_the_units(tmp_path, c4_units, c3_units):
+    noise_case(tmp_path)
+    sccaps_netlist(tmp_path, c3_units=c3_units, c4_units=c4_units)
+    result, figures = post("noise", tmp_path)
+    assert result.returncode == 0, result.stderr
+    summing = (c3_units + c4_units) * 12.5e-15 + 3e-15 + 95e-15
+    assert dict(figures)["c4_netlist_ff"] == pytest.approx(c4_units * 12.5, rel=1e-9)
+    assert dict(figures)["noise_zeros_e"] == pytest.approx(zeros_e(summing, c4_units * 12.5e-15), rel=1e-6)
+
+
+def test_noise_zeros_of_the_sc_cell(tmp_path):
+    # The SC amplifier's own cell, with every C4 unit repeated once, must double C4 and add C4 to the
+    # summing node, whatever its unit count and size.
+    cell = (ROOT / "cells" / "colamp_sccaps.spice").read_text()
+    c4_lines = [line for line in cell.splitlines() if line.split()[1:4] == ["inn", "out", "cap_cmim"]]
+    assert c4_lines
+    noise_case(tmp_path)
+    integrator_netlist(tmp_path)
+    with open(tmp_path / "cells.spice", "a") as stream:
+        stream.write(cell)
+    result, figures = post("noise", tmp_path)
+    assert result.returncode == 0, result.stderr
+    before = dict(figures)
+
+    repeated = "\n".join(line.replace(line.split()[0], line.split()[0] + "R", 1) for line in c4_lines)
+    integrator_netlist(tmp_path)
+    with open(tmp_path / "cells.spice", "a") as stream:
+        stream.write(cell.replace(c4_lines[-1], c4_lines[-1] + "\n" + repeated))
+    result, figures = post("noise", tmp_path)
+    assert result.returncode == 0, result.stderr
+    after = dict(figures)
+
+    c4 = before["c4_netlist_ff"]
+    assert after["c4_netlist_ff"] == pytest.approx(2 * c4, rel=1e-9)
+    assert after["summing_cap_ff"] == pytest.approx(before["summing_cap_ff"] + c4, rel=1e-9)
+    ratio = math.sqrt(after["summing_cap_ff"] / before["summing_cap_ff"]) / 2
+    assert after["noise_zeros_e"] == pytest.approx(before["noise_zeros_e"] * ratio, rel=1e-6)
+    assert after["noise_zeros_e"] < 0.6 * before["noise_zeros_e"]
+
+
+@pytest.mark.parametrize("damage", ["no cell", "no c4", "no inn pin", "capacitance not flat"])
+def test_noise_without_its_capacitances_fails(tmp_path, damage):
+    noise_case(tmp_path)
+    sccaps_netlist(tmp_path)
+    path = tmp_path / "cells.spice"
+    text = path.read_text()
+    if damage == "no cell":
+        path.write_text(text.replace("colamp_sccaps", "colamp_other"))
+    elif damage == "no c4":
+        path.write_text("\n".join(line for line in text.splitlines() if not line.startswith("XC4")))
+    elif damage == "no inn pin":
+        path.write_text(text.replace("vref2 inn inp", "vref2 inp"))
+    else:
+        noise_case(tmp_path, ota2_input_cap_high_f=80e-15)
     assert_failed(*post("noise", tmp_path))
 
 
