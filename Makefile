@@ -14,7 +14,7 @@ PHASES := $(patsubst benches/%.schedule,$(BUILD)/phases/%.spice,$(SCHEDULES))
 
 .PHONY: build typ test signoff seq-reset flow layout layout-png datasheet plots clean
 
-build: $(BUILD)/seq/colamp_seq.vvp $(BUILD)/seq/timing.spice $(PHASES)
+build: $(BUILD)/seq/colamp_seq.vvp $(BUILD)/seq/timing.spice $(PHASES) $(BUILD)/supply/colamp_channel.spice
 
 # Icarus images that d_cosim loads through ivlng
 $(BUILD)/seq/colamp_seq.vvp: rtl/colamp_seq.sv
@@ -28,6 +28,10 @@ $(BUILD)/seq/timing.spice: rtl/colamp_seq.sv colamp/timing.py
 
 $(BUILD)/phases/%.spice: benches/%.schedule rtl/colamp_seq.sv benches/colamp_seq_record_tb.sv colamp/phases.py colamp/schedule.py colamp/timing.py
 	$(PYTHON) -m colamp.phases $< --out $@
+
+# The supply bench's copy of the channel, each block on supply nets of its own
+$(BUILD)/supply/colamp_channel.spice: cells/colamp_channel.spice colamp/supplies.py colamp/netlist.py
+	$(PYTHON) -m colamp.supplies --out $@
 
 $(BUILD)/seq/colamp_seq_reset_tb.vvp: benches/colamp_seq_reset_tb.sv rtl/colamp_seq.sv
 	mkdir -p $(@D)

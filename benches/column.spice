@@ -3,7 +3,6 @@
 .include $ROOT/build/seq/timing.spice
 .include $ROOT/cells/colamp_integrator.spice
 .include $ROOT/cells/colamp_scamp.spice
-.include $ROOT/cells/colamp_channel.spice
 
 * SUPPLIES AND REFERENCE
 * The run starts from power-up and the transient uses uic, because at time zero the hold nodes float
@@ -20,6 +19,7 @@ IBIAS vdd ibias pwl(0 0 0.5u 0 1.5u 2u)
 RBIAS vdd ibias 1G
 
 * CHANNEL UNDER TEST
+* The deck that includes this file brings colamp_channel, so the supply bench can bring its own copy.
 XCH bus vref ibias s0 s01 s1 shr shs mc park outr outs row vdd vddd 0 colamp_channel
 XPIX bus row pd offpd 0 colamp_column
 .ic v(pd)=1.0

@@ -1,4 +1,5 @@
 .include $ROOT/benches/column.spice
+.include $ROOT/cells/colamp_channel.spice
 .include $ROOT/benches/seqdrv.spice
 
 * CLOCK AND CONTROL, 1.2 V
