@@ -13,3 +13,12 @@ foreach {check limit} {setup -max hold -min} {
   }
   puts [format "%s_slack_ns %.4f" $check $slack]
 }
+
+# POWER
+# Every input but the clock toggles once in ten clock periods, OpenSTA carries that activity through
+# the logic, and the clock nets switch twice a period.
+set_power_activity -input -activity 0.1
+report_power
+array set scene_keys {}
+lassign [sta::design_power [sta::parse_scene scene_keys]] internal switching leakage total
+puts [format "power_w %.6e" $total]

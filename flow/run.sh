@@ -51,6 +51,18 @@ for corner in slow_1p08V_125C fast_1p32V_m40C; do
   done
 done
 
+# POWER AT 1.2 V
+# The sequencer's phases are replayed in the channel benches, so its own supply current comes from
+# the routed design's power at the typical Liberty corner.
+LIBERTY=$platform/lib/sg13g2_stdcell_typ_1p20V_25C.lib ODB=$results/6_final.odb \
+  SDC=$root/flow/constraint.sdc SPEF=$results/6_final.spef \
+  openroad -no_init -exit "$root/flow/final.tcl" >"$work/power_typ_1p20V_25C.log" 2>&1 || {
+  echo "power at typ_1p20V_25C failed, see $work/power_typ_1p20V_25C.log" >&2
+  exit 1
+}
+power=$(awk '$1 == "power_w" { print $2 }' "$work/power_typ_1p20V_25C.log")
+[[ $power =~ ^[0-9]+(\.[0-9]+)?([eE][-+]?[0-9]+)?$ ]] || { echo "no power in $work/power_typ_1p20V_25C.log" >&2; exit 1; }
+
 # ROUTING AND ANTENNA VIOLATIONS
 drc=$(grep 'DRT-0199' "$logs/5_2_route.log" | tail -n 1 | sed -n 's/.*Number of violations = \([0-9]*\)\..*/\1/p')
 [[ $drc =~ ^[0-9]+$ ]] || { echo "no router violation count in $logs/5_2_route.log" >&2; exit 1; }
@@ -64,3 +76,4 @@ antennas=$(awk '$1 == "antenna_nets" { print $2 }' "$work/antennas.log")
 worst=$(printf '%s\n' "${slacks[@]}" | sort -g | head -n 1)
 echo "slack_ns = $worst"
 echo "violations = $((drc + antennas))"
+awk -v watts="$power" 'BEGIN { printf "seq_idd_ua = %.4f\n", watts / 1.2 * 1e6 }'
