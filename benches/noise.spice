@@ -140,7 +140,18 @@ let apartpower = apartpower + onoise_n.xcds.xmrdn.nsg13_hv_nmos^2 + onoise_n.xcd
 let apartpower = apartpower + onoise_n.xbufs.xmf.nsg13_hv_pmos^2 + onoise_n.xbufs.xms.nsg13_hv_pmos^2
 let apartpower = apartpower + onoise_n.xbufr.xmf.nsg13_hv_pmos^2 + onoise_n.xbufr.xms.nsg13_hv_pmos^2
 let sampled_spectrum = sqrt(apartpower)
-write noise.raw onoise_spectrum ota2_spectrum sampled_spectrum
+
+* OFF PIXELS
+* The bus leakage's shot noise comes from the 63 off pixels' devices, seven rows of nine in
+* colamp_column, and is written apart so that its share is printed on its own.
+let leakpower = 0*onoise_spectrum
+foreach row 1 2 3 4 5 6 7
+  foreach device 1 2 3 4 5 6 7 8 9
+    let leakpower = leakpower + onoise_n.xpix.xcol.xoff{$row}.xm{$device}.nsg13_hv_nmos^2
+  end
+end
+let leak_spectrum = sqrt(leakpower)
+write noise.raw onoise_spectrum ota2_spectrum sampled_spectrum leak_spectrum
 
 * OTA2 INPUT CAPACITANCE
 * The summing node's kT/C needs the gate capacitance of OTA2's inverting half, which no netlist line

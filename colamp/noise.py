@@ -183,7 +183,7 @@ def noise_figures(plot, params, sequencer=SEQUENCER):
     frequency = plot.vector("frequency")
     density = plot.vector("onoise_spectrum")
     parts = {}
-    for name in ("ota2_spectrum", "sampled_spectrum"):
+    for name in ("ota2_spectrum", "sampled_spectrum", "leak_spectrum"):
         parts[name] = plot.vector(name)
         if np.any(parts[name] <= 0) or np.any(parts[name] > density * (1 + 1e-6)):
             raise NoiseError(f"{name} must be positive and below onoise_spectrum")
@@ -192,13 +192,15 @@ def noise_figures(plot, params, sequencer=SEQUENCER):
     # The spectrum is taken in the signal window. Weighted as one, OTA2's own noise would count in
     # the pre-window at a quarter, like the integrator's, though it reaches the output there at full
     # weight. OTA2's devices are therefore taken out and weighted on their own. The hold switches
-    # and the followers are taken out too, because the sampled terms below book them.
-    rest_power = density ** 2 - ota2_density ** 2 - parts["sampled_spectrum"] ** 2
+    # and the followers are taken out too, because the sampled terms below book them. The off
+    # pixels' shot noise is weighted like the rest and printed apart.
+    rest_power = density ** 2 - ota2_density ** 2 - parts["sampled_spectrum"] ** 2 - parts["leak_spectrum"] ** 2
     rest_density = np.sqrt(np.maximum(rest_power, 1e-12 * density ** 2))
     weights = [weight for _, weight in READ_SAMPLES]
     ota2_weights = [weight for _, weight in OTA2_SAMPLES]
     spectrum = sampled_variance(frequency, rest_density, read_cycle, weights, clock)
     ota2 = sampled_variance(frequency, ota2_density, read_cycle, ota2_weights, clock)
+    leak = sampled_variance(frequency, parts["leak_spectrum"], read_cycle, weights, clock)
 
     # output-referred sampled terms in V^2
     # Each zero freezes its own kT/C on the summing node, and C4 carries it to the output.
@@ -225,6 +227,7 @@ def noise_figures(plot, params, sequencer=SEQUENCER):
     terms = [
         ("noise_spectrum_e", math.sqrt(spectrum) / gain),
         ("noise_ota2_e", math.sqrt(ota2) / gain),
+        ("noise_leak_e", math.sqrt(leak) / gain),
         ("noise_zeros_e", math.sqrt(zeros) / gain),
         ("noise_hold_e", math.sqrt(hold) / gain),
         ("noise_follower_e", math.sqrt(follower) / gain),

@@ -195,12 +195,13 @@ PARAMS = {
 CORNER = 30e3
 OTA2_SHARE = 0.2
 SAMPLED_SHARE = 0.1
+LEAK_SHARE = 0.3
 
 
 def spectra():
     frequency, density = one_pole(CORNER, density=1e-6, span=30e-6)
     return {"frequency": frequency, "onoise_spectrum": density, "ota2_spectrum": OTA2_SHARE * density,
-            "sampled_spectrum": SAMPLED_SHARE * density}
+            "sampled_spectrum": SAMPLED_SHARE * density, "leak_spectrum": LEAK_SHARE * density}
 
 
 def noise_plot(vectors):
@@ -220,7 +221,9 @@ def expected_terms(cycles, clock=CLOCK):
     kt = BOLTZMANN * (85.0 + 273.15)
     gain = PARAMS["gain_v_per_e"]
     read = [cycles[name] for name, _ in READ_SAMPLES]
-    rest = (1 - OTA2_SHARE ** 2 - SAMPLED_SHARE ** 2) * one_pole_samples(CORNER, read, READ_WEIGHTS, 1e-6, clock)
+    rest = (1 - OTA2_SHARE ** 2 - SAMPLED_SHARE ** 2 - LEAK_SHARE ** 2) * one_pole_samples(CORNER, read, READ_WEIGHTS,
+                                                                                            1e-6, clock)
+    leak = LEAK_SHARE ** 2 * one_pole_samples(CORNER, read, READ_WEIGHTS, 1e-6, clock)
     ota2 = OTA2_SHARE ** 2 * one_pole_samples(CORNER, read, OTA2_WEIGHTS, 1e-6, clock)
     s0_delay = (cycles["ZERO1_END"] - cycles["S0_END"]) * clock
 
@@ -231,6 +234,7 @@ def expected_terms(cycles, clock=CLOCK):
     return {
         "noise_spectrum_e": math.sqrt(rest) / gain,
         "noise_ota2_e": math.sqrt(ota2) / gain,
+        "noise_leak_e": math.sqrt(leak) / gain,
         "noise_zeros_e": math.sqrt(2 * kt * 0.42e-12) / 0.1e-12 / gain,
         "noise_hold_e": math.sqrt(2 * kt / 1e-12) / gain,
         "noise_follower_e": math.sqrt(2 * kt / 5e-12) / gain,
@@ -293,7 +297,8 @@ def test_missing_parameter_fails(name):
         noise_figures(noise_plot(spectra()), noise_params(values))
 
 
-@pytest.mark.parametrize("part, scale", [("ota2_spectrum", 1.5), ("sampled_spectrum", -0.1), ("ota2_spectrum", None)])
+@pytest.mark.parametrize("part, scale", [("ota2_spectrum", 1.5), ("sampled_spectrum", -0.1), ("ota2_spectrum", None),
+                                         ("leak_spectrum", 1.5), ("leak_spectrum", None)])
 def test_bad_part_spectrum_fails(part, scale):
     vectors = spectra()
     if scale is None:

@@ -258,7 +258,8 @@ def noise_case(folder, **overrides):
     density = 1e-6 / np.sqrt(1 + (frequency / 2e6) ** 2)
     write_raw(folder / "noise.raw", [("Noise Spectral Density Curves",
                                       {"frequency": frequency, "onoise_spectrum": density,
-                                       "ota2_spectrum": 0.2 * density, "sampled_spectrum": 0.1 * density})])
+                                       "ota2_spectrum": 0.2 * density, "sampled_spectrum": 0.1 * density,
+                                       "leak_spectrum": 0.3 * density})])
     params = {"clock_s": TCLK, "gain_v_per_e": 12.8e-6, "temp_c": 85.0, "hold_cap_f": 1e-12,
               "follower_load_f": 5e-12, "noise_gain_low": 31.0, "tau_s": 0.45e-6, "ota2_input_cap_f": 95e-15,
               "ota2_input_cap_low_f": 96e-15, "ota2_input_cap_high_f": 94e-15, "mim_area_f_per_um2": 2e-15,
@@ -276,8 +277,9 @@ def test_noise(tmp_path):
     sccaps_netlist(tmp_path)
     result, figures = post("noise", tmp_path)
     assert result.returncode == 0, result.stderr
-    assert [name for name, _ in figures] == ["noise_spectrum_e", "noise_ota2_e", "noise_zeros_e", "noise_hold_e",
-                                             "noise_follower_e", "noise_s0_e", "noise_vref2_e", "read_noise_e",
+    assert [name for name, _ in figures] == ["noise_spectrum_e", "noise_ota2_e", "noise_leak_e", "noise_zeros_e",
+                                             "noise_hold_e", "noise_follower_e", "noise_s0_e", "noise_vref2_e",
+                                             "read_noise_e",
                                              "c4_netlist_ff", "summing_cap_ff"]
     values = dict(figures)
     kt = BOLTZMANN * (85.0 + 273.15)
