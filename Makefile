@@ -12,7 +12,7 @@ NOISE_RUN := $(BUILD)/signoff/colamp.sim.noise
 SCHEDULES := $(wildcard benches/*.schedule)
 PHASES := $(patsubst benches/%.schedule,$(BUILD)/phases/%.spice,$(SCHEDULES))
 
-.PHONY: build typ test signoff seq-reset flow layout layout-png datasheet plots clean
+.PHONY: build typ test signoff seq-reset flow layout layout-png datasheet plots crossings-noise clean
 
 build: $(BUILD)/seq/colamp_seq.vvp $(BUILD)/seq/timing.spice $(PHASES) $(BUILD)/supply/colamp_channel.spice
 
@@ -77,6 +77,19 @@ model-params: build
 
 records:
 	$(PYTHON) -m colamp.records model/colamp_channel_tt.svh --work $(BUILD)/records --doc doc
+
+# NOISE AT THE CROSSINGS
+# The channel's configuration with the three crossing corners added, outside CI. Each run empties
+# build/signoff/colamp_cross.sim.noise first.
+CROSS_CONFIG := $(BUILD)/crossings/colamp_cross.toml
+CROSSINGS := fast_hot_low,ss_fastpass,ff_slowpass
+
+$(CROSS_CONFIG): $(CONFIG) signoff/crossings.corners
+	mkdir -p $(@D)
+	cat $(CONFIG) signoff/crossings.corners >$@
+
+crossings-noise: build layout $(CROSS_CONFIG)
+	signoff sim $(CROSS_CONFIG) noise --corner $(CROSSINGS) --samples 0 -j 2
 
 # After a sign-off run
 datasheet:
