@@ -184,6 +184,24 @@ The offset, settle and lag figures move by up to about 0.5 mV with the simulator
 
 The supply current rose from 61.0 to 62.7 uA. The detector draws 0.82 uA of it in the channel, measured through its own supply pin in a copy of the supply bench at tt, against about 0.27 uA before its redesign. The rest of the rise, about 1.2 uA, appeared between the detector's first and final redesign while the detector's own current stayed at 0.82 uA, and was not traced to a block.
 
+The supply bench now prints each block's current from a bench-only copy of colamp_channel with a supply net a block (Datasheet, Supply current per block). At tt (`signoff sim signoff/colamp.toml supply --corner tt` on 37adbd4, extracted core) the blocks draw:
+
+| Block | Current (uA) | Budget (uA) |
+|---|---|---|
+| integrator (OTA1) | 28.38 | 28 |
+| SC amplifier (OTA2) | 12.11 | 12 |
+| both followers | 16.19 | 2 x 8 |
+| bias, with the 2 uA reference | 5.08 | 5 |
+| black-sun detector | 0.82 | 0.82 |
+| seven level shifters and the row driver | 0.148 | |
+| sequencer's output buffers | 0.008 | |
+| hold switches | below 0.00001 | |
+| total | 62.74, residual -0.000002 | 80 |
+
+The sequencer logic adds 4.15 uA at 1.2 V by the flow's power report (typical Liberty corner, inputs toggling once in ten clock periods, two runs of `bash flow/run.sh` on two cores at 4c1b2c6), which no simulation holds because the phases are replayed. Every block sits within 0.4 uA of its budget. No split was made before the detector's redesign, so the split cannot say which block carried the rise.
+
+The noise bench takes C4 and the summing node's capacitance from the simulated netlist at the corner's MIM density, and measures OTA2's input capacitance on a copy of colamp_ota at OTA2's operating point, where it had typed 24 units and an estimated 120 fF. The summing node now holds its 3 fF wire too, and OTA2's input reads 96.2 fF at tt and 91.9 fF at slow. With `signoff sim signoff/colamp.toml noise --corner tt,slow` before (566ed61) and after (64661f7), extracted core, the zeros' kT/C went from 46.2 to 45.0 e- at tt and from 52.0 to 50.5 e- at slow, and the read noise from 106.8 to 106.3 e- and from 120.8 to 120.3 e-. The bus leakage's shot noise is now printed apart from the rest of the spectrum (6.6 e- at tt, 21.8 e- at slow).
+
 ## CI time
 
 The clean-clone run took 1251 s, under the 30 minute aim, against 2489 s with the detector at Gear's method and 4602 s before the phases were replayed. signoff spent 860 s on the channel's spec rows and 310 s on its faults, and the remaining 81 s went to the build, the layout, the tests and the drawn core's configuration. Two later clean-clone runs of the same circuits, with nothing else on the machine, took 1045 s (spec 717 s, faults 269 s, revision 8b2aac6) and 1080 s (spec 766 s, faults 255 s, revision 24e9234), so the spec phase sits at about the 12 minutes aimed at for it and stands in signoff/pending. The ngspice time of each bench is the span of the file times in its run folders (build/signoff/colamp/spec/BENCH/RUN). The column Before holds the same figures from the clean-clone run of 1e6e9a5:
@@ -219,7 +237,8 @@ make seq-reset  # reset test of the sequencer in Icarus
 make seq        # reset test and self-checking bench of the sequencer around the channel model
 make model-params # model parameters at tt from the model bench, into model/colamp_channel_tt.svh
 make records    # the model's long records: noise histogram, transfer of both ranges, leakage sweep
-make flow       # colamp_seq through the kit's stock OpenROAD flow, slack and violations
+make flow       # colamp_seq through the kit's stock OpenROAD flow, slack, violations and its supply current
+make crossings-noise # the noise bench at the three crossings of doc/crossings.md, outside CI
 make signoff    # every bench at every corner, judged against the specification
 make datasheet  # doc/datasheet.md from doc/datasheet.in.md and the last sign-off run
 make plots      # read waveform and noise spectrum from signoff sim runs at tt, and the read timing diagram

@@ -178,6 +178,32 @@ With the pixel reset in two passes (a bulk S1 pulse under S0, then the fine pass
 
 Every row that these benches judge is met at every crossing, and the read and offset figures stay within 0.03 mV and 0.01% of the single-pass reset's.
 
+## Noise with the capacitances from the netlist
+
+The noise bench now takes C4 and the summing node's capacitance from the simulated netlist and measures OTA2's input capacitance in the deck, and it prints the shot noise of the bus leakage as a term of its own. We ran it at the three crossings on 9f22dc0 by
+
+    make crossings-noise
+
+which appends signoff/crossings.corners to signoff/colamp.toml as build/crossings/colamp_cross.toml (configuration name colamp_cross) and runs `signoff sim build/crossings/colamp_cross.toml noise --corner fast_hot_low,ss_fastpass,ff_slowpass --samples 0 -j 2`. The log and spec/values.csv are in build/signoff/colamp_cross.sim.noise, which every run empties. The extracted core and every other block from its schematic, as in the sign-off.
+
+| noise, figure | fast_hot_low | ss_fastpass | ff_slowpass |
+|---|---|---|---|
+| read_noise_e (e-) | 167.7 | 120.5 | 96.5 |
+| noise_spectrum_e, OTA1 and the rest of the spectrum (e-) | 101.6 | 104.1 | 81.4 |
+| noise_ota2_e (e-) | 30.8 | 30.3 | 27.7 |
+| noise_leak_e, shot noise of the bus leakage (e-) | 120.6 | 21.9 | 2.5 |
+| noise_zeros_e (e-) | 47.5 | 47.2 | 43.0 |
+| noise_hold_e (e-) | 7.06 | 7.06 | 7.16 |
+| noise_follower_e (e-) | 3.16 | 3.16 | 3.20 |
+| noise_s0_e (e-) | 0.003 | 0.023 | 0.001 |
+| noise_vref2_e (e-) | 0.013 | 0.013 | 0.013 |
+| gain_uv_per_e (uV/e-) | 14.08 | 14.08 | 11.68 |
+| c4_netlist_ff (fF) | 90.4 | 90.4 | 109.7 |
+| summing_cap_ff, of which ota2_input_cap_ff (fF) | 370.7, 96.4 | 365.5, 91.2 | 434.4, 102.2 |
+| op_int_v, op_bus_v, op_sc_v (V) | 0.986, 0.999, 1.633 | 1.006, 0.999, 1.635 | 1.000, 0.999, 1.755 |
+
+The .noise run carries the shot noise of the 63 off pixels' leakage. Their devices' spectrum is now written apart and weighted with the read's samples, as the rest of the spectrum is, and printed as noise_leak_e. Before, it was part of noise_spectrum_e and had no term of its own. At fast_hot_low it is 120.6 e- of the 167.7 e-. A Poisson count of the leakage over the read's windows, the square root of I/q times (19.5 us of pre-window / 16 + 5 us of signal window), gives 125 e- for the 404 pA there, 22.8 e- for the 13.4 pA at ss_fastpass (21.9 e- from .noise) and 7.0 e- for the 1.26 pA at tt (6.6 e- from .noise at tt), so the models' noise of the leakage is within 6% of full shot noise. No capacitor lowers it, and every crossing still meets the noise row. fast_hot_low and ss_fastpass stay above the 100 e- of the noise_stretch row, which is a stretch goal and gates nothing.
+
 ## What failed on the way
 
 - settle at fast_hot_low first read 5.61 mV against the settle row (-1 to 1 mV). The signal sample took the SC amplifier's output down to 0.076 V in the bench's longer read, where OTA2's output device leaves saturation. vref2 was raised from vref + 0.5 V to vref + 0.7 V, and the figure is now 0.29 mV (Design failures, SC amplifier swing at the fast, hot, low-supply crossing).

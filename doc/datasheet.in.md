@@ -118,6 +118,25 @@ Figures at tt alone:
 | points in the linearity fit | | {{fig inl tt inl_points %.0f}} | inl | {{source inl tt}} |
 | supply current over a read cycle, vdd and vddd | uA | {{fig supply tt idd_ua %.1f}} | supply | {{source supply tt}} |
 
+### Supply current per block
+
+The supply bench runs a bench-only copy of colamp_channel, written by `make build` (`python3 -m colamp.supplies`) from the cell, in which every block sits on supply nets of its own, each fed through a 0 V source. The product netlist has no such source. The currents are means over one read in continuous reads at tt, and every block's current on vdd and vddd is added in uA. The sequencer's phases are replayed, so its own current is in no simulation and comes from the flow's power report instead.
+
+| Block | Current (uA) | Source |
+|---|---|---|
+| integrator (OTA1, with S0 and the range switches) | {{fig supply tt idd_integrator_ua %.2f}} | {{source supply tt}} |
+| SC amplifier (OTA2, with S01, park and the vref2 sample) | {{fig supply tt idd_scamp_ua %.2f}} | {{source supply tt}} |
+| both followers | {{fig supply tt idd_followers_ua %.2f}} | {{source supply tt}} |
+| bias, with the 2 uA reference drawn from vdd | {{fig supply tt idd_bias_ua %.2f}} | {{source supply tt}} |
+| black-sun detector | {{fig supply tt idd_sun_ua %.2f}} | {{source supply tt}} |
+| hold switches (colamp_cds), well leakage | {{fig supply tt idd_cds_ua %.1e}} | {{source supply tt}} |
+| seven level shifters and the row driver, vdd and vddd | {{fig supply tt idd_shifters_ua %.3f}} | {{source supply tt}} |
+| sequencer's output buffers, vddd | {{fig supply tt idd_phasebuf_ua %.4f}} | {{source supply tt}} |
+| total less the blocks above | {{fig supply tt idd_residual_ua %.1e}} | {{source supply tt}} |
+| sequencer logic at 1.2 V, typical Liberty corner, from its routed power | {{fig flow tt seq_idd_ua %.2f}} | flow's power report |
+
+The sequencer's figure is the routed design's total power at 1.2 V and 25 C divided by 1.2 V. OpenSTA takes every input but the clock to toggle once in ten clock periods and carries that activity through the logic, and the flip-flops' clock pins and the clock tree, which switch at 4 MHz whatever the data do, make up most of it.
+
 ### Read noise
 
 The noise bench linearises the integrating phase with S0, S01 and the open hold switch held subthreshold, runs .noise at the signal hold and weights the spectrum with the read's samples. The kT/C terms of the sampled nodes are added to it. The total is input-referred in the high range, and the bench prints no figure when OTA1's output, the bus or OTA2's output sits more than 20 mV off its level.
@@ -127,11 +146,20 @@ The noise bench linearises the integrating phase with S0, S01 and the open hold 
 | read noise, high range | {{fig noise tt read_noise_e %.1f}} | {{fig noise slow read_noise_e %.1f}} | {{fig noise fast read_noise_e %.1f}} | {{fig noise slow_cold read_noise_e %.1f}} | noise | {{source noise}} |
 | OTA1 and the rest of the spectrum | {{fig noise tt noise_spectrum_e %.1f}} | {{fig noise slow noise_spectrum_e %.1f}} | {{fig noise fast noise_spectrum_e %.1f}} | {{fig noise slow_cold noise_spectrum_e %.1f}} | noise | {{source noise}} |
 | OTA2's devices | {{fig noise tt noise_ota2_e %.1f}} | {{fig noise slow noise_ota2_e %.1f}} | {{fig noise fast noise_ota2_e %.1f}} | {{fig noise slow_cold noise_ota2_e %.1f}} | noise | {{source noise}} |
+| shot noise of the bus leakage, 63 off pixels | {{fig noise tt noise_leak_e %.1f}} | {{fig noise slow noise_leak_e %.1f}} | {{fig noise fast noise_leak_e %.1f}} | {{fig noise slow_cold noise_leak_e %.1f}} | noise | {{source noise}} |
 | kT/C of both zeros | {{fig noise tt noise_zeros_e %.1f}} | {{fig noise slow noise_zeros_e %.1f}} | {{fig noise fast noise_zeros_e %.1f}} | {{fig noise slow_cold noise_zeros_e %.1f}} | noise | {{source noise}} |
 | kT/C of both hold capacitors | {{fig noise tt noise_hold_e %.2f}} | {{fig noise slow noise_hold_e %.2f}} | {{fig noise fast noise_hold_e %.2f}} | {{fig noise slow_cold noise_hold_e %.2f}} | noise | {{source noise}} |
 | both followers, kT/C of their load | {{fig noise tt noise_follower_e %.2f}} | {{fig noise slow noise_follower_e %.2f}} | {{fig noise fast noise_follower_e %.2f}} | {{fig noise slow_cold noise_follower_e %.2f}} | noise | {{source noise}} |
 | S0 residue | {{fig noise tt noise_s0_e %.4f}} | {{fig noise slow noise_s0_e %.4f}} | {{fig noise fast noise_s0_e %.4f}} | {{fig noise slow_cold noise_s0_e %.4f}} | noise | {{source noise}} |
 | vref2 droop | {{fig noise tt noise_vref2_e %.4f}} | {{fig noise slow noise_vref2_e %.4f}} | {{fig noise fast noise_vref2_e %.4f}} | {{fig noise slow_cold noise_vref2_e %.4f}} | noise | {{source noise}} |
+
+The zeros' kT/C is that of the summing node's capacitance, carried to the output by C4. Both come from the simulated netlist at the corner's MIM density, as the read rows' netlist figures do: C4 is every capacitance between the summing node and the SC output in colamp_sccaps, and the summing node's capacitance is every capacitance on it, C3's and C4's units and the wire, plus the input capacitance of OTA2's inverting input. That last part is measured in the noise bench on a copy of colamp_ota in unity feedback at OTA2's operating point, at 1 MHz.
+
+| Figure (fF) | tt | slow | fast | slow_cold | Bench | Source |
+|---|---|---|---|---|---|---|
+| C4 | {{fig noise tt c4_netlist_ff %.1f}} | {{fig noise slow c4_netlist_ff %.1f}} | {{fig noise fast c4_netlist_ff %.1f}} | {{fig noise slow_cold c4_netlist_ff %.1f}} | noise | {{source noise}} |
+| summing node, everything on it | {{fig noise tt summing_cap_ff %.1f}} | {{fig noise slow summing_cap_ff %.1f}} | {{fig noise fast summing_cap_ff %.1f}} | {{fig noise slow_cold summing_cap_ff %.1f}} | noise | {{source noise}} |
+| of which OTA2's input | {{fig noise tt ota2_input_cap_ff %.1f}} | {{fig noise slow ota2_input_cap_ff %.1f}} | {{fig noise fast ota2_input_cap_ff %.1f}} | {{fig noise slow_cold ota2_input_cap_ff %.1f}} | noise | {{source noise}} |
 
 ### Loops and leakage
 

@@ -143,3 +143,7 @@ With the two-pass pixel reset the settle bench read -0.80 mV at tt, +0.25 mV at 
 
 ## Power-up with both supplies ramping
 With every channel deck at the default tolerances, mismatch sample 7 of both the offset and the ratio bench at tt stopped at 0.178 us with too small a timestep on vdd, and without colamp_sun in the deck the same sample stopped at 0.378 us. vdd and vddd ramped together over the first microsecond, and at that point the level shifters' outputs sat between 0.1 and 0.5 V with vdd at 1.25 V, their cross-coupled pairs resolving while their inputs were still rising. The same deck ran on when stopped at 2 us instead of the read's end, so where it stopped followed the step sizes. The benches now ramp vddd in the first 0.5 us and vdd, vref and the bias current over the next microsecond, so each shifter's input is settled before its latch gets supply. The first read of every bench is a flush and starts its S0 at 0.375 us, so no measured read moved.
+
+## OTA2's input capacitance from a copy
+The noise bench measures the gate capacitance of OTA2's inverting input on a copy of colamp_ota. With the copy open-loop, its output and every pin held at OTA2's levels, it read 41 fF at 1 kHz and 95 fF from 300 kHz to 3 MHz, because below about 30 kHz the first stage's output swings by its full gain and pulls the pair's source node along. A copy on sources held at 0 V until after the noise run, to leave the bench's operating points alone, stopped the operating point at tt with a singular matrix on the copy's Miller node. The copy now sits in unity feedback through a voltage copy of its own output, as OTA2 does at a zero, with its input, bias and supply taken from OTA2's. It reads 96.2 fF at tt, flat within 0.3% from 10 kHz to 3 MHz, and the bench takes it at 1 MHz with 316 kHz and 3.16 MHz beside it.
+
