@@ -20,7 +20,7 @@ NOISE_RUN := $(BUILD)/signoff/colamp.sim.noise
 SCHEDULES := $(wildcard benches/*.schedule)
 PHASES := $(patsubst benches/%.schedule,$(BUILD)/phases/%.spice,$(SCHEDULES))
 
-.PHONY: venv build typ test signoff seq-reset flow layout layout-png datasheet plots clean
+.PHONY: venv build typ test signoff seq-reset flow layout layout-png datasheet plots crossings-noise clean
 
 venv: $(VENV)/stamp
 
@@ -29,7 +29,7 @@ $(VENV)/stamp: requirements.txt
 	$(VENV)/bin/pip install -q -r requirements.txt
 	touch $@
 
-build: $(BUILD)/seq/colamp_seq.vvp $(BUILD)/seq/timing.spice $(PHASES)
+build: $(BUILD)/seq/colamp_seq.vvp $(BUILD)/seq/timing.spice $(PHASES) $(BUILD)/supply/colamp_channel.spice
 
 # Icarus images that d_cosim loads through ivlng
 $(BUILD)/seq/colamp_seq.vvp: rtl/colamp_seq.sv
@@ -43,6 +43,10 @@ $(BUILD)/seq/timing.spice: rtl/colamp_seq.sv colamp/timing.py | $(VENV)/stamp
 
 $(BUILD)/phases/%.spice: benches/%.schedule rtl/colamp_seq.sv benches/colamp_seq_record_tb.sv colamp/phases.py colamp/schedule.py colamp/timing.py | $(VENV)/stamp
 	$(PYTHON) -m colamp.phases $< --out $@
+
+# The supply bench's copy of the channel, each block on supply nets of its own
+$(BUILD)/supply/colamp_channel.spice: cells/colamp_channel.spice colamp/supplies.py colamp/netlist.py
+	$(PYTHON) -m colamp.supplies --out $@
 
 $(BUILD)/seq/colamp_seq_reset_tb.vvp: benches/colamp_seq_reset_tb.sv rtl/colamp_seq.sv
 	mkdir -p $(@D)
@@ -91,6 +95,19 @@ model-params: build $(GDS) $(VENV)/stamp
 
 records: $(VENV)/stamp
 	$(PYTHON) -m colamp.records model/colamp_channel_tt.svh --work $(BUILD)/records --doc doc
+
+# NOISE AT THE CROSSINGS
+# The channel's configuration with the three crossing corners added, outside CI. Each run empties
+# build/signoff/colamp_cross.sim.noise first.
+CROSS_CONFIG := $(BUILD)/crossings/colamp_cross.toml
+CROSSINGS := fast_hot_low,ss_fastpass,ff_slowpass
+
+$(CROSS_CONFIG): $(CONFIG) signoff/crossings.corners
+	mkdir -p $(@D)
+	cat $(CONFIG) signoff/crossings.corners >$@
+
+crossings-noise: build layout $(CROSS_CONFIG)
+	signoff sim $(CROSS_CONFIG) noise --corner $(CROSSINGS) --samples 0 -j 2
 
 # After a sign-off run
 datasheet: $(VENV)/stamp

@@ -156,3 +156,7 @@ With these the noise bench read 89.0 e- at slow on the schematic. Tried and not 
 
 ## Light ending in the pixel reset
 The sunreset bench at fast stopped at 226.3 us at the default tolerances, with "Timestep too small" on vdd, in the read lit at 75 nA until its fine pass starts. The read had been forced past full scale, its photodiode sat at -0.42 V and pulled the bus to -0.31 V with OTA1 railed at vdd, and S0 had just closed at RESET_START and was bringing the bus back towards vref. A scratch copy of the run stopped at the same instant. Copies with Gear's method, or with reltol 1e-4, ran past it, and the bench now runs at reltol 1e-4. At tt the default tolerances and reltol 1e-4 differ by 3.4 mV on the 47 mV ghost after 100 nA ending as the fine pass starts, by at most 2 mV on every other ghost above 5 mV, and by less than 0.1 mV on the ghosts under 2 mV (sunreset bench at d35b19c and 1a25162, extracted core).
+
+## OTA2's input capacitance from a copy
+The noise bench measures the gate capacitance of OTA2's inverting input on a copy of colamp_ota. With the copy open-loop, its output and every pin held at OTA2's levels, it read 41 fF at 1 kHz and 95 fF from 300 kHz to 3 MHz, because below about 30 kHz the first stage's output swings by its full gain and pulls the pair's source node along. A copy on sources held at 0 V until after the noise run, to leave the bench's operating points alone, stopped the operating point at tt with a singular matrix on the copy's Miller node. The copy now sits in unity feedback through a voltage copy of its own output, as OTA2 does at a zero, with its input, bias and supply taken from OTA2's. It reads 96.2 fF at tt, flat within 0.3% from 10 kHz to 3 MHz, and the bench takes it at 1 MHz with 316 kHz and 3.16 MHz beside it.
+
