@@ -45,7 +45,7 @@ $(BUILD)/phases/%.spice: benches/%.schedule rtl/colamp_seq.sv benches/colamp_seq
 	$(PYTHON) -m colamp.phases $< --out $@
 
 # The supply bench's copy of the channel, each block on supply nets of its own
-$(BUILD)/supply/colamp_channel.spice: cells/colamp_channel.spice colamp/supplies.py colamp/netlist.py
+$(BUILD)/supply/colamp_channel.spice: cells/colamp_channel.spice colamp/supplies.py colamp/netlist.py | $(VENV)/stamp
 	$(PYTHON) -m colamp.supplies --out $@
 
 $(BUILD)/seq/colamp_seq_reset_tb.vvp: benches/colamp_seq_reset_tb.sv rtl/colamp_seq.sv
