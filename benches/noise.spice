@@ -37,19 +37,24 @@ alter IBAL dc = $leakv
 
 * SUBTHRESHOLD GATE LEVELS
 * Four levels from 100 to 290 Gohm at 10 mV. Newton's method lands on the linear operating point
-* for some of them and not for others, so each is tried in turn.
+* for some of them and not for others, so each is tried in turn. A fifth at 50 Gohm comes last,
+* because OTA1's own gate current of about 0.25 pA at fast, 3.0 V and 85 C, which the pixel copy
+* does not balance, moves the integrator 25 mV through 100 Gohm. Its noise is a few e- against the
+* leakage's 120 e- there.
 dc VREPG0 0.8 1.8 5m
 meas dc s0a when i(VREPD0)=-1e-13 cross=1
 meas dc s0b when i(VREPD0)=-7e-14 cross=1
 meas dc s0c when i(VREPD0)=-5e-14 cross=1
 meas dc s0d when i(VREPD0)=-3.5e-14 cross=1
-set s0levels = ( $&s0a $&s0b $&s0c $&s0d )
+meas dc s0e when i(VREPD0)=-2e-13 cross=1
+set s0levels = ( $&s0a $&s0b $&s0c $&s0d $&s0e )
 dc VREPG1 1.3 3.0 5m
 meas dc s01a when i(VREPD1)=-1e-13 cross=1
 meas dc s01b when i(VREPD1)=-7e-14 cross=1
 meas dc s01c when i(VREPD1)=-5e-14 cross=1
 meas dc s01d when i(VREPD1)=-3.5e-14 cross=1
-set s01levels = ( $&s01a $&s01b $&s01c $&s01d )
+meas dc s01e when i(VREPD1)=-2e-13 cross=1
+set s01levels = ( $&s01a $&s01b $&s01c $&s01d $&s01e )
 
 * TRANSFER PHASE, HIGH RANGE, SIGNAL BRANCH TRACKING
 alter VS0B dc = $vddv
@@ -74,7 +79,7 @@ alter VREF dc = 1.0
 alter IBIAS dc = 2u
 
 set tryv = 0
-repeat 4
+repeat 5
   let nexttry = $tryv + 1
   set tryv = $&nexttry
   alter VS0 dc = $s0levels[$tryv]

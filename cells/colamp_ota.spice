@@ -19,7 +19,7 @@ XM7 out vbp vdd vdd sg13_hv_pmos w=136u l=2u ng=17 as=21.6p ad=21.6p ps=149.4u p
 
 * COMPENSATION
 XRZ o1 z vss rppd w=1u l=50u ; 13 kohm, over twice 1/gm of XM6, so the zero adds phase at OTA2's crossover
-XCC z out cap_cmim w=29u l=58u mm_ok=1 ; 2.53 pF, the slower loop band-limits the noise passed to the holds, and tau2 of 0.16 to 0.26 us keeps LAG_TRIM at two cycles
+XCC z out cap_cmim w=29u l=58u mm_ok=1 ; 2.53 pF, the slower loop band-limits the noise passed to the holds; tau2 is 0.16 to 0.26 us, so LAG_TRIM is three cycles
 
 * WIRING
 Cwt tail vss 5f ; pair sources

@@ -26,7 +26,7 @@ module colamp_seq #(
   // The pixel reset takes two S1 pulses. The bulk pass runs under S0, so OTA1 supplies whatever a
   // photodiode left below 0 V needs, and S0 opens only after the row's slow fall. The fine pass then
   // leaves the photodiode through the transfer's own open loop.
-  localparam int unsigned LAG_TRIM = 2;
+  localparam int unsigned LAG_TRIM = 3;  // 3 tau2 at 0.25 us, the middle of OTA2's 0.16 to 0.26 us
   localparam int unsigned PARK_START = 1;
   localparam int unsigned S0_END = 12;
   localparam int unsigned ZERO1_END = 22;

@@ -6,6 +6,7 @@ import pytest
 
 from rawwrite import ROOT
 from colamp.datasheet import main
+from colamp.timing import read_cycles
 
 CASES = ROOT / "tests" / "cases" / "datasheet"
 RUN = CASES / "chan"
@@ -89,7 +90,8 @@ def test_source_timing_report_and_other_run(tmp_path):
     assert lines[1] == f"{CASES / 'core'} 1.6c 5295"
     assert lines[2] == "26 devices and 10 ports match D 20"
     assert "| S0_END | 12 | 3.00 |" in lines
-    assert "| SHS_END | 125 | 31.25 |" in lines
+    shs_end = read_cycles()["SHS_END"]
+    assert f"| SHS_END | {shs_end} | {shs_end * 0.25:.2f} |" in lines
     assert lines[-1].endswith("| met | extracted layout |")
 
 
