@@ -99,7 +99,7 @@ make test  # the pytest cases of the measurement package
 
 ## Leakage-cancelling read
 
-Correlated double sampling keeps the ramp that the bus leakage of the 63 off pixels draws on C1 between the two samples, which reaches 13 pA at the slow corner and about 400 pA with fast devices at 85 C. The read therefore measures the column's own ramp before every transfer and cancels it. The SC amplifier is zeroed twice. After the first zero, park holds the input plates of 12 of the 16 C3 units at vref, so the reset branch sees the ramp at a gain of -0.5 over a pre-window of 4D less two clock cycles. The second zero joins the units back while S01 is closed, and the signal branch sees the ramp at -2 over D after the transfer starts. The two contributions cancel in outr - outs for any state of the off pixels. The two cycles taken off the pre-window return the residue of OTA2's lag, 1.5 times the ramp times OTA2's closed-loop time constant (0.09 to 0.17 us). vref2 is sampled while S0 is closed, at the start of a read and again in its pixel reset, so both zeros of a read hold the same sample.
+Correlated double sampling keeps the ramp that the bus leakage of the 63 off pixels draws on C1 between the two samples, which reaches 13 pA at the slow corner and about 400 pA with fast devices at 85 C. The read therefore measures the column's own ramp before every transfer and cancels it. The SC amplifier is zeroed twice. After the first zero, park holds the input plates of 12 of the 16 C3 units at vref, so the reset branch sees the ramp at a gain of -0.5 over a pre-window of 4D less three clock cycles. The second zero joins the units back while S01 is closed, and the signal branch sees the ramp at -2 over D after the transfer starts. The two contributions cancel in outr - outs for any state of the off pixels. The three cycles taken off the pre-window return the residue of OTA2's lag, 1.5 times the ramp times OTA2's closed-loop time constant (0.16 to 0.26 us). vref2 is sampled while S0 is closed, at the start of a read and again in its pixel reset, so both zeros of a read hold the same sample.
 
 | Event (colamp_seq localparam) | Cycle | Time (us) |
 |---|---|---|
@@ -107,17 +107,17 @@ Correlated double sampling keeps the ramp that the bus leakage of the 63 off pix
 | park rises (PARK_START) | 1 | 0.25 |
 | S0 opens (S0_END) | 12 | 3.0 |
 | first zero ends, S01 opens (ZERO1_END) | 22 | 5.5 |
-| SHR holds (SHR_END = ZERO1_END + 4D - LAG_TRIM) | 100 | 25.0 |
-| S01 closes (ZERO2_START), park falls (PARK_END) | 101, 102 | 25.25, 25.5 |
-| second zero ends (ZERO2_END) | 105 | 26.25 |
-| S1 on (S1_START to S1_END), SHS tracks | 106 to 112 | 26.5 to 28.0 |
-| SHS holds (SHS_END = ZERO2_END + D) | 125 | 31.25 |
-| output valid (VALID_START to LAST) | 131 to 153 | 32.75 to 38.25 |
-| pixel reset: S0 closes (RESET_START), opens (RESET_S0_END) | 133, 143 | 33.25, 35.75 |
-| bulk pass: S1 on under S0 (BULK_S1_START to BULK_S1_END) | 134 to 140 | 33.5 to 35.0 |
-| fine pass: S1 on (RESET_S1_START to RESET_S1_END) | 144 to 150 | 36.0 to 37.5 |
+| SHR holds (SHR_END = ZERO1_END + 4D - LAG_TRIM) | 99 | 24.75 |
+| S01 closes (ZERO2_START), park falls (PARK_END) | 100, 101 | 25.0, 25.25 |
+| second zero ends (ZERO2_END) | 104 | 26.0 |
+| S1 on (S1_START to S1_END), SHS tracks | 105 to 111 | 26.25 to 27.75 |
+| SHS holds (SHS_END = ZERO2_END + D) | 124 | 31.0 |
+| output valid (VALID_START to LAST) | 130 to 152 | 32.5 to 38.0 |
+| pixel reset: S0 closes (RESET_START), opens (RESET_S0_END) | 132, 142 | 33.0, 35.5 |
+| bulk pass: S1 on under S0 (BULK_S1_START to BULK_S1_END) | 133 to 139 | 33.25 to 34.75 |
+| fine pass: S1 on (RESET_S1_START to RESET_S1_END) | 143 to 149 | 35.75 to 37.25 |
 
-D is 20 cycles (5 us at 4 MHz) and a read takes 154 cycles. Every bench and the Python take these instants from rtl/colamp_seq.sv (`python3 -m colamp.timing`), and none types them again.
+D is 20 cycles (5 us at 4 MHz), LAG_TRIM is 3 and a read takes 153 cycles. Every bench and the Python take these instants from rtl/colamp_seq.sv (`python3 -m colamp.timing`), and none types them again.
 
 ## Pixel reset
 
