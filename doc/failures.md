@@ -150,9 +150,11 @@ The signed-off channel read 120.8 e- at slow (106.8 at tt) against the stretch r
 - OTA1's Miller capacitor went from 1.27 to 2.53 pF and its tail from 11 to 21 uA, by running vbp1 at 2 uA a finger, with the second stage kept at 16 uA on fingers of half the width. C3 and C4 went to 25 fF units. This read 99.0 e- (spectrum 87.5, OTA2 30.7, zeros 33.4), and the loop time constant at slow went from 0.33 to 0.38 us.
 - The spectrum's split then showed the input pair at 63 e-, mostly flicker noise up to about 50 kHz, the vbp1 bias chain at 42 e-, the mirror at 35 e-, the column (bus leakage and access transistor) at 22 e- and the tail device at 7 e-. The bias noise reaches the bus through the tail current. With OTA1's tail gate filtered in a scratch copy it vanished, and with the second stage's gate filtered it did not move. The pair's two drains sit at different levels (the mirror's VGS on d1, XM6's VGS on o1), so a tail current step does not split evenly, and a mirror with a higher VGS (3u/8u) raised the bias share to 64 e-.
 - colamp_bias now runs vbp1 from 4 uA into two diode fingers instead of 1 uA into one. The density, and so every OTA1 current, stays the same, and the noise voltage on vbp1 falls by the square root of 2.
-- OTA2's Miller capacitor went from 1.27 to 2.53 pF. OTA2's own share fell from 30.7 to 24.5 e-, and the rest of the spectrum from 81.2 to 78.3 e-, because the slower SC loop band-limits OTA1's noise before the holds. tau2 is now 0.16 to 0.26 us over the four corners, and LAG_TRIM stays at two cycles.
+- OTA2's Miller capacitor went from 1.27 to 2.53 pF. OTA2's own share fell from 30.7 to 24.5 e-, and the rest of the spectrum from 81.2 to 78.3 e-, because the slower SC loop band-limits OTA1's noise before the holds. tau2 is now 0.16 to 0.26 us over the four corners (stab bench), against 0.10 to 0.15 us before.
 
 With these the noise bench read 89.0 e- at slow on the schematic. Tried and not kept: a pair with 1 um gates (108 e-, its gate capacitance raises the noise gain and the tail coupling), a mirror of 6u/8u (2.5 e- less, but it does not fit beside the pair in the drawn core), and 37.5 fF C3 and C4 units (1.9 e- less for half as much more load on OTA1). The supply rose from 62.7 to 77.1 uA at tt (supply bench, extracted core).
+
+The slower OTA2 broke the leakage cancellation's lag trim. The bus bench (by hand, extracted core) read the high-range dark read at slow 5.6 mV off at 0.8 nA from another row, a slope of 7 mV/nA, where the channel had served 1.2 nA, because two cycles taken off the pre-window match 3 tau2 only for tau2 near 0.17 us. A 1.90 pF capacitor (tau2 0.12 to 0.20 us, 89.5 e- at slow) would have kept two cycles, but with it every channel deck at tt stopped at 1.455 us, in the power-up ramp, with too small a timestep on vdd while OTA1's tail and d1 moved. With 2.53 pF the same decks ran at all four corners. OTA2 keeps 2.53 pF, and LAG_TRIM is now three cycles, which matches 3 tau2 for 0.25 us. The read is 153 cycles long.
 
 ## Light ending in the pixel reset
 The sunreset bench at fast stopped at 226.3 us at the default tolerances, with "Timestep too small" on vdd, in the read lit at 75 nA until its fine pass starts. The read had been forced past full scale, its photodiode sat at -0.42 V and pulled the bus to -0.31 V with OTA1 railed at vdd, and S0 had just closed at RESET_START and was bringing the bus back towards vref. A scratch copy of the run stopped at the same instant. Copies with Gear's method, or with reltol 1e-4, ran past it, and the bench now runs at reltol 1e-4. At tt the default tolerances and reltol 1e-4 differ by 3.4 mV on the 47 mV ghost after 100 nA ending as the fine pass starts, by at most 2 mV on every other ghost above 5 mV, and by less than 0.1 mV on the ghosts under 2 mV (sunreset bench at d35b19c and 1a25162, extracted core).
