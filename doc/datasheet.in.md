@@ -220,25 +220,25 @@ Every read ends by resetting its pixel in two passes (Read timing), so a read th
 
 Light that goes off inside a pixel's own reset leaves a ghost in the next read of that pixel. This is a limit of the channel, and no row holds it. Light that goes off as the reset begins is the lag bench's last lit read above, and light that lasts past the fine pass's S1 fall belongs to the next exposure, which at these levels it fills many times over (1 nA collects 29 fC against the high range's 12.5 fC of full scale). The ghost therefore needs strong light whose end falls in the reset. Only the two ends in the table were run, and light that ends during the bulk pass was not.
 
-- Light of 100 nA that goes off as the fine pass starts (RESET_S1_START) leaves +47 mV in the next dark read at tt, about +100 mV at slow and slow_cold and +1.5 mV at fast. From 75 nA down the ghost is at most 6.5 mV, and at 50 nA and below it is under 2 mV at every corner.
-- Light that lasts through the fine pass and goes off as its S1 falls (RESET_S1_END) leaves about +1 V at 100 nA and +0.3 V at 50 nA. Weaker light still leaves a few millivolts: +5.9 mV at 10 nA at tt and +10.1 mV at slow. The ghost falls under the lag row's 1 mV at 3 nA at tt and fast, at 1 nA at slow, and not within the sweep at slow_cold (+1.51 mV at 1 nA, the lowest light run).
+- Light of 100 nA that goes off as the fine pass starts (RESET_S1_START) leaves +47 mV in the next dark read at tt, about +100 mV at slow and slow_cold and +3.6 mV at fast. From 75 nA down the ghost is at most 9.4 mV, and at 50 nA and below it is under 4 mV at every corner.
+- Light that lasts through the fine pass and goes off as its S1 falls (RESET_S1_END) leaves about +1 V at 100 nA and +0.3 V at 50 nA. Weaker light still leaves a few millivolts: +8.7 mV at 10 nA at tt and +12.9 mV at slow. The ghost falls under the lag row's 1 mV only at 1 nA at tt, and at the other corners it is +1.1 to +1.3 mV at 1 nA, the lowest light run.
 
-The sunreset bench lights the read pixel at a constant level from two cycles after the fine pass of the read before, through its own high-range read, until the fine pass of its pixel reset starts or until that pass's S1 falls. The next read of the pixel is dark, and the table gives it less a dark read that follows a dark read, in mV. The detector forces every lit read from 3 nA up past full scale, and the 1 nA read gives 1.62 to 1.76 V, also past full scale. The figures come from one run of the sunreset bench at each corner with `signoff sim signoff/colamp.toml sunreset --corner CORNER`, run by hand outside the sign-off run and not in CI, at revision 1a25162, on the extracted integrator core with every other block from its schematic, at reltol 1e-4 (Design failures, Light ending in the pixel reset).
+The sunreset bench lights the read pixel at a constant level from two cycles after the fine pass of the read before, through its own high-range read, until the fine pass of its pixel reset starts or until that pass's S1 falls. The next read of the pixel is dark, and the table gives it less a dark read that follows a dark read, in mV. The detector forces every lit read from 3 nA up past full scale, and the 1 nA read gives 1.62 to 1.75 V, also past full scale. The figures come from one run of the sunreset bench at each corner with `signoff sim signoff/colamp.toml sunreset --corner CORNER`, run by hand outside the sign-off run and not in CI, at revision 8798721, with LAG_TRIM at three cycles (the light then lasts 145 or 151 cycles, so each level is 0.7% above its label), on the extracted integrator core with every other block from its schematic, at reltol 1e-4 (Design failures, Light ending in the pixel reset).
 
 | Light on the read pixel, ending | tt | slow | fast | slow_cold |
 |---|---|---|---|---|
-| 100 nA, off as the fine pass starts | +46.7 | +99.3 | +1.52 | +104 |
-| 75 nA, off as the fine pass starts | +1.09 | +6.45 | +0.45 | +4.55 |
-| 50 nA, off as the fine pass starts | +0.69 | +1.92 | +0.28 | +0.33 |
-| 25 nA, off as the fine pass starts | +0.34 | +0.93 | +0.12 | +0.05 |
-| 100 nA, off as the fine pass's S1 falls | +986 | +954 | +1028 | +967 |
-| 50 nA, off as the fine pass's S1 falls | +295 | +308 | +290 | +311 |
-| 25 nA, off as the fine pass's S1 falls | +14.8 | +25.7 | +7.87 | +16.1 |
-| 15 nA, off as the fine pass's S1 falls | +9.03 | +15.2 | +5.83 | +9.57 |
-| 10 nA, off as the fine pass's S1 falls | +5.91 | +10.1 | +2.47 | +6.47 |
-| 3 nA, off as the fine pass's S1 falls | +0.61 | +2.98 | +0.28 | +2.78 |
-| 1 nA, off as the fine pass's S1 falls | -0.15 | +0.96 | -0.02 | +1.51 |
-| numerical floor, second dark reference less the first | -0.011 | +0.001 | +0.006 | +0.006 |
+| 100 nA, off as the fine pass starts | +47.1 | +100 | +3.57 | +108 |
+| 75 nA, off as the fine pass starts | +2.14 | +9.37 | +0.89 | +7.55 |
+| 50 nA, off as the fine pass starts | +1.38 | +3.75 | +0.56 | +1.26 |
+| 25 nA, off as the fine pass starts | +0.67 | +1.91 | +0.25 | +0.61 |
+| 100 nA, off as the fine pass's S1 falls | +968 | +890 | +1030 | +967 |
+| 50 nA, off as the fine pass's S1 falls | +296 | +306 | +292 | +312 |
+| 25 nA, off as the fine pass's S1 falls | +22.3 | +32.3 | +14.3 | +21.5 |
+| 15 nA, off as the fine pass's S1 falls | +13.0 | +19.3 | +8.29 | +12.8 |
+| 10 nA, off as the fine pass's S1 falls | +8.74 | +12.9 | +6.04 | +8.65 |
+| 3 nA, off as the fine pass's S1 falls | +3.46 | +3.90 | +2.40 | +2.78 |
+| 1 nA, off as the fine pass's S1 falls | +0.76 | +1.33 | +1.25 | +1.08 |
+| numerical floor, second dark reference less the first | -0.002 | +0.001 | -0.000 | -0.002 |
 
 ## Bright light
 
