@@ -210,3 +210,23 @@ The .noise run carries the shot noise of the 63 off pixels' leakage. Their devic
 - noise at fast_hot_low first gave no figure. With fast devices at 85 C every subthreshold gate level needs ngspice's pseudo-transient fallback, and started from the all-closed operating point it ended in NaN, which voids the run. The bench now solves a point with the supplies at zero first, so the fallback starts from rest. With that change alone, before vref2 moved, the four corners' figures did not move (tt 108.3, slow 122.5, fast 97.7, slow_cold 99.1 e-, one `signoff sim` run at each).
 - The offset at fast_hot_low first showed the sign of OTA2's lag residue, and the pre-window was shortened by two cycles (design review, finding 13).
 - An offset run with mismatch at slow_cold, outside CI, lost 4 of its 30 samples to a time reversal in ngspice's Icarus co-simulation shim during power-up. CI runs the mismatch rows at tt, where all 30 samples ran (offset_mismatch sigma 1.087 mV).
+
+## Noise after the low-noise step
+
+With OTA1's and OTA2's Miller capacitors doubled, 25 fF C3 and C4 units and LAG_TRIM at three cycles, we ran `make crossings-noise` again on 8798721, extracted core and every other block from its schematic. At fast_hot_low the first four subthreshold levels of S0 left the integrator 25 to 49 mV from 1.0 V, because OTA1's gate current of about 0.25 pA there is not in the pixel copy that the bench balances, and the operating-point check stopped the figure. The bench now tries a fifth level at 50 Gohm last, which left 16 mV.
+
+| noise, figure | fast_hot_low | ss_fastpass | ff_slowpass |
+|---|---|---|---|
+| read_noise_e (e-) | 147.1 | 89.2 | 71.3 |
+| noise_spectrum_e, OTA1 and the rest of the spectrum (e-) | 74.9 | 76.2 | 60.3 |
+| noise_ota2_e (e-) | 25.7 | 25.3 | 23.7 |
+| noise_leak_e, shot noise of the bus leakage (e-) | 119.7 | 21.7 | 2.5 |
+| noise_zeros_e (e-) | 31.3 | 31.2 | 28.5 |
+| noise_hold_e (e-) | 7.06 | 7.06 | 7.16 |
+| noise_follower_e (e-) | 3.16 | 3.16 | 3.20 |
+| gain_uv_per_e (uV/e-) | 14.08 | 14.08 | 11.68 |
+| c4_netlist_ff (fF) | 180.6 | 180.6 | 219.5 |
+| summing_cap_ff, of which ota2_input_cap_ff (fF) | 641.1, 96.4 | 636.4, 91.7 | 763.8, 102.2 |
+| op_int_v, op_bus_v, op_sc_v (V) | 0.984, 0.997, 1.625 | 1.003, 0.997, 1.632 | 1.000, 0.998, 1.755 |
+
+ss_fastpass and ff_slowpass now meet the 100 e- of the noise_stretch row. fast_hot_low does not, because 119.7 e- of its 147.1 e- are the shot noise of the 404 pA of bus leakage, which no capacitor lowers. Without that term it would read 83 e-.
