@@ -191,6 +191,35 @@ def input_sources(levels):
     return "\n".join(lines)
 
 
+# TIME GRID
+# The row falls slowly through the access transistor's turn-off after every S1 fall, and where the
+# time points land there moves a read by tenths of a millivolt. Each fall therefore gets a train of
+# trapezoids on a dummy node, whose corners every grid_step from the fall plus grid_shift on, over
+# grid_span, are breakpoints that ngspice steps on. The deck that uses the grid sets the three .params.
+
+def s1_falls(levels):
+    """Recorder edges at which S1 opens."""
+    _, moves = levels["s1"]
+    return [edge for edge, level in moves if level == 0]
+
+
+def grid_sources(levels, subcircuit):
+    falls = s1_falls(levels)
+    if not falls:
+        raise PhaseError("the recording has no S1 fall to put a time grid on")
+    count = "{ceil(grid_span/(3*grid_step))}"
+    lines = [f".subckt {subcircuit} vss"]
+    for number, edge in enumerate(falls, start=1):
+        top = "grid" if number == 1 else f"grid{number - 1}"
+        bottom = "vss" if number == len(falls) else f"grid{number}"
+        start = f"{{{edge}.5*tclk+{EDGE_DELAY_NS:.3f}n+grid_shift}}"
+        lines.append(f"Vgrid{number} {top} {bottom} pulse(0 1m {start} {{grid_step}} {{grid_step}} {{grid_step}}")
+        lines.append(f"+ {{3*grid_step}} {count})")
+    lines.append("Rgrid grid vss 1G")
+    lines.append(f".ends {subcircuit}")
+    return "\n".join(lines)
+
+
 def phases_deck(schedule_path, rtl=SEQUENCER, work=None):
     schedule = read_schedule(schedule_path)
     levels, _ = record(schedule, rtl, work=work)
@@ -203,11 +232,13 @@ def phases_deck(schedule_path, rtl=SEQUENCER, work=None):
     for name in schedule.numeric:
         parts += [f".param sched_{name}_{index} = {read[name]:.6g}" for index, read in enumerate(schedule.reads)]
 
-    parts += ["", "* PHASES OF THE AS-BUILT SEQUENCER AT VDDD", phase_sources(levels, "colamp_phases")]
+    parts += ["", "* PHASES OF THE AS-BUILT SEQUENCER AT VDDD", phase_sources(levels, "colamp_phases"),
+              "", "* TIME GRID OVER ITS S1 FALLS", grid_sources(levels, "colamp_grid")]
     for build, added in schedule.builds.items():
         build_levels, cycles = record(schedule, rtl, added, work=work)
         parts += ["", f"* BUILD {build.upper()}: " + ", ".join(f"{name} + {extra}" for name, extra in added.items()),
-                  spice_params(cycles, f"{build}_").rstrip(), phase_sources(build_levels, f"colamp_phases_{build}")]
+                  spice_params(cycles, f"{build}_").rstrip(), phase_sources(build_levels, f"colamp_phases_{build}"),
+                  grid_sources(build_levels, f"colamp_grid_{build}")]
 
     parts += ["", "* RANGE AND TRACK INPUTS OF THE LIVE SEQUENCER", input_sources(levels), ""]
     return "\n".join(parts)
