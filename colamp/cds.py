@@ -8,6 +8,7 @@ from colamp.linearity import least_squares_slope
 ELECTRON_CHARGE = 1.602176634e-19
 RANGE_RATIO = 4.0
 HIGH_RANGE, LOW_RANGE = 0, 1
+RANGE_NAMES = {HIGH_RANGE: "high", LOW_RANGE: "low"}
 FLUSH, MEASURED, OVEREXPOSED = 0, 1, 2
 FULL_SCALE_V = 1.0  # CDS output at full scale in both ranges
 
@@ -309,55 +310,62 @@ def bus_figures(reads, currents):
     return figures + [(name, served[name]) for name in order]
 
 
-def range_gain(reads, range_code):
-    """Slope of CDS output against charge over one range's measured reads (V/C)."""
-    chosen = [read for read in _measured(reads) if read.range_code == range_code]
-    charges = np.array([read.charge_c for read in chosen])
-    volts = np.array([read.cds_v for read in chosen])
-    name = "high" if range_code == HIGH_RANGE else "low"
-    if len(set(charges.tolist())) < 2:
-        raise MeasureError(f"{name} range needs measured reads at two charges at least")
-    gain = least_squares_slope(charges, volts)
-    if gain <= 0:
-        raise MeasureError(f"{name} range gain {gain:.4g} V/C has the wrong sign")
-    return gain
+def offset_figures(reads, states):
+    """Every dark read's offset by range and state, the largest in magnitude as offset_mv, then the
+    range ratio from one charged read in each range.
 
-
-def ratio_figures(reads):
-    gain_high = range_gain(reads, HIGH_RANGE)
-    gain_low = range_gain(reads, LOW_RANGE)
-    ratio = gain_high / gain_low
-    return [
-        ("ratio_err_pct", (ratio / RANGE_RATIO - 1.0) * 100.0),
-        ("gain_high_uv_per_e", gain_high * ELECTRON_CHARGE * 1e6),
-        ("gain_low_uv_per_e", gain_low * ELECTRON_CHARGE * 1e6),
-    ]
-
-
-def offset_figures(reads, states=None):
-    """Every dark read's offset by range and state, then the largest in magnitude as offset_mv.
-
-    A mismatch run takes one offset_mv a sample, so the worst read stands for all of them.
-    states gives each read's off-pixel state (0 photodiodes at 0 V, 1 at 1.0 V).
+    A mismatch run takes one offset_mv a sample, so the worst read stands for all of them. states
+    gives each read's off-pixel state (0 photodiodes at 0 V, 1 at 1.0 V). A charged read's gain is
+    taken against the dark read of its own range and state, so its offset and the leakage cancel.
     """
-    if states is None:
-        states = [0] * len(reads)
     if len(states) != len(reads):
         raise MeasureError("read_state and the reads differ in length")
     if not set(states) <= {0, 1}:
         raise MeasureError(f"read_state must hold 0 or 1, holds {list(states)}")
 
-    named, offsets = [], []
+    named, offsets, dark, charged = [], [], {}, []
     for read in _measured(reads):
-        if read.charge_c != 0:
-            raise MeasureError(f"read {read.index}: an offset read must have no charge, "
-                               f"has {read.charge_c:g} C")
-        range_name = "high" if read.range_code == HIGH_RANGE else "low"
-        state_name = "" if states[read.index] == 0 else "_dark"
+        if read.charge_c > 0:
+            charged.append(read)
+            continue
+        range_name = RANGE_NAMES[read.range_code]
+        key = (read.range_code, states[read.index])
+        if key in dark:
+            raise MeasureError(f"read {read.index}: a second dark read in the {range_name} range "
+                               f"with the off pixels in state {key[1]:g}")
+        dark[key] = read
+        state_name = "" if key[1] == 0 else "_dark"
         named.append((f"offset_{range_name}{state_name}_mv", read.cds_v * 1e3))
         offsets.append(read.cds_v * 1e3)
+    if not offsets:
+        raise MeasureError("no dark read")
     worst = max(offsets, key=abs)
-    return named + [("offset_mv", worst)]
+
+    # gain of each range against its own dark read
+    gains = {}
+    for read in charged:
+        range_name = RANGE_NAMES[read.range_code]
+        if read.range_code in gains:
+            raise MeasureError(f"read {read.index}: a second charged read in the {range_name} range")
+        partner = dark.get((read.range_code, states[read.index]))
+        if partner is None:
+            raise MeasureError(f"read {read.index}: no dark read in the {range_name} range with the off "
+                               f"pixels in state {states[read.index]:g} to take its gain against")
+        gain = (read.cds_v - partner.cds_v) / read.charge_c
+        if gain <= 0:
+            raise MeasureError(f"read {read.index}: {range_name} range gain {gain:.4g} V/C has the wrong sign")
+        gains[read.range_code] = gain
+    for range_code, range_name in RANGE_NAMES.items():
+        if range_code not in gains:
+            raise MeasureError(f"the {range_name} range has no charged read, so the range ratio cannot be taken")
+
+    ratio = gains[HIGH_RANGE] / gains[LOW_RANGE]
+    return named + [
+        ("offset_mv", worst),
+        ("ratio_err_pct", (ratio / RANGE_RATIO - 1.0) * 100.0),
+        ("gain_high_uv_per_e", gains[HIGH_RANGE] * ELECTRON_CHARGE * 1e6),
+        ("gain_low_uv_per_e", gains[LOW_RANGE] * ELECTRON_CHARGE * 1e6),
+    ]
 
 
 def _window(cycles, clock, fall, first, last):

@@ -5,8 +5,8 @@ import sys
 from pathlib import Path
 
 from colamp import ColampError
-from colamp.cds import (bus_figures, exposure_s, lag_figures, load_reads, offset_figures, ratio_figures,
-                        read_figures, settle_figures, sun_figures)
+from colamp.cds import (bus_figures, exposure_s, lag_figures, load_reads, offset_figures, read_figures,
+                        settle_figures, sun_figures)
 from colamp.linearity import inl_figures
 from colamp.noise import noise_figures
 from colamp.params import read_params
@@ -72,7 +72,6 @@ def _bus(plots, params, raw_path):
 
 MEASURES = {
     "read": _read,
-    "ratio": _reads(ratio_figures),
     "lag": _reads(lag_figures),
     "sun": _sun,
     "bus": _bus,
@@ -84,7 +83,7 @@ MEASURES = {
 
 
 # Benches whose reads come from a schedule beside the deck
-SCHEDULED = ("read", "ratio", "lag", "sun", "bus", "offset", "inl")
+SCHEDULED = ("read", "lag", "sun", "bus", "offset", "inl")
 
 
 def figures_for(bench, folder, schedule=None):

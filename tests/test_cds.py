@@ -5,9 +5,10 @@ import pytest
 
 from rawwrite import C1, C2, TCLK, ideal_volts, read_bench, settle_bench
 from colamp import ColampError
-from colamp.cds import (MeasureError, Read, exposure_s, lag_figures, load_reads, offset_figures, ratio_figures,
-                        read_figures, read_windows, settle_figures, sun_figures, window_mean)
+from colamp.cds import (MeasureError, Read, exposure_s, lag_figures, load_reads, offset_figures, read_figures,
+                        read_windows, settle_figures, sun_figures, window_mean)
 from colamp.params import Params
+from colamp.schedule import bench_schedule, read_schedule
 from colamp.rawfile import Plot
 from colamp.timing import SEQUENCER, read_cycles
 
@@ -223,73 +224,121 @@ def test_overexposed_read_just_past_full_scale():
     assert dict(read_figures(reads))["overexposed_v"] == pytest.approx(1.3, abs=1e-12)
 
 
-# RATIO
+# OFFSET AND RANGE RATIO
 
-def ratio_reads(high_first, gain_high, gain_low, offset_high=3e-3, offset_low=-2e-3):
-    high = [(0, q, offset_high + gain_high * q) for q in (2e-15, 10e-15)]
-    low = [(1, q, offset_low + gain_low * q) for q in (8e-15, 25e-15, 40e-15)]
-    rows = high + low if high_first else low + high
-    return [Read(index, index * 34e-6, code, q, 1, 0.0, volts) for index, (code, q, volts) in enumerate(rows)]
-
-
-@pytest.mark.parametrize("high_first", [True, False])
-def test_ratio_error_known(high_first):
-    gain_low = 2 / (C1 + C2)
-    figures = dict(ratio_figures(ratio_reads(high_first, 4.1 * gain_low, gain_low)))
-    assert figures["ratio_err_pct"] == pytest.approx(2.5, abs=1e-9)
-    assert figures["gain_low_uv_per_e"] == pytest.approx(gain_low * ELECTRON * 1e6, rel=1e-12)
-    assert figures["gain_high_uv_per_e"] == pytest.approx(4.1 * gain_low * ELECTRON * 1e6, rel=1e-12)
+# Reads laid out as in the offset bench: a flush and dark reads in both states, then a charged read
+# that keeps the state of the read before it, in each range.
+OFFSET_RANGES = [0, 0, 0, 0, 1, 1, 1, 1]
+OFFSET_ROLES = [0, 1, 1, 1, 0, 1, 1, 1]
+OFFSET_STATES = [0, 0, 1, 1, 1, 1, 0, 0]
+OFFSET_CHARGES = [0.0, 0.0, 0.0, 10e-15, 0.0, 0.0, 0.0, 40e-15]
+GAIN_LOW = 2 / (C1 + C2) * 0.995
 
 
-@pytest.mark.parametrize("high_first", [True, False])
-def test_ratio_error_negative(high_first):
-    gain_low = 2 / (C1 + C2)
-    figures = dict(ratio_figures(ratio_reads(high_first, 3.9 * gain_low, gain_low)))
-    assert figures["ratio_err_pct"] == pytest.approx(-2.5, abs=1e-9)
+def offset_volts(offsets_mv, gain_high=4.1 * GAIN_LOW, gain_low=GAIN_LOW):
+    """CDS outputs from the four dark offsets in bench order (high 0 V, high 1.0 V, low 1.0 V, low 0 V)."""
+    high, high_dark, low_dark, low = (value * 1e-3 for value in offsets_mv)
+    return [0.0, high, high_dark, high_dark + gain_high * 10e-15, 0.0, low_dark, low, low + gain_low * 40e-15]
 
 
-def test_ratio_needs_two_charges_per_range():
-    reads = ratio_reads(True, 4 * 2 / (C1 + C2), 2 / (C1 + C2))
-    reads[1].charge_c = reads[0].charge_c
-    with pytest.raises(MeasureError, match="high range"):
-        ratio_figures(reads)
-    with pytest.raises(MeasureError, match="low range"):
-        ratio_figures([read for read in ratio_reads(True, 1e14, 2e13) if read.range_code == 0])
+def offset_reads(volts, charges=OFFSET_CHARGES, ranges=OFFSET_RANGES, roles=OFFSET_ROLES):
+    return [Read(index, index * 38.5e-6, code, charge, role, C1 if code == 0 else C1 + C2, value)
+            for index, (code, charge, role, value) in enumerate(zip(ranges, charges, roles, volts))]
 
 
-def test_ratio_wrong_sign_fails():
-    with pytest.raises(MeasureError, match="wrong sign"):
-        ratio_figures(ratio_reads(True, -8e13, 2e13))
-
-
-# OFFSET
-
-OFFSET_RANGES = [0, 0, 1, 1, 0]
-OFFSET_ROLES = [0, 1, 1, 1, 1]
-OFFSET_STATES = [0, 0, 0, 1, 1]
-
-
-def dark_reads(offsets_mv):
-    """Reads laid out as in the offset bench, a flush and then the given offsets."""
-    volts = [0.0] + [value * 1e-3 for value in offsets_mv]
-    return [Read(index, 0.0, code, 0.0, role, C1, value)
-            for index, (code, role, value) in enumerate(zip(OFFSET_RANGES, OFFSET_ROLES, volts))]
-
-
-def test_offset_of_dark_reads():
-    volts = [0.0, 3.2e-3, -1.5e-3, 0.9e-3, -2.1e-3]
-    reads = measure([0.0] * 5, OFFSET_RANGES, OFFSET_ROLES, volts)
+def test_offset_and_ratio_known():
+    reads = measure(OFFSET_CHARGES, OFFSET_RANGES, OFFSET_ROLES, offset_volts([3.2, -1.5, 0.9, -2.1]))
     figures = offset_figures(reads, OFFSET_STATES)
-    assert [name for name, _ in figures] == ["offset_high_mv", "offset_low_mv", "offset_low_dark_mv",
-                                             "offset_high_dark_mv", "offset_mv"]
-    assert [value for _, value in figures] == pytest.approx([3.2, -1.5, 0.9, -2.1, 3.2], abs=1e-9)
+    assert [name for name, _ in figures] == ["offset_high_mv", "offset_high_dark_mv", "offset_low_dark_mv",
+                                             "offset_low_mv", "offset_mv", "ratio_err_pct",
+                                             "gain_high_uv_per_e", "gain_low_uv_per_e"]
+    assert [value for _, value in figures][:5] == pytest.approx([3.2, -1.5, 0.9, -2.1, 3.2], abs=1e-9)
+    values = dict(figures)
+    assert values["ratio_err_pct"] == pytest.approx(2.5, abs=1e-6)
+    assert values["gain_low_uv_per_e"] == pytest.approx(GAIN_LOW * ELECTRON * 1e6, rel=1e-9)
+    assert values["gain_high_uv_per_e"] == pytest.approx(4.1 * GAIN_LOW * ELECTRON * 1e6, rel=1e-9)
 
 
-def test_offset_without_states_takes_state_zero():
-    reads = measure([0.0] * 4, RANGES, ROLES, [0.0, 1.1e-3, 0.0, -0.6e-3])
-    assert offset_figures(reads) == [("offset_high_mv", pytest.approx(1.1, abs=1e-9)),
-                                     ("offset_low_mv", pytest.approx(-0.6, abs=1e-9)),
-                                     ("offset_mv", pytest.approx(1.1, abs=1e-9))]
+@pytest.mark.parametrize("factor, error", [(3.9, -2.5), (4.0, 0.0), (8.0, 100.0)])
+def test_ratio_error_known(factor, error):
+    reads = offset_reads(offset_volts([1.0, -1.0, 2.0, -2.0], gain_high=factor * GAIN_LOW))
+    assert dict(offset_figures(reads, OFFSET_STATES))["ratio_err_pct"] == pytest.approx(error, abs=1e-9)
+
+
+def test_ratio_takes_the_dark_read_of_its_own_state():
+    # The dark reads of the two states sit 5 mV apart. Paired across states, the high range would
+    # lose 5 mV on 0.8 V and the low range gain 5 mV, about -1.2% of ratio error.
+    reads = offset_reads(offset_volts([4.0, -1.0, -3.0, 2.0], gain_high=4 * GAIN_LOW))
+    assert dict(offset_figures(reads, OFFSET_STATES))["ratio_err_pct"] == pytest.approx(0.0, abs=1e-9)
+
+    crossed = OFFSET_STATES[:3] + [0] + OFFSET_STATES[4:7] + [1]
+    gain_high = (reads[3].cds_v - reads[1].cds_v) / 10e-15
+    gain_low = (reads[7].cds_v - reads[5].cds_v) / 40e-15
+    expected = (gain_high / gain_low / 4 - 1) * 100
+    assert expected == pytest.approx(-1.25, abs=0.05)
+    assert dict(offset_figures(reads, crossed))["ratio_err_pct"] == pytest.approx(expected, abs=1e-9)
+
+
+def test_ratio_takes_the_dark_read_of_its_own_range():
+    # The high range's charged read moved after the low range's dark reads still pairs with a high one.
+    volts = offset_volts([4.0, -1.0, 2.0, -3.0], gain_high=4 * GAIN_LOW)
+    order = [0, 1, 2, 4, 5, 6, 3, 7]
+    reads = offset_reads([volts[index] for index in order], [OFFSET_CHARGES[index] for index in order],
+                         [OFFSET_RANGES[index] for index in order], [OFFSET_ROLES[index] for index in order])
+    states = [OFFSET_STATES[index] for index in order]
+    assert dict(offset_figures(reads, states))["ratio_err_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_swapped_charged_and_dark_read_fails():
+    volts = offset_volts([1.0, -1.0, 2.0, -2.0])
+    volts[2], volts[3] = volts[3], volts[2]
+    with pytest.raises(MeasureError, match="high range gain .* wrong sign"):
+        offset_figures(offset_reads(volts), OFFSET_STATES)
+
+
+@pytest.mark.parametrize("dropped, missing", [([3], "high"), ([7], "low"), ([3, 7], "high")])
+def test_missing_charged_read_fails(dropped, missing):
+    kept = [index for index in range(8) if index not in dropped]
+    volts = offset_volts([1.0, -1.0, 2.0, -2.0])
+    reads = offset_reads([volts[index] for index in kept], [OFFSET_CHARGES[index] for index in kept],
+                         [OFFSET_RANGES[index] for index in kept], [OFFSET_ROLES[index] for index in kept])
+    with pytest.raises(MeasureError, match=f"{missing} range has no charged read"):
+        offset_figures(reads, [OFFSET_STATES[index] for index in kept])
+
+
+def test_charged_read_without_dark_read_of_its_state_fails():
+    roles = OFFSET_ROLES[:2] + [0] + OFFSET_ROLES[3:]
+    reads = offset_reads(offset_volts([1.0, -1.0, 2.0, -2.0]), roles=roles)
+    with pytest.raises(MeasureError, match="read 3: no dark read in the high range"):
+        offset_figures(reads, OFFSET_STATES)
+
+
+def test_second_charged_read_in_a_range_fails():
+    volts = offset_volts([1.0, -1.0, 2.0, -2.0])
+    reads = offset_reads(volts + [volts[3]], OFFSET_CHARGES + [10e-15], OFFSET_RANGES + [0], OFFSET_ROLES + [1])
+    with pytest.raises(MeasureError, match="read 8: a second charged read in the high range"):
+        offset_figures(reads, OFFSET_STATES + [1])
+
+
+def test_second_dark_read_of_a_state_fails():
+    with pytest.raises(MeasureError, match="second dark read in the high range"):
+        offset_figures(offset_reads(offset_volts([1.0, -1.0, 2.0, -2.0])), [0, 0, 0, 0, 1, 1, 0, 0])
+
+
+def test_bench_schedule_pairs_every_charged_read():
+    schedule = read_schedule(bench_schedule("offset"))
+    charges, ranges = schedule.column("charge_c"), schedule.column("range")
+    volts = [0.0 if charge == 0 else 2 * charge / (C1 if code == 0 else C1 + C2)
+             for charge, code in zip(charges, ranges)]
+    reads = offset_reads(volts, charges, ranges, schedule.column("role"))
+    figures = dict(offset_figures(reads, schedule.column("state")))
+    assert figures["ratio_err_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["gain_high_uv_per_e"] == pytest.approx(2 * ELECTRON / C1 * 1e6, rel=1e-9)
+
+    # near full scale with the same output swing in both ranges
+    swings = {code: 2 * charge / (C1 if code == 0 else C1 + C2) for charge, code in zip(charges, ranges) if charge}
+    assert swings[0] == pytest.approx(swings[1], rel=1e-9)
+    assert 0.7 <= swings[0] <= 1.0
 
 
 @pytest.mark.parametrize("sign", [1, -1])
@@ -297,28 +346,23 @@ def test_offset_without_states_takes_state_zero():
 def test_offset_worst_wherever_it_is(position, sign):
     offsets = [1.1, -2.3, 0.7, 1.9]
     offsets[position] = sign * 4.2
-    reads = dark_reads(offsets)
+    reads = offset_reads(offset_volts(offsets))
     assert dict(offset_figures(reads, OFFSET_STATES))["offset_mv"] == pytest.approx(sign * 4.2, abs=1e-12)
 
 
 def test_offset_worst_in_both_orders():
     for offsets, worst in [([3.0, -3.5, 0, 0], -3.5), ([-3.5, 3.0, 0, 0], -3.5),
                            ([-3.0, 3.5, 0, 0], 3.5), ([3.5, -3.0, 0, 0], 3.5)]:
-        reads = dark_reads(offsets)
+        reads = offset_reads(offset_volts(offsets))
         assert dict(offset_figures(reads, OFFSET_STATES))["offset_mv"] == pytest.approx(worst, abs=1e-12)
 
 
-@pytest.mark.parametrize("states", [[0, 0, 0, 1], [0, 0, 0, 1, 2], [0, 0, 0, 0.5, 1]])
+@pytest.mark.parametrize("states", [OFFSET_STATES[:7], OFFSET_STATES + [0], OFFSET_STATES[:7] + [2],
+                                    OFFSET_STATES[:7] + [0.5]])
 def test_offset_bad_states_fail(states):
-    reads = measure([0.0] * 5, OFFSET_RANGES, OFFSET_ROLES, [0.0] * 5)
+    reads = offset_reads(offset_volts([1.0, -1.0, 2.0, -2.0]))
     with pytest.raises(MeasureError, match="read_state"):
         offset_figures(reads, states)
-
-
-def test_offset_refuses_charge():
-    reads = measure(CHARGES, RANGES, ROLES, ideal())
-    with pytest.raises(MeasureError, match="no charge"):
-        offset_figures(reads)
 
 
 # SETTLE

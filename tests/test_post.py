@@ -193,18 +193,7 @@ def test_bad_integrator_netlist_fails(tmp_path, damage):
     assert_failed(*post("read", tmp_path))
 
 
-def test_ratio_and_inl(tmp_path):
-    gain_low = 2 / 100e-15
-    charges = [0.0, 2e-15, 10e-15, 0.0, 10e-15, 40e-15]
-    ranges = [0, 0, 0, 1, 1, 1]
-    roles = [0, 1, 1, 0, 1, 1]
-    volts = [0.0, 1e-3 + 4.06 * gain_low * 2e-15, 1e-3 + 4.06 * gain_low * 10e-15,
-             0.0, -2e-3 + gain_low * 10e-15, -2e-3 + gain_low * 40e-15]
-    read_case(tmp_path, "ratio", volts=volts, charges=charges, ranges=ranges, roles=roles)
-    result, figures = post("ratio", tmp_path)
-    assert result.returncode == 0, result.stderr
-    assert dict(figures)["ratio_err_pct"] == pytest.approx(1.5, abs=1e-6)
-
+def test_inl(tmp_path):
     charges = [0.0, 0.0, 12e-15, 25e-15, 37e-15, 50e-15]
     volts = [ideal_volts(q, 1) for q in charges]
     volts[3] += 1.7e-3
@@ -215,18 +204,36 @@ def test_ratio_and_inl(tmp_path):
     assert figures == [("inl_pct", pytest.approx(0.17, abs=1e-6)), ("inl_points", 5)]
 
 
-OFFSET = {"charges": [0.0] * 5, "ranges": [0, 0, 1, 1, 0], "roles": [0, 1, 1, 1, 1], "read_state": [0, 0, 0, 1, 1]}
+OFFSET = {"charges": [0.0, 0.0, 0.0, 10e-15, 0.0, 0.0, 0.0, 40e-15], "ranges": [0, 0, 0, 0, 1, 1, 1, 1],
+          "roles": [0, 1, 1, 1, 0, 1, 1, 1], "read_state": [0, 0, 1, 1, 1, 1, 0, 0]}
+
+
+def offset_volts(offsets_mv, gain_high=4.06 * 2 / 100e-15, gain_low=2 / 100e-15):
+    high, high_dark, low_dark, low = (value * 1e-3 for value in offsets_mv)
+    return [0.0, high, high_dark, high_dark + gain_high * 10e-15, 0.0, low_dark, low, low + gain_low * 40e-15]
 
 
 @pytest.mark.parametrize("offsets_mv, worst", [([2.5, -0.8, 1.1, -3.4], -3.4), ([-3.4, 1.1, -0.8, 2.5], -3.4),
                                                ([0.4, 3.4, -2.5, 1.1], 3.4)])
 def test_offset(tmp_path, offsets_mv, worst):
-    read_case(tmp_path, "offset", volts=[0.0] + [value * 1e-3 for value in offsets_mv], **OFFSET)
+    read_case(tmp_path, "offset", volts=offset_volts(offsets_mv), **OFFSET)
     result, figures = post("offset", tmp_path)
     assert result.returncode == 0, result.stderr
-    assert [name for name, _ in figures] == ["offset_high_mv", "offset_low_mv", "offset_low_dark_mv",
-                                             "offset_high_dark_mv", "offset_mv"]
-    assert [value for _, value in figures] == pytest.approx(offsets_mv + [worst], abs=1e-6)
+    assert [name for name, _ in figures] == ["offset_high_mv", "offset_high_dark_mv", "offset_low_dark_mv",
+                                             "offset_low_mv", "offset_mv", "ratio_err_pct",
+                                             "gain_high_uv_per_e", "gain_low_uv_per_e"]
+    assert [value for _, value in figures][:5] == pytest.approx(offsets_mv + [worst], abs=1e-6)
+    assert dict(figures)["ratio_err_pct"] == pytest.approx(1.5, abs=1e-6)
+    assert dict(figures)["gain_low_uv_per_e"] == pytest.approx(2 / 100e-15 * 1.602176634e-19 * 1e6, rel=1e-6)
+
+
+def test_offset_without_charged_read_fails(tmp_path):
+    kept = range(7)
+    case = {name: [values[index] for index in kept] for name, values in OFFSET.items()}
+    read_case(tmp_path, "offset", volts=offset_volts([1.0, 1.0, 1.0, 1.0])[:7], **case)
+    result, figures = post("offset", tmp_path)
+    assert_failed(result, figures)
+    assert "low range has no charged read" in result.stderr
 
 
 def test_settle(tmp_path):
@@ -327,15 +334,15 @@ def test_overexposed_read_with_little_charge_fails(tmp_path):
     assert "full scale" in result.stderr
 
 
-@pytest.mark.parametrize("states", [[0, 0, 0, 2, 1], [0, 0, 0, 0.5, 1]])
+@pytest.mark.parametrize("states", [[0, 0, 1, 1, 1, 2, 0, 0], [0, 0, 1, 1, 1, 1, 0.5, 0]])
 def test_garbled_read_state_fails(tmp_path, states):
-    read_case(tmp_path, "offset", volts=[0.0, 1e-3, 1e-3, 1e-3, 1e-3], **dict(OFFSET, read_state=states))
+    read_case(tmp_path, "offset", volts=offset_volts([1.0, 1.0, 1.0, 1.0]), **dict(OFFSET, read_state=states))
     assert_failed(*post("offset", tmp_path))
 
 
 @pytest.mark.parametrize("damage", ["row_short", "no_role", "bad_range", "empty", "missing"])
 def test_garbled_schedule_fails(tmp_path, damage):
-    read_case(tmp_path, "offset", volts=[0.0, 1e-3, 1e-3, 1e-3, 1e-3], **OFFSET)
+    read_case(tmp_path, "offset", volts=offset_volts([1.0, 1.0, 1.0, 1.0]), **OFFSET)
     path = tmp_path / "offset.schedule"
     lines = path.read_text().splitlines()
     if damage == "row_short":
@@ -356,9 +363,9 @@ def test_garbled_schedule_fails(tmp_path, damage):
 
 
 def test_plan_given_twice_fails(tmp_path):
-    read_case(tmp_path, "offset", volts=[0.0, 1e-3, 1e-3, 1e-3, 1e-3], **OFFSET)
+    read_case(tmp_path, "offset", volts=offset_volts([1.0, 1.0, 1.0, 1.0]), **OFFSET)
     path = tmp_path / "offset.params"
-    path.write_text(path.read_text() + "read_role = 0 1 1 1 1\n")
+    path.write_text(path.read_text() + "read_role = 0 1 1 1 0 1 1 1\n")
     result, figures = post("offset", tmp_path)
     assert_failed(result, figures)
     assert "read_role" in result.stderr

@@ -1,32 +1,0 @@
-wisp-colamp ratio: gain of each range from two charges
-.include $ROOT/build/phases/ratio.spice
-.include $ROOT/benches/channel.spice
-
-* READS
-VOFFPD offpd 0 0
-IPH pd 0 pwl(0 0
-+ {lighton(1)} 0 {lighton(1)+10n} {sched_charge_c_1/tpulse} {lightoff(1)} {sched_charge_c_1/tpulse} {lightoff(1)+10n} 0
-+ {lighton(2)} 0 {lighton(2)+10n} {sched_charge_c_2/tpulse} {lightoff(2)} {sched_charge_c_2/tpulse} {lightoff(2)+10n} 0
-+ {lighton(3)} 0 {lighton(3)+10n} {sched_charge_c_3/tpulse} {lightoff(3)} {sched_charge_c_3/tpulse} {lightoff(3)+10n} 0
-+ {lighton(4)} 0 {lighton(4)+10n} {sched_charge_c_4/tpulse} {lightoff(4)} {sched_charge_c_4/tpulse} {lightoff(4)+10n} 0)
-
-.csparam c1f={c1design}
-.csparam c2f={c2design}
-.csparam tclks={tclk}
-.csparam tstop={tfirst+sched_reads*tread}
-
-.control
-save v(outr) v(outs) v(s0)
-tran 50n $&tstop uic
-meas tran fall1 when v(s0)=0.5 fall=1
-meas tran fall2 when v(s0)=0.5 fall=3
-meas tran fall3 when v(s0)=0.5 fall=5
-meas tran fall4 when v(s0)=0.5 fall=7
-meas tran fall5 when v(s0)=0.5 fall=9
-echo "s0_fall_s = $&fall1 $&fall2 $&fall3 $&fall4 $&fall5" > ratio.params
-echo "tclk_s = $&tclks" >> ratio.params
-echo "c1_f = $&c1f" >> ratio.params
-echo "c2_f = $&c2f" >> ratio.params
-write ratio.raw v(outr) v(outs)
-.endc
-.end

@@ -91,15 +91,15 @@ The read bench runs colamp_seq live in Icarus at every corner. Every other chann
 | Figure | Unit | tt | slow | fast | slow_cold | Bench | Source |
 |---|---|---|---|---|---|---|---|
 | conversion gain, high range, small signal at 10 kHz | uV/e- | {{fig noise tt gain_uv_per_e %.2f}} | {{fig noise slow gain_uv_per_e %.2f}} | {{fig noise fast gain_uv_per_e %.2f}} | {{fig noise slow_cold gain_uv_per_e %.2f}} | noise | {{source noise}} |
-| conversion gain, high range, from reads | uV/e- | {{fig ratio tt gain_high_uv_per_e %.2f}} | {{fig ratio slow gain_high_uv_per_e %.2f}} | {{fig ratio fast gain_high_uv_per_e %.2f}} | {{fig ratio slow_cold gain_high_uv_per_e %.2f}} | ratio | {{source ratio}} |
-| conversion gain, low range, from reads | uV/e- | {{fig ratio tt gain_low_uv_per_e %.3f}} | {{fig ratio slow gain_low_uv_per_e %.3f}} | {{fig ratio fast gain_low_uv_per_e %.3f}} | {{fig ratio slow_cold gain_low_uv_per_e %.3f}} | ratio | {{source ratio}} |
+| conversion gain, high range, from reads | uV/e- | {{fig offset tt gain_high_uv_per_e %.2f}} | {{fig offset slow gain_high_uv_per_e %.2f}} | {{fig offset fast gain_high_uv_per_e %.2f}} | {{fig offset slow_cold gain_high_uv_per_e %.2f}} | offset | {{source offset}} |
+| conversion gain, low range, from reads | uV/e- | {{fig offset tt gain_low_uv_per_e %.3f}} | {{fig offset slow gain_low_uv_per_e %.3f}} | {{fig offset fast gain_low_uv_per_e %.3f}} | {{fig offset slow_cold gain_low_uv_per_e %.3f}} | offset | {{source offset}} |
 | CDS output against 2Q/C, high range, 10 fC | % | {{fig read tt gain_err_pct#1/2 %+.2f}} | {{fig read slow gain_err_pct#1/2 %+.2f}} | {{fig read fast gain_err_pct#1/2 %+.2f}} | {{fig read slow_cold gain_err_pct#1/2 %+.2f}} | read | {{source read}} |
 | CDS output against 2Q/C, low range, 40 fC | % | {{fig read tt gain_err_pct#2/2 %+.2f}} | {{fig read slow gain_err_pct#2/2 %+.2f}} | {{fig read fast gain_err_pct#2/2 %+.2f}} | {{fig read slow_cold gain_err_pct#2/2 %+.2f}} | read | {{source read}} |
 | the same against the netlist's capacitance, high range | % | {{fig read tt gain_err_netlist_pct#1/2 %+.2f}} | {{fig read slow gain_err_netlist_pct#1/2 %+.2f}} | {{fig read fast gain_err_netlist_pct#1/2 %+.2f}} | {{fig read slow_cold gain_err_netlist_pct#1/2 %+.2f}} | read | {{source read}} |
 | the same against the netlist's capacitance, low range | % | {{fig read tt gain_err_netlist_pct#2/2 %+.2f}} | {{fig read slow gain_err_netlist_pct#2/2 %+.2f}} | {{fig read fast gain_err_netlist_pct#2/2 %+.2f}} | {{fig read slow_cold gain_err_netlist_pct#2/2 %+.2f}} | read | {{source read}} |
 | C1 in the extracted netlist, units and plate coupling | fF | {{fig read tt c1_netlist_ff %.2f}} | {{fig read slow c1_netlist_ff %.2f}} | {{fig read fast c1_netlist_ff %.2f}} | {{fig read slow_cold c1_netlist_ff %.2f}} | read | {{source read}} |
 | C2 in the extracted netlist, units and plate coupling | fF | {{fig read tt c2_netlist_ff %.2f}} | {{fig read slow c2_netlist_ff %.2f}} | {{fig read fast c2_netlist_ff %.2f}} | {{fig read slow_cold c2_netlist_ff %.2f}} | read | {{source read}} |
-| range ratio error, high over low range against 4 | % | {{fig ratio tt ratio_err_pct %+.2f}} | {{fig ratio slow ratio_err_pct %+.2f}} | {{fig ratio fast ratio_err_pct %+.2f}} | {{fig ratio slow_cold ratio_err_pct %+.2f}} | ratio | {{source ratio}} |
+| range ratio error, high over low range against 4 | % | {{fig offset tt ratio_err_pct %+.2f}} | {{fig offset slow ratio_err_pct %+.2f}} | {{fig offset fast ratio_err_pct %+.2f}} | {{fig offset slow_cold ratio_err_pct %+.2f}} | offset | {{source offset}} |
 | offset, high range, off photodiodes at 0 V | mV | {{fig offset tt offset_high_mv %+.2f}} | {{fig offset slow offset_high_mv %+.2f}} | {{fig offset fast offset_high_mv %+.2f}} | {{fig offset slow_cold offset_high_mv %+.2f}} | offset | {{source offset}} |
 | offset, high range, off photodiodes at 1.0 V | mV | {{fig offset tt offset_high_dark_mv %+.2f}} | {{fig offset slow offset_high_dark_mv %+.2f}} | {{fig offset fast offset_high_dark_mv %+.2f}} | {{fig offset slow_cold offset_high_dark_mv %+.2f}} | offset | {{source offset}} |
 | offset, low range, off photodiodes at 0 V | mV | {{fig offset tt offset_low_mv %+.2f}} | {{fig offset slow offset_low_mv %+.2f}} | {{fig offset fast offset_low_mv %+.2f}} | {{fig offset slow_cold offset_low_mv %+.2f}} | offset | {{source offset}} |
@@ -113,7 +113,7 @@ Figures at tt alone:
 | Figure | Unit | tt | Bench | Source |
 |---|---|---|---|---|
 | output offset mismatch, sigma of 30 samples | mV | {{value offset_mismatch tt %.2f}} | offset | {{source offset tt}} |
-| range ratio error, mean minus and plus 3 sigma of 30 samples | % | {{value ratio_mismatch tt#1/2 %+.2f}} and {{value ratio_mismatch tt#2/2 %+.2f}} | ratio | {{source ratio tt}} |
+| range ratio error, mean minus and plus 3 sigma of 30 samples | % | {{value ratio_mismatch tt#1/2 %+.2f}} and {{value ratio_mismatch tt#2/2 %+.2f}} | offset | {{source offset tt}} |
 | integral nonlinearity, low range, share of 1 V full scale | % | {{fig inl tt inl_pct %.3f}} | inl | {{source inl tt}} |
 | points in the linearity fit | | {{fig inl tt inl_points %.0f}} | inl | {{source inl tt}} |
 | supply current over a read cycle, vdd and vddd | uA | {{fig supply tt idd_ua %.1f}} | supply | {{source supply tt}} |
