@@ -2,12 +2,19 @@ wisp-colamp settle: full-scale high-range reads with the signal window D and D +
 .include $ROOT/build/phases/settle.spice
 .include $ROOT/benches/channel.spice
 
-* TOLERANCE
-* The settling error is the difference of two transfers' ends. With 50 ns steps the row's fall past
-* the access transistor's threshold took two or three time points, and where they landed moved the
-* figure by up to 0.8 mV, so the transient steps 20 ns at most (Design failures, Settle at the
-* default tolerances).
+* TOLERANCE AND TIME STEPS
+* The settling error is the difference of two transfers' ends, and where the time points land in the
+* row's fall through the access transistor's turn-off moved it by up to 0.8 mV (Design failures,
+* Settle at the default tolerances). The row takes 0.44 us from S1's fall to the bus level at slow
+* and slow_cold, so both channels get time points forced every grid_step over 0.6 us after every S1
+* fall, and the transient takes its own steps of up to tran_step elsewhere.
 .options reltol=1e-4
+.param grid_step = 10n
+.param grid_shift = 0
+.param grid_span = 600n
+.param tran_step = 20n
+XGRID 0 colamp_grid
+XGRIDL 0 colamp_grid_long
 
 * SECOND CHANNEL
 * The same channel behind the longer build of colamp_seq, on its own bias current, bus and pixel.
@@ -34,10 +41,11 @@ IPHL pdl 0 pwl(0 0 {tfirst+tlightl} 0 {tfirst+tlightl+10n} {sched_charge_c_1/tpu
 .csparam tclks={tclk}
 .csparam tstop={tfirst+2*treadl}
 .csparam longd={long_d}
+.csparam stepmax={tran_step}
 
 .control
 save v(outr) v(outs) v(outrl) v(outsl) v(s0) v(s0l)
-tran 20n $&tstop uic
+tran $&stepmax $&tstop uic
 meas tran fall1 when v(s0)=0.5 fall=1
 meas tran fall2 when v(s0)=0.5 fall=3
 meas tran fall3 when v(s0)=0.5 fall=5
