@@ -74,6 +74,20 @@ model-params: build
 records:
 	$(PYTHON) -m colamp.records model/colamp_channel_tt.svh --work $(BUILD)/records --doc doc
 
+# Settle and offset with the forced time grid at two spacings and shifted by half a spacing, at
+# the four corners, outside CI (Design failures, Time grid through the row's fall)
+CONVERGENCE := $(BUILD)/convergence
+.PHONY: convergence convergence-table
+convergence: build
+	signoff sim $(CONFIG) settle offset --corner tt,slow,fast,slow_cold --samples 0 -j 2 \
+		--at grid_step=10n,5n --out $(CONVERGENCE)/step
+	signoff sim $(CONFIG) settle offset --corner tt,slow,fast,slow_cold --samples 0 -j 2 \
+		--at grid_shift=5n --out $(CONVERGENCE)/shift
+	$(MAKE) -s convergence-table
+
+convergence-table:
+	$(PYTHON) -m colamp.convergence $(CONVERGENCE)/step $(CONVERGENCE)/shift
+
 # After a sign-off run
 datasheet:
 	$(PYTHON) -m colamp.datasheet --run $(SIGNOFF_RUN) --template doc/datasheet.in.md --out doc/datasheet.md
