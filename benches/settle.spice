@@ -12,7 +12,7 @@ wisp-colamp settle: full-scale high-range reads with the signal window D and D +
 .param grid_step = 10n
 .param grid_shift = 0
 .param grid_span = 600n
-.param tran_step = 20n
+.param tran_step = 50n
 XGRID 0 colamp_grid
 XGRIDL 0 colamp_grid_long
 
