@@ -24,9 +24,11 @@ IPH pd 0 pwl(0 0
 + {lighton(7)} 0 {lighton(7)+10n} {sched_charge_c_7/tpulse} {lightoff(7)} {sched_charge_c_7/tpulse} {lightoff(7)+10n} 0)
 
 * TIME STEPS
-* Time points are forced every grid_step over 0.6 us after every S1 fall, through the row's turn-off
-* (Design failures, Settle at the default tolerances), and the transient takes its own steps of up to
-* tran_step elsewhere.
+* Time points are forced every grid_step over 0.6 us after every S1 fall, through the row's turn-off.
+* At the four corners a 5 ns grid or the 10 ns grid shifted by 5 ns moved the dark reads by 0.054 mV
+* and the ratio by 0.002% at most, and 20 ns steps elsewhere against 50 ns the dark reads by
+* 0.046 mV, so the grid is 10 ns and the transient steps 50 ns at most elsewhere (Design failures,
+* Time grid through the row's fall).
 .param grid_step = 10n
 .param grid_shift = 0
 .param grid_span = 600n
