@@ -104,13 +104,14 @@ The read bench still runs the sequencer live through d_cosim at every corner, so
 
 | Decks | Integration |
 |---|---|
-| ratio, offset, lag, inl, supply, sun, model_channel, model_int, model_back, noise, stab, sundet | ngspice's defaults |
+| lag, inl, supply, sun, model_channel, model_int, model_back, noise, stab, sundet | ngspice's defaults |
+| offset | ngspice's defaults, time points every 10 ns over 0.6 us after each S1 fall, 50 ns largest step elsewhere |
 | read (live sequencer) | ngspice's defaults but trtol 1, which ngspice sets for a deck with an XSPICE device |
-| settle | reltol 1e-4, 20 ns largest step |
+| settle | reltol 1e-4, time points every 10 ns over 0.6 us after each S1 fall, 50 ns largest step elsewhere |
 | buffer | Gear's method, reltol 1e-4 |
 | core (colamp_integrator alone) | Gear's method |
 
-The channel decks run at ngspice's default method and tolerances, as a chip-level simulation of the column would. The black-sun detector once needed Gear's method at reltol 1e-4 in every channel deck, and its redesign removed that need (Design failures, Detector at the default tolerances). The settle bench keeps reltol 1e-4, because at the fast, hot, low-supply crossing the default reltol reads its settling error 0.5 mV high, and steps 20 ns at most, because with 50 ns steps the row's fall through the access transistor's turn-off moved the figure by up to 0.8 mV (Design failures, Settle at the default tolerances).
+The channel decks run at ngspice's default method and tolerances, as a chip-level simulation of the column would. The black-sun detector once needed Gear's method at reltol 1e-4 in every channel deck, and its redesign removed that need (Design failures, Detector at the default tolerances). The settle bench keeps reltol 1e-4, because at the fast, hot, low-supply crossing the default reltol reads its settling error 0.5 mV high (Design failures, Settle at the default tolerances). Where the time points landed in the row's fall through the access transistor's turn-off moved the settle figure by up to 0.8 mV, so the settle and offset benches step on time points forced every 10 ns over the 0.6 us after each S1 fall. Their figures then move by less than 0.1 mV with a 5 ns grid or a shifted one (`make convergence`, Design failures, Time grid through the row's fall).
 
 The lag row's 1 mV is close to what the simulator resolves. The lag bench therefore reads its 10 fC reference twice, each time after a dark read, and prints their difference as lag_floor_mv, which the own row lag_floor holds within 0.1 mV.
 
@@ -221,6 +222,7 @@ make model-params # model parameters at tt from the model bench, into model/cola
 make records    # the model's long records: noise histogram, transfer of both ranges, leakage sweep
 make flow       # colamp_seq through the kit's stock OpenROAD flow, slack and violations
 make signoff    # every bench at every corner, judged against the specification
+make convergence # settle and offset at the four corners on 10 ns, 5 ns and shifted time grids, and their spread
 make datasheet  # doc/datasheet.md from doc/datasheet.in.md and the last sign-off run
 make plots      # read waveform and noise spectrum from signoff sim runs at tt, and the read timing diagram
 ```

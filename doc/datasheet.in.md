@@ -86,6 +86,8 @@ The specification table is copied from the run as signoff wrote it.
 
 The read figure is taken against the design's capacitors, C1 = 25 fF and C1+C2 = 100 fF at tt, scaled at each corner by the MIM area density against tt (1.35 fF/um2 at fast, 1.65 fF/um2 at slow and slow_cold, against 1.5 fF/um2). The same read against C1 and C1+C2 as the simulated netlist has them (MIM units at the corner's density plus the coupling that extraction adds across their plates) is listed beside it, and separates the channel's own gain error from the drawn capacitors' distance to the design values.
 
+The range ratio and the conversion gains from reads come from the offset bench, so one mismatch run serves both the offset and the ratio rows. After its dark reads in each range, the bench reads 10 fC in the high range and 40 fC in the low range, 0.8 V at 2Q/C in both, and takes each range's gain against the dark read of the same range and off-pixel state, so the offset cancels. The offset and settle benches step on a grid of forced time points through the row's fall after every S1 fall (Design failures, Time grid through the row's fall).
+
 The read bench runs colamp_seq live in Icarus at every corner. Every other channel bench replays the sequencer's phases recorded from the RTL over its own schedule of reads, and the read bench compares its live phase edges with the recording of its schedule: the largest difference is {{fig read tt edge_diff_ns %.2f}} ns at tt, {{fig read slow edge_diff_ns %.2f}} ns at slow, {{fig read fast edge_diff_ns %.2f}} ns at fast and {{fig read slow_cold edge_diff_ns %.2f}} ns at slow_cold, against 1 ns.
 
 | Figure | Unit | tt | slow | fast | slow_cold | Bench | Source |

@@ -143,3 +143,39 @@ With the two-pass pixel reset the settle bench read -0.80 mV at tt, +0.25 mV at 
 
 ## Power-up with both supplies ramping
 With every channel deck at the default tolerances, mismatch sample 7 of both the offset and the ratio bench at tt stopped at 0.178 us with too small a timestep on vdd, and without colamp_sun in the deck the same sample stopped at 0.378 us. vdd and vddd ramped together over the first microsecond, and at that point the level shifters' outputs sat between 0.1 and 0.5 V with vdd at 1.25 V, their cross-coupled pairs resolving while their inputs were still rising. The same deck ran on when stopped at 2 us instead of the read's end, so where it stopped followed the step sizes. The benches now ramp vddd in the first 0.5 us and vdd, vref and the bias current over the next microsecond, so each shifter's input is settled before its latch gets supply. The first read of every bench is a flush and starts its S0 at 0.375 us, so no measured read moved.
+
+## Time grid through the row's fall
+The settle figure followed where the time points landed in the row's fall through the access transistor's turn-off (Settle at the default tolerances), and the offset bench stepped 50 ns through the same falls in every read, so every dark read carried the same scatter. The phase recorder now writes, for every S1 fall of a schedule (the transfer, the bulk pass and the fine pass), a train of trapezoids on a dummy node with a 1 Gohm load, whose corners every grid_step from the fall on are breakpoints that ngspice steps on. The offset and settle decks instantiate it for each recorded build and set grid_step, grid_shift and grid_span as .params, so `signoff sim signoff/colamp.toml settle --corner tt --at grid_step=5n,10n` sweeps the grid. In the settle bench at slow and slow_cold (scratch run at 566ed61 saving the row, 20 ns steps) the row ramps down at about 4.5 V/us, reaches the bus level 0.44 us after S1's phase edge and 0.1 V after 0.66 us, so the grid spans 0.6 us. In the raw files of offset and settle at tt every grid time of every fall (24 falls in offset, 9 in each settle channel) is a time point within 1e-19 s, where the offset run without the grid missed them by up to 22 ns.
+
+`make convergence` ran settle and offset at the four corners on a 10 ns grid, a 5 ns grid and the 10 ns grid shifted by 5 ns, at 24d61d9, with the extracted integrator core, the other cells as schematics and no mismatch. Both benches stepped at most 50 ns away from the grid, settle at reltol 1e-4 and offset at the default tolerances. Figures in mV, ratio_err_pct in %:
+
+| Corner | Figure | 10 ns grid | 5 ns grid | 10 ns grid shifted 5 ns | Spread |
+|---|---|---|---|---|---|
+| tt | settle.err_mv | +0.064 | +0.032 | +0.041 | 0.032 |
+| tt | offset.offset_high_mv | -1.081 | -1.107 | -1.114 | 0.033 |
+| tt | offset.offset_high_dark_mv | -1.100 | -1.112 | -1.126 | 0.026 |
+| tt | offset.offset_low_dark_mv | -1.063 | -1.071 | -1.081 | 0.018 |
+| tt | offset.offset_low_mv | -1.065 | -1.071 | -1.080 | 0.015 |
+| tt | offset.ratio_err_pct | +0.149 | +0.149 | +0.147 | 0.002 |
+| slow | settle.err_mv | -0.026 | -0.032 | -0.028 | 0.006 |
+| slow | offset.offset_high_mv | -0.266 | -0.321 | -0.272 | 0.054 |
+| slow | offset.offset_high_dark_mv | -0.236 | -0.288 | -0.238 | 0.052 |
+| slow | offset.offset_low_dark_mv | -0.330 | -0.340 | -0.332 | 0.010 |
+| slow | offset.offset_low_mv | -0.329 | -0.339 | -0.331 | 0.011 |
+| slow | offset.ratio_err_pct | +0.084 | +0.085 | +0.084 | 0.001 |
+| fast | settle.err_mv | +0.253 | +0.234 | +0.231 | 0.022 |
+| fast | offset.offset_high_mv | -1.753 | -1.777 | -1.734 | 0.043 |
+| fast | offset.offset_high_dark_mv | -1.745 | -1.764 | -1.728 | 0.036 |
+| fast | offset.offset_low_dark_mv | -1.577 | -1.584 | -1.574 | 0.011 |
+| fast | offset.offset_low_mv | -1.576 | -1.583 | -1.570 | 0.012 |
+| fast | offset.ratio_err_pct | +0.178 | +0.179 | +0.180 | 0.001 |
+| slow_cold | settle.err_mv | +0.022 | +0.024 | +0.040 | 0.018 |
+| slow_cold | offset.offset_high_mv | -0.380 | -0.393 | -0.362 | 0.031 |
+| slow_cold | offset.offset_high_dark_mv | -0.370 | -0.381 | -0.352 | 0.029 |
+| slow_cold | offset.offset_low_dark_mv | -0.397 | -0.402 | -0.393 | 0.008 |
+| slow_cold | offset.offset_low_mv | -0.398 | -0.401 | -0.393 | 0.008 |
+| slow_cold | offset.ratio_err_pct | +0.140 | +0.140 | +0.140 | 0.000 |
+
+Every figure stays within 0.1 mV over the three grids. The largest spread is 0.054 mV, the high-range offset at slow with the 5 ns grid against both 10 ns grids, and settle spreads 0.032 mV at most. The ratio moves by 0.002% at most. The default grid is therefore 10 ns. Away from the grid, settle at 20 ns steps against 50 ns moved by 0.001 to 0.020 mV at the four corners and offset at 20 ns against 50 ns by 0.046 mV at most and the ratio by 0.006%, so both benches step 50 ns at most elsewhere (scratch runs at 5d72464). Side by side at tt, the offset run took 59 s against 36 s before, with eight reads in place of six and the grid, and the settle run 131 s against 127 s with 20 ns steps and no grid.
+
+The grid moved the figures themselves. At tt the high-range offsets read -1.08 and -1.10 mV against -1.25 and -1.29 mV at 50 ns steps without it (scratch run at e1228a1), and settle at fast reads +0.25 mV against +0.28 mV at 20 ns steps.
