@@ -197,3 +197,32 @@ The settle figure followed where the time points landed in the row's fall throug
 Every figure stays within 0.1 mV over the three grids. The largest spread is 0.054 mV, the high-range offset at slow with the 5 ns grid against both 10 ns grids, and settle spreads 0.032 mV at most. The ratio moves by 0.002% at most. The default grid is therefore 10 ns. Away from the grid, settle at 20 ns steps against 50 ns moved by 0.001 to 0.020 mV at the four corners and offset at 20 ns against 50 ns by 0.046 mV at most and the ratio by 0.006%, so both benches step 50 ns at most elsewhere (scratch runs at 5d72464). Side by side at tt, the offset run took 59 s against 36 s before, with eight reads in place of six and the grid, and the settle run 131 s against 127 s with 20 ns steps and no grid.
 
 The grid moved the figures themselves. At tt the high-range offsets read -1.08 and -1.10 mV against -1.25 and -1.29 mV at 50 ns steps without it (scratch run at e1228a1), and settle at fast reads +0.25 mV against +0.28 mV at 20 ns steps.
+
+After the low-noise step (larger Miller capacitors in OTA1 and OTA2, 25 fF C3 and C4 units, LAG_TRIM at three cycles) `make convergence` ran again at bdebde1, in the same mix of extracted core and schematics. Every figure again stays within 0.1 mV over the three grids. The largest spread is 0.056 mV (high-range offset at slow), settle spreads 0.020 mV at most, and the ratio 0.004%.
+
+| Corner | Figure | 10 ns grid | 5 ns grid | 10 ns grid shifted 5 ns | Spread |
+|---|---|---|---|---|---|
+| tt | settle.err_mv | -0.237 | -0.223 | -0.217 | 0.020 |
+| tt | offset.offset_high_mv | -0.582 | -0.600 | -0.621 | 0.039 |
+| tt | offset.offset_high_dark_mv | -0.553 | -0.579 | -0.604 | 0.051 |
+| tt | offset.offset_low_dark_mv | -0.616 | -0.624 | -0.631 | 0.015 |
+| tt | offset.offset_low_mv | -0.617 | -0.628 | -0.631 | 0.014 |
+| tt | offset.ratio_err_pct | +0.115 | +0.116 | +0.119 | 0.004 |
+| slow | settle.err_mv | -0.360 | -0.362 | -0.359 | 0.002 |
+| slow | offset.offset_high_mv | -0.172 | -0.228 | -0.179 | 0.056 |
+| slow | offset.offset_high_dark_mv | -0.108 | -0.156 | -0.114 | 0.048 |
+| slow | offset.offset_low_dark_mv | -0.145 | -0.156 | -0.146 | 0.011 |
+| slow | offset.offset_low_mv | -0.150 | -0.158 | -0.150 | 0.008 |
+| slow | offset.ratio_err_pct | +0.009 | +0.009 | +0.009 | 0.000 |
+| fast | settle.err_mv | -0.139 | -0.143 | -0.144 | 0.005 |
+| fast | offset.offset_high_mv | -0.993 | -1.018 | -0.974 | 0.045 |
+| fast | offset.offset_high_dark_mv | -0.966 | -0.987 | -0.946 | 0.041 |
+| fast | offset.offset_low_dark_mv | -0.967 | -0.971 | -0.960 | 0.011 |
+| fast | offset.offset_low_mv | -0.962 | -0.968 | -0.958 | 0.010 |
+| fast | offset.ratio_err_pct | +0.166 | +0.166 | +0.165 | 0.001 |
+| slow_cold | settle.err_mv | -0.417 | -0.425 | -0.414 | 0.010 |
+| slow_cold | offset.offset_high_mv | -0.161 | -0.176 | -0.146 | 0.029 |
+| slow_cold | offset.offset_high_dark_mv | -0.141 | -0.158 | -0.128 | 0.030 |
+| slow_cold | offset.offset_low_dark_mv | -0.214 | -0.219 | -0.212 | 0.008 |
+| slow_cold | offset.offset_low_mv | -0.213 | -0.220 | -0.212 | 0.008 |
+| slow_cold | offset.ratio_err_pct | +0.112 | +0.113 | +0.113 | 0.000 |
