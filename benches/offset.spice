@@ -25,8 +25,8 @@ IPH pd 0 pwl(0 0
 
 * TIME STEPS
 * Time points are forced every grid_step over 0.6 us after every S1 fall, through the row's turn-off.
-* At the four corners a 5 ns grid or the 10 ns grid shifted by 5 ns moved the dark reads by 0.054 mV
-* and the ratio by 0.002% at most, and 20 ns steps elsewhere against 50 ns the dark reads by
+* At the four corners a 5 ns grid or the 10 ns grid shifted by 5 ns moved the dark reads by 0.056 mV
+* and the ratio by 0.004% at most, and 20 ns steps elsewhere against 50 ns the dark reads by
 * 0.046 mV, so the grid is 10 ns and the transient steps 50 ns at most elsewhere (Design failures,
 * Time grid through the row's fall).
 .param grid_step = 10n

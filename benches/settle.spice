@@ -8,7 +8,7 @@ wisp-colamp settle: full-scale high-range reads with the signal window D and D +
 * Settle at the default tolerances). The row takes 0.44 us from S1's fall to the bus level at slow
 * and slow_cold, so both channels get time points forced every grid_step over 0.6 us after every S1
 * fall. At the four corners a 5 ns grid or the 10 ns grid shifted by 5 ns moved the figure by
-* 0.032 mV at most, and 20 ns steps elsewhere against 50 ns by 0.020 mV, so the grid is 10 ns and
+* 0.032 mV at most (0.020 mV after the low-noise step), and 20 ns steps elsewhere against 50 ns by 0.020 mV, so the grid is 10 ns and
 * the transient steps 50 ns at most elsewhere (Design failures, Time grid through the row's fall).
 .options reltol=1e-4
 .param grid_step = 10n
