@@ -8,8 +8,8 @@ RDD vddsrc vdd 10
 VREF vrefsrc 0 pwl(0 0 1u 1.0)
 RREF vrefsrc vref 100
 
-* VBP FROM ONE BIAS FINGER
-IBP vbp 0 pwl(0 0 1u 1u)
+* VBP FROM ONE BIAS FINGER AT 2 UA, AS COLAMP_BIAS GIVES OTA1
+IBP vbp 0 pwl(0 0 1u 2u)
 XMP vbp vbp vdd vdd sg13_hv_pmos w=8.3u l=2u as=2.49p ad=2.49p ps=17.2u pd=17.2u
 CBP vbp vdd 1p
 
@@ -46,7 +46,7 @@ IPH pd 0 pwl(0 0 6.6u 0 6.61u 3n 7.6u 3n 7.61u 0
 
 * CORE UNDER TEST, C3 LOAD
 XCORE bus vref out mc mcb s0 s0b vbp vdd 0 colamp_integrator
-COUT out 0 0.2p
+COUT out 0 0.4p
 
 .options method=gear
 .control

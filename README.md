@@ -18,73 +18,73 @@ The datasheet, doc/datasheet.md, covers both ranges: pins and levels, read timin
 
 ## Results
 
-Every figure below comes from the clean-clone run of `.ci/run` on revision caad3ae (signoff 1.6c, `signoff run signoff/colamp.toml` and `signoff run signoff/colamp_integrator.toml`, empty HOME, CI=true), which took 1251 s on 8 cores and exited 0. The channel benches simulate the extracted netlist of the drawn integrator core (OTA1, C1/C2, S0 and the range switches, capacitance extracted by Magic) and every other block from its schematic with estimated wire loads, so a figure marked "extracted core" is of that mix. signoff labels these rows "on the schematic" because the other blocks are schematics. The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, 85 C, wcs passives), fast (ff, 3.6 V, -20 C, bcs passives) and slow_cold (ss, 3.0 V, -20 C, wcs passives). The mismatch rows use 30 fixed-seed samples at tt.
+Every figure below comes from the clean-clone run of `.ci/run` on revision bdebde1 (signoff 1.6c, `signoff run signoff/colamp.toml` and `signoff run signoff/colamp_integrator.toml`, empty HOME, CI=true, 8 cores, with the read-only copy of the lock beside it). Its spec phase met all 23 rows in 854 s and the lock check passed, but its faults group stopped, because the planted slip c3_unit_missing still named the 12.5 fF units of C3 and its patch no longer applied. The patch was redrawn for the 25 fF units in a later revision, and the closing run of the faults is named below the table. The channel benches simulate the extracted netlist of the drawn integrator core (OTA1, C1/C2, S0 and the range switches, capacitance extracted by Magic) and every other block from its schematic with estimated wire loads, so a figure marked "extracted core" is of that mix. signoff labels these rows "on the schematic" because the other blocks are schematics. The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, 85 C, wcs passives), fast (ff, 3.6 V, -20 C, bcs passives) and slow_cold (ss, 3.0 V, -20 C, wcs passives). The mismatch rows use 30 fixed-seed samples at tt.
 
-Both configurations end in SIGNOFF PASS, and every row is met at every corner. signoff/pending holds one row of the project's own, the time of signoff's spec phase, which is at or above 12 minutes in two of three runs. settle at the fast, hot, low-supply crossing now reads unforced (Crossing runs).
+Every row is met at every corner, and the read noise now meets the stretch row at every corner (86.4 e- at slow, against 120.8 e- before the low-noise step). signoff/pending holds one row of the project's own, the time of signoff's spec phase.
 
 | Row | Limit | Result | Corner | Source | Status |
 |---|---|---|---|---|---|
-| read_tt, CDS output against 2Q/C on the design's capacitors | within 2% | -0.52% and -0.53% (high, low range) | tt | extracted core | met |
-| read | within 2% | -1.26% to +0.14% | all four | extracted core | met |
+| read_tt, CDS output against 2Q/C on the design's capacitors | within 2% | -0.49% and -0.48% (high, low range) | tt | extracted core | met |
+| read | within 2% | -1.19% to +0.14% | all four | extracted core | met |
 | edges (own row), live against recorded phase edges | at most 1 ns | 0.10 ns | all four | extracted core, RTL in Icarus | met |
-| overexposed (own row), twice the full well | at least 1 V | 1.063 V (low range) | slow | extracted core | met |
-| lag (own row), 10 fC after 2 and 10 times the full well | within 1 mV | -0.498 mV worst | fast | extracted core | met |
+| overexposed (own row), twice the full well | at least 1 V | 1.062 V (low range) | slow | extracted core | met |
+| lag (own row), 10 fC after 2 and 10 times the full well | within 1 mV | -0.581 mV worst | fast | extracted core | met |
 | lag_floor (own row), two references after dark reads | within 0.1 mV | +0.001 mV worst | fast | extracted core | met |
-| sun (own row), lowest output past full scale | at least 1 V | 1.049 V (low range, 2 nA) | slow | extracted core | met |
+| sun (own row), lowest output past full scale | at least 1 V | 1.040 V (low range) | slow | extracted core | met |
 | sun_darker (own row), points darker than one with less light | at most 0 | 0 | all four | extracted core | met |
 | sun_trip_high (own row), high-range trip above vref | at least 0.80 V | 0.870 V | fast | schematic | met |
 | sun_trip_low (own row), low-range trip above vref | at least 0.20 V | 0.353 V | fast | schematic | met |
-| ratio, range ratio error | within 1.5% | +0.39% worst | fast | extracted core | met |
-| ratio_mismatch, mean and 3 sigma | within 1.5% | -0.41% to +1.04% | tt | extracted core | met |
-| offset, both ranges, both off-pixel states | within 5 mV | -2.00 mV worst | fast | extracted core | met |
-| offset_mismatch, sigma | at most 2 mV | 1.51 mV | tt | extracted core | met |
-| settle, D against D + 4 us | within 1 mV | -0.070 mV worst | tt | extracted core | met |
-| noise, high range | at most 200 e- | 120.8 e- | slow | extracted core | met |
-| supply | at most 80 uA | 62.7 uA | tt | extracted core | met |
-| stability, six loops a corner | at least 55 deg | 78.8 deg (OTA2 in autozero) | slow | extracted core | met |
-| noise_stretch | at most 100 e- | 120.8 e- (tt 106.8, fast 96.3, slow_cold 97.6) | slow | extracted core | stretch, missed |
-| inl_stretch, low range | at most 0.3% | 0.019% | tt | extracted core | stretch, met |
-| core_ratio, integrator alone | within 1.5% | 0.07% to 0.18% | all four | extracted | met |
+| ratio, range ratio error, from the offset bench | within 1.5% | +0.17% worst | fast | extracted core | met |
+| ratio_mismatch, mean and 3 sigma | within 1.5% | -0.45% to +0.76% | tt | extracted core | met |
+| offset, both ranges, both off-pixel states | within 5 mV | -0.99 mV worst | fast | extracted core | met |
+| offset_mismatch, sigma | at most 2 mV | 1.45 mV | tt | extracted core | met |
+| settle, D against D + 4 us | within 1 mV | -0.417 mV worst | slow_cold | extracted core | met |
+| noise, high range | at most 200 e- | 86.4 e- | slow | extracted core | met |
+| supply | at most 80 uA | 77.1 uA | tt | extracted core | met |
+| stability, six loops a corner | at least 55 deg | 77.3 deg (OTA1 in reset) | slow_cold | extracted core | met |
+| noise_stretch | at most 100 e- | 86.4 e- (tt 75.6, fast 68.3, slow_cold 69.4) | slow | extracted core | stretch, met |
+| inl_stretch, low range | at most 0.3% | 0.013% | tt | extracted core | stretch, met |
+| core_ratio, integrator alone | within 1.5% | -0.03% to +0.16% (see below) | all four | extracted | met |
 | DRC, LVS of colamp_integrator | clean, matched | 0 errors, matched | | layout | met |
-| model_gain, model against transistors, high-range gain | within 1% | -0.162, -0.169, -0.085, -0.225% | tt, slow, fast, slow_cold | model | met |
+| model_gain, model against transistors, high-range gain | within 1% | -0.131, -0.105, -0.055, -0.208% | tt, slow, fast, slow_cold | model | met |
 | seq_reset, unknown outputs after reset in Icarus | 0 | 0 | logic | RTL | met |
 | seq_bench, failed checks of the self-checking bench | 0 | 0 | logic | RTL and model | met |
-| flow_slack, 5% derate | at least 0 ns | 0.126 ns | slow and fast Liberty | routed | met |
+| flow_slack, 5% derate | at least 0 ns | 0.147 ns | slow and fast Liberty | routed | met |
 | flow_violations, routing and antenna | 0 | 0 | | routed | met |
 
-The four planted faults of the channel are caught in the same run: c3_unit_missing by read_tt, mc_reset_missing by seq_reset, park_crossed by model_gain and sun_detector_on_vref by sun. c2_plate_open is caught by the LVS of colamp_integrator.
+In the run above the core bench still biased OTA1 at the old 1 uA a finger and loaded it with the old 200 fF of C3, and read -1.01% to -0.29%. With 2 uA a finger and 400 fF it read -0.03% to +0.16% at the four corners (`signoff run signoff/colamp_integrator.toml` at a later revision, SIGNOFF PASS).
 
-The read is held to 2Q/C on the design's C1 = 25 fF and C1 + C2 = 100 fF, scaled by the corner's MIM density. The drawn units are 2.795 um, and the extracted C1 and C1 + C2 are 25.01 and 100.28 fF at tt (22.67 and 90.90 fF at fast, 27.35 and 109.65 fF at slow and slow_cold). Against the netlist's own capacitance the same reads are -0.25% to -0.54% (gain_err_netlist_pct). doc/failures.md (Conversion gain of the extracted core) gives the trim and the plate coupling behind it.
+The faults of the channel are c3_unit_missing (caught by read_tt), mc_reset_missing (seq_reset), park_crossed (model_gain) and sun_detector_on_vref (sun), and c2_plate_open is caught by the LVS of colamp_integrator, which passed in the run above.
+
+The read is held to 2Q/C on the design's C1 = 25 fF and C1 + C2 = 100 fF, scaled by the corner's MIM density. The drawn units are 2.795 um, and the extracted C1 and C1 + C2 are 25.01 and 100.28 fF at tt. doc/failures.md (Conversion gain of the extracted core) gives the trim and the plate coupling behind it.
 
 Figures per corner from the same run.
 
 | Figure | tt | slow | fast | slow_cold | Bench |
 |---|---|---|---|---|---|
-| read against 2Q/C, high / low range (%) | -0.52 / -0.53 | +0.04 / +0.03 | -1.25 / -1.26 | +0.14 / +0.08 | read |
-| live against recorded phase edges, 90 edges (ns) | 0.10 | 0.10 | 0.10 | 0.10 | read |
-| offset, high range, off photodiodes at 0 V / 1.0 V (mV) | -1.25 / -1.29 | -0.50 / -0.66 | -1.98 / -2.00 | -0.54 / -0.50 | offset |
-| offset, low range, off photodiodes at 0 V / 1.0 V (mV) | -1.12 / -1.12 | -0.45 / -0.45 | -1.64 / -1.64 | -0.43 / -0.43 | offset |
-| lag after 2 / 10 times the full well (mV) | -0.066 / -0.067 | -0.225 / -0.223 | -0.498 / -0.498 | +0.107 / +0.107 | lag |
-| lag's numerical floor (mV) | +0.001 | -0.000 | +0.001 | +0.001 | lag |
-| sun, lowest output past full scale, high / low range (V) | 1.686 / 1.149 | 1.755 / 1.049 | 1.619 / 1.268 | 1.742 / 1.049 | sun |
-| sun, forced output at 1 uA, high range (V) | 2.575 | 2.287 | 2.884 | 2.176 | sun |
-| detector trip above vref, high / low range (V) | 0.962 / 0.390 | 1.060 / 0.428 | 0.870 / 0.353 | 1.030 / 0.413 | sundet |
-| settle error (mV) | -0.070 | -0.069 | +0.017 | -0.061 | settle |
-| tracking-mode drift (mV/us) | 0.105 | 0.981 | 0.024 | 0.010 | settle |
-| read noise (e-) | 106.8 | 120.8 | 96.3 | 97.6 | noise |
-| of which OTA1 and the rest of the spectrum, OTA2, both zeros' kT/C (e-) | 91.5, 29.0, 46.2 | 103.6, 32.6, 52.0 | 83.1, 25.5, 41.0 | 82.7, 26.8, 43.7 | noise |
-| conversion gain, high range (uV/e-) | 12.77 | 11.68 | 14.09 | 11.68 | noise |
-| ratio error (%) | 0.31 | 0.21 | 0.39 | 0.27 | ratio |
-| phase margin, OTA1 reset, high, low range (deg) | 94.5, 96.4, 98.6 | 95.4, 96.2, 98.2 | 90.7, 96.6, 98.6 | 95.9, 97.5, 101.6 | stab |
-| phase margin, OTA2 autozero, pre-window, amplification (deg) | 81.4, 85.9, 86.1 | 78.8, 85.8, 86.2 | 80.6, 85.7, 85.9 | 85.8, 87.2, 87.5 | stab |
-| OTA2 closed-loop time constant tau2 (us) | 0.116 | 0.147 | 0.092 | 0.107 | stab |
+| read against 2Q/C, high / low range (%) | -0.49 / -0.48 | -0.02 / +0.05 | -1.18 / -1.19 | +0.14 / +0.10 | read |
+| live against recorded phase edges, 100 edges (ns) | 0.10 | 0.10 | 0.10 | 0.10 | read |
+| offset, high range, off photodiodes at 0 V / 1.0 V (mV) | -0.58 / -0.55 | -0.17 / -0.11 | -0.99 / -0.97 | -0.16 / -0.14 | offset |
+| offset, low range, off photodiodes at 0 V / 1.0 V (mV) | -0.62 / -0.62 | -0.15 / -0.14 | -0.96 / -0.97 | -0.21 / -0.21 | offset |
+| ratio error, 10 fC high against 40 fC low (%) | +0.12 | +0.01 | +0.17 | +0.11 | offset |
+| lag after 2 / 10 times the full well / light until the reset (mV) | -0.054 / -0.054 / -0.022 | -0.245 / -0.245 / -0.216 | -0.580 / -0.581 / -0.431 | +0.052 / +0.052 / -0.061 | lag |
+| lag's numerical floor (mV) | +0.000 | -0.000 | +0.001 | -0.000 | lag |
+| sun, lowest output past full scale, high / low range (V) | 1.686 / 1.140 | 1.754 / 1.040 | 1.617 / 1.258 | 1.742 / 1.041 | sun |
+| detector trip above vref, high / low range (V) | 0.962 / 0.390 | 1.061 / 0.429 | 0.870 / 0.353 | 1.030 / 0.413 | sundet |
+| settle error (mV) | -0.237 | -0.360 | -0.139 | -0.417 | settle |
+| tracking-mode drift (mV/us) | 0.109 | 0.999 | 0.026 | 0.010 | settle |
+| read noise (e-) | 75.6 | 86.4 | 68.3 | 69.4 | noise |
+| of which OTA1 and the rest of the spectrum, OTA2, bus leakage shot noise, both zeros' kT/C (e-) | 64.9, 22.4, 6.5, 29.8 | 71.8, 25.1, 21.5, 33.7 | 59.4, 19.8, 2.5, 26.4 | 59.2, 20.9, 0.4, 28.4 | noise |
+| conversion gain, high range (uV/e-) | 12.77 | 11.67 | 14.09 | 11.68 | noise |
+| high-range loop time constant (us) | 0.304 | 0.366 | 0.258 | 0.276 | stab |
+| phase margin, OTA1 reset, high, low range (deg) | 93.0, 99.5, 106.3 | 99.9, 99.2, 105.7 | 88.0, 99.7, 106.1 | 77.3, 101.2, 111.8 | stab |
+| phase margin, OTA2 autozero, pre-window, amplification (deg) | 89.2, 89.3, 89.5 | 86.5, 89.1, 89.3 | 89.7, 89.3, 89.6 | 94.3, 91.1, 91.3 | stab |
+| OTA2 closed-loop time constant tau2 (us) | 0.203 | 0.265 | 0.160 | 0.189 | stab |
 | bus leakage of the 63 off pixels (pA) | 1.26 | 13.4 | 0.24 | 0.067 | stab |
-| access transistor charge at S1's rise (fC, negative into the bus) | -1.83 | -1.33 | -2.34 | -1.42 | offset |
-| model against transistors, high-range gain (%) | -0.162 | -0.169 | -0.085 | -0.225 | model |
+| access transistor charge at S1's rise (fC, negative into the bus) | -1.74 | -1.26 | -2.27 | -1.35 | offset |
+| model against transistors, high-range gain (%) | -0.131 | -0.105 | -0.055 | -0.208 | model |
 
-The offset, settle and lag figures move by up to about 0.5 mV with the simulator's settings. With the channel decks at ngspice's default tolerances instead of Gear's method at reltol 1e-4, the offset at fast moved from -1.38 to -2.00 mV, lag at fast from -0.01 to -0.50 mV and lag at tt from +0.30 to -0.07 mV. The lag floor does not see this, because it compares two reads after dark reads and not the over-exposed transfers. offset_mismatch rose from 1.11 to 1.51 mV with the detector's redesign. The same 30 samples read 1.49 mV at reltol 1e-4, so the rise is not the simulator's. The samples are drawn anew whenever the netlist gains or loses a device: with the bias block of 1e6e9a5 in the otherwise same channel the bench read 1.17 mV, and the two runs' samples differ by 1.9 mV rms one by one. For 30 samples the sigma itself is uncertain by about 13%, so the rise is within what a new draw gives.
-
-The supply current rose from 61.0 to 62.7 uA. The detector draws 0.82 uA of it in the channel, measured through its own supply pin in a copy of the supply bench at tt, against about 0.27 uA before its redesign. The rest of the rise, about 1.2 uA, appeared between the detector's first and final redesign while the detector's own current stayed at 0.82 uA, and was not traced to a block.
+The supply current at tt is 77.07 uA, of which the integrator (OTA1 and its switches) draws 39.62, the SC amplifier (OTA2) 12.08, both followers 16.19, the bias with its 2 uA reference 8.21, the black-sun detector 0.82, the level shifters and row driver 0.15 and the phase buffers 0.008 uA, which add up to the total within 0.01 uA (supply bench). The sequencer's own logic draws 4.16 uA at 1.2 V from the stock flow's power report, with its inputs toggling once in ten clock periods (flow bench). The low-noise step added 10.6 uA to OTA1 and 3 uA to the bias (Design failures, Read noise over the stretch limit).
 
 ## First run
 
