@@ -218,24 +218,26 @@ The noise bench takes C4 and the summing node's capacitance from the simulated n
 
 ## CI time
 
-The clean-clone run took 1251 s, under the 30 minute aim, against 2489 s with the detector at Gear's method and 4602 s before the phases were replayed. signoff spent 860 s on the channel's spec rows and 310 s on its faults, and the remaining 81 s went to the build, the layout, the tests and the drawn core's configuration. Two later clean-clone runs of the same circuits, with nothing else on the machine, took 1045 s (spec 717 s, faults 269 s, revision 8b2aac6) and 1080 s (spec 766 s, faults 255 s, revision 24e9234), so the spec phase sits at about the 12 minutes aimed at for it and stands in signoff/pending. The ngspice time of each bench is the span of the file times in its run folders (build/signoff/colamp/spec/BENCH/RUN). The column Before holds the same figures from the clean-clone run of 1e6e9a5:
+The clean-clone run of bdebde1 spent 854 s on the channel's spec rows while two other ngspice runs shared its 8 cores (the convergence runs of doc/failures.md), so its times are high by up to about a quarter. Its faults group stopped on the stale c3_unit_missing patch (Results). The review of the recorded phases had measured 965 s for the spec phase of 566ed61, with 7100 s of ngspice over 137 runs, 1962 s of them in offset and 1862 s in ratio. The offset bench now gives both mismatch rows, so the ratio bench is gone and the spec phase has 104 runs. The ngspice time of each bench is the span of the file times in its run folders (build/signoff/colamp/spec/BENCH/RUN):
 
-| Bench | Runs | ngspice time (s) | Before (s) | Tolerances |
+| Bench | Runs | ngspice time (s) | At 566ed61 (s) | Tolerances |
 |---|---|---|---|---|
-| offset | 34 (30 mismatch samples) | 1792, 49 to 58 a corner | 3948 | defaults |
-| ratio | 34 (30 mismatch samples) | 1540, 50 to 68 a corner | 2946 | defaults |
-| sun | 4 | 606, 149 to 154 a run (18 reads) | 1807 (14 reads) | defaults |
-| read (live sequencer) | 4 | 602 | 763 | defaults, trtol 1 |
-| settle | 4 | 578 | 948 | reltol 1e-4 |
-| lag | 4 | 305 | 870 | defaults |
-| model | 4 | 312 | 511 | as its decks |
-| stab, noise | 8 | 432 | 363 | defaults |
-| inl, supply | 2 | 82 | 230 | defaults |
-| sundet | 4 | 49 | not in CI | defaults |
-| flow, seq | 2 | 78 | 85 | |
-| spec, all | 137 | 6375 | 12471 | |
+| offset | 34 (30 mismatch samples) | 3268, 82 to 111 a run (8 reads, time grid) | 1962 | defaults, 10 ns grid through each S1 fall |
+| ratio | none | none | 1862 | |
+| read (live sequencer) | 4 | 811 | 693 | defaults, trtol 1 |
+| settle | 4 | 760 | 649 | reltol 1e-4, 10 ns grid through each S1 fall |
+| sun | 4 | 538 | 638 | defaults |
+| lag | 4 | 398 | 379 | defaults |
+| model | 4 | 332 | 317 | as its decks |
+| stab, noise | 8 | 258 | 402 | defaults |
+| flow, seq | 2 | 161 | | |
+| inl, supply | 2 | 69 | 78 | defaults |
+| sundet | 4 | 42 | 47 | defaults |
+| spec, all | 104 | 6635 | 7100 | |
 
-Faults: c3_unit_missing reruns read at tt (155 s), park_crossed the model bench at four corners (78 to 98 s each), sun_detector_on_vref the sun bench at four corners (147 to 159 s each), and mc_reset_missing the reset test (1 s).
+The spec phase stays in signoff/pending against its 12 minutes.
+
+Faults: c3_unit_missing reruns read at tt, park_crossed the model bench at four corners, sun_detector_on_vref the sun bench at four corners, and mc_reset_missing the reset test. In `signoff run signoff/colamp.toml --only faults` at 37c3e97, with the redrawn c3 patch, c3_unit_missing read -6.69% at tt in 103 s, park_crossed read +299.8% in 237 s, sun_detector_on_vref -1.33 V in 414 s and mc_reset_missing 19 unknown outputs, each caught.
 
 One ratio was measured side by side with farm-bench, three pairs of runs in turn on an otherwise idle machine: the offset bench's ngspice run at tt as built here (redrawn detector, default tolerances) took 0.427 times as long as the same bench of 9858813 (the detector before its redesign, Gear's method at reltol 1e-4 and trtol 3), 41.1 s against 101.1 s, medians of three. Runs at the crossings of the corners are in doc/crossings.md, and the drawn core is shown in doc/colamp_integrator_layout.png (5295 um2).
 
