@@ -64,33 +64,35 @@ Every phase changes at a localparam of colamp_seq, in this order:
 - S01 closes at ZERO2_START, park falls at PARK_END, and the second zero ends at ZERO2_END.
 - S1 is on from S1_START to S1_END and transfers the pixel charge. SHS tracks from SHS_START and holds at SHS_END, D after ZERO2_END.
 - The output is valid from VALID_START to LAST, the last cycle of the read.
-- The read ends by resetting its pixel in the transfer's own state. S0 closes at RESET_START for two cycles, which brings OTA1 off its rail after an over-exposed read. S1 then pulses from RESET_S1_START to RESET_S1_END, as long as the transfer and with the same slow fall, in the latched range. The holds stay open, so the output stays valid through the reset. A frame's exposure starts at the reset's S1 fall.
+- The read ends by resetting its pixel in two passes. In the bulk pass S0 closes at RESET_START and S1 pulses from BULK_S1_START to BULK_S1_END while S0 stays closed, so OTA1 in unity feedback supplies whatever the photodiode needs, even when strong light has left it below 0 V. S0 opens at RESET_S0_END, after the row's slow fall. In the fine pass S1 pulses from RESET_S1_START to RESET_S1_END, as long as the transfer and with the same slow fall, in the latched range, so the photodiode is left by the same loop as after a transfer. The holds stay open, so the output stays valid through the reset. A frame's exposure starts at the fine pass's S1 fall.
 - In tracking mode SHS stays closed until RESET_START - 1, one cycle before the reset's S0 closes.
 
-D is 20 cycles and a read runs from cycle 0 to cycle 145. The table lists every integer parameter and localparam of the sequencer. The time column uses the clock period of the read bench in build/signoff/colamp at tt.
+D is 20 cycles and a read runs from cycle 0 to cycle 152. The table lists every integer parameter and localparam of the sequencer. The time column uses the clock period of the read bench in build/signoff/colamp at tt.
 
 | Localparam | Cycles | Time (us) |
 |---|---|---|
 | D | 20 | 5.00 |
-| LAG_TRIM | 2 | 0.50 |
+| LAG_TRIM | 3 | 0.75 |
 | PARK_START | 1 | 0.25 |
 | S0_END | 12 | 3.00 |
 | ZERO1_END | 22 | 5.50 |
 | SHR_START | 23 | 5.75 |
-| SHR_END | 100 | 25.00 |
-| ZERO2_START | 101 | 25.25 |
-| PARK_END | 102 | 25.50 |
-| ZERO2_END | 105 | 26.25 |
-| S1_START | 106 | 26.50 |
-| S1_END | 112 | 28.00 |
-| SHS_START | 106 | 26.50 |
-| SHS_END | 125 | 31.25 |
-| VALID_START | 131 | 32.75 |
-| RESET_START | 133 | 33.25 |
-| RESET_S0_END | 135 | 33.75 |
-| RESET_S1_START | 136 | 34.00 |
-| RESET_S1_END | 142 | 35.50 |
-| LAST | 145 | 36.25 |
+| SHR_END | 99 | 24.75 |
+| ZERO2_START | 100 | 25.00 |
+| PARK_END | 101 | 25.25 |
+| ZERO2_END | 104 | 26.00 |
+| S1_START | 105 | 26.25 |
+| S1_END | 111 | 27.75 |
+| SHS_START | 105 | 26.25 |
+| SHS_END | 124 | 31.00 |
+| VALID_START | 130 | 32.50 |
+| RESET_START | 132 | 33.00 |
+| BULK_S1_START | 133 | 33.25 |
+| BULK_S1_END | 139 | 34.75 |
+| RESET_S0_END | 142 | 35.50 |
+| RESET_S1_START | 143 | 35.75 |
+| RESET_S1_END | 149 | 37.25 |
+| LAST | 152 | 38.00 |
 
 ![Read timing](read_timing.png)
 
@@ -104,67 +106,88 @@ The specification table is copied from the run as signoff wrote it.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
-| Whole channel at typical: CDS output against 2Q/C, C the design's 25 fF (C1) or 100 fF (C1+C2), both ranges | at least -2, at most 2 | -0.53009 | % | tt | -0.53009 | -0.51847 | met on the schematic | extracted core |
-| Whole channel: CDS output against 2Q/C, C the design's 25 fF or 100 fF scaled by the corner's MIM area density, both ranges | at least -2, at most 2 | -1.2598 | % | fast | -1.2598 | 0.13862 | met on the schematic | extracted core |
-| Range ratio error, high over low range against 4 | at least -1.5, at most 1.5 | 0.38636 | % | fast | 0.20522 | 0.38636 | met on the schematic | extracted core |
-| Range ratio error, mean and 3 sigma of the fixed-seed mismatch run at typical | at least -1.5, at most 1.5 | 1.0405 | % | tt, 3sigma of 30 samples | -0.41492 | 1.0405 | met on the schematic | extracted core |
-| Output offset after autozero and CDS, untrimmed, both ranges | at least -5, at most 5 | -1.9957 | mV | fast | -1.9957 | -0.54218 | met on the schematic | extracted core |
-| Output offset mismatch sigma at typical (column fixed-pattern noise) | at most 2 | 1.5089 | mV | tt, sigma of 30 samples | 1.5089 | 1.5089 | met on the schematic | extracted core |
-| High-range output 10 us after a full-scale transfer starts, against its final value | at least -1, at most 1 | -0.069651 | mV | tt | -0.069651 | 0.016883 | met on the schematic | extracted core |
-| Input-referred read noise, high range, .noise estimate with sampled kT/C terms | at most 200 | 120.79 | e- | slow | 96.346 | 120.79 | met on the schematic | extracted core |
-| Total supply current over a read cycle at nominal supplies | at most 80 | 62.719 | uA | tt | 62.719 | 62.719 | met on the schematic | extracted core |
-| Phase margin of every OTA loop, both ranges | at least 55 | 78.792 | deg | slow | 78.792 | 101.6 | met on the schematic | extracted core |
-| Stretch: input-referred read noise, high range | at most 100 | 120.79 | e- | slow | 96.346 | 120.79 | missed on the schematic (stretch) | extracted core |
-| Stretch: low-range integral nonlinearity, share of 1 V full scale | at most 0.3 | 0.018617 | % | tt | 0.018617 | 0.018617 | met on the schematic (stretch) | extracted core |
-| Model against transistors: high-range conversion gain at the same corner | at least -1, at most 1 | -0.22463 | % | slow_cold | -0.22463 | -0.085127 | met on the schematic | model |
+| Whole channel at typical: CDS output against 2Q/C, C the design's 25 fF (C1) or 100 fF (C1+C2), both ranges | at least -2, at most 2 | -0.48782 | % | tt | -0.48782 | -0.48128 | met on the schematic | extracted core |
+| Whole channel: CDS output against 2Q/C, C the design's 25 fF or 100 fF scaled by the corner's MIM area density, both ranges | at least -2, at most 2 | -1.188 | % | fast | -1.188 | 0.14208 | met on the schematic | extracted core |
+| Range ratio error, high over low range against 4 | at least -1.5, at most 1.5 | 0.16622 | % | fast | 0.0091132 | 0.16622 | met on the schematic | extracted core |
+| Range ratio error, mean and 3 sigma of the fixed-seed mismatch run at typical | at least -1.5, at most 1.5 | 0.76085 | % | tt, 3sigma of 30 samples | -0.45461 | 0.76085 | met on the schematic | extracted core |
+| Output offset after autozero and CDS, untrimmed, both ranges | at least -5, at most 5 | -0.99308 | mV | fast | -0.99308 | -0.17234 | met on the schematic | extracted core |
+| Output offset mismatch sigma at typical (column fixed-pattern noise) | at most 2 | 1.4452 | mV | tt, sigma of 30 samples | 1.4452 | 1.4452 | met on the schematic | extracted core |
+| High-range output 10 us after a full-scale transfer starts, against its final value | at least -1, at most 1 | -0.41652 | mV | slow_cold | -0.41652 | -0.13877 | met on the schematic | extracted core |
+| Input-referred read noise, high range, .noise estimate with sampled kT/C terms | at most 200 | 86.415 | e- | slow | 68.288 | 86.415 | met on the schematic | extracted core |
+| Total supply current over a read cycle at nominal supplies | at most 80 | 77.074 | uA | tt | 77.074 | 77.074 | met on the schematic | extracted core |
+| Phase margin of every OTA loop, both ranges | at least 55 | 77.261 | deg | slow_cold | 77.261 | 111.84 | met on the schematic | extracted core |
+| Stretch: input-referred read noise, high range | at most 100 | 86.415 | e- | slow | 68.288 | 86.415 | met on the schematic (stretch) | extracted core |
+| Stretch: low-range integral nonlinearity, share of 1 V full scale | at most 0.3 | 0.012536 | % | tt | 0.012536 | 0.012536 | met on the schematic (stretch) | extracted core |
+| Model against transistors: high-range conversion gain at the same corner | at least -1, at most 1 | -0.20816 | % | slow_cold | -0.20816 | -0.055455 | met on the schematic | model |
 | Sequencer: failures of its self-checking bench around the channel model | at most 0 | 0 |  | tt | 0 | 0 | met | RTL in Icarus |
 | Sequencer: unknown outputs after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met | RTL in Icarus |
-| Sequencer: setup and hold slack at the slow and fast corners, 5% derate | at least 0 | 0.1264 | ns | tt | 0.1264 | 0.1264 | met | routed layout |
+| Sequencer: setup and hold slack at the slow and fast corners, 5% derate | at least 0 | 0.147 | ns | tt | 0.147 | 0.147 | met | routed layout |
 | Sequencer: routing and antenna violations after the stock flow | at most 0 | 0 |  | tt | 0 | 0 | met | routed layout |
-| Over-exposed pixel, twice the full well before its read, both ranges: output at or above full scale | at least 1 | 1.0625 | V | slow | 1.0625 | 2.8835 | met on the schematic | extracted core |
-| A 10 fC high-range read after over-exposed reads of the same pixel (2 and 10 times the full well), against the same read after a dark read | at least -1, at most 1 | -0.49843 | mV | fast | -0.49843 | 0.10714 | met on the schematic | extracted core |
-| Two identical 10 fC high-range reads after dark reads in the lag bench: their difference, the run's numerical floor | at least -0.1, at most 0.1 | 0.0011939 | mV | fast | -0.00028985 | 0.0011939 | met on the schematic | extracted core |
+| Over-exposed pixel, twice the full well before its read, both ranges: output at or above full scale | at least 1 | 1.0619 | V | slow | 1.0619 | 2.8833 | met on the schematic | extracted core |
+| A 10 fC high-range read after over-exposed reads of the same pixel (2 and 10 times the full well), against the same read after a dark read | at least -1, at most 1 | -0.58125 | mV | fast | -0.58125 | 0.05184 | met on the schematic | extracted core |
+| Two identical 10 fC high-range reads after dark reads in the lag bench: their difference, the run's numerical floor | at least -0.1, at most 0.1 | 0.0010721 | mV | fast | -0.000241 | 0.0010721 | met on the schematic | extracted core |
 | Read bench: largest time between a live phase edge of the co-simulated sequencer and the same edge recorded from its schedule | at most 1 | 0.0997 | ns | tt | 0.0997 | 0.0997 | met on the schematic | extracted core |
-| Continuous light on the read pixel, 0.1 nA to 1 uA, both ranges: lowest output of the points whose charge per read passes full scale | at least 1 | 1.049 | V | slow | 1.049 | 1.7545 | met on the schematic | extracted core |
+| Continuous light on the read pixel, 0.1 nA to 1 uA, both ranges: lowest output of the points whose charge per read passes full scale | at least 1 | 1.0401 | V | slow | 1.0401 | 1.7545 | met on the schematic | extracted core |
 | Continuous light on the read pixel, both ranges: points that read more than 1 mV darker than a point with less light | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | extracted core |
-| Black-sun detector's high-range trip above vref: above the ramp of 0.8 nA from another row on C1 over the pre-window at the fast corner's MIM density | at least 0.8 | 0.86999 | V | fast | 0.86999 | 1.0603 | met on the schematic | schematic |
-| Black-sun detector's low-range trip above vref: above the ramp of 0.8 nA from another row on C1 + C2 over the pre-window at the fast corner's MIM density | at least 0.2 | 0.35294 | V | fast | 0.35294 | 0.42847 | met on the schematic | schematic |
+| Black-sun detector's high-range trip above vref: above the ramp of 0.8 nA from another row on C1 over the pre-window at the fast corner's MIM density | at least 0.8 | 0.87036 | V | fast | 0.87036 | 1.0607 | met on the schematic | schematic |
+| Black-sun detector's low-range trip above vref: above the ramp of 0.8 nA from another row on C1 + C2 over the pre-window at the fast corner's MIM density | at least 0.2 | 0.35335 | V | fast | 0.35335 | 0.4289 | met on the schematic | schematic |
 
 ### Gain and offset
 
 The read figure is taken against the design's capacitors, C1 = 25 fF and C1+C2 = 100 fF at tt, scaled at each corner by the MIM area density against tt (1.35 fF/um2 at fast, 1.65 fF/um2 at slow and slow_cold, against 1.5 fF/um2). The same read against C1 and C1+C2 as the simulated netlist has them (MIM units at the corner's density plus the coupling that extraction adds across their plates) is listed beside it, and separates the channel's own gain error from the drawn capacitors' distance to the design values.
 
+The range ratio and the conversion gains from reads come from the offset bench, so one mismatch run serves both the offset and the ratio rows. After its dark reads in each range, the bench reads 10 fC in the high range and 40 fC in the low range, 0.8 V at 2Q/C in both, and takes each range's gain against the dark read of the same range and off-pixel state, so the offset cancels. The offset and settle benches step on a grid of forced time points through the row's fall after every S1 fall (Design failures, Time grid through the row's fall).
+
 The read bench runs colamp_seq live in Icarus at every corner. Every other channel bench replays the sequencer's phases recorded from the RTL over its own schedule of reads, and the read bench compares its live phase edges with the recording of its schedule: the largest difference is 0.10 ns at tt, 0.10 ns at slow, 0.10 ns at fast and 0.10 ns at slow_cold, against 1 ns.
 
 | Figure | Unit | tt | slow | fast | slow_cold | Bench | Source |
 |---|---|---|---|---|---|---|---|
-| conversion gain, high range, small signal at 10 kHz | uV/e- | 12.77 | 11.68 | 14.09 | 11.68 | noise | extracted core |
-| conversion gain, high range, from reads | uV/e- | 12.77 | 11.66 | 14.08 | 11.68 | ratio | extracted core |
-| conversion gain, low range, from reads | uV/e- | 3.183 | 2.910 | 3.506 | 2.912 | ratio | extracted core |
-| CDS output against 2Q/C, high range, 10 fC | % | -0.52 | +0.04 | -1.25 | +0.14 | read | extracted core |
-| CDS output against 2Q/C, low range, 40 fC | % | -0.53 | +0.03 | -1.26 | +0.08 | read | extracted core |
-| the same against the netlist's capacitance, high range | % | -0.48 | -0.50 | -0.53 | -0.40 | read | extracted core |
-| the same against the netlist's capacitance, low range | % | -0.26 | -0.29 | -0.27 | -0.24 | read | extracted core |
+| conversion gain, high range, small signal at 10 kHz | uV/e- | 12.77 | 11.67 | 14.09 | 11.68 | noise | extracted core |
+| conversion gain, high range, from reads | uV/e- | 12.77 | 11.65 | 14.09 | 11.67 | offset | extracted core |
+| conversion gain, low range, from reads | uV/e- | 3.188 | 2.913 | 3.515 | 2.914 | offset | extracted core |
+| CDS output against 2Q/C, high range, 10 fC | % | -0.49 | -0.02 | -1.18 | +0.14 | read | extracted core |
+| CDS output against 2Q/C, low range, 40 fC | % | -0.48 | +0.05 | -1.19 | +0.10 | read | extracted core |
+| the same against the netlist's capacitance, high range | % | -0.45 | -0.55 | -0.45 | -0.40 | read | extracted core |
+| the same against the netlist's capacitance, low range | % | -0.21 | -0.27 | -0.20 | -0.21 | read | extracted core |
 | C1 in the extracted netlist, units and plate coupling | fF | 25.01 | 27.35 | 22.67 | 27.35 | read | extracted core |
 | C2 in the extracted netlist, units and plate coupling | fF | 75.27 | 82.30 | 68.24 | 82.30 | read | extracted core |
-| range ratio error, high over low range against 4 | % | +0.31 | +0.21 | +0.39 | +0.26 | ratio | extracted core |
-| offset, high range, off photodiodes at 0 V | mV | -1.25 | -0.50 | -1.98 | -0.54 | offset | extracted core |
-| offset, high range, off photodiodes at 1.0 V | mV | -1.29 | -0.66 | -2.00 | -0.50 | offset | extracted core |
-| offset, low range, off photodiodes at 0 V | mV | -1.12 | -0.45 | -1.64 | -0.43 | offset | extracted core |
-| offset, low range, off photodiodes at 1.0 V | mV | -1.12 | -0.45 | -1.64 | -0.43 | offset | extracted core |
-| access transistor charge at S1's rise, negative into the bus | fC | -1.83 | -1.33 | -2.34 | -1.42 | offset | extracted core |
-| settle error, D against D + 4 us, full scale | mV | -0.070 | -0.069 | +0.017 | -0.061 | settle | extracted core |
-| full-scale output, high range, 12.5 fC | V | 0.9949 | 0.9094 | 1.0974 | 0.9104 | settle | extracted core |
+| range ratio error, high over low range against 4 | % | +0.11 | +0.01 | +0.17 | +0.11 | offset | extracted core |
+| offset, high range, off photodiodes at 0 V | mV | -0.58 | -0.17 | -0.99 | -0.16 | offset | extracted core |
+| offset, high range, off photodiodes at 1.0 V | mV | -0.55 | -0.11 | -0.97 | -0.14 | offset | extracted core |
+| offset, low range, off photodiodes at 0 V | mV | -0.62 | -0.15 | -0.96 | -0.21 | offset | extracted core |
+| offset, low range, off photodiodes at 1.0 V | mV | -0.62 | -0.14 | -0.97 | -0.21 | offset | extracted core |
+| access transistor charge at S1's rise, negative into the bus | fC | -1.74 | -1.25 | -2.27 | -1.35 | offset | extracted core |
+| settle error, D against D + 4 us, full scale | mV | -0.237 | -0.360 | -0.139 | -0.417 | settle | extracted core |
+| full-scale output, high range, 12.5 fC | V | 0.9950 | 0.9087 | 1.0980 | 0.9101 | settle | extracted core |
 
 Figures at tt alone:
 
 | Figure | Unit | tt | Bench | Source |
 |---|---|---|---|---|
-| output offset mismatch, sigma of 30 samples | mV | 1.51 | offset | extracted core |
-| range ratio error, mean minus and plus 3 sigma of 30 samples | % | -0.41 and +1.04 | ratio | extracted core |
-| integral nonlinearity, low range, share of 1 V full scale | % | 0.019 | inl | extracted core |
+| output offset mismatch, sigma of 30 samples | mV | 1.45 | offset | extracted core |
+| range ratio error, mean minus and plus 3 sigma of 30 samples | % | -0.45 and +0.76 | offset | extracted core |
+| integral nonlinearity, low range, share of 1 V full scale | % | 0.013 | inl | extracted core |
 | points in the linearity fit | | 6 | inl | extracted core |
-| supply current over a read cycle, vdd and vddd | uA | 62.7 | supply | extracted core |
+| supply current over a read cycle, vdd and vddd | uA | 77.1 | supply | extracted core |
+
+### Supply current per block
+
+The supply bench runs a bench-only copy of colamp_channel, written by `make build` (`python3 -m colamp.supplies`) from the cell, in which every block sits on supply nets of its own, each fed through a 0 V source. The product netlist has no such source. The currents are means over one read in continuous reads at tt, and every block's current on vdd and vddd is added in uA. The sequencer's phases are replayed, so its own current is in no simulation and comes from the flow's power report instead.
+
+| Block | Current (uA) | Source |
+|---|---|---|
+| integrator (OTA1, with S0 and the range switches) | 39.62 | extracted core |
+| SC amplifier (OTA2, with S01, park and the vref2 sample) | 12.08 | extracted core |
+| both followers | 16.19 | extracted core |
+| bias, with the 2 uA reference drawn from vdd | 8.21 | extracted core |
+| black-sun detector | 0.82 | extracted core |
+| hold switches (colamp_cds), well leakage | 3.9e-06 | extracted core |
+| seven level shifters and the row driver, vdd and vddd | 0.149 | extracted core |
+| sequencer's output buffers, vddd | 0.0080 | extracted core |
+| total less the blocks above | -1.8e-06 | extracted core |
+| sequencer logic at 1.2 V, typical Liberty corner, from its routed power | 4.16 | flow's power report |
+
+The sequencer's figure is the routed design's total power at 1.2 V and 25 C divided by 1.2 V. OpenSTA takes every input but the clock to toggle once in ten clock periods and carries that activity through the logic, and the flip-flops' clock pins and the clock tree, which switch at 4 MHz whatever the data do, make up most of it.
 
 ### Read noise
 
@@ -172,14 +195,23 @@ The noise bench linearises the integrating phase with S0, S01 and the open hold 
 
 | Figure (e-) | tt | slow | fast | slow_cold | Bench | Source |
 |---|---|---|---|---|---|---|
-| read noise, high range | 106.8 | 120.8 | 96.3 | 97.6 | noise | extracted core |
-| OTA1 and the rest of the spectrum | 91.5 | 103.6 | 83.1 | 82.7 | noise | extracted core |
-| OTA2's devices | 29.0 | 32.6 | 25.5 | 26.8 | noise | extracted core |
-| kT/C of both zeros | 46.2 | 52.0 | 41.0 | 43.7 | noise | extracted core |
+| read noise, high range | 75.5 | 86.4 | 68.3 | 69.4 | noise | extracted core |
+| OTA1 and the rest of the spectrum | 64.9 | 71.8 | 59.4 | 59.2 | noise | extracted core |
+| OTA2's devices | 22.4 | 25.1 | 19.8 | 20.9 | noise | extracted core |
+| shot noise of the bus leakage, 63 off pixels | 6.5 | 21.5 | 2.5 | 0.4 | noise | extracted core |
+| kT/C of both zeros | 29.8 | 33.7 | 26.4 | 28.4 | noise | extracted core |
 | kT/C of both hold capacitors | 7.13 | 8.52 | 5.93 | 7.16 | noise | extracted core |
 | both followers, kT/C of their load | 3.19 | 3.81 | 2.65 | 3.20 | noise | extracted core |
-| S0 residue | 0.0031 | 0.0363 | 0.0002 | 0.0017 | noise | extracted core |
-| vref2 droop | 0.0128 | 0.0153 | 0.0107 | 0.0129 | noise | extracted core |
+| S0 residue | 0.0160 | 0.1203 | 0.0020 | 0.0086 | noise | extracted core |
+| vref2 droop | 0.0125 | 0.0150 | 0.0104 | 0.0126 | noise | extracted core |
+
+The zeros' kT/C is that of the summing node's capacitance, carried to the output by C4. Both come from the simulated netlist at the corner's MIM density, as the read rows' netlist figures do: C4 is every capacitance between the summing node and the SC output in colamp_sccaps, and the summing node's capacitance is every capacitance on it, C3's and C4's units and the wire, plus the input capacitance of OTA2's inverting input. That last part is measured in the noise bench on a copy of colamp_ota in unity feedback at OTA2's operating point, at 1 MHz.
+
+| Figure (fF) | tt | slow | fast | slow_cold | Bench | Source |
+|---|---|---|---|---|---|---|
+| C4 | 200.0 | 219.5 | 180.6 | 219.5 | noise | extracted core |
+| summing node, everything on it | 699.3 | 752.6 | 646.9 | 758.4 | noise | extracted core |
+| of which OTA2's input | 96.2 | 91.0 | 102.3 | 96.8 | noise | extracted core |
 
 ### Loops and leakage
 
@@ -187,22 +219,22 @@ OTA1's phase margins come from the return ratio of the closed loop, because its 
 
 | Figure | Unit | tt | slow | fast | slow_cold | Bench | Source |
 |---|---|---|---|---|---|---|---|
-| phase margin, OTA1 in reset | deg | 94.5 | 95.4 | 90.7 | 95.9 | stab | extracted core |
-| phase margin, OTA1 in the high range | deg | 96.4 | 96.2 | 96.6 | 97.5 | stab | extracted core |
-| phase margin, OTA1 in the low range | deg | 98.6 | 98.2 | 98.6 | 101.6 | stab | extracted core |
-| phase margin, OTA2 in autozero | deg | 81.4 | 78.8 | 80.6 | 85.8 | stab | extracted core |
-| phase margin, OTA2 in the pre-window | deg | 85.9 | 85.8 | 85.7 | 87.2 | stab | extracted core |
-| phase margin, OTA2 in amplification | deg | 86.1 | 86.2 | 85.9 | 87.5 | stab | extracted core |
-| crossover, OTA1 in reset | MHz | 18.60 | 13.32 | 24.30 | 26.15 | stab | extracted core |
-| crossover, OTA1 in the high range | MHz | 0.591 | 0.486 | 0.704 | 0.660 | stab | extracted core |
-| crossover, OTA1 in the low range | MHz | 2.073 | 1.691 | 2.493 | 2.304 | stab | extracted core |
-| crossover, OTA2 in autozero | MHz | 6.62 | 5.09 | 8.77 | 7.09 | stab | extracted core |
-| crossover, OTA2 in the pre-window | MHz | 1.377 | 1.081 | 1.722 | 1.483 | stab | extracted core |
-| crossover, OTA2 in amplification | MHz | 1.375 | 1.093 | 1.720 | 1.481 | stab | extracted core |
-| high-range loop time constant, from the crossover | us | 0.269 | 0.328 | 0.226 | 0.241 | stab | extracted core |
-| high-range loop time constant, closed-loop corner | us | 0.248 | 0.324 | 0.200 | 0.236 | noise | extracted core |
-| OTA2 closed-loop time constant, pre-window | us | 0.116 | 0.147 | 0.092 | 0.107 | stab | extracted core |
-| OTA2 closed-loop time constant, amplification | us | 0.116 | 0.146 | 0.093 | 0.107 | stab | extracted core |
+| phase margin, OTA1 in reset | deg | 93.0 | 99.9 | 88.0 | 77.3 | stab | extracted core |
+| phase margin, OTA1 in the high range | deg | 99.5 | 99.2 | 99.7 | 101.2 | stab | extracted core |
+| phase margin, OTA1 in the low range | deg | 106.3 | 105.7 | 106.1 | 111.8 | stab | extracted core |
+| phase margin, OTA2 in autozero | deg | 89.2 | 86.5 | 89.7 | 94.3 | stab | extracted core |
+| phase margin, OTA2 in the pre-window | deg | 89.3 | 89.1 | 89.3 | 91.1 | stab | extracted core |
+| phase margin, OTA2 in amplification | deg | 89.5 | 89.3 | 89.5 | 91.3 | stab | extracted core |
+| crossover, OTA1 in reset | MHz | 38.63 | 27.53 | 48.19 | 54.09 | stab | extracted core |
+| crossover, OTA1 in the high range | MHz | 0.524 | 0.436 | 0.616 | 0.576 | stab | extracted core |
+| crossover, OTA1 in the low range | MHz | 1.898 | 1.560 | 2.247 | 2.144 | stab | extracted core |
+| crossover, OTA2 in autozero | MHz | 3.40 | 2.50 | 4.55 | 3.67 | stab | extracted core |
+| crossover, OTA2 in the pre-window | MHz | 0.786 | 0.600 | 0.997 | 0.843 | stab | extracted core |
+| crossover, OTA2 in amplification | MHz | 0.785 | 0.609 | 0.995 | 0.841 | stab | extracted core |
+| high-range loop time constant, from the crossover | us | 0.304 | 0.365 | 0.258 | 0.276 | stab | extracted core |
+| high-range loop time constant, closed-loop corner | us | 0.297 | 0.383 | 0.240 | 0.279 | noise | extracted core |
+| OTA2 closed-loop time constant, pre-window | us | 0.202 | 0.265 | 0.160 | 0.189 | stab | extracted core |
+| OTA2 closed-loop time constant, amplification | us | 0.203 | 0.261 | 0.160 | 0.189 | stab | extracted core |
 | bus leakage of the 63 off pixels | pA | 1.26 | 13.4 | 0.242 | 0.0667 | stab | extracted core |
 
 ## Leakage tolerance
@@ -215,25 +247,50 @@ Outside the specification's corners, at fast devices, 3.0 V and 85 C, the off pi
 
 ## Over-exposure
 
-A pixel past full well must never read darker than full scale, which is 1 V at the output in both ranges. The read bench reads a pixel at twice the full well (100 fC), its light collected before the read, in both ranges. The lowest output over the corners is 1.063 V at slow.
+A pixel past full well must never read darker than full scale, which is 1 V at the output in both ranges. The read bench reads a pixel at twice the full well (100 fC), its light collected before the read, in both ranges. The lowest output over the corners is 1.062 V at slow.
 
 | Figure | Unit | tt | slow | fast | slow_cold | Bench | Source |
 |---|---|---|---|---|---|---|---|
-| output at twice the full well, low range | V | 1.197 | 1.063 | 1.331 | 1.208 | read | extracted core |
+| output at twice the full well, low range | V | 1.196 | 1.062 | 1.331 | 1.207 | read | extracted core |
 | output at twice the full well, high range | V | 2.575 | 2.287 | 2.883 | 2.175 | read | extracted core |
 
 The over-exposed pixel's light ends while S0 is still closed at the start of its read, so its excess drains into the bus under the autozero. A high-range read past about 45 fC rails OTA1 during its transfer and is then forced past full scale (Bright light).
 
 ## Pixel reset and lag
 
-Every read ends by resetting its pixel in the transfer's own state (Read timing), so a read that rails OTA1 leaves no charge behind in its photodiode. The lag bench reads 10 fC in the high range after a dark read and after reads at 2 and 10 times the full well (100 and 500 fC, light collected before the read), and prints the difference. The reference is read twice, each time after a dark read, and the difference of the two is the run's numerical floor.
+Every read ends by resetting its pixel in two passes (Read timing), so a read that rails OTA1 leaves no charge behind in its photodiode. The bulk pass also takes back a photodiode that light has driven below 0 V after the transfer, which a single pass with S0 open cannot do, because OTA1 has only about 50 fC of room on C1. The lag bench reads 10 fC in the high range after a dark read, after reads at 2 and 10 times the full well (100 and 500 fC, light collected before the read), and after a read whose light stays on through its transfer until its pixel reset begins (1 pC over 33.75 us, about 30 nA, which holds the photodiode below 0 V at the reset). It prints each difference from the reference. The reference is read twice, each time after a dark read, and the difference of the two is the run's numerical floor.
 
 | Figure | Unit | tt | slow | fast | slow_cold | Bench | Source |
 |---|---|---|---|---|---|---|---|
-| lag after twice the full well | mV | -0.066 | -0.225 | -0.498 | +0.106 | lag | extracted core |
-| lag after ten times the full well | mV | -0.067 | -0.223 | -0.498 | +0.107 | lag | extracted core |
-| the 10 fC reference read, mean of two | V | 0.7960 | 0.7273 | 0.8772 | 0.7282 | lag | extracted core |
-| numerical floor, second reference less the first | mV | +0.001 | -0.000 | +0.001 | +0.001 | lag | extracted core |
+| lag after twice the full well | mV | -0.054 | -0.245 | -0.580 | +0.052 | lag | extracted core |
+| lag after ten times the full well | mV | -0.054 | -0.245 | -0.581 | +0.052 | lag | extracted core |
+| lag after light on until the pixel reset | mV | -0.022 | -0.216 | -0.431 | -0.061 | lag | extracted core |
+| the 10 fC reference read, mean of two | V | 0.7962 | 0.7268 | 0.8779 | 0.7282 | lag | extracted core |
+| numerical floor, second reference less the first | mV | +0.000 | -0.000 | +0.001 | -0.000 | lag | extracted core |
+
+### Light that ends inside the pixel reset
+
+Light that goes off inside a pixel's own reset leaves a ghost in the next read of that pixel. This is a limit of the channel, and no row holds it. Light that goes off as the reset begins is the lag bench's last lit read above, and light that lasts past the fine pass's S1 fall belongs to the next exposure, which at these levels it fills many times over (1 nA collects 29 fC against the high range's 12.5 fC of full scale). The ghost therefore needs strong light whose end falls in the reset. Only the two ends in the table were run, and light that ends during the bulk pass was not.
+
+- Light of 100 nA that goes off as the fine pass starts (RESET_S1_START) leaves +47 mV in the next dark read at tt, about +100 mV at slow and slow_cold and +3.6 mV at fast. From 75 nA down the ghost is at most 9.4 mV, and at 50 nA and below it is under 4 mV at every corner.
+- Light that lasts through the fine pass and goes off as its S1 falls (RESET_S1_END) leaves about +1 V at 100 nA and +0.3 V at 50 nA. Weaker light still leaves a few millivolts: +8.7 mV at 10 nA at tt and +12.9 mV at slow. The ghost falls under the lag row's 1 mV only at 1 nA at tt, and at the other corners it is +1.1 to +1.3 mV at 1 nA, the lowest light run.
+
+The sunreset bench lights the read pixel at a constant level from two cycles after the fine pass of the read before, through its own high-range read, until the fine pass of its pixel reset starts or until that pass's S1 falls. The next read of the pixel is dark, and the table gives it less a dark read that follows a dark read, in mV. The detector forces every lit read from 3 nA up past full scale, and the 1 nA read gives 1.62 to 1.75 V, also past full scale. The figures come from one run of the sunreset bench at each corner with `signoff sim signoff/colamp.toml sunreset --corner CORNER`, run by hand outside the sign-off run and not in CI, at revision 8798721, with LAG_TRIM at three cycles (the light then lasts 145 or 151 cycles, so each level is 0.7% above its label), on the extracted integrator core with every other block from its schematic, at reltol 1e-4 (Design failures, Light ending in the pixel reset).
+
+| Light on the read pixel, ending | tt | slow | fast | slow_cold |
+|---|---|---|---|---|
+| 100 nA, off as the fine pass starts | +47.1 | +100 | +3.57 | +108 |
+| 75 nA, off as the fine pass starts | +2.14 | +9.37 | +0.89 | +7.55 |
+| 50 nA, off as the fine pass starts | +1.38 | +3.75 | +0.56 | +1.26 |
+| 25 nA, off as the fine pass starts | +0.67 | +1.91 | +0.25 | +0.61 |
+| 100 nA, off as the fine pass's S1 falls | +968 | +890 | +1030 | +967 |
+| 50 nA, off as the fine pass's S1 falls | +296 | +306 | +292 | +312 |
+| 25 nA, off as the fine pass's S1 falls | +22.3 | +32.3 | +14.3 | +21.5 |
+| 15 nA, off as the fine pass's S1 falls | +13.0 | +19.3 | +8.29 | +12.8 |
+| 10 nA, off as the fine pass's S1 falls | +8.74 | +12.9 | +6.04 | +8.65 |
+| 3 nA, off as the fine pass's S1 falls | +3.46 | +3.90 | +2.40 | +2.78 |
+| 1 nA, off as the fine pass's S1 falls | +0.76 | +1.33 | +1.25 | +1.08 |
+| numerical floor, second dark reference less the first | -0.002 | +0.001 | -0.000 | -0.002 |
 
 ## Bright light
 
@@ -243,18 +300,18 @@ The sun bench lights the read pixel continuously at 0.1, 1, 2, 3, 5, 10 and 100 
 
 | Figure | Unit | tt | slow | fast | slow_cold | Bench | Source |
 |---|---|---|---|---|---|---|---|
-| lowest output past full scale, high range | V | 1.686 | 1.755 | 1.619 | 1.742 | sun | extracted core |
-| lowest output past full scale, low range | V | 1.149 | 1.049 | 1.268 | 1.049 | sun | extracted core |
+| lowest output past full scale, high range | V | 1.686 | 1.754 | 1.617 | 1.742 | sun | extracted core |
+| lowest output past full scale, low range | V | 1.140 | 1.040 | 1.258 | 1.041 | sun | extracted core |
 | points darker than one with less light, high range | | 0 | 0 | 0 | 0 | sun | extracted core |
 | points darker than one with less light, low range | | 0 | 0 | 0 | 0 | sun | extracted core |
-| output at 1 uA, high range (forced) | V | 2.575 | 2.287 | 2.884 | 2.176 | sun | extracted core |
+| output at 1 uA, high range (forced) | V | 2.575 | 2.287 | 2.883 | 2.175 | sun | extracted core |
 
 The trip levels follow the sheet resistance of the 1 uA leg in colamp_bias, and they must sit above the ramp of 0.8 nA drawn by another row over the 22.5 us from the opening of S0 to the second zero, which is largest at the fast corner's MIM density (0.80 V on C1 and 0.20 V on C1 + C2). The block bench sundet ramps the integrator output through each level.
 
 | Figure | Unit | tt | slow | fast | slow_cold | Bench | Source |
 |---|---|---|---|---|---|---|---|
-| trip level above vref, high range | V | 0.962 | 1.060 | 0.870 | 1.030 | sundet | schematic |
-| trip level above vref, low range | V | 0.390 | 0.428 | 0.353 | 0.413 | sundet | schematic |
+| trip level above vref, high range | V | 0.963 | 1.061 | 0.870 | 1.030 | sundet | schematic |
+| trip level above vref, low range | V | 0.390 | 0.429 | 0.353 | 0.413 | sundet | schematic |
 | detector supply current, idle | uA | 0.83 | 0.81 | 0.86 | 0.82 | sundet | schematic |
 
 A column whose bus draws more than the trip level allows, from its own off pixels or from a pixel of another row under strong light, reads forced past full scale.
@@ -269,10 +326,10 @@ The figures come from the bus bench on the extracted core, run by hand with `sig
 
 | Highest bus current served (nA) | tt | slow | fast | slow_cold | fast_hot_low |
 |---|---|---|---|---|---|
-| high range, dark read | 1.2 | 1.2 | 0.8 | 1.2 | 0.4 |
-| high range, full-scale read | 1.2 | 1.0 | 0.8 | 0.8 | 0.4 |
-| low range, dark read | 1.5 | 1.5 | 1.2 | 1.5 | 1.0 |
-| low range, full-scale read | 1.5 | 1.5 | 1.2 | 1.5 | 1.0 |
+| high range, dark read | 1.2 | 1.2 | 1.0 | 1.2 | 0.6 |
+| high range, full-scale read | 1.2 | 1.0 | 1.0 | 0.8 | 0.4 |
+| low range, dark read | 1.5 | 1.5 | 1.5 | 1.5 | 1.0 |
+| low range, full-scale read | 1.5 | 1.5 | 1.5 | 1.5 | 1.0 |
 
 ## Tracking mode
 
@@ -280,7 +337,7 @@ With track high at the start of a read, the sequencer keeps SHS closed until RES
 
 | Figure | Unit | tt | slow | fast | slow_cold | Bench | Source |
 |---|---|---|---|---|---|---|---|
-| output drift in tracking mode, dark | mV/us | 0.105 | 0.981 | 0.024 | 0.010 | settle | extracted core |
+| output drift in tracking mode, dark | mV/us | 0.109 | 0.999 | 0.026 | 0.010 | settle | extracted core |
 
 ## Layout
 
@@ -292,14 +349,14 @@ The figures below come from the sign-off run of the drawn core in build/signoff/
 
 | Figure | Result |
 |---|---|
-| area of the drawn core | 5295 um2 |
-| extracted wiring capacitance | 244.0 fF |
+| area of the drawn core | 6805 um2 |
+| extracted wiring capacitance | 236.3 fF |
 | DRC | no violation |
 | LVS | 26 devices and 10 ports match |
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
-| Integrator core alone, drawn and extracted: range ratio error, (C1+C2)/C1 against 4, from charge steps at the bus | at least -1.5, at most 1.5 | 0.18403 | % | fast | 0.074522 | 0.18403 | met | extracted layout |
+| Integrator core alone, drawn and extracted: range ratio error, (C1+C2)/C1 against 4, from charge steps at the bus | at least -1.5, at most 1.5 | 0.15569 | % | fast | -0.027584 | 0.15569 | met | extracted layout |
 
 ![Drawn integrator core](colamp_integrator_layout.png)
 
@@ -328,18 +385,18 @@ The model bench (`python3 -m colamp.model`, a command bench of the sign-off run)
 
 | Figure | Unit | tt | slow | fast | slow_cold |
 |---|---|---|---|---|---|
-| model against transistors, high-range conversion gain (model_gain) | % | -0.162 | -0.169 | -0.085 | -0.225 |
-| conversion gain, model | uV/e- | 12.752 | 11.641 | 14.075 | 11.650 |
-| conversion gain, transistors | uV/e- | 12.773 | 11.661 | 14.086 | 11.676 |
-| dark output, model | mV | +0.34 | +0.49 | +0.18 | +0.52 |
-| dark output, transistors | mV | -1.25 | -0.51 | -1.99 | -0.55 |
-| integrator charge gain as capacitance, high / low range | fF | 25.07 / 100.3 | 27.45 / 109.7 | 22.70 / 90.9 | 27.42 / 109.7 |
-| loop time constant, high / low range | us | 0.275 / 0.078 | 0.333 / 0.097 | 0.230 / 0.063 | 0.252 / 0.075 |
-| SC gain, joined / parked | | 1.9967 / 0.4990 | 1.9971 / 0.4991 | 1.9950 / 0.4989 | 1.9973 / 0.4991 |
-| OTA2 time constant, joined / parked | us | 0.106 / 0.104 | 0.134 / 0.132 | 0.084 / 0.082 | 0.101 / 0.099 |
-| hold and follower gain | | 0.9997 | 0.9988 | 0.9997 | 0.9990 |
-| column leakage measured by model_int | pA | 1.31 | 13.6 | 0.258 | 0.0955 |
-| read noise sigma at the output, high range | mV | 1.364 | 1.411 | 1.358 | 1.140 |
+| model against transistors, high-range conversion gain (model_gain) | % | -0.131 | -0.105 | -0.055 | -0.208 |
+| conversion gain, model | uV/e- | 12.752 | 11.639 | 14.076 | 11.650 |
+| conversion gain, transistors | uV/e- | 12.768 | 11.652 | 14.084 | 11.674 |
+| dark output, model | mV | +0.29 | +0.32 | +0.15 | +0.48 |
+| dark output, transistors | mV | -0.73 | -0.40 | -1.11 | -0.41 |
+| integrator charge gain as capacitance, high / low range | fF | 25.08 / 100.3 | 27.47 / 109.7 | 22.71 / 90.9 | 27.43 / 109.7 |
+| loop time constant, high / low range | us | 0.333 / 0.107 | 0.396 / 0.129 | 0.284 / 0.089 | 0.313 / 0.106 |
+| SC gain, joined / parked | | 1.9983 / 0.4992 | 1.9978 / 0.4990 | 1.9975 / 0.4990 | 1.9978 / 0.4992 |
+| OTA2 time constant, joined / parked | us | 0.202 / 0.198 | 0.259 / 0.253 | 0.159 / 0.156 | 0.197 / 0.191 |
+| hold and follower gain | | 0.9993 | 0.9987 | 0.9992 | 0.9988 |
+| column leakage measured by model_int | pA | 1.4 | 13.9 | 0.289 | 0.16 |
+| read noise sigma at the output, high range | mV | 0.965 | 1.009 | 0.962 | 0.810 |
 
 The block simulations use the same netlists as the channel benches (extracted core), and every figure in this table is from the model bench of the run in build/signoff/colamp. The gain agrees within 0.2% at every corner. The dark output does not: the model's offset comes from model_back, whose 100 ohm source holds the SC amplifier's input still while S01 switches, and this misses 0.8 to 1.9 mV of the offset that the transistors read. In a probe run at tt with a 10 kohm source in place of the 100 ohm one, model_back's dark output moved from -0.02 mV to -2.3 mV, which points at S01's charge reaching OTA1's output through C3 at the two zeros. The offset is therefore given from the offset bench, not from the model.
 
