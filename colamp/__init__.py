@@ -13,3 +13,12 @@ def read_ascii(path, what, error):
         raise error(f"{path}: cannot read {what} ({failure.strerror})") from None
     except UnicodeDecodeError:
         raise error(f"{path}: {what} is not plain text") from None
+
+
+def write_through(path, text):
+    """Write text to path by way of a temporary file beside it, so a failed run leaves no half file."""
+    out = Path(path)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    temporary = out.with_suffix(".tmp")
+    temporary.write_text(text)
+    temporary.replace(out)

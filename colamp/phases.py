@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from colamp import ColampError
+from colamp import ColampError, write_through
 from colamp.schedule import read_schedule
 from colamp.timing import SEQUENCER, read_cycles, spice_params
 
@@ -256,11 +256,7 @@ def main(argv=None):
     except (ColampError, OSError, subprocess.SubprocessError) as error:
         print(f"colamp.phases: {error}", file=sys.stderr)
         return 1
-    out = Path(options.out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    temporary = out.with_suffix(".tmp")
-    temporary.write_text(text)
-    temporary.replace(out)
+    write_through(options.out, text)
     return 0
 
 

@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from colamp import ColampError
+from colamp import ColampError, write_through
 from colamp.netlist import subcircuit
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -97,11 +97,7 @@ def main(argv=None):
     except ColampError as error:
         print(f"colamp.supplies: {error}", file=sys.stderr)
         return 1
-    out = Path(options.out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    temporary = out.with_suffix(".tmp")
-    temporary.write_text(text)
-    temporary.replace(out)
+    write_through(options.out, text)
     return 0
 
 

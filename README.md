@@ -198,21 +198,20 @@ The lag row's 1 mV is close to what the simulator resolves. The lag bench theref
 
 Two channel benches have no row, so the sign-off run leaves them out, and they are run by hand with `signoff sim signoff/colamp.toml BENCH --corner CORNER`. The bus bench draws current from the bus as a pixel of another row would. The sunreset bench lights the read pixel through a read until its pixel reset's fine pass starts or its S1 falls, and reads dark after it with the lag bench's measurement. The datasheet gives both with their runs.
 
-The supply bench now prints each block's current from a bench-only copy of colamp_channel with a supply net a block (Datasheet, Supply current per block). At tt (`signoff sim signoff/colamp.toml supply --corner tt` on 37adbd4, extracted core) the blocks draw:
+The supply bench now prints each block's current from a bench-only copy of colamp_channel with a supply net a block (Datasheet, Supply current per block). At tt (clean-clone run of the Results section, extracted core) the blocks draw:
 
 | Block | Current (uA) | Budget (uA) |
 |---|---|---|
-| integrator (OTA1) | 28.38 | 28 |
-| SC amplifier (OTA2) | 12.11 | 12 |
+| integrator (OTA1) | 39.62 | 38 |
+| SC amplifier (OTA2) | 12.08 | 12 |
 | both followers | 16.19 | 2 x 8 |
-| bias, with the 2 uA reference | 5.08 | 5 |
+| bias, with the 2 uA reference | 8.21 | 8 |
 | black-sun detector | 0.82 | 0.82 |
-| seven level shifters and the row driver | 0.148 | |
+| seven level shifters and the row driver | 0.149 | |
 | sequencer's output buffers | 0.008 | |
-| hold switches | below 0.00001 | |
-| total | 62.74, residual -0.000002 | 80 |
+| total | 77.07, residual below 0.00001 | 80 |
 
-The sequencer logic adds 4.15 uA at 1.2 V by the flow's power report (typical Liberty corner, inputs toggling once in ten clock periods, two runs of `bash flow/run.sh` on two cores at 4c1b2c6), which no simulation holds because the phases are replayed. Every block sits within 0.4 uA of its budget. No split was made before the detector's redesign, so the split cannot say which block carried the rise.
+The sequencer logic adds 4.16 uA at 1.2 V by the flow's power report (typical Liberty corner, inputs toggling once in ten clock periods, flow bench of the same run), which no simulation holds because the phases are replayed. Every block sits within 1.7 uA of its budget, and the low-noise step added 10.6 uA to OTA1 and 3 uA to the bias. Before that step the same split read 28.38, 12.11, 16.19, 5.08, 0.82, 0.148 and 0.008 uA (62.74 uA in all, at 37adbd4). No split was made before the detector's redesign, so the split cannot say which block carried the 1.2 uA rise of that redesign.
 
 The noise bench takes C4 and the summing node's capacitance from the simulated netlist at the corner's MIM density, and measures OTA2's input capacitance on a copy of colamp_ota at OTA2's operating point, where it had typed 24 units and an estimated 120 fF. The summing node now holds its 3 fF wire too, and OTA2's input reads 96.2 fF at tt and 91.9 fF at slow. With `signoff sim signoff/colamp.toml noise --corner tt,slow` before (566ed61) and after (64661f7), extracted core, the zeros' kT/C went from 46.2 to 45.0 e- at tt and from 52.0 to 50.5 e- at slow, and the read noise from 106.8 to 106.3 e- and from 120.8 to 120.3 e-. The bus leakage's shot noise is now printed apart from the rest of the spectrum (6.6 e- at tt, 21.8 e- at slow).
 
