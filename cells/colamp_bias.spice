@@ -2,7 +2,7 @@
 
 * NMOS REFERENCE
 XMN0 ibias ibias vss vss sg13_hv_nmos w=8u l=4u ng=2 as=2.4p ad=1.2p ps=17.2u pd=8.6u ; bench 2 uA, 1 uA per 4u finger
-XMN1 vbp1 ibias vss vss sg13_hv_nmos w=16u l=4u ng=4 as=3.6p ad=2.4p ps=25.8u pd=17.2u ; 4 uA, twice XMP1's fingers at twice the density of OTA2's
+XMN1 vbp1 ibias vss vss sg13_hv_nmos w=16u l=4u ng=4 as=3.6p ad=2.4p ps=25.8u pd=17.2u ; 4 uA into XMP1's two fingers, 2 uA a finger
 XMN2 vbp2 ibias vss vss sg13_hv_nmos w=2u l=4u as=0.6p ad=0.6p ps=4.6u pd=4.6u ; 0.5 uA
 XMN3 vbpf ibias vss vss sg13_hv_nmos w=2u l=4u as=0.6p ad=0.6p ps=4.6u pd=4.6u ; 0.5 uA
 
