@@ -204,6 +204,8 @@ def noise_figures(plot, params, sequencer=SEQUENCER):
 
     # output-referred sampled terms in V^2
     # Each zero freezes its own kT/C on the summing node, and C4 carries it to the output.
+    # OTA2, S01 and the join switches freeze their noise with that charge too, and it is not booked
+    # here, so this term reads low.
     zeros = 2.0 * BOLTZMANN * temp_k * summing_cap / feedback_cap ** 2
     hold = 2.0 * ktc_variance(temp_k, hold_cap)
 

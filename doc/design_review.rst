@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the channel was reviewed once before design work, from the requirements and the plan alone, by working concrete cases through it. A second set of cases came later from a reading of the plan and the specification, a third from a reading of the first cut and of the leakage-cancelling read, and a fourth from runs of the signed-off channel on the scenes a sensor sees (highlights, continuous strong light, lag) and a reading of the fixes planned for them (rows 16 to 23), a fifth from the review of the highlights work (rows 24, 25, 30 and 31), a sixth from the same review's reading of the black-sun detector (rows 27, 28, 29 and 32), a seventh from the review of the recorded phases, the detector redesign and the two-pass reset (rows 33 to 36), an eighth from a reading of the fixes planned for the next work (rows 39 to 41), and row 42 from trying the project in a fresh clone. Each case below is kept with the fix and the run that now covers it. Figures come from the full run ``signoff run signoff/colamp.toml`` named in the README results table, with the integrator core extracted and every other block from the schematic, unless the row says otherwise.
+The plan of the channel was reviewed once before design work, from the requirements and the plan alone, by working concrete cases through it. A second set of cases came later from a reading of the plan and the specification, a third from a reading of the first cut and of the leakage-cancelling read, and a fourth from runs of the signed-off channel on the scenes a sensor sees (highlights, continuous strong light, lag) and a reading of the fixes planned for them (rows 16 to 23), a fifth from the review of the highlights work (rows 24, 25, 30 and 31), a sixth from the same review's reading of the black-sun detector (rows 27, 28, 29 and 32), a seventh from the review of the recorded phases, the detector redesign and the two-pass reset (rows 33 to 36), an eighth from a reading of the fixes planned for the next work (rows 39 to 41), row 42 from trying the project in a fresh clone, and row 43 from .noise runs of the zero phase and a simulation of the routed sequencer. Each case below is kept with the fix and the run that now covers it. Figures come from the full run ``signoff run signoff/colamp.toml`` named in the README results table, with the integrator core extracted and every other block from the schematic, unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -265,6 +265,11 @@ The fixes planned for the next work (the read-noise step, one mismatch run for o
      - medium
      - Time points are forced every 5 to 10 ns across each S1 fall in settle and offset, and convergence is judged over two grid spacings and a shifted grid. The charged reads sit near full scale with the same output swing in both ranges.
      - settle and offset on the forced grid in the sign-off run; the convergence runs of both benches outside CI.
+   * - 43
+     - Stretch noise and supply total were called met, but the noise figures book each zero as kT/C alone and 77.1 uA leaves out the sequencer's 4.16 uA.
+     - medium
+     - The documents say so, and the supply total is pending.
+     - signoff/pending
 
 Trying the project in a fresh clone
 -----------------------------------

@@ -78,7 +78,7 @@ The diagram is drawn from the localparams by `make plots`.
 
 Every figure in this section comes from the sign-off run in {{run}} (signoff {{version}}), made by `signoff run signoff/colamp.toml`. The channel benches simulate the extracted netlist of the drawn integrator core (OTA1, C1/C2, S0 and the range switches, capacitance extracted by Magic) together with every other block from its schematic. The Source columns call this mix "extracted core". signoff labels these rows "on the schematic" because the other blocks are schematics. The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, 85 C, wcs passives), fast (ff, 3.6 V, -20 C, bcs passives) and slow_cold (ss, 3.0 V, -20 C, wcs passives). The mismatch rows use 30 fixed-seed samples at tt.
 
-The specification table is copied from the run as signoff wrote it.
+The specification table is copied from the run as signoff wrote it. Its supply figure is the channel alone (Supply current per block), and its read noise is a low estimate (Read noise), so neither the total supply current nor the stretch read noise is shown met.
 
 {{spec seq="RTL in Icarus" flow="routed layout" model=model}}
 
@@ -118,11 +118,11 @@ Figures at tt alone:
 | range ratio error, mean minus and plus 3 sigma of 30 samples | % | {{value ratio_mismatch tt#1/2 %+.2f}} and {{value ratio_mismatch tt#2/2 %+.2f}} | offset | {{source offset tt}} |
 | integral nonlinearity, low range, share of 1 V full scale | % | {{fig inl tt inl_pct %.3f}} | inl | {{source inl tt}} |
 | points in the linearity fit | | {{fig inl tt inl_points %.0f}} | inl | {{source inl tt}} |
-| supply current over a read cycle, vdd and vddd | uA | {{fig supply tt idd_ua %.1f}} | supply | {{source supply tt}} |
+| supply current over a read cycle, channel alone, vdd and vddd | uA | {{fig supply tt idd_ua %.1f}} | supply | {{source supply tt}} |
 
 ### Supply current per block
 
-The supply bench runs a bench-only copy of colamp_channel, written by `make build` (`python3 -m colamp.supplies`) from the cell, in which every block sits on supply nets of its own, each fed through a 0 V source. The product netlist has no such source. The currents are means over one read in continuous reads at tt, and every block's current on vdd and vddd is added in uA. The sequencer's phases are replayed, so its own current is in no simulation and comes from the flow's power report instead.
+The supply bench runs a bench-only copy of colamp_channel, written by `make build` (`python3 -m colamp.supplies`) from the cell, in which every block sits on supply nets of its own, each fed through a 0 V source. The product netlist has no such source. The currents are means over one read in continuous reads at tt, and every block's current on vdd and vddd is added in uA. The sequencer's phases are replayed, so the bench's total is the channel alone. The specification's total also counts the sequencer's logic, which no simulation holds and which the flow's vectorless estimate puts at {{fig flow tt seq_idd_ua %.2f}} uA (81.2 uA in all), so the total is not shown within its 80 uA.
 
 | Block | Current (uA) | Source |
 |---|---|---|
@@ -155,7 +155,7 @@ The noise bench linearises the integrating phase with S0, S01 and the open hold 
 | S0 residue | {{fig noise tt noise_s0_e %.4f}} | {{fig noise slow noise_s0_e %.4f}} | {{fig noise fast noise_s0_e %.4f}} | {{fig noise slow_cold noise_s0_e %.4f}} | noise | {{source noise}} |
 | vref2 droop | {{fig noise tt noise_vref2_e %.4f}} | {{fig noise slow noise_vref2_e %.4f}} | {{fig noise fast noise_vref2_e %.4f}} | {{fig noise slow_cold noise_vref2_e %.4f}} | noise | {{source noise}} |
 
-The zeros' kT/C is that of the summing node's capacitance, carried to the output by C4. Both come from the simulated netlist at the corner's MIM density, as the read rows' netlist figures do: C4 is every capacitance between the summing node and the SC output in colamp_sccaps, and the summing node's capacitance is every capacitance on it, C3's and C4's units and the wire, plus the input capacitance of OTA2's inverting input. That last part is measured in the noise bench on a copy of colamp_ota in unity feedback at OTA2's operating point, at 1 MHz.
+The zeros' kT/C is that of the summing node's capacitance, carried to the output by C4. This leaves out the noise of OTA2, S01 and the join switches that each zero freezes with that charge, so the total is a low estimate. It excludes the photodiode's reset kT/C, as the specification defines the row. C4 and the summing node's capacitance come from the simulated netlist at the corner's MIM density, as the read rows' netlist figures do: C4 is every capacitance between the summing node and the SC output in colamp_sccaps, and the summing node's capacitance is every capacitance on it, C3's and C4's units and the wire, plus the input capacitance of OTA2's inverting input. That last part is measured in the noise bench on a copy of colamp_ota in unity feedback at OTA2's operating point, at 1 MHz.
 
 | Figure (fF) | tt | slow | fast | slow_cold | Bench | Source |
 |---|---|---|---|---|---|---|
@@ -193,7 +193,7 @@ The 63 off pixels of the column leak into the bus through their access transisto
 
 The offsets in both off-pixel states (photodiodes at 0 V for the most leakage, at 1.0 V for a dark column) and the bus leakage at every corner are in the tables above. At the slow corner (85 C) the off pixels leak {{fig stab slow bus_leak_pa %.3g}} pA ({{source stab slow}}).
 
-Outside the specification's corners, at fast devices, 3.0 V and 85 C, the off pixels leak about 400 pA (Crossing runs, Results, extracted core). The read, offset, settle and noise rows hold there (settle 0.29 mV, high-range offset -0.36 mV, read noise 169.3 e-). The cancellation's limit is the SC amplifier's swing. The signal sample sits at vref2 - 2Q/C - 2 x (ramp over D), and by estimate from that run a full-scale read keeps it above 0.24 V up to about 0.7 nA of bus leakage with D = 5 us. A read below full scale takes more.
+Outside the specification's corners, at fast devices, 3.0 V and 85 C, the off pixels leak about 400 pA (Crossing runs, Results, extracted core). The read, offset, settle and noise rows hold there (settle 0.29 mV, high-range offset -0.36 mV, read noise 169.3 e- (a low estimate, Read noise)). The cancellation's limit is the SC amplifier's swing. The signal sample sits at vref2 - 2Q/C - 2 x (ramp over D), and by estimate from that run a full-scale read keeps it above 0.24 V up to about 0.7 nA of bus leakage with D = 5 us. A read below full scale takes more.
 
 ## Over-exposure
 
