@@ -266,9 +266,9 @@ The fixes planned for the next work (the read-noise step, one mismatch run for o
      - Time points are forced every 5 to 10 ns across each S1 fall in settle and offset, and convergence is judged over two grid spacings and a shifted grid. The charged reads sit near full scale with the same output swing in both ranges.
      - settle and offset on the forced grid in the sign-off run; the convergence runs of both benches outside CI.
    * - 43
-     - Stretch noise and supply total were called met, but the noise figures book each zero as kT/C alone and 77.1 uA leaves out the sequencer's 4.16 uA.
+     - Stretch noise and supply total were called met, but each zero was booked as kT/C alone and 77.1 uA omits the sequencer's 4.16 uA.
      - medium
-     - The documents say so, and the supply total is pending.
+     - Documented: with each zero's frozen noise, stretch is missed at slow. Supply total pending.
      - signoff/pending
 
 Trying the project in a fresh clone

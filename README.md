@@ -20,7 +20,7 @@ The datasheet, doc/datasheet.md, covers both ranges: pins and levels, read timin
 
 Every figure below comes from the clean-clone run of `.ci/run` on revision bdebde1 (signoff 1.6c, `signoff run signoff/colamp.toml` and `signoff run signoff/colamp_integrator.toml`, empty HOME, CI=true, 8 cores, with the read-only copy of the lock beside it). Its spec phase met all 23 rows in 854 s and the lock check passed, but its faults group stopped, because the planted slip c3_unit_missing still named the 12.5 fF units of C3 and its patch no longer applied. The patch was redrawn for the 25 fF units in a later revision, and the closing run of the faults is named below the table. The channel benches simulate the extracted netlist of the drawn integrator core (OTA1, C1/C2, S0 and the range switches, capacitance extracted by Magic) and every other block from its schematic with estimated wire loads, so a figure marked "extracted core" is of that mix. signoff labels these rows "on the schematic" because the other blocks are schematics. The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, 85 C, wcs passives), fast (ff, 3.6 V, -20 C, bcs passives) and slow_cold (ss, 3.0 V, -20 C, wcs passives). The mismatch rows use 30 fixed-seed samples at tt.
 
-Every row but the supply total is met at every corner. The read-noise figures book each zero as the summing node's kT/C alone. They leave out the noise of OTA2, S01 and the join switches that each zero freezes with that charge, so they read low, and the stretch row is not shown met. signoff/pending holds two rows of the project's own, the supply total and the time of signoff's spec phase.
+Every binding row but the supply total is met at every corner. The read-noise figures book each zero as the summing node's kT/C alone. They leave out the noise of OTA2, S01 and the join switches that each zero freezes with that charge, so they read low, and the stretch row is missed at the slow corner. signoff/pending holds two rows of the project's own, the supply total and the time of signoff's spec phase.
 
 | Row | Limit | Result | Corner | Source | Status |
 |---|---|---|---|---|---|
@@ -42,7 +42,7 @@ Every row but the supply total is met at every corner. The read-noise figures bo
 | noise, high range | at most 200 e- | 86.4 e- | slow | extracted core | met |
 | supply | at most 80 uA | 77.1 uA, channel alone | tt | extracted core | total not shown met |
 | stability, six loops a corner | at least 55 deg | 77.3 deg (OTA1 in reset) | slow_cold | extracted core | met |
-| noise_stretch | at most 100 e- | 86.4 e- (tt 75.6, fast 68.3, slow_cold 69.4) | slow | extracted core | stretch, not shown met |
+| noise_stretch | at most 100 e- | 86.4 e- (tt 75.6, fast 68.3, slow_cold 69.4) | slow | extracted core | stretch, missed at slow |
 | inl_stretch, low range | at most 0.3% | 0.013% | tt | extracted core | stretch, met |
 | core_ratio, integrator alone | within 1.5% | -0.03% to +0.16% (see below) | all four | extracted | met |
 | DRC, LVS of colamp_integrator | clean, matched | 0 errors, matched | | layout | met |

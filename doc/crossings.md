@@ -229,4 +229,4 @@ With OTA1's and OTA2's Miller capacitors doubled, 25 fF C3 and C4 units and LAG_
 | summing_cap_ff, of which ota2_input_cap_ff (fF) | 641.1, 96.4 | 636.4, 91.7 | 763.8, 102.2 |
 | op_int_v, op_bus_v, op_sc_v (V) | 0.984, 0.997, 1.625 | 1.003, 0.997, 1.632 | 1.000, 0.998, 1.755 |
 
-ss_fastpass and ff_slowpass now read under the 100 e- of the noise_stretch row, on figures that book each zero as its kT/C alone (Datasheet, Read noise), so that row is not shown met there either. fast_hot_low reads above it, because 119.7 e- of its 147.1 e- are the shot noise of the 404 pA of bus leakage, which no capacitor lowers. Without that term it would read 86 e-.
+ss_fastpass and ff_slowpass now read under the 100 e- of the noise_stretch row, on figures that book each zero as its kT/C alone (Datasheet, Read noise), so that row is not shown met there. fast_hot_low reads above it, because 119.7 e- of its 147.1 e- are the shot noise of the 404 pA of bus leakage, which no capacitor lowers. Without that term it would read 86 e-.

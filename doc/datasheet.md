@@ -102,7 +102,7 @@ The diagram is drawn from the localparams by `make plots`.
 
 Every figure in this section comes from the sign-off run in build/signoff/colamp (signoff 1.6c), made by `signoff run signoff/colamp.toml`. The channel benches simulate the extracted netlist of the drawn integrator core (OTA1, C1/C2, S0 and the range switches, capacitance extracted by Magic) together with every other block from its schematic. The Source columns call this mix "extracted core". signoff labels these rows "on the schematic" because the other blocks are schematics. The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, 85 C, wcs passives), fast (ff, 3.6 V, -20 C, bcs passives) and slow_cold (ss, 3.0 V, -20 C, wcs passives). The mismatch rows use 30 fixed-seed samples at tt.
 
-The specification table is copied from the run as signoff wrote it. Its supply figure is the channel alone (Supply current per block), and its read noise is a low estimate (Read noise), so neither the total supply current nor the stretch read noise is shown met.
+The specification table is copied from the run as signoff wrote it. Its supply figure is the channel alone (Supply current per block), and its read noise is a low estimate (Read noise), so the total supply current is not shown met, and the stretch read noise is missed at the slow corner.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
@@ -205,7 +205,7 @@ The noise bench linearises the integrating phase with S0, S01 and the open hold 
 | S0 residue | 0.0160 | 0.1203 | 0.0020 | 0.0086 | noise | extracted core |
 | vref2 droop | 0.0125 | 0.0150 | 0.0104 | 0.0126 | noise | extracted core |
 
-The zeros' kT/C is that of the summing node's capacitance, carried to the output by C4. This leaves out the noise of OTA2, S01 and the join switches that each zero freezes with that charge, so the total is a low estimate. It excludes the photodiode's reset kT/C, as the specification defines the row. C4 and the summing node's capacitance come from the simulated netlist at the corner's MIM density, as the read rows' netlist figures do: C4 is every capacitance between the summing node and the SC output in colamp_sccaps, and the summing node's capacitance is every capacitance on it, C3's and C4's units and the wire, plus the input capacitance of OTA2's inverting input. That last part is measured in the noise bench on a copy of colamp_ota in unity feedback at OTA2's operating point, at 1 MHz.
+The zeros' kT/C is that of the summing node's capacitance, carried to the output by C4. This leaves out the noise of OTA2, S01 and the join switches that each zero freezes with that charge, so the total is a low estimate, and the stretch row of 100 e- is missed at the slow corner. It excludes the photodiode's reset kT/C, as the specification defines the row. C4 and the summing node's capacitance come from the simulated netlist at the corner's MIM density, as the read rows' netlist figures do: C4 is every capacitance between the summing node and the SC output in colamp_sccaps, and the summing node's capacitance is every capacitance on it, C3's and C4's units and the wire, plus the input capacitance of OTA2's inverting input. That last part is measured in the noise bench on a copy of colamp_ota in unity feedback at OTA2's operating point, at 1 MHz.
 
 | Figure (fF) | tt | slow | fast | slow_cold | Bench | Source |
 |---|---|---|---|---|---|---|
